@@ -1,0 +1,21 @@
+* ---------------------------------------------------------------------------
+* limamp.sp  resistively loaded PMOS limiting amplifier
+* ---------------------------------------------------------------------------
+.subckt limamp INP INN OUTP OUTN VBN VBP VDD VSS
+
+* tail source
+Ntail    src   VBP  VDD  VDD  pmos_lvt   l=20n  nfin=255   $ 1.14 mA into 188 ohm, 0.45 Vppd limit
+
+* input pair
+Npair1   OUTN  INP  src  VDD  pmos_slvt  l=20n  nfin=340   $ gm/Id 18 for gain 1.8
+Npair2   OUTP  INN  src  VDD  pmos_slvt  l=20n  nfin=340   $ matches Npair1
+
+* split loads
+* The pull-ups lift the output CM to 0.25 V. The limited swing is set by the
+* tail current into the 188 ohm Thevenin load alone.
+Rdown1   OUTP  VSS  {233*rfac}                              $ Thevenin 188 ohm with Rup1
+Rup1     VDD   OUTP {955*rfac}                              $ lifts output CM to 0.25 V
+Rdown2   OUTN  VSS  {233*rfac}                              $ matches Rdown1
+Rup2     VDD   OUTN {955*rfac}                              $ matches Rup1
+
+.ends limamp

@@ -1,0 +1,108 @@
+=============================
+hohen-burst design failures
+=============================
+
+1 Record
+========
+
+Each failure met while the lane was designed is listed below with its cause and its fix. Figures are
+from the block testbench named in the entry, at the typical corner unless stated.
+
+1.1 Detectors and follower
+--------------------------
+
+The following failures were met on ``bench/blocks/detector_tb.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Operating point did not converge with both detectors in one deck.
+     - The hold nodes sit inside stiff high-gain loops with no DC path.
+     - ``.options rshunt=1e12`` in every deck that holds the detectors, the lane's included.
+   * - The peak crept about 10 mV above the reset point during acquisition.
+     - The charger current at loop balance is exponential in the amplifier's output, and a 5 uA
+       reset bleed put the reset point far from the end of acquisition.
+     - A 0.5 uA tracking bleed in reset, a 20 uA bleed timed to the first 0.7 ns of the window, and
+       20 fF of hold capacitance.
+   * - With HALF = 1 the top detector fell 35 mV short of a 400 mVpp peak.
+     - A 20 uA charger had too little headroom near 0.55 V to charge 40 fF in the preamble.
+     - Charger and its current limit raised to 8 fins (40 uA).
+   * - The behavioural detectors would not run (singular matrix).
+     - Internal nodes named ``half`` and ``hold`` were the pins HALF and PDHOLD, because ngspice
+       ignores case.
+     - Internal nodes renamed.
+
+1.2 Subtractor and DAC
+----------------------
+
+The following failures were met on ``bench/blocks/subtractor_tb.sp`` and ``idac8_tb.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Subtractor gain was 1.88 at the first sizing.
+     - gm/Id of 17 and the pair's output resistance.
+     - Pair raised to 400 fins a side (gm/Id about 20).
+   * - Subtractor bandwidth was 5.8 GHz.
+     - The signal moved VAVG through the reference device's gate capacitance, since VAVG is driven
+       from 2.5 kohm.
+     - 100 fF from VAVG to VSS.
+   * - The DAC's code sweep needed gmin stepping at every point and aborted at some codes.
+     - Bits stepped mid-rail turned both steering devices of a pair off.
+     - One DC operating point a code with full-rail bits, with ``.nodeset`` on the bias and output
+       nodes.
+
+1.3 CTLE, limiter and bias
+--------------------------
+
+The following failures were met on ``bench/blocks/ctle_tb.sp``, ``limamp_tb.sp`` and ``bias_tb.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first CTLE reached only 1.55 at 5 GHz.
+     - 160 input fins gave gm/Id of about 10.
+     - 400 input fins (gm/Id 15).
+   * - The bias mirrors were 6 % low at ss.
+     - Single-device mirrors ran at unequal drain voltages and the idle pass gates dropped 40 mV.
+     - Stacked internal mirrors and 48-fin pass gates (3.6 % at ss).
+   * - The CTLE's peaking moved once the bench drove it from 280 ohm.
+     - The source resistance of the subtractor's loads adds a pole against the input capacitance.
+     - Degeneration capacitor retuned from 320 to 280 fF.
+   * - The behavioural bias view's matrix was singular.
+     - An internal node named ``idle`` was the pin IDLE.
+     - Node renamed.
+
+1.4 Lane
+--------
+
+The following failures were met on the lane bench (``python -m hohen_burst.lane``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane's transient stopped at its first point after 6 minutes of gmin stepping
+       ("timestep too small" at the initial time point).
+     - The slicers' latches, the flops of the demultiplexers and divider and the detectors' hold
+       loops leave ngspice's operating point without a unique solution.
+     - The lane powers up from zero (``uic``) and spends a word and the POR time settling before
+       the dark calibration word.
+   * - The pad swing came out at half the burst's amplitude.
+     - The TIA source was given half the pad swing, although its EMF must swing twice the pad.
+     - The bench passes the pad swing, and a test holds the EMF to twice it.

@@ -1,0 +1,127 @@
+# ---------------------------------------------------------------------------
+# spice.py  ngspice batch runner and result readers
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+# ngspice on this PDK can abort a run and still exit with code 0, so every log
+# is scanned for these markers as well.
+ERROR_MARKERS = (
+    re.compile(r"Error|ERROR"),
+    re.compile(r"error:"),
+    re.compile(r"Timestep too small"),
+    re.compile(r"simulation\(s\) aborted"),
+    re.compile(r"Unable to open"),
+    re.compile(r"no such command"),
+    re.compile(r"\.meas.*failed", re.IGNORECASE),
+)
+
+VALUE_LINE = re.compile(
+    r"^\s*([A-Za-z_][\w.()#:-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ---- environment ------------------------------------------------------------
+
+def environment(folder):
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SpiceError("PDK_ROOT is not set")
+    osdi = Path(pdk_root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SpiceError(f"missing OSDI model {osdi}")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+    env = dict(os.environ)
+    env["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    return env
+
+
+# ---- run --------------------------------------------------------------------
+
+def check_log(text, source="log"):
+    for line in text.splitlines():
+        if any(marker.search(line) for marker in ERROR_MARKERS):
+            raise SpiceError(f"{source}: {line.strip()}")
+    return text
+
+
+def run(deck, folder, name, timeout=600):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    env = environment(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    if log.exists():
+        log.unlink()
+
+    result = subprocess.run(
+        ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
+        cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
+
+    if result.returncode != 0:
+        raise SpiceError(f"{folder / name}.sp: ngspice exit code {result.returncode}: "
+                         f"{result.stderr.strip()[-500:]}")
+    if not log.is_file():
+        raise SpiceError(f"{log}: no log written")
+    return check_log(log.read_text(errors="replace"), str(log))
+
+
+# ---- results ----------------------------------------------------------------
+
+def read_table(path):
+    # A scale column repeated between vectors (wr_singlescale unset) is
+    # dropped, and a name given twice in a row is the real and imaginary part
+    # of one complex vector.
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such wrdata file")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 2:
+        raise SpiceError(f"{path}: no data rows")
+
+    names = lines[0].split()
+    try:
+        data = np.array([[float(field) for field in line.split()]
+                         for line in lines[1:] if line.strip()])
+    except ValueError as exc:
+        raise SpiceError(f"{path}: garbled row ({exc})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: rows do not match header {names}")
+
+    scale = names[0]
+    table = {scale: data[:, 0]}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if name == scale:
+            column += 1
+        elif column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def values(log):
+    found = {}
+    for line in log.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found

@@ -1,0 +1,85 @@
+# hohen-burst
+
+hohen-burst is a DC-coupled burst-mode receiver slice for the upstream port of an optical line
+terminal. It takes the single-ended output of a burst-mode TIA at a pad, finds each burst's decision
+threshold from top and bottom peak detectors during a 16-bit 1100 preamble, and delivers 16-bit
+words at 625 MHz from 10 Gb/s NRZ. It is a pre-layout design on the ASAP7 predictive FinFET kit at
+0.7 V, written as hand-made ngspice subcircuits. The threshold path is calibrated at dark level as a
+whole: with the detectors held in reset, an 8-bit DAC at the subtractor's load nulls the offsets of
+the followers, detectors and amplifiers together.
+
+## 1 Block diagram
+
+The data path runs left to right. The TIA model, the channel, the clock source and POR belong to the
+bench.
+
+    TIA model   channel            lane
+    50 ohm  ->  RLGC ladder  -> PAD -+- term (50 ohm to VTT)
+    0.35 V      6 dB @ 5 GHz         +- follower ------------------------------+
+                150 fF at pad        +- pkdet_top - follower -+- R -+           v
+                                     +- pkdet_bot - follower -+- R -+-> VAVG -> subtractor -> ctle -> limamp -+-> slicer E -> demux8 E -> DE[7:0]
+                                                                         idac8 at the load                    +-> slicer O -> demux8 O -> DO[7:0]
+    CKP/CKN 5 GHz -> clkbuf -> slicers, demuxes, clkdiv -> WCLK 625 MHz
+    clkdiv decodes the detectors' reset and hold windows from PDRSTREQ and PDHOLDREQ; POR alone resets it
+    bias mirrors IBIAS (20 uA) into VBN and VBP for every tail
+
+## 2 Results
+
+Every figure below comes from the transistor schematic (not from a model) with 0.15 fF of wire load
+on every net, unless the row says otherwise. The lane figures come from `make lane` (the lane bench,
+`python -m hohen_burst.lane`), which is the same script that `signoff run` calls.
+
+The lane figures below are from one run of the lane bench at the typical corner (tt, 0.7 V, 25 C),
+two bursts of 64 bits each, with the DAC code that the dark calibration found and both trims at 16.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Word errors, 400 then 80 mVpp | 0 of 6 words (64 data bits) | 0 | transistor schematic, lane bench |
+| Eye at the slicer input, 80 mVpp burst | 211 mV | 120 mV at ss | transistor schematic, lane bench |
+| Threshold error, 80 mVpp after 400 mVpp | 0.68 % of swing | 2 % at ss | transistor schematic, lane bench |
+| Threshold error, 400 mVpp burst | 5.3 % of swing | none | transistor schematic, lane bench |
+| Energy over both bursts' data | 0.47 pJ/bit | 1.3 pJ/bit | transistor schematic, lane bench |
+| Dark calibration code | 130 (+2 LSB) | within 0 to 255 | transistor schematic, DC operating points |
+| Channel loss at 5 GHz | 6.03 dB | 6 +- 0.3 dB | `bench/channel.sp`, ngspice ac |
+
+Only the typical corner has been run on the lane. The 400 mVpp burst's threshold is high because the
+follower compresses below 0.3 V at its input, which calibration at dark can't see. It leaves that burst
+with a 422 mV eye at the slicer.
+
+A short run proves no low error rate, and ngspice's devices are silent in transient: the word
+errors count the bits simulated and nothing more. Rows of the specification that are not met yet are
+listed, with their reasons, in `signoff/pending`.
+
+## 3 Use
+
+Two commands do all the set-up on a fresh machine. Both create the Python environment (numpy,
+scipy, matplotlib, pytest in `.venv`) on first use.
+
+| Command | What it does |
+|---|---|
+| `make lane [CORNER=tt\|ss\|ff] [WIRE=1\|2]` | two bursts through the transistor lane, prints the figures |
+| `make check` | the tests, then `signoff run signoff/hohen-burst.toml` |
+| `make plots` | the channel loss and the typical eye in `doc/plots/` |
+
+`make lane RATE=5`, `make offset`, `make budget`, `make yield` and `make wireload` are not built yet;
+each says so and exits non-zero.
+
+## 4 Tools
+
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, GNU make, Python 3.11 and
+`signoff`, the sign-off command installed on the machine. `signoff` judges every row of the
+specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means every miss is on the pending list.
+
+## 5 Files
+
+The following table lists the folders.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one leaf block a file, `frontend.sp` and `lane.sp` above them, `behavioural/` views for fast runs |
+| `bench/` | TIA model, channel, bench drivers, `blocks/` testbenches of each block |
+| `hohen_burst/` | lane bench, measurements, channel analysis, ngspice runner, plots |
+| `signoff/` | sign-off configuration, the locked limits, the pending list |
+| `doc/` | design review, design failures, plots |
+| `tests/` | pytest, `faults/` planted bugs |

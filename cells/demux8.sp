@@ -3,45 +3,46 @@
 * ---------------------------------------------------------------------------
 
 * ===========================================================================
-* static C2MOS flip-flop, rising edge
+* dynamic C2MOS flip-flop
 * ===========================================================================
-.subckt demux8_dff D C Q VDD VSS
+* Captures D on CKT falling. Neither node has a keeper because both are
+* rewritten every clock period.
+.subckt demux8_stage D Q CKT CKC VDD VSS
 
-* local clock phases
-Nci_p  cn   C    VDD  VDD  pmos_lvt l=20n nfin=2  $ drives four clocked gates
-Nci_n  cn   C    VSS  VSS  nmos_lvt l=20n nfin=2  $ drives four clocked gates
-Ncp_p  cp   cn   VDD  VDD  pmos_lvt l=20n nfin=2  $ second phase, same load
-Ncp_n  cp   cn   VSS  VSS  nmos_lvt l=20n nfin=2  $ second phase, same load
+* master
+Nm_p1  mp   D    VDD  VDD  pmos_lvt l=20n nfin=2  $ light load on the driving node
+Nm_p2  m    CKC  mp   VDD  pmos_lvt l=20n nfin=2  $ writes master in 15 ps
+Nm_n2  m    CKT  mn   VSS  nmos_lvt l=20n nfin=2  $ writes master in 15 ps
+Nm_n1  mn   D    VSS  VSS  nmos_lvt l=20n nfin=2  $ light load on the driving node
 
-* master input, open with C low
-Nmi_p1 mi1  D    VDD  VDD  pmos_lvt l=20n nfin=2  $ writes master in 15 ps
-Nmi_p2 m    cp   mi1  VDD  pmos_lvt l=20n nfin=2  $ stacked with data device
-Nmi_n2 m    cn   mi2  VSS  nmos_lvt l=20n nfin=2  $ stacked with data device
-Nmi_n1 mi2  D    VSS  VSS  nmos_lvt l=20n nfin=2  $ writes master in 15 ps
+* slave
+Ns_p1  sp   m    VDD  VDD  pmos_lvt l=20n nfin=2  $ drives two stage inputs
+Ns_p2  Q    CKT  sp   VDD  pmos_lvt l=20n nfin=2  $ drives two stage inputs
+Ns_n2  Q    CKC  sn   VSS  nmos_lvt l=20n nfin=2  $ drives two stage inputs
+Ns_n1  sn   m    VSS  VSS  nmos_lvt l=20n nfin=2  $ drives two stage inputs
 
-* master latch
-Nma_p  mb   m    VDD  VDD  pmos_lvt l=20n nfin=2  $ drives slave input and keeper
-Nma_n  mb   m    VSS  VSS  nmos_lvt l=20n nfin=2  $ drives slave input and keeper
-Nmk_p1 mk1  mb   VDD  VDD  pmos_lvt l=20n nfin=1  $ weak keeper, static hold
-Nmk_p2 m    cn   mk1  VDD  pmos_lvt l=20n nfin=1  $ keeper closed with C high
-Nmk_n2 m    cp   mk2  VSS  nmos_lvt l=20n nfin=1  $ keeper closed with C high
-Nmk_n1 mk2  mb   VSS  VSS  nmos_lvt l=20n nfin=1  $ weak keeper, static hold
+.ends demux8_stage
 
-* slave input, open with C high
-Nsi_p1 si1  mb   VDD  VDD  pmos_lvt l=20n nfin=2  $ writes slave in 15 ps
-Nsi_p2 s    cn   si1  VDD  pmos_lvt l=20n nfin=2  $ stacked with data device
-Nsi_n2 s    cp   si2  VSS  nmos_lvt l=20n nfin=2  $ stacked with data device
-Nsi_n1 si2  mb   VSS  VSS  nmos_lvt l=20n nfin=2  $ writes slave in 15 ps
+* ===========================================================================
+* static output latch
+* ===========================================================================
+.subckt demux8_hold D Q EN ENB VDD VSS
 
-* slave latch and output
-Nq_p   Q    s    VDD  VDD  pmos_lvt l=20n nfin=3  $ output edge near 10 ps into 1 fF
-Nq_n   Q    s    VSS  VSS  nmos_lvt l=20n nfin=3  $ output edge near 10 ps into 1 fF
-Nsk_p1 sk1  Q    VDD  VDD  pmos_lvt l=20n nfin=1  $ weak keeper, static hold
-Nsk_p2 s    cp   sk1  VDD  pmos_lvt l=20n nfin=1  $ keeper closed with C low
-Nsk_n2 s    cn   sk2  VSS  nmos_lvt l=20n nfin=1  $ keeper closed with C low
-Nsk_n1 sk2  Q    VSS  VSS  nmos_lvt l=20n nfin=1  $ weak keeper, static hold
+* input, open with EN high
+Ni_p1  ip   D    VDD  VDD  pmos_lvt l=20n nfin=2  $ writes inside the load pulse
+Ni_p2  n    ENB  ip   VDD  pmos_lvt l=20n nfin=2  $ writes inside the load pulse
+Ni_n2  n    EN   in   VSS  nmos_lvt l=20n nfin=2  $ writes inside the load pulse
+Ni_n1  in   D    VSS  VSS  nmos_lvt l=20n nfin=2  $ writes inside the load pulse
 
-.ends demux8_dff
+* output and keeper
+Nq_p   Q    n    VDD  VDD  pmos_lvt l=20n nfin=3  $ output edge near 10 ps into 1 fF
+Nq_n   Q    n    VSS  VSS  nmos_lvt l=20n nfin=3  $ output edge near 10 ps into 1 fF
+Nk_p1  kp   Q    VDD  VDD  pmos_lvt l=20n nfin=1  $ holds the word for 1.6 ns
+Nk_p2  n    EN   kp   VDD  pmos_lvt l=20n nfin=1  $ keeper closed with EN low
+Nk_n2  n    ENB  kn   VSS  nmos_lvt l=20n nfin=1  $ keeper closed with EN low
+Nk_n1  kn   Q    VSS  VSS  nmos_lvt l=20n nfin=1  $ holds the word for 1.6 ns
+
+.ends demux8_hold
 
 * ===========================================================================
 * deserializer
@@ -49,38 +50,53 @@ Nsk_n1 sk2  Q    VSS  VSS  nmos_lvt l=20n nfin=1  $ weak keeper, static hold
 .subckt demux8 D CK LDCK Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VDD VSS
 
 * clock phases
-Nck_p  ckb  CK   VDD  VDD  pmos_lvt l=20n nfin=4  $ fans out to eight shift flops
-Nck_n  ckb  CK   VSS  VSS  nmos_lvt l=20n nfin=4  $ fans out to eight shift flops
-Nckp_p ckp  ckb  VDD  VDD  pmos_lvt l=20n nfin=2  $ one flop clock only
-Nckp_n ckp  ckb  VSS  VSS  nmos_lvt l=20n nfin=2  $ one flop clock only
+Nck_p  ckb  CK   VDD  VDD  pmos_lvt l=20n nfin=4  $ CK pin load, as slicer fanout allows
+Nck_n  ckb  CK   VSS  VSS  nmos_lvt l=20n nfin=4  $ CK pin load, as slicer fanout allows
+Nckd_p ckd  ckb  VDD  VDD  pmos_lvt l=20n nfin=4  $ nine flop clocks
+Nckd_n ckd  ckb  VSS  VSS  nmos_lvt l=20n nfin=4  $ nine flop clocks
 
 * shift register, clocked on CK falling
-Xs0  D      ckb  s0  VDD VSS  demux8_dff
-Xs1  s0     ckb  s1  VDD VSS  demux8_dff
-Xs2  s1     ckb  s2  VDD VSS  demux8_dff
-Xs3  s2     ckb  s3  VDD VSS  demux8_dff
-Xs4  s3     ckb  s4  VDD VSS  demux8_dff
-Xs5  s4     ckb  s5  VDD VSS  demux8_dff
-Xs6  s5     ckb  s6  VDD VSS  demux8_dff
-Xs7  s6     ckb  s7  VDD VSS  demux8_dff
+Xs0  D   s0  ckd  ckb  VDD VSS  demux8_stage
+Xs1  s0  s1  ckd  ckb  VDD VSS  demux8_stage
+Xs2  s1  s2  ckd  ckb  VDD VSS  demux8_stage
+Xs3  s2  s3  ckd  ckb  VDD VSS  demux8_stage
+Xs4  s3  s4  ckd  ckb  VDD VSS  demux8_stage
+Xs5  s4  s5  ckd  ckb  VDD VSS  demux8_stage
+Xs6  s5  s6  ckd  ckb  VDD VSS  demux8_stage
+Xs7  s6  s7  ckd  ckb  VDD VSS  demux8_stage
 
 * LDCK retimed on CK rising
 * Sampling LDCK on the rising edge places the load strobe half a period away
 * from every shift, whichever clock phase this instance runs on.
-Xsync LDCK  ckp  strobe VDD VSS  demux8_dff
-Nsb_p  strobeb strobe  VDD VDD pmos_lvt l=20n nfin=2  $ predriver for strobe tree
-Nsb_n  strobeb strobe  VSS VSS nmos_lvt l=20n nfin=2  $ predriver for strobe tree
-Nsd_p  load    strobeb VDD VDD pmos_lvt l=20n nfin=4  $ eight output flop clocks
-Nsd_n  load    strobeb VSS VSS nmos_lvt l=20n nfin=4  $ eight output flop clocks
+Xsync  LDCK  strobe  ckb  ckd  VDD VSS  demux8_stage
+
+* load pulse
+* The output latches open for about 40 ps after the strobe rises and close
+* well before the next shift on CK falling. Cdl sets the width.
+Ndl0_p dl0  strobe VDD  VDD  pmos_lvt l=20n nfin=1  $ light load on the strobe
+Ndl0_n dl0  strobe VSS  VSS  nmos_lvt l=20n nfin=1  $ light load on the strobe
+Ndl1_p dl1  dl0  VDD  VDD  pmos_lvt l=20n nfin=1  $ slow ramp into Cdl
+Ndl1_n dl1  dl0  VSS  VSS  nmos_lvt l=20n nfin=1  $ slow ramp into Cdl
+Cdl    dl1  VSS  {2.5f*cfac}                       $ 40 ps pulse at tt
+Ndl2_p dl2  dl1  VDD  VDD  pmos_lvt l=20n nfin=1  $ squares up the ramp
+Ndl2_n dl2  dl1  VSS  VSS  nmos_lvt l=20n nfin=1  $ squares up the ramp
+Ndl3_p dl3  dl2  VDD  VDD  pmos_lvt l=20n nfin=1  $ squares up the ramp
+Ndl3_n dl3  dl2  VSS  VSS  nmos_lvt l=20n nfin=1  $ squares up the ramp
+Nld_p1 ldp  dl0  VDD  VDD  pmos_lvt l=20n nfin=4  $ series pair, eight latch clocks
+Nld_p2 load dl3  ldp  VDD  pmos_lvt l=20n nfin=4  $ series pair, eight latch clocks
+Nld_n1 load dl0  VSS  VSS  nmos_lvt l=20n nfin=2  $ single pull-down path
+Nld_n2 load dl3  VSS  VSS  nmos_lvt l=20n nfin=2  $ single pull-down path
+Nlb_p  loadb load VDD VDD  pmos_lvt l=20n nfin=3  $ eight latch clocks
+Nlb_n  loadb load VSS VSS  nmos_lvt l=20n nfin=3  $ eight latch clocks
 
 * output register, oldest bit to Q0
-Xo0  s7     load Q0  VDD VSS  demux8_dff
-Xo1  s6     load Q1  VDD VSS  demux8_dff
-Xo2  s5     load Q2  VDD VSS  demux8_dff
-Xo3  s4     load Q3  VDD VSS  demux8_dff
-Xo4  s3     load Q4  VDD VSS  demux8_dff
-Xo5  s2     load Q5  VDD VSS  demux8_dff
-Xo6  s1     load Q6  VDD VSS  demux8_dff
-Xo7  s0     load Q7  VDD VSS  demux8_dff
+Xo0  s7  Q0  load  loadb  VDD VSS  demux8_hold
+Xo1  s6  Q1  load  loadb  VDD VSS  demux8_hold
+Xo2  s5  Q2  load  loadb  VDD VSS  demux8_hold
+Xo3  s4  Q3  load  loadb  VDD VSS  demux8_hold
+Xo4  s3  Q4  load  loadb  VDD VSS  demux8_hold
+Xo5  s2  Q5  load  loadb  VDD VSS  demux8_hold
+Xo6  s1  Q6  load  loadb  VDD VSS  demux8_hold
+Xo7  s0  Q7  load  loadb  VDD VSS  demux8_hold
 
 .ends demux8

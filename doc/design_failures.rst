@@ -85,7 +85,59 @@ The following failures were met on ``bench/blocks/ctle_tb.sp``, ``limamp_tb.sp``
      - An internal node named ``idle`` was the pin IDLE.
      - Node renamed.
 
-1.4 Lane
+1.4 Slicer and clock buffer
+---------------------------
+
+The following failures were met on ``bench/blocks/slicer_tb.sp`` and ``clkbuf_tb.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The slicer decided wrongly at +-5 mV, with hysteresis.
+     - The SR latch's gate load depends on the stored state, so it loaded the two decision nodes
+       unequally.
+     - An inverter between each decision node and the latch.
+   * - The slicer had -7 mV of offset at trim code 16.
+     - The trim select gates were driven unequally and kicked the integrating nodes unequally.
+     - A device held on by the bias between each trim switch and its node, and equal inverters on
+       both select polarities.
+   * - The trim step was first 13 mV and then 0.5 mV.
+     - The unit currents did not scale with the input pair.
+     - Units gated from VBN on slvt devices, and a constant 32 units split between the two sides.
+   * - CKE trailed CKO by 1.1 ps.
+     - The CKD gate loaded only the CKP phase.
+     - A spare copy of that gate on the CKN phase.
+
+1.5 Demultiplexer and divider
+-----------------------------
+
+The following failures were met on ``bench/blocks/demux8_tb.sp`` and ``clkdiv_tb.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LDCK at CK + 38 ps left 35 ps after the even demux's sampling point.
+     - Too little delay in the LDCK path.
+     - Two stacked delay stages (CK + 56 ps).
+   * - The behavioural views' digital nets merged with the pins CK, D and LDCK.
+     - ngspice names are not case-sensitive.
+     - Internal digital nets renamed.
+   * - The demux's load pulse peaked at 0.24 V and no word was loaded.
+     - Three small inverters gave only 10 ps of delay.
+     - 2.5 fF on the delay node, for a 40 ps pulse.
+   * - The operating point of the dynamic demux and divider did not converge at ss and ff.
+     - Dynamic nodes float at DC.
+     - The benches start from zero (``uic``), as the lane does.
+
+1.6 Lane
 --------
 
 The following failures were met on the lane bench (``python -m hohen_burst.lane``).
@@ -106,3 +158,14 @@ The following failures were met on the lane bench (``python -m hohen_burst.lane`
    * - The pad swing came out at half the burst's amplitude.
      - The TIA source was given half the pad swing, although its EMF must swing twice the pad.
      - The bench passes the pad swing, and a test holds the EMF to twice it.
+   * - The lane took 80 ms a time point, 33 minutes a run.
+     - Two thirds of its 1392 devices were static master-slave flops in the two demultiplexers and
+       the divider.
+     - Dynamic C2MOS flops in the 5 GHz shift registers and the divider, and static latches opened
+       by a 40 ps pulse in the output register (740 devices), and a 2 ps largest time step.
+   * - The 400 mVpp burst lost isolated ones after runs of zeros.
+     - The slicers sampled at the trailing edge of the eye, 50 ps late.
+     - The data grid moved 50 ps later against the bench clock, which centred the 80 mVpp eye.
+   * - The last data word fell outside the simulated time.
+     - The demultiplexers deliver a word up to 12.5 CK periods after its first bit.
+     - Two trailing words after the second burst.

@@ -56,8 +56,8 @@ The following table holds the findings of the first review.
        of reach and the eye at ss fell to 90 to 112 mV.
      - serious
      - Gain is spread over subtractor (2.2), CTLE (1.1 at DC, 2.2 at 5 GHz) and limiter (1.8).
-     - Lane bench ``eye_mv``; rows eye_height and wire_eye at ss (pending). ``make budget`` is not
-       built yet (``budget_target``).
+     - Lane bench ``eye_mv``; rows eye_height and wire_eye, met at ss (164 and 162 mV).
+       ``make budget`` is not built yet (``budget_target``).
    * - 5
      - A rectifying detector whose charging current falls to the hold leakage approaches its peak
        logarithmically, so the shortfall moves by tens of mV between bursts.

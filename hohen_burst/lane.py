@@ -1,12 +1,6 @@
 # ---------------------------------------------------------------------------
 # lane.py  two-burst transistor lane bench
 # ---------------------------------------------------------------------------
-"""Dark calibration on DC points, then two bursts through channel, pad and lane to the demux words.
-
-Runs under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's SIGNOFF_ values) or on its own
-from `make lane`, which builds the same header and netlist from the locked corners and the listed cells.
-"""
-
 import argparse
 import json
 import os
@@ -17,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, netlist, spice
-from .stimulus import DARK, PREAMBLE, UI, WORD, WORD_BITS, burst, prbs7, source_pwl
+from .stimulus import DARK, UI, WORD, WORD_BITS, burst, prbs7, source_pwl
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "hohen-burst.toml"
@@ -26,7 +20,6 @@ LIMITS = ROOT / "signoff" / "hohen-burst.limits.toml"
 CLOCK_START = 100e-12
 POR_RELEASE = 1.0e-9
 STRONG_MVPP = 400.0
-CODE_ZERO = 128
 TRIM_ZERO = 16
 
 # Data grid against the bench clock: a pad word starts this long after a CKP source edge. Set once at typical on

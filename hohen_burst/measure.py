@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # measure.py  lane measurements from simulated waveforms
 # ---------------------------------------------------------------------------
-"""Word compare with slip, eye at the sampling instants, threshold null and energy per bit."""
-
 import numpy as np
 
 from .stimulus import DARK, UI, WORD_BITS

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # netlist.py  SPICE subcircuit reader and wire-load annotation
 # ---------------------------------------------------------------------------
-"""Reads hand-written subcircuits, adds one wire load a net, and flattens a hierarchy."""
-
 import dataclasses
 import re
 

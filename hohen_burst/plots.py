@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # plots.py  eye plot from a lane run
 # ---------------------------------------------------------------------------
-"""Writes the eye at the slicer input of the weak burst from a finished lane run."""
-
 import argparse
 import json
 from pathlib import Path
@@ -43,7 +41,7 @@ def eye(folder, output):
     axes.set_xlabel("time from the slicer's clock edge (ps)")
     axes.set_ylabel("limamp output, differential (mV)")
     axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, f"transistor lane, python -m hohen_burst.lane (run folder {folder.name})", fontsize=7)
+    figure.text(0.01, 0.01, f"transistor schematic, lane bench (python -m hohen_burst.lane), run in {folder}", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # stimulus.py  burst patterns and TIA source waveform
 # ---------------------------------------------------------------------------
-"""Bursts on the word grid and the piecewise-linear EMF of the TIA model."""
-
 import numpy as np
 
 UI = 100e-12

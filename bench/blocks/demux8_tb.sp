@@ -87,19 +87,22 @@ Co6    o6  0  {1.15f*cfac}
 Co7    o7  0  {1.15f*cfac}
 Cwclk  wclk  0  {1.15f*cfac}
 
-.tran 1p 13n
+* Start from zero as the lane does. The dynamic flop nodes float in the
+* operating point, which does not converge at every corner.
+.tran 1p 13n 0 1p uic
 
 .control
 run
 set wr_singlescale
 wrdata demux8_tb.txt v(ck) v(wclk) v(ldck) v(d_even) v(d_odd) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
 
-* words at WCLK rising, hex, Q7 as MSB
+* words at WCLK rising, decimal, Q7 as MSB
 echo
+* edges after POR release only
 echo "edge  t_wclk  even  odd"
-let n = 2
+let n = 1
 repeat 7
-  meas tran tw when v(wclk)=0.35 rise=$&n
+  meas tran tw when v(wclk)=0.35 rise=$&n td=1.1n
   let we = 0
   let wo = 0
   let k = 0

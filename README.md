@@ -25,26 +25,30 @@ bench.
 
 ## 2 Results
 
-Every figure below comes from the transistor schematic (not from a model) with 0.15 fF of wire load
-on every net, unless the row says otherwise. The lane figures come from `make lane` (the lane bench,
-`python -m hohen_burst.lane`), which is the same script that `signoff run` calls.
+The lane figures below are from the lane bench (`python -m hohen_burst.lane`, the script behind
+`make lane`), one run for each corner of the specification, with two bursts of 64 bits each, the DAC
+code that each corner's dark calibration found and both trims at 16. The tt column was run by
+`signoff sim signoff/hohen-burst.toml lane --corner tt`, and the ss and ff columns outside signoff on
+the same cells with the same script. `signoff run` in CI repeats all of them.
 
-The lane figures below are from one run of the lane bench at the typical corner (tt, 0.7 V, 25 C),
-two bursts of 64 bits each, with the DAC code that the dark calibration found and both trims at 16.
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Word errors, 400 then 80 mVpp | 0 | 0 | 0 | 0 at every corner |
+| Data bits compared | 64 | 64 | 64 | at least 64 |
+| Eye at the slicer input, 80 mVpp burst | 211 mV | 164 mV | 200 mV | 120 mV at ss |
+| Threshold error, 80 mVpp after 400 mVpp | 0.67 % | 3.19 % | 0.38 % | 2 % at ss (not met) |
+| Threshold error, 400 mVpp burst | 5.3 % | 5.4 % | 4.6 % | none |
+| Energy over both bursts' data | 0.46 pJ/bit | 0.39 pJ/bit | 0.54 pJ/bit | 1.3 pJ/bit at tt |
+| Dark calibration code | 130 | 133 | 129 | 0 to 255 |
+| Word errors, every wire load doubled | 0 | 6 of 6 | 0 | 0 (not met at ss) |
+| Eye at the slicer input, wire loads doubled | 208 mV | 162 mV | 198 mV | 120 mV at ss |
+| Word errors, second burst at 50 mVpp | 0 | not run | not run | 0 (stretch) |
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| Word errors, 400 then 80 mVpp | 0 of 6 words (64 data bits) | 0 | transistor schematic, lane bench |
-| Eye at the slicer input, 80 mVpp burst | 211 mV | 120 mV at ss | transistor schematic, lane bench |
-| Threshold error, 80 mVpp after 400 mVpp | 0.68 % of swing | 2 % at ss | transistor schematic, lane bench |
-| Threshold error, 400 mVpp burst | 5.3 % of swing | none | transistor schematic, lane bench |
-| Energy over both bursts' data | 0.47 pJ/bit | 1.3 pJ/bit | transistor schematic, lane bench |
-| Dark calibration code | 130 (+2 LSB) | within 0 to 255 | transistor schematic, DC operating points |
-| Channel loss at 5 GHz | 6.03 dB | 6 +- 0.3 dB | `bench/channel.sp`, ngspice ac |
-
-Only the typical corner has been run on the lane. The 400 mVpp burst's threshold is high because the
-follower compresses below 0.3 V at its input, which calibration at dark can't see. It leaves that burst
-with a 422 mV eye at the slicer.
+All figures come from the transistor schematic with 0.15 fF of wire load on every net (0.3 fF where
+doubled). The channel's loss at 5 GHz is 6.03 dB (`python -m hohen_burst.channel`, ngspice ac of
+`bench/channel.sp`). The 400 mVpp burst's threshold is high because the follower compresses below
+0.3 V at its input, which calibration at dark can't see. That burst still has an eye of 368 to 422 mV
+at the slicer.
 
 A short run proves no low error rate, and ngspice's devices are silent in transient: the word
 errors count the bits simulated and nothing more. Rows of the specification that are not met yet are

@@ -169,3 +169,9 @@ The following failures were met on the lane bench (``python -m hohen_burst.lane`
    * - The last data word fell outside the simulated time.
      - The demultiplexers deliver a word up to 12.5 CK periods after its first bit.
      - Two trailing words after the second burst.
+   * - At ss with every wire load doubled, all six words of both bursts are wrong while the eye at
+       the slicer input is 162 mV.
+     - Not traced to a node yet, but it lies in the dynamic demultiplexer: the same lane with the
+       earlier static demultiplexer (24-device flops with keepers) gave no word error there, and
+       stronger clock inverters in the dynamic one did not help.
+     - None yet. The row stands in ``signoff/pending``.

@@ -29,7 +29,8 @@ The lane figures below are from the lane bench (`python -m hohen_burst.lane`, th
 `make lane`), one run for each corner of the specification, with two bursts of 64 bits each, the DAC
 code that each corner's dark calibration found and both trims at 16. The tt column was run by
 `signoff sim signoff/hohen-burst.toml lane --corner tt`, and the ss and ff columns outside signoff on
-the same cells with the same script. `signoff run` in CI repeats all of them.
+the same cells with the same script. `signoff run` in a clean clone repeated every column and gave
+the same figures; the 50 mVpp rows come from that run alone.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -42,7 +43,8 @@ the same cells with the same script. `signoff run` in CI repeats all of them.
 | Dark calibration code | 130 | 133 | 129 | 0 to 255 |
 | Word errors, every wire load doubled | 0 | 6 of 6 | 0 | 0 (not met at ss) |
 | Eye at the slicer input, wire loads doubled | 208 mV | 162 mV | 198 mV | 120 mV at ss |
-| Word errors, second burst at 50 mVpp | 0 | not run | not run | 0 (stretch) |
+| Word errors, second burst at 50 mVpp | 0 | 0 | 0 | 0 (stretch) |
+| Eye at the slicer input, 50 mVpp burst | 140 mV | 108 mV | 133 mV | none |
 
 All figures come from the transistor schematic with 0.15 fF of wire load on every net (0.3 fF where
 doubled). The channel's loss at 5 GHz is 6.03 dB (`python -m hohen_burst.channel`, ngspice ac of

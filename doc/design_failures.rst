@@ -108,6 +108,11 @@ The following failures were met on ``bench/blocks/slicer_tb.sp`` and ``clkbuf_tb
    * - The trim step was first 13 mV and then 0.5 mV.
      - The unit currents did not scale with the input pair.
      - Units gated from VBN on slvt devices, and a constant 32 units split between the two sides.
+   * - The behavioural lane stopped with "timestep too small" at a clock edge in the clock
+       buffer's view.
+     - Not traced. It appeared with the first version of the view.
+     - The later version, fitted to the measured delays, ran the whole behavioural lane with no
+       word error in 2 minutes.
    * - CKE trailed CKO by 1.1 ps.
      - The CKD gate loaded only the CKP phase.
      - A spare copy of that gate on the CKN phase.

@@ -4,8 +4,8 @@
 * ---------------------------------------------------------------------------
 .param vdd=0.7 rfac=1 cfac=1
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include /work/main/cells/clkdiv.sp
-.include /work/main/cells/demux8.sp
+.include ../../cells/clkdiv.sp
+.include ../../cells/demux8.sp
 .temp 25
 
 * ---- supplies --------------------------------------------------------------

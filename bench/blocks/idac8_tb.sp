@@ -4,8 +4,8 @@ idac8 block testbench
 * ---------------------------------------------------------------------------
 .param vdd=0.7 rfac=1 cfac=1
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include /work/main/cells/subtractor.sp
-.include /work/main/cells/idac8.sp
+.include ../../cells/subtractor.sp
+.include ../../cells/idac8.sp
 .temp 25
 
 * ===========================================================================

@@ -4,9 +4,9 @@ subtractor block testbench
 * ---------------------------------------------------------------------------
 .param vdd=0.7 rfac=1 cfac=1
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include /work/main/cells/subtractor.sp
-.include /work/main/cells/idac8.sp
-.include /work/main/cells/ctle.sp
+.include ../../cells/subtractor.sp
+.include ../../cells/idac8.sp
+.include ../../cells/ctle.sp
 .temp 25
 
 * ===========================================================================

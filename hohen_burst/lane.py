@@ -97,7 +97,9 @@ def cell_text(behavioural=False, folder=None):
 
 def lane_netlist(behavioural=False, folder=None):
     """Listed cells and the two levels above them, each net carrying one wire load."""
-    levels = [(ROOT / "cells" / name).read_text() for name in ("frontend.sp", "lane.sp")]
+    trial = Path(folder) if folder else None
+    levels = [((trial / name) if trial and (trial / name).is_file() else ROOT / "cells" / name).read_text()
+              for name in ("frontend.sp", "lane.sp")]
     return netlist.annotate("\n".join([cell_text(behavioural, folder), *levels]))
 
 
@@ -256,11 +258,13 @@ def sent_bits(setting):
     return np.array(bits), np.array(swing)
 
 
-def request_pwl(wclk_edges, words):
-    """D input of a request flop: high before the edge that opens each listed word, low before the next."""
+def request_pwl(wclk_edges, words, lead=0):
+    """D input of a request flop: high before the edge that opens each listed word, low before the next.
+
+    lead moves every request that many words earlier."""
     times, values, level = [0.0], [0.0], 0
     for index in range(len(PLAN)):
-        wanted = 1 if index in words else 0
+        wanted = 1 if index + lead in words else 0
         if wanted != level:
             change = wclk_edges[index] - WORD / 2
             times += [change, change + 20e-12]
@@ -277,7 +281,7 @@ PINS = ("pad vtt ckp ckn ibias por pdrstreq pdholdreq slip idle half d7 d6 d5 d4
         "to4 to3 to2 to1 to0 de7 de6 de5 de4 de3 de2 de1 de0 do7 do6 do5 do4 do3 do2 do1 do0 wclk vdd 0").split()
 
 
-def lane_deck(setting, text, code, starts, wclk_edges):
+def lane_deck(setting, text, code, starts, wclk_edges, lead=0, delay=0.0):
     bits, swing = sent_bits(setting)
     times, values = source_pwl(bits, swing, starts[0])
     requests = {"PDRSTREQ": [PLAN.index("dark_reset"), *BURSTS],
@@ -286,9 +290,16 @@ def lane_deck(setting, text, code, starts, wclk_edges):
             f"Vemf emf 0 {pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
             *static_inputs({"IDLE": 0, "HALF": 0, "SLIP": 0} | code_bits(code, TRIM_ZERO, TRIM_ZERO))]
     for name, words in requests.items():
-        request_times, request_values = request_pwl(wclk_edges, words)
+        request_times, request_values = request_pwl(wclk_edges, words, lead)
         body += [f"V{name}_d {name.lower()}_d 0 {pwl(request_times, [level * setting['vdd'] for level in request_values])}",
-                 f"x{name}_ff {name.lower()}_d wclk {name.lower()} vddb 0 bench_dff"]
+                 f"x{name}_ff {name.lower()}_d wclk {name.lower()}_q vddb 0 bench_dff"]
+        # extra clock-to-output of a placed request flop, as an RC on the bench side of the lane pin
+        if delay > 0:
+            body += [f"R{name}_late {name.lower()}_q {name.lower()}_late {delay / (0.693 * 10e-15):.4g}",
+                     f"C{name}_late {name.lower()}_late 0 10f",
+                     f"x{name}_sq {name.lower()}_late {name.lower()} vddb 0 bench_buffer"]
+        else:
+            body.append(f"R{name}_wire {name.lower()}_q {name.lower()} 1")
     body.append("xlane " + " ".join(PINS) + " lane")
     body += netlist.wire_lines([pin for pin in PINS if pin not in netlist.GROUND], prefix="top")
     stop = starts[len(PLAN)]
@@ -381,6 +392,8 @@ def main(argv=None):
     parser.add_argument("--behavioural", action="store_true", help="behavioural views, never for sign-off")
     parser.add_argument("--folder")
     parser.add_argument("--cells", help="a folder of trial cells, never for sign-off")
+    parser.add_argument("--request-lead", type=int, default=0, help="words by which every request comes earlier")
+    parser.add_argument("--request-delay", type=float, default=0.0, help="extra request delay in seconds")
     arguments = parser.parse_args(argv)
     setting = settings(arguments)
     if setting["rate"] != 10:
@@ -398,7 +411,8 @@ def main(argv=None):
         code, offset = dark_null_code(setting, text, folder)
         edges = timing_run(setting, text, folder)
         starts = word_starts(edges)
-        spice.run(lane_deck(setting, text, code, starts, edges), folder, "lane", timeout=None)
+        spice.run(lane_deck(setting, text, code, starts, edges, arguments.request_lead, arguments.request_delay),
+                  folder, "lane", timeout=None)
         found = figures(setting, spice.read_table(folder / "lane.txt"), starts, text, folder, code, offset)
     except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, LaneError) as error:
         print(f"lane: {error}", file=sys.stderr)

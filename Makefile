@@ -7,11 +7,11 @@ WIRE     ?= 1
 RATE     ?= 10
 WEAK     ?= 80
 
-.PHONY: lane check plots offset budget yield wireload
+.PHONY: lane check plots offset budget yield wireload logic check-model
 
 .venv/ready: 
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet numpy scipy matplotlib pytest
+	.venv/bin/pip install --quiet numpy scipy matplotlib pytest cocotb==2.1.0
 	touch $@
 
 # transistor lane, two bursts
@@ -27,7 +27,22 @@ check: .venv/ready
 plots: .venv/ready
 	$(PYTHON) -m hohen_burst.channel --plot doc/plots/channel_loss.png --folder build/channel
 	$(PYTHON) -m hohen_burst.plots --eye doc/plots/eye_tt.png
+	$(PYTHON) -m hohen_burst.modelplots --parameters tests/cases/model_tt.json
 
-offset budget yield wireload:
+# model of a corner, parameters from its blocks
+MODEL_FILE = build/blocks/$(CORNER)-wire$(WIRE)/model_$(CORNER).json
+
+budget: .venv/ready
+	$(PYTHON) -m hohen_burst.blocks --corner $(CORNER) --wire $(WIRE)
+	$(PYTHON) -m hohen_burst.model budget $(MODEL_FILE)
+
+yield: .venv/ready
+	$(PYTHON) -m hohen_burst.blocks --corner $(CORNER) --wire $(WIRE)
+	$(PYTHON) -m hohen_burst.model yield $(MODEL_FILE)
+
+check-model: .venv/ready
+	.venv/bin/pytest -q -p no:cacheprovider tests/test_model.py
+
+offset wireload:
 	@echo "make $@: not built yet" >&2
 	@exit 1

@@ -29,6 +29,10 @@ plots: .venv/ready
 	$(PYTHON) -m hohen_burst.plots --eye doc/plots/eye_tt.png
 	$(PYTHON) -m hohen_burst.modelplots --parameters tests/cases/model_tt.json
 
+# hb_ctrl around the lane model, and the reset test
+logic: .venv/ready
+	$(PYTHON) -m hohen_burst.logic
+
 # model of a corner, parameters from its blocks
 MODEL_FILE = build/blocks/$(CORNER)-wire$(WIRE)/model_$(CORNER).json
 

@@ -1,0 +1,208 @@
+# ---------------------------------------------------------------------------
+# lanemodel.py  word-level lane model for the logic bench
+# ---------------------------------------------------------------------------
+import dataclasses
+import math
+
+import numpy as np
+
+from .stimulus import DARK, WORD_BITS
+
+CODE_LATENCY = 4
+RESET_WINDOW = (2, 14)
+SLIP_BITS = 2
+
+
+class LaneModelError(ValueError):
+    """A lane model set-up or request sequence that the model can't follow."""
+
+
+@dataclasses.dataclass
+class Requests:
+    """hb_ctrl's lane-side outputs as registered at one WCLK edge."""
+    pdrstreq: int = 0
+    pdholdreq: int = 0
+    slip: int = 0
+    idle: int = 0
+    half: int = 0
+    dac: int = 128
+    trime: int = 16
+    trimo: int = 16
+
+
+def cursors(parameters, rate=10):
+    """Slicer mV per pad mV of one bit, at the main cursor phase and one UI apart, first index the pre-cursor."""
+    time, value = parameters.pulse_time_ps, parameters.pulse_mv
+    ui = parameters.ui_ps * 10 / rate
+
+    # A half-speed bit is two full-speed pulses back to back.
+    def pulse(at):
+        total = np.interp(at, time, value, left=0.0, right=0.0)
+        for shift in np.arange(parameters.ui_ps, ui - 1e-9, parameters.ui_ps):
+            total = total + np.interp(at - shift, time, value, left=0.0, right=0.0)
+        return total
+
+    fine = np.arange(time[0], time[-1] + ui, 1.0)
+    main = fine[np.argmax(pulse(fine))]
+    post = int(math.ceil((time[-1] + ui - main) / ui))
+    return pulse(main + ui * np.arange(-1, post + 1)) / parameters.pulse_height_mv
+
+
+class LaneModel:
+    """The lane from pad to demultiplexer words, one bit at a time.
+
+    Bits are counted on the model's grid from 0. POR is released at bit por_bit, WCLK is parked high until then and
+    rises first 16 bits later. The word read at an edge holds the 16 bits before it, so the 2 extra bits of a slipped
+    period are never read.
+    """
+
+    def __init__(self, parameters, offsets, seed=1, por_bit=0, rate=10, bits=4096):
+        if por_bit % 2:
+            raise LaneModelError("POR can only be released on a bench clock edge (an even bit)")
+        if rate not in (5, 10):
+            raise LaneModelError(f"no {rate} Gb/s mode")
+        self.parameters, self.offsets, self.rate = parameters, offsets, rate
+        self.cursor = cursors(parameters, rate)
+        self.noise_mv = math.hypot(parameters.tia_noise_mv, parameters.chain_noise_mv) * parameters.gain
+        self.rng = np.random.default_rng(seed)
+
+        # HALF doubles the detectors' tau with the bit, so the attack a bit is the same in both modes.
+        self.attack = 1.0 - math.exp(-parameters.ui_ps / (1e3 * parameters.attack_tau_ns))
+
+        self.pad_mv = np.zeros(bits)
+        self.slicer_mv = np.zeros(bits)
+        self.threshold_mv = np.zeros(bits)
+        self.decision = np.zeros(bits, dtype=np.int8)
+        self.reset = np.zeros(bits, dtype=bool)
+        self.hold = np.zeros(bits, dtype=bool)
+
+        self.edges = [por_bit + WORD_BITS]
+        self.registered = []
+        self.evaluated = 0
+        self.top = self.bottom = 0.0
+        self.held = False
+        self.code_changes = [(0, Requests())]
+        self.wake_until = 0
+
+    # ---- pad -------------------------------------------------------------------------------------
+
+    def add_burst(self, start_bit, bits, swing_mv):
+        """Place a burst (DARK, 0 or 1 a bit) on the pad from start_bit, at swing_mv peak to peak."""
+        if start_bit < self.evaluated:
+            raise LaneModelError(f"burst at bit {start_bit} comes after bit {self.evaluated} was decided")
+        levels = np.array([0.0 if bit == DARK else (swing_mv / 2 if bit else -swing_mv / 2) for bit in bits])
+        self._grow(start_bit + len(levels) + WORD_BITS)
+        self.pad_mv[start_bit:start_bit + len(levels)] = levels
+
+    def _grow(self, bits):
+        if bits <= len(self.pad_mv):
+            return
+        extra = max(bits, 2 * len(self.pad_mv)) - len(self.pad_mv)
+        for name in ("pad_mv", "slicer_mv", "threshold_mv", "decision", "reset", "hold"):
+            array = getattr(self, name)
+            setattr(self, name, np.concatenate([array, np.zeros(extra, dtype=array.dtype)]))
+
+    # ---- word clock ------------------------------------------------------------------------------
+
+    def start(self):
+        """Decide the bits up to the first WCLK edge and return the word read there."""
+        self._decide(self.edges[0])
+        return self.word(0)
+
+    def edge(self, outputs):
+        """Take the outputs registered at the latest edge, and return the bits to the next edge and the word read there.
+
+        A request registered at edge k acts in word k + 1: PDRSTREQ resets the detectors over its bits 2 to 13,
+        PDHOLDREQ holds them from its start until the next reset window, and SLIP makes it 18 bits long. A code
+        registered at edge k reaches the slicers 4 bits before edge k + 1.
+        """
+        index = len(self.registered)
+        self.registered.append(outputs)
+        previous = self.registered[index - 1] if index else Requests()
+        now = self.edges[index]
+        following = now + WORD_BITS + (SLIP_BITS if previous.slip else 0)
+        self.edges.append(following)
+        self._grow(following + 4 * WORD_BITS)
+
+        # windows of word index + 1
+        if previous.pdrstreq:
+            self.reset[now + RESET_WINDOW[0]:now + RESET_WINDOW[1]] = True
+        self.code_changes.append((following - CODE_LATENCY, outputs))
+        if previous.idle and not outputs.idle:
+            self.wake_until = following - CODE_LATENCY + WORD_BITS
+        self._windows(now, following, previous)
+
+        self._decide(following)
+        return following - now, self.word(index + 1)
+
+    def _windows(self, now, following, previous):
+        if previous.pdholdreq:
+            self.held = True
+        for bit in range(now, following):
+            if self.reset[bit]:
+                self.held = False
+            self.hold[bit] = self.held and not self.reset[bit]
+
+    def word(self, index):
+        """Even and odd words read at edge index, bit 0 the oldest."""
+        end = self.edges[index]
+        bits = self.decision[end - WORD_BITS:end]
+        return [int(value) for value in bits[0::2]], [int(value) for value in bits[1::2]]
+
+    # ---- decisions -------------------------------------------------------------------------------
+
+    def _codes(self, bit):
+        for start, outputs in reversed(self.code_changes):
+            if start <= bit:
+                return outputs
+        return self.code_changes[0][1]
+
+    def _decide(self, stop):
+        parameters, offsets = self.parameters, self.offsets
+        while self.evaluated < stop:
+            bit = self.evaluated
+
+            # detectors, at dark level in reset
+            pad = self.pad_mv[bit]
+            if self.reset[bit]:
+                self.top = self.bottom = 0.0
+            elif not self.hold[bit]:
+                if pad > self.top:
+                    self.top += self.attack * (pad - self.top)
+                if pad < self.bottom:
+                    self.bottom += self.attack * (pad - self.bottom)
+            self.threshold_mv[bit] = (self.top + self.bottom) / 2
+
+            # slicer input, the pre-cursor taken against this bit's threshold
+            codes = self._codes(bit)
+            signal = 0.0
+            for index, weight in enumerate(self.cursor):
+                source = bit + 1 - index
+                if source >= 0:
+                    signal += weight * (self.pad_mv[source] - self.threshold_mv[min(source, bit)])
+            own = (offsets.even_mv + parameters.trim_step_mv * (codes.trime - parameters.trim_zero) if bit % 2 == 0
+                   else offsets.odd_mv + parameters.trim_step_mv * (codes.trimo - parameters.trim_zero))
+            chain = parameters.gain * (offsets.pad_mv + parameters.dac_step_mv * (codes.dac - parameters.dac_zero))
+            value = signal + chain + own + self.noise_mv * self.rng.standard_normal()
+            self.slicer_mv[bit] = value
+
+            # powered down in idle, and not yet awake after it
+            asleep = codes.idle or bit < self.wake_until
+            self.decision[bit] = 0 if asleep else int(value > 0)
+            self.evaluated += 1
+
+
+def needed_codes(parameters, offsets):
+    """Continuous DAC code of each slicer and the trims left by their rounded mean, as the calibration should find
+    them with no noise."""
+    even = parameters.dac_zero - (offsets.pad_mv + offsets.even_mv / parameters.gain) / parameters.dac_step_mv
+    odd = parameters.dac_zero - (offsets.pad_mv + offsets.odd_mv / parameters.gain) / parameters.dac_step_mv
+    return even, odd
+
+
+def residual_lsb(parameters, offsets, dac, trim, slicer):
+    """Pad-referred offset left at the given codes for one slicer, in DAC steps."""
+    own = offsets.even_mv if slicer == "even" else offsets.odd_mv
+    left = (offsets.pad_mv + parameters.dac_step_mv * (dac - parameters.dac_zero)
+            + (own + parameters.trim_step_mv * (trim - parameters.trim_zero)) / parameters.gain)
+    return abs(left) / parameters.dac_step_mv

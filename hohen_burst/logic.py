@@ -1,0 +1,278 @@
+# ---------------------------------------------------------------------------
+# logic.py  hb_ctrl bench around the lane model, and its reset test
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .lanemodel import residual_lsb
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TB = ROOT / "tb"
+MODEL_FILE = ROOT / "tests" / "cases" / "model_tt.json"
+SOURCES = ("hb_pkg.sv", "hb_prbs7.sv", "hb_checker.sv", "hb_calibration.sv", "hb_sequencer.sv",
+           "hb_word_former.sv", "hb_registers.sv", "hb_ctrl.sv")
+TOPLEVEL = "hb_ctrl"
+SAMPLES = 20
+SAMPLE_SEED = 2718
+BURST_WORDS = 4
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# ---- cases ------------------------------------------------------------------------------------------
+
+def cases(parameters, offsets):
+    """Offsets and settings of every case. Offsets in mV, as model.Offsets gives them."""
+    step, sigma, slicer = parameters.dac_step_mv, parameters.sigma_mv, parameters.slicer_sigma_mv
+    draw = np.random.default_rng(SAMPLE_SEED)
+    found = []
+    for index in range(SAMPLES):
+        pad, even, odd = draw.normal(0, sigma), draw.normal(0, slicer), draw.normal(0, slicer)
+        found.append({"name": f"sample_{index:02d}", "pad_mv": pad, "even_mv": even, "odd_mv": odd})
+    found += [
+        {"name": "pad_plus_4sigma", "pad_mv": 4 * sigma, "even_mv": 0.0, "odd_mv": 0.0},
+        {"name": "pad_minus_4sigma", "pad_mv": -4 * sigma, "even_mv": 0.0, "odd_mv": 0.0},
+        {"name": "slicers_opposite_low_high", "pad_mv": 0.0, "even_mv": 50.0, "odd_mv": -50.0, "decisions": 64},
+        {"name": "slicers_opposite_high_low", "pad_mv": 0.0, "even_mv": -48.0, "odd_mv": 48.0, "decisions": 64},
+        {"name": "dac_135", "pad_mv": -7 * step, "even_mv": 0.0, "odd_mv": 0.0},
+        {"name": "dac_120", "pad_mv": 8 * step, "even_mv": 0.0, "odd_mv": 0.0},
+        {"name": "dac_top_end", "pad_mv": -127.5 * step, "even_mv": 0.0, "odd_mv": 0.0, "decisions": 64},
+        {"name": "dac_bottom_end", "pad_mv": 128.0 * step, "even_mv": 0.0, "odd_mv": 0.0, "decisions": 64},
+        {"name": "beyond_top", "pad_mv": -176.0 * step, "even_mv": 0.0, "odd_mv": 0.0},
+        {"name": "beyond_bottom", "pad_mv": 176.0 * step, "even_mv": 0.0, "odd_mv": 0.0},
+    ]
+    lane = {"pad_mv": offsets.pad_mv, "even_mv": offsets.even_mv, "odd_mv": offsets.odd_mv, "bursts": True}
+    found += [
+        {"name": "burst_10g", **lane, "idle_enable": 1},
+        {"name": "burst_5g", **lane, "rate": 5, "half": 1, "idle_enable": 1},
+        {"name": "burst_10g_por_late_8", **lane, "por_bit": 8},
+        {"name": "burst_10g_phase_5", **lane, "grid_offset": 5},
+    ]
+    for index, case in enumerate(found):
+        case["seed"] = 100 + index
+    return found
+
+
+def within_full_scale(parameters, case):
+    """True when the DAC at the rounded mean of both slicers' ideal codes, clamped to its range, leaves each slicer a
+    trim within its range to half a step."""
+    codes = []
+    for own in (case["even_mv"], case["odd_mv"]):
+        codes.append(parameters.dac_zero - (case["pad_mv"] + own / parameters.gain) / parameters.dac_step_mv)
+    dac = min(max(round(sum(codes) / 2), 0), 255)
+    for own in (case["even_mv"], case["odd_mv"]):
+        left = parameters.gain * (case["pad_mv"] + parameters.dac_step_mv * (dac - parameters.dac_zero)) + own
+        trim = parameters.trim_zero - left / parameters.trim_step_mv
+        if not -0.5 <= trim <= 31.5:
+            return False
+    return True
+
+
+# ---- simulation -------------------------------------------------------------------------------------
+
+def runner_for(folder, rtl=RTL):
+    folder, rtl = Path(folder).resolve(), Path(rtl).resolve()
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise LogicError(f"cocotb is not installed in this environment ({error})") from None
+    missing = [name for name in SOURCES if not (Path(rtl) / name).is_file()]
+    if missing:
+        raise LogicError(f"RTL not found: {', '.join(missing)}")
+    for path in (str(ROOT), str(TB)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    log = Path(folder) / "build.log"
+    try:
+        runner.build(sources=[Path(rtl) / name for name in SOURCES], hdl_toplevel=TOPLEVEL, build_args=["-g2012"],
+                     timescale=("1ps", "1ps"), build_dir=Path(folder) / "sim_build", always=True, log_file=log)
+    except Exception as error:
+        raise LogicError(f"the RTL did not build ({error}); see {log}") from None
+    return runner
+
+
+def simulate(runner, folder, testcase, job):
+    from cocotb_tools.runner import get_results
+
+    folder = Path(folder).resolve()
+    job_file = folder / f"{testcase}.json"
+    job_file.write_text(json.dumps(job))
+    log = folder / f"{testcase}.log"
+    try:
+        xml = runner.test(hdl_toplevel=TOPLEVEL, test_module="test_hb_ctrl", testcase=testcase,
+                          build_dir=folder / "sim_build", test_dir=folder, extra_env={"HB_LOGIC_JOB": str(job_file)},
+                          results_xml=str(folder / f"{testcase}.xml"), log_file=log, seed=1)
+        total, failed = get_results(xml)
+    except Exception as error:
+        raise LogicError(f"{testcase}: the simulation did not run ({error}); see {log}") from None
+    if total != 1 or failed:
+        raise LogicError(f"{testcase}: the cocotb test failed; see {log}")
+
+
+def reset_test(folder, rtl=RTL):
+    """Output bits still X or Z while POR is asserted with WCLK parked high."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = runner_for(folder, rtl)
+    result = folder / "reset_result.json"
+    result.unlink(missing_ok=True)
+    simulate(runner, folder, "test_reset", {"reset_result": str(result.resolve())})
+    if not result.is_file():
+        raise LogicError("the reset test wrote no result")
+    return json.loads(result.read_text())
+
+
+def run_cases(parameters_file, chosen, folder, rtl=RTL):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = runner_for(folder, rtl)
+    result = folder / "cases_result.json"
+    result.unlink(missing_ok=True)
+    simulate(runner, folder, "test_cases", {"model": str(Path(parameters_file).resolve()), "cases": chosen,
+                                            "result": str(result.resolve())})
+    if not result.is_file():
+        raise LogicError("the case run wrote no result")
+    found = json.loads(result.read_text())
+    if len(found) != len(chosen):
+        raise LogicError(f"the case run gave {len(found)} results for {len(chosen)} cases")
+    return found
+
+
+# ---- figures ----------------------------------------------------------------------------------------
+
+def expected_words(burst):
+    from .stimulus import prbs7
+
+    bits = prbs7(64)[32 * burst:32 * burst + 32]
+    return [sum(bit << index for index, bit in enumerate(bits[start:start + 16])) for start in (0, 16)]
+
+
+def word_errors(result):
+    """Data words of both bursts that were missing, wrong or extra, against the RTL checker's own count."""
+    expected = expected_words(0) + expected_words(1)
+    received = result["words"]
+    errors = sum(1 for index, word in enumerate(expected) if index >= len(received) or received[index] != word)
+    errors += max(len(received) - len(expected), 0)
+    checker = result["checker_error_words"] + max(len(expected) - result["checked_words"], 0)
+    return max(errors, checker)
+
+
+def figures(parameters, chosen, results):
+    lines, residual, flag_errors, words = [], 0.0, 0, 0
+    failed = [result for result in results if "error" in result]
+    for case, result in zip(chosen, results):
+        if "error" in result:
+            lines.append(f"{case['name']:28s} FAILED TO RUN: {result['error']}")
+            continue
+        offsets = model.Offsets(case["pad_mv"], case["even_mv"], case["odd_mv"])
+        within = within_full_scale(parameters, case)
+        left = max(residual_lsb(parameters, offsets, result["dac"], result["trime"], "even"),
+                   residual_lsb(parameters, offsets, result["dac"], result["trimo"], "odd"))
+        if within:
+            residual = max(residual, left)
+        wrong_flag = int(bool(result["offset_flag"]) == within)
+        flag_errors += wrong_flag
+        text = (f"{case['name']:28s} pad {case['pad_mv']:7.2f} mV  even {case['even_mv']:6.1f}  odd {case['odd_mv']:6.1f}"
+                f"  dac {result['dac_even']:3d}/{result['dac_odd']:3d}->{result['dac']:3d}"
+                f"  trims {result['trime']:2d} {result['trimo']:2d}  flag {result['offset_flag']}"
+                f"  sat {result['trim_saturated']}  residual {left:5.2f} LSB"
+                f"  {'within' if within else 'beyond'}{'  FLAG WRONG' if wrong_flag else ''}"
+                f"  {result['cycles']} words")
+        if case.get("bursts"):
+            errors = word_errors(result)
+            words += errors
+            idle = result["record"]["idle"]
+            falls = [cycle for cycle in range(1, len(idle)) if idle[cycle - 1] and not idle[cycle]]
+            awake = (f"idle falls {result['guard_cycles'][0] - falls[0]} words before the guard" if falls
+                     else "idle disabled")
+            text += f"  slip {result['slip_found']}  {awake}  word errors {errors} of {BURST_WORDS}"
+        lines.append(text)
+    return lines, {"cal_residual_lsb": residual, "word_errors": words, "flag_errors": flag_errors}, failed
+
+
+# ---- the lane bench's call --------------------------------------------------------------------------
+
+def lane_record(parameters, offsets, folder, por_late_bits=8, rate=10, idle_enable=False, seed=1):
+    """hb_ctrl on the lane model over the transistor lane's timeline, as a JSON-able dict.
+
+    POR is released por_late_bits off the model's 16-bit grid. hb_ctrl calibrates at dark, holds the dark reference
+    for one word, and takes two bursts of 400 then 80 mVpp, each strobed 3 words ahead of its guard, with the second
+    guard right after the first burst's last data word. The run ends some words after the second burst.
+
+    Returned keys:
+      dac, trime, trimo, dac_even, dac_odd, offset_flag, trim_saturated: the final codes and flags.
+      cycles: for every WCLK rising edge from the first after POR (index 0), the lane-side outputs registered at that
+          edge (pdrstreq, pdholdreq, slip, idle, half, dac, trime, trimo), each a list.
+      edge_bits: the model bit at which each of those edges comes, on the same grid as guard_bits.
+      calibration_end: the edge that registers the dark hold request. The edge before it registers the final codes
+          with the last reset request, so a replay from calibration_end - 1 starts with the detectors in reset.
+      guard_cycles: the edge at which each burst's guard word starts on hb_ctrl's own count.
+      guard_bits: the model bit at which each burst's guard is placed on the pad.
+      slip_found: the word former's slip in bits. word_errors: errored data words of both bursts on the model.
+    idle_enable leaves IDLE low all run when False (the lane bench runs awake).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters_file = folder / "lane_model.json"
+    model.save_parameters(parameters, parameters_file, offsets)
+    case = {"name": "lane", "pad_mv": offsets.pad_mv, "even_mv": offsets.even_mv, "odd_mv": offsets.odd_mv,
+            "bursts": True, "por_bit": por_late_bits, "rate": rate, "half": int(rate == 5),
+            "idle_enable": int(idle_enable), "seed": seed}
+    result = run_cases(parameters_file, [case], folder)[0]
+    if "error" in result:
+        raise LogicError(f"lane record: {result['error']}")
+    keys = ("dac", "trime", "trimo", "dac_even", "dac_odd", "offset_flag", "trim_saturated", "calibration_end",
+            "guard_cycles", "guard_bits", "slip_found")
+    record = {key: result[key] for key in keys}
+    record["cycles"] = result["record"]
+    record["edge_bits"] = result["edge_bits"]
+    record["word_errors"] = word_errors(result)
+    return record
+
+
+# ---- main -------------------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hohen_burst.logic")
+    parser.add_argument("--model", default=str(MODEL_FILE), help="model parameter file with offsets")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--rtl", default=str(RTL))
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or ROOT / "build" / "logic")
+
+    try:
+        parameters = model.load_parameters(arguments.model)
+        offsets = model.load_offsets(arguments.model)
+        chosen = cases(parameters, offsets)
+        results = run_cases(Path(arguments.model).resolve(), chosen, folder / "cases", arguments.rtl)
+        reset = reset_test(folder / "reset", arguments.rtl)
+    except (model.ModelError, LogicError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    lines, found, failed = figures(parameters, chosen, results)
+    for line in lines:
+        print(line)
+    print(f"reset test: {reset['unknown_bits']} output bits unknown with POR asserted and WCLK parked high")
+    print(f"cal_residual_lsb = {found['cal_residual_lsb']:.3f}")
+    print(f"word_errors = {found['word_errors']}")
+    print(f"flag_errors = {found['flag_errors']}")
+    print(f"reset_unknown_bits = {reset['unknown_bits']}")
+    if failed:
+        print(f"logic: {len(failed)} cases did not run", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+// ---------------------------------------------------------------------------
+// hb_word_former.sv  16-bit words from the demux, slip search
+// ---------------------------------------------------------------------------
+module hb_word_former
+  import hb_pkg::*;
+(
+  input  logic        wclk,
+  input  logic        por,
+  input  logic [7:0]  de_i,
+  input  logic [7:0]  dodd_i,
+  input  word_kind_e  kind_i,
+  input  logic        first_data_i,
+  input  logic        quiet_i,
+  input  logic        relock_i,
+  output logic [15:0] word_o,
+  output logic        valid_o,
+  output logic        slip_o,
+  output logic        locked_o,
+  output logic [3:0]  slip_found_o
+);
+
+  logic [15:0] prev_d, prev_q, older_d, older_q;
+  logic        data_d, data_q, first_d, first_q;
+  logic        locked_d, locked_q;
+  logic [3:0]  found_d, found_q;
+  logic [3:0]  offset_d, offset_q;
+  logic [2:0]  pending_d, pending_q;
+  logic        slip_d, slip_q, slipped_d, slipped_q;
+  logic [15:0] word_d, word_q;
+  logic        valid_d, valid_q;
+
+  // stream bit 2i from the even slicer, 2i + 1 from the odd one
+  logic [15:0] incoming;
+  always_comb begin
+    for (int i = 0; i < 8; i++) begin
+      incoming[2 * i]     = de_i[i];
+      incoming[2 * i + 1] = dodd_i[i];
+    end
+  end
+
+  // search over the last three words, lowest slip first
+  logic [47:0] window;
+  logic        match;
+  logic [3:0]  match_slip;
+  assign window = {incoming, prev_q, older_q};
+
+  always_comb begin
+    match      = 1'b0;
+    match_slip = '0;
+    for (int s = 15; s >= 0; s--) begin
+      if (window[s +: 32] == LockPattern) begin
+        match      = 1'b1;
+        match_slip = 4'(s);
+      end
+    end
+  end
+
+  always_comb begin
+    logic        found;
+    logic [3:0]  offset;
+    logic [31:0] pair;
+
+    found  = first_q && !locked_q && match;
+    offset = found ? match_slip : offset_q;
+    pair   = {incoming, prev_q};
+
+    older_d   = prev_q;
+    prev_d    = incoming;
+    data_d    = (kind_i == WordData);
+    first_d   = first_data_i;
+    word_d    = pair[offset +: 16];
+    valid_d   = data_q && (locked_q || found);
+    locked_d  = relock_i ? 1'b0 : (locked_q || found);
+    found_d   = found ? match_slip : found_q;
+    slipped_d = slip_q;
+
+    // A SLIP makes the next divider word 18 bits long, and 2 bits around it are never read. It is raised only
+    // when neither this word nor the next carries data, and the words read from two edges later on start
+    // 2 bits further on.
+    offset_d  = found ? match_slip : (slipped_q ? offset_q - 4'd2 : offset_q);
+    slip_d    = (pending_q != 3'd0) && quiet_i && !found;
+    pending_d = found ? match_slip[3:1] : (slip_d ? pending_q - 3'd1 : pending_q);
+  end
+
+  always_ff @(posedge wclk or posedge por) begin
+    if (por) begin
+      prev_q    <= '0;
+      older_q   <= '0;
+      data_q    <= 1'b0;
+      first_q   <= 1'b0;
+      locked_q  <= 1'b0;
+      found_q   <= '0;
+      offset_q  <= '0;
+      pending_q <= '0;
+      slip_q    <= 1'b0;
+      slipped_q <= 1'b0;
+      word_q    <= '0;
+      valid_q   <= 1'b0;
+    end else begin
+      prev_q    <= prev_d;
+      older_q   <= older_d;
+      data_q    <= data_d;
+      first_q   <= first_d;
+      locked_q  <= locked_d;
+      found_q   <= found_d;
+      offset_q  <= offset_d;
+      pending_q <= pending_d;
+      slip_q    <= slip_d;
+      slipped_q <= slipped_d;
+      word_q    <= word_d;
+      valid_q   <= valid_d;
+    end
+  end
+
+  assign word_o       = word_q;
+  assign valid_o      = valid_q;
+  assign slip_o       = slip_q;
+  assign locked_o     = locked_q;
+  assign slip_found_o = found_q;
+
+endmodule

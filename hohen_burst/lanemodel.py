@@ -112,15 +112,16 @@ class LaneModel:
     def edge(self, outputs):
         """Take the outputs registered at the latest edge, and return the bits to the next edge and the word read there.
 
-        A request registered at edge k acts in word k + 1: PDRSTREQ resets the detectors over its bits 2 to 13,
-        PDHOLDREQ holds them from its start until the next reset window, and SLIP makes it 18 bits long. A code
-        registered at edge k reaches the slicers 4 bits before edge k + 1.
+        A request registered at edge k acts in word k + 1: PDRSTREQ resets the detectors over its bits 2 to 13 and
+        PDHOLDREQ holds them from its start until the next reset window. SLIP delays word k + 1 by 2 bits, as the
+        divider swallows one bench clock period at the end of word k, so word k is 18 bits long. A code registered at
+        edge k reaches the slicers 4 bits before edge k + 1.
         """
         index = len(self.registered)
         self.registered.append(outputs)
         previous = self.registered[index - 1] if index else Requests()
         now = self.edges[index]
-        following = now + WORD_BITS + (SLIP_BITS if previous.slip else 0)
+        following = now + WORD_BITS + (SLIP_BITS if outputs.slip else 0)
         self.edges.append(following)
         self._grow(following + 4 * WORD_BITS)
 

@@ -202,12 +202,13 @@ def figures(parameters, chosen, results):
 
 # ---- the lane bench's call --------------------------------------------------------------------------
 
-def lane_record(parameters, offsets, folder, por_late_bits=8, rate=10, idle_enable=False, seed=1):
+def lane_record(parameters, offsets, folder, por_late_bits=8, rate=10, idle_enable=False, seed=1, burst_gap=0):
     """hb_ctrl on the lane model over the transistor lane's timeline, as a JSON-able dict.
 
     POR is released por_late_bits off the model's 16-bit grid. hb_ctrl calibrates at dark, holds the dark reference
-    for one word, and takes two bursts of 400 then 80 mVpp, each strobed 3 words ahead of its guard, with the second
-    guard right after the first burst's last data word. The run ends some words after the second burst.
+    for one word, and takes two bursts of 400 then 80 mVpp, each strobed 3 words ahead of its guard, with burst_gap
+    dark words between the first burst's last data word and the second guard. The run ends some words after the second
+    burst.
 
     Returned keys:
       dac, trime, trimo, dac_even, dac_odd, offset_flag, trim_saturated: the final codes and flags.
@@ -227,7 +228,7 @@ def lane_record(parameters, offsets, folder, por_late_bits=8, rate=10, idle_enab
     model.save_parameters(parameters, parameters_file, offsets)
     case = {"name": "lane", "pad_mv": offsets.pad_mv, "even_mv": offsets.even_mv, "odd_mv": offsets.odd_mv,
             "bursts": True, "por_bit": por_late_bits, "rate": rate, "half": int(rate == 5),
-            "idle_enable": int(idle_enable), "seed": seed}
+            "idle_enable": int(idle_enable), "seed": seed, "burst_gap": burst_gap}
     result = run_cases(parameters_file, [case], folder)[0]
     if "error" in result:
         raise LogicError(f"lane record: {result['error']}")

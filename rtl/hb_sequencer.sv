@@ -129,7 +129,9 @@ module hb_sequencer
   assign idle_o       = idle_q;
   assign kind_o       = kind_q;
   assign first_data_o = first_data_q;
-  assign quiet_o      = (kind_d != WordPreamble) && (kind_d != WordData);
+  // A SLIP drops the first 2 bits after its edge, which belong to the word before or to this one, whatever the slip.
+  assign quiet_o      = (kind_d != WordPreamble) && (kind_d != WordData) &&
+                        (kind_q != WordPreamble) && (kind_q != WordData);
   assign timeouts_o   = timeouts_q;
 
 endmodule

@@ -110,7 +110,7 @@ async def run_case(dut, parameters, case):
             calibration_end = cycle - 1
             if case.get("bursts"):
                 first = cycle + 4
-                strobes = [first, first + 4]
+                strobes = [first, first + 4 + case.get("burst_gap", 0)]
                 guards = [strobe + lead for strobe in strobes]
                 found["guard_cycles"] = guards
                 last_cycle = guards[1] + TAIL_WORDS

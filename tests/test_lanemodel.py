@@ -59,12 +59,12 @@ def test_code_reaches_the_last_two_decisions_of_each_slicer(quiet):
     assert even == [0] * 6 + [1] * 2 and odd == [0] * 6 + [1] * 2
 
 
-def test_slip_lengthens_the_next_word(quiet):
+def test_slip_lengthens_its_own_word(quiet):
     lane = LaneModel(quiet, model.Offsets(0.0, 0.0, 0.0), por_bit=8)
     lane.start()
     periods = [lane.edge(Requests(slip=slip))[0] for slip in (1, 0, 0)]
     assert lane.edges[0] == 24
-    assert periods == [16, 18, 16]
+    assert periods == [18, 16, 16]
 
 
 def test_reset_window_and_hold(quiet):

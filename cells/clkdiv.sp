@@ -34,12 +34,41 @@ Nn2    Y    B    VSS  VSS  nmos_lvt l=20n nfin=2  $ single pull-down path
 Nn3    Y    C    VSS  VSS  nmos_lvt l=20n nfin=2  $ single pull-down path
 .ends clkdiv_nor3
 
+* static master-slave flop on CKT falling, cleared while PORN is low
+* The master output is a NAND with PORN so that a cleared flop stays clear
+* until the first sampling edge, which comes a word after POR falls.
+.subckt clkdiv_reqff D Q CKT CKC PORN VDD VSS
+
+* master, open with CKT high
+Nm_tn   xm   CKT  D    VSS  nmos_lvt l=20n nfin=1  $ request pin load
+Nm_tp   xm   CKC  D    VDD  pmos_lvt l=20n nfin=1  $ request pin load
+Nm_p1   ym   xm   VDD  VDD  pmos_lvt l=20n nfin=1  $ slave and keeper
+Nm_p2   ym   PORN VDD  VDD  pmos_lvt l=20n nfin=1  $ clears the flop
+Nm_n1   ym   xm   mn   VSS  nmos_lvt l=20n nfin=2  $ series pair
+Nm_n2   mn   PORN VSS  VSS  nmos_lvt l=20n nfin=2  $ series pair
+Nmk_p1  mkp  ym   VDD  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nmk_p2  xm   CKT  mkp  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nmk_n2  xm   CKC  mkn  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+Nmk_n1  mkn  ym   VSS  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+
+* slave, open with CKT low
+Ns_tn   xs   CKC  ym   VSS  nmos_lvt l=20n nfin=1  $ one output gate
+Ns_tp   xs   CKT  ym   VDD  pmos_lvt l=20n nfin=1  $ one output gate
+Ns_p    Q    xs   VDD  VDD  pmos_lvt l=20n nfin=2  $ window or hold gate
+Ns_n    Q    xs   VSS  VSS  nmos_lvt l=20n nfin=2  $ window or hold gate
+Nsk_p1  skp  Q    VDD  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nsk_p2  xs   CKC  skp  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nsk_n2  xs   CKT  skn  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+Nsk_n1  skn  Q    VSS  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+.ends clkdiv_reqff
+
 * ===========================================================================
 * divider
 * ===========================================================================
-* The flops are dynamic C2MOS pairs without keepers, which is safe because
-* every node is rewritten each 100 ps. Each master is a clocked gate that
-* forms the inverted next state, and porn low forces that state to zero.
+* The counter and window flops are dynamic C2MOS pairs without keepers, which
+* is safe because the divider clock never stops and every node is rewritten
+* each 100 ps. Each master is a clocked gate that forms the inverted next
+* state, and porn low forces that state to zero.
 .subckt clkdiv CK POR PDRSTREQ PDHOLDREQ SLIP WCLK LDCK PDRST PDHOLD VDD VSS
 
 * clock phases
@@ -118,23 +147,33 @@ Nmw_b0  mwn3   j2    mwn4 VSS  nmos_lvt l=20n nfin=2 $ five deep, a full period 
 Nmw_d0  mwn4   j3n   VSS  VSS  nmos_lvt l=20n nfin=2 $ five deep, a full period to settle
 Xsw     mw     swallow clk clkb VDD VSS  clkdiv_cinv
 
-* reset window, phases 1 to 6
+* request registers, sampled at the end of phase 6
+* j2 falls once a word, at the start of phase 7, so a request raised at a WCLK
+* edge has until 1.4 ns after that edge to settle and is kept for the whole
+* next word. Both registers are static because they hold for a word.
+Nj2a_p  j2n    j2    VDD  VDD  pmos_lvt l=20n nfin=1 $ light load on the LDCK path
+Nj2a_n  j2n    j2    VSS  VSS  nmos_lvt l=20n nfin=1 $ light load on the LDCK path
+Nj2b_p  j2t    j2n   VDD  VDD  pmos_lvt l=20n nfin=2 $ two request flops
+Nj2b_n  j2t    j2n   VSS  VSS  nmos_lvt l=20n nfin=2 $ two request flops
+Xrq     PDRSTREQ  rstq   j2t  j2n  porn VDD VSS  clkdiv_reqff
+Xhq     PDHOLDREQ holdq  j2t  j2n  porn VDD VSS  clkdiv_reqff
+
+* reset window, phases 1 to 6 of the word after the request
 Nmr_c1  mr     clk   mrp1 VDD  pmos_lvt l=20n nfin=2 $ master clock, CK low
 Nmr_r1  mrp1   porn  VDD  VDD  pmos_lvt l=20n nfin=2 $ reset pull-up
-Nmr_a1  mrp1   PDRSTREQ VDD VDD pmos_lvt l=20n nfin=2 $ single pull-up
+Nmr_a1  mrp1   rstq  VDD  VDD  pmos_lvt l=20n nfin=2 $ single pull-up
 Nmr_b1  mrp1   j3n   mrp2 VDD  pmos_lvt l=20n nfin=2 $ series pair
 Nmr_d1  mrp2   j1    VDD  VDD  pmos_lvt l=20n nfin=2 $ series pair
 Nmr_c0  mr     clkb  mrn1 VSS  nmos_lvt l=20n nfin=2 $ master clock, CK low
 Nmr_r0  mrn1   porn  mrn2 VSS  nmos_lvt l=20n nfin=2 $ four deep, a full period to settle
-Nmr_a0  mrn2   PDRSTREQ mrn3 VSS nmos_lvt l=20n nfin=2 $ four deep, a full period to settle
+Nmr_a0  mrn2   rstq  mrn3 VSS  nmos_lvt l=20n nfin=2 $ four deep, a full period to settle
 Nmr_b0  mrn3   j3n   VSS  VSS  nmos_lvt l=20n nfin=2 $ parallel pair
 Nmr_d0  mrn3   j1    VSS  VSS  nmos_lvt l=20n nfin=2 $ parallel pair
 Xsr     mr     rst   clk  clkb VDD VSS  clkdiv_cinv
 
-* hold latch, set in phase 0, cleared by the reset window
-* The set input is combinational so that PDHOLD rises inside phase 0 even
-* though PDHOLDREQ arrives only after the WCLK edge.
-Xhl1   PDHOLDREQ j0n j3n hold holdb VDD VSS  clkdiv_aoi31
+* hold latch, set in phase 0 of the word after the request, cleared by the
+* reset window
+Xhl1   holdq j0n j3n hold holdb VDD VSS  clkdiv_aoi31
 Xhl2   rst porq holdb  hold           VDD VSS  clkdiv_nor3
 
 * output drivers
@@ -144,18 +183,12 @@ Nwc1_n2 wclkb  j3n   wc1n VSS  nmos_lvt l=20n nfin=1 $ stacked predriver, WCLK a
 Nwc1_n1 wc1n   j3n   VSS  VSS  nmos_lvt l=20n nfin=1 $ stacked predriver, WCLK at CK + 45 ps
 Nwc2_p  WCLK   wclkb VDD  VDD  pmos_lvt l=20n nfin=6 $ word logic clock load
 Nwc2_n  WCLK   wclkb VSS  VSS  nmos_lvt l=20n nfin=6 $ word logic clock load
-* LDCK is delayed by two extra stages to about 55 ps after CK. That centers
-* it between the sampling edges of the even (CKE) and odd (CKO) demux.
-Nld1_p1 ld1p   j2    VDD  VDD  pmos_lvt l=20n nfin=1 $ stacked pair, slow delay stage
-Nld1_p2 ldd1   j2    ld1p VDD  pmos_lvt l=20n nfin=1 $ stacked pair, slow delay stage
-Nld1_n2 ldd1   j2    ld1n VSS  nmos_lvt l=20n nfin=1 $ stacked pair, slow delay stage
-Nld1_n1 ld1n   j2    VSS  VSS  nmos_lvt l=20n nfin=1 $ stacked pair, slow delay stage
-Nld2_p1 ld2p   ldd1  VDD  VDD  pmos_lvt l=20n nfin=1 $ stacked pair, slow delay stage
-Nld2_p2 ldd2   ldd1  ld2p VDD  pmos_lvt l=20n nfin=1 $ stacked pair, slow delay stage
-Nld2_n2 ldd2   ldd1  ld2n VSS  nmos_lvt l=20n nfin=1 $ stacked pair, slow delay stage
-Nld2_n1 ld2n   ldd1  VSS  VSS  nmos_lvt l=20n nfin=1 $ stacked pair, slow delay stage
-Nld3_p  ldckb  ldd2  VDD  VDD  pmos_lvt l=20n nfin=5 $ predriver, loads the stack
-Nld3_n  ldckb  ldd2  VSS  VSS  nmos_lvt l=20n nfin=5 $ predriver, loads the stack
+* LDCK is j2 through two plain inverters. Each demux samples it on its own CK
+* falling edge, 100 ps (even) and 200 ps (odd) after CKD rises, so LDCK must
+* change inside that first 100 ps at every corner. A slower stacked chain put
+* it 115 ps after CKD at ss with doubled wire loads, on the even edge.
+Nld3_p  ldckb  j2    VDD  VDD  pmos_lvt l=20n nfin=2 $ predriver
+Nld3_n  ldckb  j2    VSS  VSS  nmos_lvt l=20n nfin=2 $ predriver
 Nld4_p  LDCK   ldckb VDD  VDD  pmos_lvt l=20n nfin=4 $ two demux inputs and wire
 Nld4_n  LDCK   ldckb VSS  VSS  nmos_lvt l=20n nfin=4 $ two demux inputs and wire
 Npr1_p1 pr1p   rst   VDD  VDD  pmos_lvt l=20n nfin=2 $ stacked predriver, sets PDRST delay

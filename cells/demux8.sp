@@ -1,102 +1,143 @@
 * ---------------------------------------------------------------------------
-* demux8.sp  1:8 CMOS deserializer with word output register
+* demux8.sp  1:8 static capture-latch deserializer
 * ---------------------------------------------------------------------------
 
 * ===========================================================================
-* dynamic C2MOS flip-flop
+* latches
 * ===========================================================================
-* Captures D on CKT falling. Neither node has a keeper because both are
-* rewritten every clock period.
-.subckt demux8_stage D Q CKT CKC VDD VSS
+* transmission-gate latch, inverting, open with EN high
+.subckt demux8_latch D QB EN ENB VDD VSS
+Nt_n   x    EN   D    VSS  nmos_lvt l=20n nfin=1  $ one open latch on the input net
+Nt_p   x    ENB  D    VDD  pmos_lvt l=20n nfin=1  $ one open latch on the input net
+Nq_p   QB   x    VDD  VDD  pmos_lvt l=20n nfin=2  $ next latch, keeper and output load
+Nq_n   QB   x    VSS  VSS  nmos_lvt l=20n nfin=2  $ next latch, keeper and output load
+Nk_p1  kp   QB   VDD  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nk_p2  x    EN   kp   VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nk_n2  x    ENB  kn   VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+Nk_n1  kn   QB   VSS  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+.ends demux8_latch
 
-* master
-Nm_p1  mp   D    VDD  VDD  pmos_lvt l=20n nfin=2  $ light load on the driving node
-Nm_p2  m    CKC  mp   VDD  pmos_lvt l=20n nfin=2  $ writes master in 15 ps
-Nm_n2  m    CKT  mn   VSS  nmos_lvt l=20n nfin=2  $ writes master in 15 ps
-Nm_n1  mn   D    VSS  VSS  nmos_lvt l=20n nfin=2  $ light load on the driving node
-
-* slave
-Ns_p1  sp   m    VDD  VDD  pmos_lvt l=20n nfin=2  $ drives two stage inputs
-Ns_p2  Q    CKT  sp   VDD  pmos_lvt l=20n nfin=2  $ drives two stage inputs
-Ns_n2  Q    CKC  sn   VSS  nmos_lvt l=20n nfin=2  $ drives two stage inputs
-Ns_n1  sn   m    VSS  VSS  nmos_lvt l=20n nfin=2  $ drives two stage inputs
-
-.ends demux8_stage
-
-* ===========================================================================
-* static output latch
-* ===========================================================================
+* clocked-inverter latch, non-inverting, open with EN high
 .subckt demux8_hold D Q EN ENB VDD VSS
-
-* input, open with EN high
-Ni_p1  ip   D    VDD  VDD  pmos_lvt l=20n nfin=2  $ writes inside the load pulse
-Ni_p2  n    ENB  ip   VDD  pmos_lvt l=20n nfin=2  $ writes inside the load pulse
-Ni_n2  n    EN   in   VSS  nmos_lvt l=20n nfin=2  $ writes inside the load pulse
-Ni_n1  in   D    VSS  VSS  nmos_lvt l=20n nfin=2  $ writes inside the load pulse
-
-* output and keeper
-Nq_p   Q    n    VDD  VDD  pmos_lvt l=20n nfin=3  $ output edge near 10 ps into 1 fF
-Nq_n   Q    n    VSS  VSS  nmos_lvt l=20n nfin=3  $ output edge near 10 ps into 1 fF
-Nk_p1  kp   Q    VDD  VDD  pmos_lvt l=20n nfin=1  $ holds the word for 1.6 ns
-Nk_p2  n    EN   kp   VDD  pmos_lvt l=20n nfin=1  $ keeper closed with EN low
-Nk_n2  n    ENB  kn   VSS  nmos_lvt l=20n nfin=1  $ keeper closed with EN low
-Nk_n1  kn   Q    VSS  VSS  nmos_lvt l=20n nfin=1  $ holds the word for 1.6 ns
-
+Ni_p1  ip   D    VDD  VDD  pmos_lvt l=20n nfin=1  $ gate load only on the capture latch
+Ni_p2  n    ENB  ip   VDD  pmos_lvt l=20n nfin=1  $ writes in well under a period
+Ni_n2  n    EN   in   VSS  nmos_lvt l=20n nfin=1  $ writes in well under a period
+Ni_n1  in   D    VSS  VSS  nmos_lvt l=20n nfin=1  $ gate load only on the capture latch
+Nq_p   Q    n    VDD  VDD  pmos_lvt l=20n nfin=1  $ one output latch
+Nq_n   Q    n    VSS  VSS  nmos_lvt l=20n nfin=1  $ one output latch
+Nk_p1  kp   Q    VDD  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nk_p2  n    EN   kp   VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nk_n2  n    ENB  kn   VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+Nk_n1  kn   Q    VSS  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
 .ends demux8_hold
+
+* ===========================================================================
+* phase register
+* ===========================================================================
+* master-slave flop on CK falling, QN taken from the slave storage node
+.subckt demux8_flop D Q QN CKT CKC VDD VSS
+
+* master, open with CK high
+Nm_tn  xm   CKT  D    VSS  nmos_lvt l=20n nfin=1  $ LDCK or one flop output
+Nm_tp  xm   CKC  D    VDD  pmos_lvt l=20n nfin=1  $ LDCK or one flop output
+Nm_p   ym   xm   VDD  VDD  pmos_lvt l=20n nfin=2  $ slave gate and keeper
+Nm_n   ym   xm   VSS  VSS  nmos_lvt l=20n nfin=2  $ slave gate and keeper
+Nmk_p1 mkp  ym   VDD  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nmk_p2 xm   CKT  mkp  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nmk_n2 xm   CKC  mkn  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+Nmk_n1 mkn  ym   VSS  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+
+* slave, open with CK low
+Ns_tn  QN   CKC  ym   VSS  nmos_lvt l=20n nfin=2  $ QN also drives two decode gates
+Ns_tp  QN   CKT  ym   VDD  pmos_lvt l=20n nfin=2  $ QN also drives two decode gates
+Ns_p   Q    QN   VDD  VDD  pmos_lvt l=20n nfin=2  $ next flop and two decode gates
+Ns_n   Q    QN   VSS  VSS  nmos_lvt l=20n nfin=2  $ next flop and two decode gates
+Nsk_p1 skp  Q    VDD  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nsk_p2 QN   CKC  skp  VDD  pmos_lvt l=20n nfin=1  $ keeper, off while open
+Nsk_n2 QN   CKT  skn  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+Nsk_n1 skn  Q    VSS  VSS  nmos_lvt l=20n nfin=1  $ keeper, off while open
+
+.ends demux8_flop
+
+* phase enable, EN = A and B
+.subckt demux8_decode A B EN ENB VDD VSS
+Na_p   ENB  A    VDD  VDD  pmos_lvt l=20n nfin=1  $ drives the inverter only
+Nb_p   ENB  B    VDD  VDD  pmos_lvt l=20n nfin=1  $ drives the inverter only
+Nb_n   ENB  B    ns   VSS  nmos_lvt l=20n nfin=2  $ series pair
+Na_n   ns   A    VSS  VSS  nmos_lvt l=20n nfin=2  $ series pair
+Ne_p   EN   ENB  VDD  VDD  pmos_lvt l=20n nfin=1  $ one capture latch
+Ne_n   EN   ENB  VSS  VSS  nmos_lvt l=20n nfin=1  $ one capture latch
+.ends demux8_decode
+
+* wide phase enable for the capture latch and its eight or three followers
+.subckt demux8_decode_wide A B EN ENB VDD VSS
+Na_p   ENB  A    VDD  VDD  pmos_lvt l=20n nfin=2  $ nine latches on ENB
+Nb_p   ENB  B    VDD  VDD  pmos_lvt l=20n nfin=2  $ nine latches on ENB
+Nb_n   ENB  B    ns   VSS  nmos_lvt l=20n nfin=3  $ series pair
+Na_n   ns   A    VSS  VSS  nmos_lvt l=20n nfin=3  $ series pair
+Ne_p   EN   ENB  VDD  VDD  pmos_lvt l=20n nfin=3  $ nine latches on EN
+Ne_n   EN   ENB  VSS  VSS  nmos_lvt l=20n nfin=3  $ nine latches on EN
+.ends demux8_decode_wide
 
 * ===========================================================================
 * deserializer
 * ===========================================================================
+* LDCK is shifted through four flops on CK falling, which gives a Johnson
+* sequence of eight states locked to the word clock. Each state opens one
+* capture latch for a whole CK period, and that latch closes half a period
+* after the slicer's edge, in the middle of its bit.
 .subckt demux8 D CK LDCK Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VDD VSS
 
 * clock phases
 Nck_p  ckb  CK   VDD  VDD  pmos_lvt l=20n nfin=4  $ CK pin load, as slicer fanout allows
 Nck_n  ckb  CK   VSS  VSS  nmos_lvt l=20n nfin=4  $ CK pin load, as slicer fanout allows
-Nckd_p ckd  ckb  VDD  VDD  pmos_lvt l=20n nfin=4  $ nine flop clocks
-Nckd_n ckd  ckb  VSS  VSS  nmos_lvt l=20n nfin=4  $ nine flop clocks
+Nckt_p ckt  ckb  VDD  VDD  pmos_lvt l=20n nfin=3  $ four flop clocks
+Nckt_n ckt  ckb  VSS  VSS  nmos_lvt l=20n nfin=3  $ four flop clocks
 
-* shift register, clocked on CK falling
-Xs0  D   s0  ckd  ckb  VDD VSS  demux8_stage
-Xs1  s0  s1  ckd  ckb  VDD VSS  demux8_stage
-Xs2  s1  s2  ckd  ckb  VDD VSS  demux8_stage
-Xs3  s2  s3  ckd  ckb  VDD VSS  demux8_stage
-Xs4  s3  s4  ckd  ckb  VDD VSS  demux8_stage
-Xs5  s4  s5  ckd  ckb  VDD VSS  demux8_stage
-Xs6  s5  s6  ckd  ckb  VDD VSS  demux8_stage
-Xs7  s6  s7  ckd  ckb  VDD VSS  demux8_stage
+* word phase, LDCK shifted by one to four periods
+Xf0  LDCK  s0  sn0  ckt  ckb  VDD VSS  demux8_flop
+Xf1  s0    s1  sn1  ckt  ckb  VDD VSS  demux8_flop
+Xf2  s1    s2  sn2  ckt  ckb  VDD VSS  demux8_flop
+Xf3  s2    s3  sn3  ckt  ckb  VDD VSS  demux8_flop
 
-* LDCK retimed on CK rising
-* Sampling LDCK on the rising edge places the load strobe half a period away
-* from every shift, whichever clock phase this instance runs on.
-Xsync  LDCK  strobe  ckb  ckd  VDD VSS  demux8_stage
+* one-hot enables, states 1000 to 0000
+* Each Johnson step moves one flop, so every enable is glitch-free.
+Xp0  s0   sn1  en0  enb0  VDD VSS  demux8_decode_wide
+Xp1  s1   sn2  en1  enb1  VDD VSS  demux8_decode
+Xp2  s2   sn3  en2  enb2  VDD VSS  demux8_decode
+Xp3  s3   s0   en3  enb3  VDD VSS  demux8_decode
+Xp4  sn0  s1   en4  enb4  VDD VSS  demux8_decode_wide
+Xp5  sn1  s2   en5  enb5  VDD VSS  demux8_decode
+Xp6  sn2  s3   en6  enb6  VDD VSS  demux8_decode
+Xp7  sn3  sn0  en7  enb7  VDD VSS  demux8_decode
 
-* load pulse
-* The output latches open for about 40 ps after the strobe rises and close
-* well before the next shift on CK falling. Cdl sets the width.
-Ndl0_p dl0  strobe VDD  VDD  pmos_lvt l=20n nfin=1  $ light load on the strobe
-Ndl0_n dl0  strobe VSS  VSS  nmos_lvt l=20n nfin=1  $ light load on the strobe
-Ndl1_p dl1  dl0  VDD  VDD  pmos_lvt l=20n nfin=1  $ slow ramp into Cdl
-Ndl1_n dl1  dl0  VSS  VSS  nmos_lvt l=20n nfin=1  $ slow ramp into Cdl
-Cdl    dl1  VSS  {2.5f*cfac}                       $ 40 ps pulse at tt
-Ndl2_p dl2  dl1  VDD  VDD  pmos_lvt l=20n nfin=1  $ squares up the ramp
-Ndl2_n dl2  dl1  VSS  VSS  nmos_lvt l=20n nfin=1  $ squares up the ramp
-Ndl3_p dl3  dl2  VDD  VDD  pmos_lvt l=20n nfin=1  $ squares up the ramp
-Ndl3_n dl3  dl2  VSS  VSS  nmos_lvt l=20n nfin=1  $ squares up the ramp
-Nld_p1 ldp  dl0  VDD  VDD  pmos_lvt l=20n nfin=4  $ series pair, eight latch clocks
-Nld_p2 load dl3  ldp  VDD  pmos_lvt l=20n nfin=4  $ series pair, eight latch clocks
-Nld_n1 load dl0  VSS  VSS  nmos_lvt l=20n nfin=2  $ single pull-down path
-Nld_n2 load dl3  VSS  VSS  nmos_lvt l=20n nfin=2  $ single pull-down path
-Nlb_p  loadb load VDD VDD  pmos_lvt l=20n nfin=3  $ eight latch clocks
-Nlb_n  loadb load VSS VSS  nmos_lvt l=20n nfin=3  $ eight latch clocks
+* capture, bit k of the word in phase k
+Xc0  D  c0  en0  enb0  VDD VSS  demux8_latch
+Xc1  D  c1  en1  enb1  VDD VSS  demux8_latch
+Xc2  D  c2  en2  enb2  VDD VSS  demux8_latch
+Xc3  D  c3  en3  enb3  VDD VSS  demux8_latch
+Xc4  D  c4  en4  enb4  VDD VSS  demux8_latch
+Xc5  D  c5  en5  enb5  VDD VSS  demux8_latch
+Xc6  D  c6  en6  enb6  VDD VSS  demux8_latch
+Xc7  D  c7  en7  enb7  VDD VSS  demux8_latch
 
-* output register, oldest bit to Q0
-Xo0  s7  Q0  load  loadb  VDD VSS  demux8_hold
-Xo1  s6  Q1  load  loadb  VDD VSS  demux8_hold
-Xo2  s5  Q2  load  loadb  VDD VSS  demux8_hold
-Xo3  s4  Q3  load  loadb  VDD VSS  demux8_hold
-Xo4  s3  Q4  load  loadb  VDD VSS  demux8_hold
-Xo5  s2  Q5  load  loadb  VDD VSS  demux8_hold
-Xo6  s1  Q6  load  loadb  VDD VSS  demux8_hold
-Xo7  s0  Q7  load  loadb  VDD VSS  demux8_hold
+* second rank for the bits captured next to the output phase
+* The output latches open in phase 0, when capture latches 7, 0 and 1 are
+* closing, open or about to open. Those three are copied in phase 4 so that
+* every output input is settled a whole period before phase 0 and held a
+* whole period after it.
+Xh7  c7  h7  en4  enb4  VDD VSS  demux8_hold
+Xh0  c0  h0  en4  enb4  VDD VSS  demux8_hold
+Xh1  c1  h1  en4  enb4  VDD VSS  demux8_hold
+
+* output register, open in phase 0, oldest bit to Q0
+Xo0  h7  Q0  en0  enb0  VDD VSS  demux8_latch
+Xo1  h0  Q1  en0  enb0  VDD VSS  demux8_latch
+Xo2  h1  Q2  en0  enb0  VDD VSS  demux8_latch
+Xo3  c2  Q3  en0  enb0  VDD VSS  demux8_latch
+Xo4  c3  Q4  en0  enb0  VDD VSS  demux8_latch
+Xo5  c4  Q5  en0  enb0  VDD VSS  demux8_latch
+Xo6  c5  Q6  en0  enb0  VDD VSS  demux8_latch
+Xo7  c6  Q7  en0  enb0  VDD VSS  demux8_latch
 
 .ends demux8

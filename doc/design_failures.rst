@@ -35,6 +35,29 @@ The following failures were met on ``bench/blocks/detector_tb.sp``.
      - Internal nodes named ``half`` and ``hold`` were the pins HALF and PDHOLD, because ngspice
        ignores case.
      - Internal nodes renamed.
+   * - The threshold of the 80 mVpp burst after the 400 mVpp one was 3.19 % of swing at ss in the lane, while
+       the detector testbench gave 0.2 %.
+     - The testbench took its dark reference from a settled reset and had no channel, and the follower's sink
+       went into triode as its output neared 0.1 V, so the bottom tap read high.
+     - The detector testbench now runs from the TIA model through the channel with the lane's reset and hold
+       timing from zero, within 0.1 % of the lane. The signal follower has 512 fins instead of 64, which lowers
+       its Vgs and keeps the sink saturated down to an input of 0.25 V.
+   * - The averaging resistors drew 7 to 34 uA from the tap followers, which dark calibration cannot see.
+     - 5 kohm from each tap to VAVG.
+     - 10 kohm each, which halves the current.
+   * - At ss the top detector crept 15 mV past the peak, twice the bottom.
+     - The single-stage error amplifier has a gain of about 7, so the charger still conducts at balance.
+     - The top detector's first-stage mirror is 5:4, so it stops short. Both at 5:4 moved tt to -1.65 % and
+       was rejected.
+   * - At -40 C with the passives at 1.2 the front end's DC point failed at some DAC codes (144, 192).
+     - Two nodes in each detector were set only by leakage: the spare HALF capacitor node and the node between
+       the off window switch and the bleed source.
+     - The spare node is tied to VSS by a 1-fin switch while HALF is low, and the window switch sits next to
+       OUT. ss and ff at -40 C then converged at every code tried. With the top detector's 5:4 mirror, ss at -40 C
+       failed 3 of 9 codes again, which is open.
+   * - The follower testbench's bandwidth measure failed.
+     - Its 8-fin load gave bandwidths above 2 THz.
+     - The testbench loads the follower with the real subtractor.
 
 1.2 Subtractor and DAC
 ----------------------
@@ -84,6 +107,15 @@ The following failures were met on ``bench/blocks/ctle_tb.sp``, ``limamp_tb.sp``
    * - The behavioural bias view's matrix was singular.
      - An internal node named ``idle`` was the pin IDLE.
      - Node renamed.
+   * - With the passives at 0.8 the 80 mVpp eye fell to 51 mV at ss and 82 mV at ff, 105 C, 0.665 V (review
+       finding L3).
+     - Every stage's gain is gm R with gm from the fixed IBIAS and R spread by 20 %.
+     - First attempt: a constant-gm core on a resistor scaled by rfac, with the CTLE and limiter pairs moved
+       near weak inversion and the limiter loads raised to 430 ohm. The transistor lane at ss gave an eye of
+       383 mV, but in the model bench's transients, which start from the chain's operating point, VBN fell
+       from 352 to 140 mV within 3 ns and the pulse response collapsed to under 1 mV, so the core has a
+       second state or a slow drift that was not traced. The bias, CTLE and limiter were taken back to the
+       IBIAS mirror, and the finding stays open with the rows at the crossings.
 
 1.4 Slicer and clock buffer
 ---------------------------
@@ -141,6 +173,28 @@ The following failures were met on ``bench/blocks/demux8_tb.sp`` and ``clkdiv_tb
    * - The operating point of the dynamic demux and divider did not converge at ss and ff.
      - Dynamic nodes float at DC.
      - The benches start from zero (``uic``), as the lane does.
+   * - At ss with every wire load doubled all six words were wrong (review finding L2).
+     - The output register opened for a 40 ps pulse set by 2.5 fF, and the C2MOS flops had no keepers, so the
+       timing moved with the wire loads and the nodes floated while the clock was gated.
+     - A static demultiplexer: LDCK is shifted through four static flops into an 8-phase sequence locked to
+       the word, eight transmission-gate capture latches each open for a whole CK period, and the output
+       latches open in phase 0. Every latch input settles a CK period before it is read.
+   * - LDCK came 115 ps after CKD at ss with doubled wire loads, 1 ps inside the even demultiplexer's set-up.
+     - The stacked delay chain was centred for the old retiming on CKO rising.
+     - LDCK is j2 through two plain inverters: 49 ps of set-up and 51 ps of hold at ss, 23.5 ps of hold at ff.
+   * - A request had to arrive within 150 ps of WCLK at tt and 120 ps at ss (review finding L6).
+     - PDRSTREQ was sampled every CK period and the hold latch only in phase 0.
+     - Both requests go into static flops clocked at the end of phase 6 and act from the next word. Requests
+       arriving 2 to 1002 ps after WCLK gave the same windows, and the lane with 150 ps of extra request delay
+       at ss had no word error.
+   * - PDHOLD now rises at bit 1.21 of the first data word instead of 1.77, which moved the ss threshold from
+       3.19 % to 3.78 % on the earlier front end.
+     - The hold is decoded from the registered request at the start of the word.
+     - Accepted, because the front end's repairs bring the ss threshold within the row.
+   * - After the clocks are gated for idle, the first word repeats the word in flight and the next even word is
+       garbled.
+     - The capture phases restart from where the clock stopped.
+     - Words are correct from the third WCLK edge after IDLE falls; the idle bench must discard two words.
 
 1.6 Lane
 --------
@@ -179,4 +233,116 @@ The following failures were met on the lane bench (``python -m hohen_burst.lane`
      - Not traced to a node yet, but it lies in the dynamic demultiplexer: the same lane with the
        earlier static demultiplexer (24-device flops with keepers) gave no word error there, and
        stronger clock inverters in the dynamic one did not help.
-     - None yet. The row stands in ``signoff/pending``.
+     - The demultiplexer was replaced by a static one (section 1.5).
+   * - The lane's SLIP replay predicted one word too late.
+     - The lane model lengthened the word after the SLIP request, while the divider lengthens the word in which
+       it is registered.
+     - The model was corrected, and the lane bench checks every word clock edge against the record's within
+       30 ps.
+   * - A lane run with POR released 8 bits late, the logic's slips and its dark reference took 19 CPU minutes
+       at tt.
+     - Four dark words between the bursts for the SLIP requests, and a 2 ps largest time step.
+     - A 4 ps largest step: the same tt run moved its eye by 0.5 mV, its threshold by 0.03 % and its energy not
+       at all, and took 29 % less CPU time. One trailing word instead of two.
+
+1.7 Logic
+---------
+
+The following failures were met on the logic bench (``python -m hohen_burst.logic``), with hb_ctrl
+under cocotb on Icarus around the lane model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The case that needs DAC code 135 ended 1.0 step off.
+     - The final trim step chose code c + 1 when more than half of the decisions were high, which
+       is the wrong way round for a code that moves the slicer input up.
+     - c + 1 is chosen when fewer than half of the decisions are high.
+   * - A plain SAR left up to 1.4 DAC steps of residual under the model's dark noise (about
+       4 DAC steps rms at the slicer, referred to the pad).
+     - One trim step is 1.2 DAC steps at the pad, and a majority of 8 decisions cannot place a
+       code within one step under that noise.
+     - Each trim ends with a finish step that compares codes c and c + 1 over 2^final_shift
+       decisions (register 3, 1024 by default) and keeps the code nearer the trip point.
+   * - With the slicers' offsets near plus and minus 50 mV the odd trim saturated and the residual
+       was 1.39 steps.
+     - At 8 decisions a step the mean of the two DAC codes carries about 2 steps of noise, which
+       used up the trim's last step.
+     - The cases at the ends of the trim and DAC ranges program 64 decisions a step. The default of
+       8 stays, and this limit of it is recorded here.
+   * - Register writes in the first word after POR were lost.
+     - The bench raised WCLK while it was still parked high, so the first rising edge never came.
+     - WCLK falls before its first rising edge, as the divider does after POR.
+   * - With POR released 8 bits off the word grid and the bursts back to back, the slips went out
+       after the second burst, and both bursts acquired over only half the preamble.
+     - A SLIP loses 2 bits, so it may go out only where no data is, and there was no such word
+       between the bursts.
+     - The lane's timeline leaves four dark words between the bursts, one for each SLIP request.
+   * - One of four data words was lost in the two cases that slip with the bursts back to back.
+     - The lane model lengthened the word after the SLIP request, while the divider swallows its
+       clock at the end of the word in which the request is registered, so the 2 lost bits lie one
+       word earlier than the logic allowed for.
+     - The lane model lengthens the word in which SLIP is registered, and hb_ctrl sends a SLIP only
+       when both that word and the one before carry no data.
+
+1.8 Model
+---------
+
+The following failures were met on the model's own tests (``tests/test_model.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The Monte Carlo of 20,000 chips took 11 s.
+     - The Gauss-Hermite rule was rebuilt on every BER call, and each chip's sensitivity was
+       solved on its own.
+     - The rule is cached, and the sensitivity is solved at 201 levels of beta and interpolated,
+       within 2e-5 of the direct solution (a test checks 400 chips).
+   * - A parameter file without mismatch samples gave a yield that was not a number.
+     - sigma_mv was NaN and nothing stopped it.
+     - The summary refuses any parameter that is not finite and positive.
+
+1.9 Model bench
+---------------
+
+The following failures were met on the model bench (``python -m hohen_burst.blocks``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Operating points with the slicers in the deck did not converge.
+     - The slicers' output latches leave the operating point without a unique solution.
+     - Transients start from rest with the chain's dark operating point as initial condition, and settle
+       for 2 ns before they measure.
+   * - A 5 ps largest step stopped with "timestep too small" at IBIAS.
+     - Not traced.
+     - The bench's transients use a 2 ps largest step.
+   * - Adding one wire capacitor flipped the front end's DC point with the detectors in reset between
+       converging and failing.
+     - The detectors' loops in reset have their hold nodes set by a loop of high gain.
+     - A nodeset on the hold nodes and on the spare hold capacitor nodes. Mismatch samples settle in a 25 ns
+       transient from the nominal point and must move less than 0.2 mV over its last 2 ns; this matched the DC
+       point within 5 uV on two seeds.
+   * - Near its trip point a slicer's decisions depended on the ones before (0, 0, 0, 0, 1, 0, 1, 0).
+     - Kick-back on the trim filter carries over from one evaluation to the next.
+     - The search bracket keeps the whole span where the decisions disagree.
+   * - At ff, 105 C and 0.665 V trim code 0 tripped beyond 300 mV.
+     - The trim's end units leave the pair far from balance there.
+     - The trim step is taken between codes 8 and 24.
+   * - At ff the chain did not null the DAC's code 0 anywhere between 0.15 and 0.55 V at the pad.
+     - The subtractor's signal input compresses above about 0.45 V at the pad when cold, where the larger
+       signal follower puts its output 60 to 70 mV higher.
+     - The step and full scale come from the codes among 0, 64, 128, 192 and 255 that null, so the printed
+       full scale is what the chain can follow at that corner.

@@ -166,3 +166,98 @@ that shows it where the part exists.
        to the word former.
      - ``bench/blocks/clkdiv_tb.sp`` shows one SLIP (a 9-period word). The lane run with POR
        released 8 bits later waits for the word former (``lane_late_por``).
+
+4 Review of the first landed lane
+=================================
+
+The landed lane was read with its sign-off run's waveforms and null decks, run at four crossed corners
+and on other stimuli, and the coming logic, model and offset bench were worked against it. The following
+table holds the findings of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Threshold error 3.19 % at ss against 2 %. About 0.95 mV of 2.4 mV comes from the averaging
+       resistors loading the tap followers by (topb - botb)/10 kohm, which dark calibration cannot see,
+       and the rest from the detectors charging 14 and 9 mV past the pad's peaks on the first preamble
+       pulse. The detector testbench without the channel showed 0.2 %.
+     - serious
+     - A larger signal follower that stays saturated down to 0.25 V, 10 kohm averaging resistors, a
+       5:4 mirror in the top detector's error amplifier, and a detector testbench driven through the
+       channel from zero with the lane's timing.
+     - Row threshold_error at ss (lane bench); the project's row threshold_strong holds the 400 mVpp
+       burst at 2 % at every corner; ``bench/blocks/detector_tb.sp``, run outside CI.
+   * - L2
+     - The dynamic demultiplexer gave 6 of 6 words wrong at ss with doubled wire loads, with an output
+       register opened by a 40 ps RC pulse and keeperless flops that float in idle.
+     - serious
+     - A static demultiplexer: an 8-phase sequence from LDCK, capture latches open for a whole CK period,
+       output latches loaded in phase 0.
+     - Row wire_errors at every corner (lane bench with doubled wire loads).
+   * - L3
+     - Every gain is gm R with gm from a fixed current, so with the passives at 0.8 the eye fell to
+       51 mV at ss and 82 mV at ff, 105 C, 0.665 V, and rose ninefold at -40 C with the passives at
+       1.2.
+     - serious
+     - Not fixed. A constant-gm core was tried and taken back, because the model bench saw its
+       current collapse in transients from the operating point (section 1.3 of the design failures).
+     - The project's rows eye_ss_cold, eye_ff_hot_low, eye_ss_passives_low and eye_ff_passives_high
+       (model bench at each crossing), listed as unmet in ``signoff/pending``.
+   * - L4
+     - At -40 C with the passives at 1.2 the dark calibration's DC point failed at some codes.
+     - serious
+     - The two detector nodes that only leakage set are now driven: the spare hold capacitor node is
+       tied low while HALF is low, and the window switch sits next to OUT.
+     - The model bench at the crossings ss at -40 C and ff with the passives at 1.2, which stops on a DC
+       point that fails. With the top detector's 5:4 mirror, 3 of 9 codes failed again at ss and -40 C
+       in a run outside CI, which is open.
+   * - L5
+     - The lane ran on a DAC code from the bench's own search and trims at mid code.
+     - serious
+     - The lane bench measures the model's parameters and this lane's offsets on its blocks, runs
+       hb_ctrl's calibration on that model under cocotb, and loads the codes that it finds.
+     - Lane bench, which prints the codes and their source; rows lane_errors, threshold_error,
+       model_agreement.
+   * - L6
+     - Requests had to arrive within 150 ps of WCLK (120 ps at ss), less than a placed logic block's
+       clock-to-output.
+     - serious
+     - clkdiv registers both requests at the end of phase 6 and applies them from the next word; hb_ctrl
+       raises them a word earlier.
+     - ``bench/blocks/clkdiv_tb.sp`` with requests 2 to 1002 ps after WCLK, and a lane run at ss with
+       150 ps of extra request delay (``--request-delay 150e-12``, no word error), both outside CI.
+   * - L7
+     - A code written at edge n reaches the DAC after that word's first samples, so a SAR that reads the
+       next word ends at 192 where 135 is right.
+     - serious
+     - hb_ctrl throws away the first word after every code write and after IDLE falls; the lane model
+       delays decisions through the same pipeline.
+     - Logic bench cases that need codes 135 and 120; the planted fault logic_no_discard, caught by
+       logic_cal.
+   * - L8
+     - WCLK is parked high while POR holds the divider, so a synchronous reset of hb_ctrl never acts.
+     - serious
+     - POR resets every register of hb_ctrl asynchronously.
+     - Row logic_reset (Icarus reset test with WCLK parked high); a test applies a synchronous reset to a
+       copy of the RTL and checks that the reset test then finds unknown bits.
+   * - L9
+     - A strobe two words ahead of the guard leaves one word or none for a 16-bit wake.
+     - moderate
+     - The burst-start lead is a register, three words by default.
+     - The logic bench prints how many words before the guard IDLE falls (3). The idle bench is not built
+       yet (``idle_bench``).
+   * - L10
+     - An offset bench that nulls the subtractor at dark does not calibrate as hb_ctrl does, and with the
+       CTLE's offsets the input-referred sigma is near 30 mV.
+     - serious
+     - The model bench measures sigma at each corner on 20 fixed-seed samples through the limiter (29.1 mV
+       at tt on the landed cells); the DAC full scale follows it.
+     - Model bench ``sigma_mv`` and ``dac_full_scale_mv``; the offset bench that repeats hb_ctrl's steps is
+       not built yet (``offset_bench``).

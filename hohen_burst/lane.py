@@ -4,13 +4,14 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, netlist, spice
+from . import measure, model, netlist, spice
 from .stimulus import DARK, UI, WORD, WORD_BITS, burst, prbs7, source_pwl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +19,8 @@ CONFIG = ROOT / "signoff" / "hohen-burst.toml"
 LIMITS = ROOT / "signoff" / "hohen-burst.limits.toml"
 
 CLOCK_START = 100e-12
+# Largest time step of the lane's transient
+MAX_STEP = 4e-12
 POR_RELEASE = 1.0e-9
 STRONG_MVPP = 400.0
 TRIM_ZERO = 16
@@ -26,12 +29,18 @@ TRIM_ZERO = 16
 # the centre of the 80 mVpp eye and kept at every corner, because the slice has no CDR.
 DATA_PHASE = -10e-12
 
-# Words of the run, in order
-PLAN = ["start", "dark_reset", "dark_hold",
-        "guard", "preamble", "data", "data",
-        "guard", "preamble", "data", "data",
-        "flush", "flush"]
-BURSTS = (3, 7)
+# The pad's word grid lies this far off the word clock's at POR, as after a POR released 8 bits late, so the logic's
+# SLIP requests must align every run.
+LATE_POR_BITS = 8
+
+# Dark words between the bursts, in which the logic's four SLIP requests go out: a slipped period loses 2 bits,
+# which must fall where no data is.
+BURST_GAP_WORDS = 4
+
+# The demultiplexers deliver a bit about 18 bits after it reaches the pad, so the run goes on for a word and a bit
+# after the second burst's data.
+FLUSH_WORDS = 1
+FLUSH_BITS = 6
 
 
 class LaneError(RuntimeError):
@@ -147,42 +156,11 @@ def power_on_reset():
             "xpor_drv por_src por vddb 0 bench_buffer"]
 
 
-# ---- dark calibration ---------------------------------------------------------------------------
+# ---- threshold null -----------------------------------------------------------------------------
 
 def frontend_deck(setting, text, body):
     return "\n".join(["* hohen-burst frontend operating point", header(setting), text, bench_includes(),
                       f".param wirefac={setting['wirefac']}", *supplies(), *body, ".end", ""])
-
-
-def subtractor_output(setting, text, folder, name, code, extra):
-    """OUTP - OUTN of the subtractor on a DC point, frontend loaded by the CTLE."""
-    body = [*static_inputs(code_bits(code, TRIM_ZERO, TRIM_ZERO)), *extra,
-            "xbias ibias idle vbn vbp vdd 0 bias",
-            "xctle outp outn ctlp ctln vbn vbp vdd 0 ctle",
-            ".control", "op", "let offset = v(outp) - v(outn)", "print offset", ".endc"]
-    log = spice.run(frontend_deck(setting, text, body), folder, name)
-    found = spice.values(log)
-    if "offset" not in found:
-        raise LaneError(f"{name}: the operating point printed no offset")
-    return found["offset"]
-
-
-def dark_null_code(setting, text, folder):
-    """SAR over the DAC code at dark with the detectors in reset, on DC operating points."""
-    frontend = ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel",
-                "xfe pad vtt pdrst pdhold half d7 d6 d5 d4 d3 d2 d1 d0 outp outn vbn vbp vdd 0 frontend",
-                *static_inputs({"PDRST": 1, "PDHOLD": 0, "HALF": 0, "IDLE": 0})]
-    code, trials = 0, {}
-    for bit in range(7, -1, -1):
-        trial = code | (1 << bit)
-        trials[trial] = subtractor_output(setting, text, folder, f"dark_code_{trial}", trial, frontend)
-        if trials[trial] < 0:
-            code = trial
-    for candidate in (code, code + 1):
-        if 0 <= candidate <= 255 and candidate not in trials:
-            trials[candidate] = subtractor_output(setting, text, folder, f"dark_code_{candidate}", candidate, frontend)
-    best = min((abs(trials[candidate]), candidate) for candidate in (code, code + 1) if candidate in trials)[1]
-    return best, trials[best]
 
 
 def pad_null(setting, text, folder, name, top, bottom, code):
@@ -206,23 +184,88 @@ def pad_null(setting, text, folder, name, top, bottom, code):
     return measure.zero_crossing(sweep, table["offset"])
 
 
+# ---- training on the model ----------------------------------------------------------------------
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+REQUESTS = ("pdrstreq", "pdholdreq", "slip")
+
+
+class Replay:
+    """hb_ctrl's record on the model, from the last word of calibration on, mapped onto the lane's word clock.
+
+    Lane edges 0 and 1 register what hb_ctrl registered with its last reset request and its dark hold request. The
+    words in which hb_ctrl then only waits for the first strobe are left out but the last, so lane edge 2 registers the
+    first burst's reset request, and every later lane edge follows the record one for one. Pad bits are placed on the
+    model's grid, so the bits keep their places against the word clock edges.
+    """
+
+    def __init__(self, record, burst_bits=4 * WORD_BITS):
+        cycles = record["cycles"]
+        first = record["calibration_end"] - 1
+        if first < 0:
+            raise LaneError("the logic's record ends calibration before its first edge")
+        resets = [edge for edge in range(first + 2, len(cycles["pdrstreq"])) if cycles["pdrstreq"][edge]]
+        if not resets:
+            raise LaneError("the record holds no burst after calibration")
+        waiting = range(first + 2, resets[0])
+        if any(cycles[name][edge] for name in REQUESTS for edge in waiting):
+            raise LaneError("the record requests something while waiting for the first strobe")
+        self.kept = [first, first + 1, *range(resets[0], len(cycles["pdrstreq"]))]
+        skipped = WORD_BITS * len(waiting)
+        bits = [record["edge_bits"][edge] - (skipped if edge >= resets[0] else 0) for edge in self.kept]
+        self.origin = bits[0]
+        self.edge_bits = [bit - self.origin for bit in bits]
+        self.requests = {name: [int(cycles[name][edge]) for edge in self.kept] for name in REQUESTS}
+        self.guards = [int(bit) - skipped - self.origin for bit in record["guard_bits"]]
+        if len(self.guards) != 2 or self.guards[0] < 2 * WORD_BITS:
+            raise LaneError(f"the record's bursts leave no room for the dark reference: guards at {self.guards}")
+        for name in ("dac", "trime", "trimo"):
+            settled = {cycles[name][edge] for edge in self.kept}
+            if settled != {record[name]}:
+                raise LaneError(f"the record's {name} code moves after calibration: {sorted(settled)}")
+        if any(cycles["idle"][edge] for edge in self.kept):
+            raise LaneError("the record holds IDLE high after calibration; the lane runs awake")
+        self.codes = (record["dac"], record["trime"], record["trimo"])
+        self.bits = self.guards[1] + burst_bits + FLUSH_WORDS * WORD_BITS
+        self.words = next((index for index, bit in enumerate(self.edge_bits) if bit >= self.bits), None)
+        if self.words is None:
+            raise LaneError("the record is shorter than the lane run")
+
+    def periods(self):
+        """Bits of each lane word clock period, as the model's divider placed its edges."""
+        return list(np.diff(self.edge_bits[:self.words + 1]))
+
+    def dropped(self):
+        """Bits after lane edge 0 at which a period longer than a word starts, each of which loses 2 bits."""
+        return [int(self.edge_bits[index]) for index, length in enumerate(self.periods()) if length > WORD_BITS]
+
+
+def train(setting, text, folder):
+    """The model of this lane from its blocks, and hb_ctrl's codes and requests found on it."""
+    from . import blocks, logic
+
+    parameters, offsets, decks = blocks.measure_blocks(setting, text, folder / "blocks", mismatch=False)
+    record = logic.lane_record(parameters, offsets, folder / "logic", por_late_bits=LATE_POR_BITS,
+                               rate=int(setting["rate"]), burst_gap=BURST_GAP_WORDS)
+    (folder / "record.json").write_text(json.dumps(record))
+    return parameters, offsets, decks, record
+
+
 # ---- transient ----------------------------------------------------------------------------------
 
-def word_starts(wclk_edges):
-    """Pad time at which each word of the plan starts, on the bench clock's grid."""
+def grid_start(edge):
+    """Pad time of the word that opens at a word clock edge, on the bench clock's grid."""
     period = 2 * UI
-    starts = []
-    for edge in wclk_edges[:len(PLAN) + 1]:
-        clock_edge = CLOCK_START + np.floor((edge - CLOCK_START) / period) * period
-        starts.append(clock_edge + DATA_PHASE)
-    if len(starts) < len(PLAN) + 1:
-        raise LaneError("too few word clock edges in the timing run")
-    return np.array(starts)
+    return CLOCK_START + np.floor((edge - CLOCK_START) / period) * period + DATA_PHASE
 
 
 def timing_run(setting, text, folder):
-    """Word clock edges after POR. The clock buffer and divider alone give the first edges, and the rest follow on the
-    bench clock's exact period."""
+    """The first word clock edge after POR. The clock buffer and divider alone give it, and the later edges follow
+    on the bench clock's exact period and the SLIP requests."""
     body = [*supplies(), *clocks(), *power_on_reset(), *static_inputs({"IDLE": 0, "PDRSTREQ": 0, "PDHOLDREQ": 0, "SLIP": 0}),
             "xclk ckp ckn idle cke cko ckd vdd 0 clkbuf",
             "xdiv ckd por pdrstreq pdholdreq slip wclk ldck pdrst pdhold vdd 0 clkdiv",
@@ -236,37 +279,31 @@ def timing_run(setting, text, folder):
     edges = edges[edges > POR_RELEASE]
     if len(edges) < 2 or abs(edges[1] - edges[0] - WORD) > 2e-12:
         raise LaneError(f"the word clock does not run at one word a period after POR: edges {edges[:3]}")
-    return edges[0] + WORD * np.arange(len(PLAN) + 2)
+    return float(edges[0])
 
 
-def sent_bits(setting):
+def predicted_edges(first, replay):
+    return first + UI * np.array(replay.edge_bits[:replay.words + 1], dtype=float)
+
+
+def sent_bits(setting, replay):
+    """Pad bits from the start of lane word 0, DARK between bursts, and the swing of each."""
     data = prbs7(64)
-    bits, swing = [], []
-    first, second = burst(data[:32]), burst(data[32:])
-    for index, kind in enumerate(PLAN):
-        if index == BURSTS[0]:
-            bits += first
-            swing += [STRONG_MVPP / 1e3] * len(first)
-        elif index == BURSTS[1]:
-            bits += second
-            swing += [setting["weak_mvpp"] / 1e3] * len(second)
-        elif index in range(BURSTS[0] + 1, BURSTS[0] + 4) or index in range(BURSTS[1] + 1, BURSTS[1] + 4):
-            continue
-        else:
-            bits += [DARK] * WORD_BITS
-            swing += [0.0] * WORD_BITS
-    return np.array(bits), np.array(swing)
+    bits = np.full(replay.bits, DARK)
+    swing = np.zeros(replay.bits)
+    for guard, payload, level in zip(replay.guards, (data[:32], data[32:]), (STRONG_MVPP, setting["weak_mvpp"])):
+        pattern = burst(payload)
+        bits[guard:guard + len(pattern)] = pattern
+        swing[guard:guard + len(pattern)] = level / 1e3
+    return bits, swing
 
 
-def request_pwl(wclk_edges, words, lead=0):
-    """D input of a request flop: high before the edge that opens each listed word, low before the next.
-
-    lead moves every request that many words earlier."""
+def request_pwl(edges, levels):
+    """D input of a request flop: each level set half a word before the edge that registers it."""
     times, values, level = [0.0], [0.0], 0
-    for index in range(len(PLAN)):
-        wanted = 1 if index + lead in words else 0
+    for edge, wanted in zip(edges, levels):
         if wanted != level:
-            change = wclk_edges[index] - WORD / 2
+            change = edge - WORD / 2
             times += [change, change + 20e-12]
             values += [level, wanted]
             level = wanted
@@ -275,36 +312,34 @@ def request_pwl(wclk_edges, words, lead=0):
 
 SAVED = (["v(pad)", "v(wclk)"] + [f"v(de{index})" for index in range(8)] + [f"v(do{index})" for index in range(8)]
          + ["v(xlane.limp)", "v(xlane.limn)", "v(xlane.cke)", "v(xlane.cko)", "v(xlane.xfe.top)", "v(xlane.xfe.bot)",
-            "v(xlane.pdrst)", "v(xlane.pdhold)", "i(vlane)"])
+            "v(xlane.pdrst)", "v(xlane.pdhold)", "v(slip)", "i(vlane)"])
 
 PINS = ("pad vtt ckp ckn ibias por pdrstreq pdholdreq slip idle half d7 d6 d5 d4 d3 d2 d1 d0 te4 te3 te2 te1 te0 "
         "to4 to3 to2 to1 to0 de7 de6 de5 de4 de3 de2 de1 de0 do7 do6 do5 do4 do3 do2 do1 do0 wclk vdd 0").split()
 
 
-def lane_deck(setting, text, code, starts, wclk_edges, lead=0, delay=0.0):
-    bits, swing = sent_bits(setting)
-    times, values = source_pwl(bits, swing, starts[0])
-    requests = {"PDRSTREQ": [PLAN.index("dark_reset"), *BURSTS],
-                "PDHOLDREQ": [PLAN.index("dark_hold"), BURSTS[0] + 2, BURSTS[1] + 2]}
+def lane_deck(setting, text, replay, start, edges, delay=0.0):
+    bits, swing = sent_bits(setting, replay)
+    times, values = source_pwl(bits, swing, start)
     body = [*supplies(), *clocks(), *power_on_reset(),
             f"Vemf emf 0 {pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
-            *static_inputs({"IDLE": 0, "HALF": 0, "SLIP": 0} | code_bits(code, TRIM_ZERO, TRIM_ZERO))]
-    for name, words in requests.items():
-        request_times, request_values = request_pwl(wclk_edges, words, lead)
-        body += [f"V{name}_d {name.lower()}_d 0 {pwl(request_times, [level * setting['vdd'] for level in request_values])}",
-                 f"x{name}_ff {name.lower()}_d wclk {name.lower()}_q vddb 0 bench_dff"]
+            *static_inputs({"IDLE": 0, "HALF": 0} | code_bits(*replay.codes))]
+    for name in REQUESTS:
+        request_times, request_values = request_pwl(edges, replay.requests[name])
+        body += [f"V{name}_d {name}_d 0 {pwl(request_times, [level * setting['vdd'] for level in request_values])}",
+                 f"x{name}_ff {name}_d wclk {name}_q vddb 0 bench_dff"]
         # extra clock-to-output of a placed request flop, as an RC on the bench side of the lane pin
         if delay > 0:
-            body += [f"R{name}_late {name.lower()}_q {name.lower()}_late {delay / (0.693 * 10e-15):.4g}",
-                     f"C{name}_late {name.lower()}_late 0 10f",
-                     f"x{name}_sq {name.lower()}_late {name.lower()} vddb 0 bench_buffer"]
+            body += [f"R{name}_late {name}_q {name}_late {delay / (0.693 * 10e-15):.4g}",
+                     f"C{name}_late {name}_late 0 10f",
+                     f"x{name}_sq {name}_late {name} vddb 0 bench_buffer"]
         else:
-            body.append(f"R{name}_wire {name.lower()}_q {name.lower()} 1")
+            body.append(f"R{name}_wire {name}_q {name} 1")
     body.append("xlane " + " ".join(PINS) + " lane")
     body += netlist.wire_lines([pin for pin in PINS if pin not in netlist.GROUND], prefix="top")
-    stop = starts[len(PLAN)]
+    stop = start + (replay.bits + FLUSH_BITS) * UI
     # The lane's latches and hold loops stall ngspice's operating point, so the run powers up from zero instead.
-    body += [f".tran 1p {stop:.4e} 0 2p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    body += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.0e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata lane.txt " + " ".join(SAVED), ".endc"]
     return "\n".join(["* hohen-burst lane, two bursts", header(setting), text, bench_includes(),
                       f".param wirefac={setting['wirefac']}", f".save {' '.join(SAVED)}", *body, ".end", ""])
@@ -312,26 +347,62 @@ def lane_deck(setting, text, code, starts, wclk_edges, lead=0, delay=0.0):
 
 # ---- figures ------------------------------------------------------------------------------------
 
-def figures(setting, table, starts, text, folder, dark_code, dark_offset):
-    vdd, time = setting["vdd"], table["time"]
-    bits, _ = sent_bits(setting)
-    start = starts[0]
-    burst_bits = [bits[word * WORD_BITS:(word + 4) * WORD_BITS] for word in BURSTS]
-    found = {"dark_null_code": dark_code, "dark_offset_mv": 1e3 * dark_offset}
+def lane_phase_eye(parameters, instants, time, pad, swing_mv, start, replay):
+    """The model's peak-distortion eye at the phase where the lane's slicers sample, for a burst of swing_mv.
 
-    # words
+    The model's pulse time is counted from PULSE_LEAD before the pad's half-height crossing, so the phase is taken
+    against the pad's own bit boundaries in the second burst's data."""
+    from . import blocks
+
+    first = start + (replay.guards[1] + 2 * WORD_BITS) * UI
+    last = start + (replay.guards[1] + 4 * WORD_BITS) * UI
+    inside = (time >= first) & (time <= last)
+    level = 0.5 * (pad[inside].max() + pad[inside].min())
+    boundaries = np.concatenate([measure.crossings(time[inside], pad[inside], level, rising=edge) for edge in (True, False)])
+    if len(boundaries) < 4:
+        raise LaneError("the second burst's data has too few pad transitions to place the sampling phase")
+    reference = boundaries[0]
+    spread = ((boundaries - reference + UI / 2) % UI) - UI / 2
+    reference += float(np.median(spread))
+    offsets = ((instants[(instants > first) & (instants < last)] - reference) % UI)
+    phase_in_bit = float(np.median(offsets))
+    time_ps, pulse_mv = parameters.pulse_time_ps, parameters.pulse_mv
+    peak = float(time_ps[np.argmax(pulse_mv)])
+    lead = 1e12 * blocks.PULSE_LEAD
+    candidates = lead + 1e12 * phase_in_bit + parameters.ui_ps * np.arange(-2, 8)
+    phase = float(candidates[np.argmin(np.abs(candidates - peak))])
+    scale = swing_mv / parameters.pulse_height_mv
+    return scale * model.inner_eye(time_ps, pulse_mv, parameters.ui_ps, phase), phase
+
+
+def figures(setting, table, start, text, folder, replay, parameters, predicted):
+    vdd, time = setting["vdd"], table["time"]
+    bits, _ = sent_bits(setting, replay)
+    burst_bits = [bits[guard:guard + 4 * WORD_BITS] for guard in replay.guards]
+    found = {}
+
+    # word clock as predicted from the SLIP requests
+    edges = measure.crossings(time, table["v(wclk)"], vdd / 2)
+    edges = edges[edges > predicted[0] - WORD / 2]
+    count = min(len(edges), replay.words)
+    if count < replay.words or np.max(np.abs(edges[:count] - predicted[:count])) > 30e-12:
+        raise LaneError(f"the word clock left the edges that the SLIP requests predict: {1e12 * edges[:count]} ps "
+                        f"against {1e12 * predicted[:count]} ps")
+    found["slip_requests"] = sum(replay.requests["slip"][:replay.words])
+
+    # words, each burst placed by the first one's alignment and the bits that the slips drop
     _, even, odd = measure.demux_words(time, table["v(wclk)"], [table[f"v(de{index})"] for index in range(8)],
                                        [table[f"v(do{index})"] for index in range(8)], vdd)
     pairing, offset, _ = measure.align(even, odd, burst_bits[0])
     stream = measure.interleave(even, odd, pairing)
     total = 0
-    for number, (word, sent) in enumerate(zip(BURSTS, burst_bits), 1):
-        errors, _ = measure.word_errors(stream, offset + (word - BURSTS[0]) * WORD_BITS, sent)
+    for number, (guard, sent) in enumerate(zip(replay.guards, burst_bits), 1):
+        lost = 2 * sum(1 for bit in replay.dropped() if replay.guards[0] + 4 * WORD_BITS <= bit < guard)
+        errors, _ = measure.word_errors(stream, offset + guard - replay.guards[0] - lost, sent)
         found[f"burst{number}_word_errors"] = errors
         total += errors
     found["word_errors"] = total
     found["data_bits"] = sum(int(np.count_nonzero(sent[2 * WORD_BITS:] != DARK)) for sent in burst_bits)
-    found["slip_bits"] = offset % WORD_BITS
 
     # eye at the slicers' sampling instants
     instants = np.sort(np.concatenate([measure.crossings(time, table[f"v(xlane.{clock})"], vdd / 2) for clock in ("cke", "cko")]))
@@ -340,11 +411,16 @@ def figures(setting, table, starts, text, folder, dark_code, dark_offset):
     values = measure.sample(time, eye_input, instants)
     latency = measure.bit_latency(instants, values, bits, start)
     index = np.floor((instants - start) / UI).astype(int) - latency
-    for number, word in enumerate(BURSTS, 1):
-        first, last = (word + 1) * WORD_BITS, (word + 4) * WORD_BITS
+    for number, guard in enumerate(replay.guards, 1):
+        first, last = guard + WORD_BITS, guard + 4 * WORD_BITS
         chosen = (index >= first) & (index < last)
         found[f"burst{number}_eye_mv"] = 1e3 * measure.inner_eye(values[chosen], bits[index[chosen]])
     found["eye_mv"] = found["burst2_eye_mv"]
+
+    # the model's eye at the same swing and phase
+    found["eye_model_mv"], found["eye_model_phase_ps"] = lane_phase_eye(
+        parameters, instants, time, table["v(pad)"], setting["weak_mvpp"], start, replay)
+    found["eye_model_error_pct"] = 100.0 * abs(found["eye_model_mv"] - found["eye_mv"]) / found["eye_mv"]
 
     # threshold against the dark reference
     pad = table["v(pad)"]
@@ -357,30 +433,35 @@ def figures(setting, table, starts, text, folder, dark_code, dark_offset):
         instant = later[0] + 300e-12
         return [float(measure.sample(time, table[f"v(xlane.xfe.{node})"], [instant])[0]) for node in ("top", "bot")]
 
-    dark_top, dark_bottom = held(starts[PLAN.index("dark_hold")] - WORD / 2)
-    dark_word = PLAN.index("dark_hold")
-    dark_level = float(np.mean(measure.sample(time, pad, np.linspace(starts[dark_word], starts[dark_word + 1], 50, endpoint=False))))
-    dark_null = pad_null(setting, text, folder, "null_dark", dark_top, dark_bottom, dark_code)
-    for number, word in enumerate(BURSTS, 1):
-        top, bottom = held(starts[word + 1])
-        preamble = np.linspace(starts[word + 1] + 4 * UI, starts[word + 2], 120, endpoint=False) + 60e-12
+    dark_top, dark_bottom = held(start)
+    if hold_edges[0] > start + replay.guards[0] * UI:
+        raise LaneError("the dark reference hold comes after the first guard")
+    dark_window = np.linspace(hold_edges[0] + 50e-12, start + replay.guards[0] * UI, 50)
+    dark_level = float(np.mean(measure.sample(time, pad, dark_window)))
+    dark_null = pad_null(setting, text, folder, "null_dark", dark_top, dark_bottom, replay.codes[0])
+    for number, guard in enumerate(replay.guards, 1):
+        preamble_start = start + (guard + WORD_BITS) * UI
+        data_start = preamble_start + WORD
+        top, bottom = held(preamble_start)
+        preamble = np.linspace(preamble_start + 4 * UI, data_start, 120, endpoint=False) + 60e-12
         mid = float(np.mean(measure.sample(time, pad, preamble)))
-        data = measure.sample(time, pad, np.linspace(starts[word + 2], starts[word + 4], 640, endpoint=False))
+        data = measure.sample(time, pad, np.linspace(data_start, data_start + 2 * WORD, 640, endpoint=False))
         swing = float(data.max() - data.min())
-        null = pad_null(setting, text, folder, f"null_burst{number}", top, bottom, dark_code)
+        null = pad_null(setting, text, folder, f"null_burst{number}", top, bottom, replay.codes[0])
         found[f"burst{number}_vth_error_pct"] = measure.threshold_error_pct(null, mid, dark_null, dark_level, swing)
         found[f"burst{number}_swing_mv"] = 1e3 * swing
     found["vth_error_pct"] = found["burst2_vth_error_pct"]
 
     # energy over both bursts' data
-    windows = [(starts[word + 2], starts[word + 4]) for word in BURSTS]
+    windows = [(start + (guard + 2 * WORD_BITS) * UI, start + (guard + 4 * WORD_BITS) * UI) for guard in replay.guards]
     found["energy_pj_bit"] = 1e12 * measure.energy_per_bit(time, table["i(vlane)"], vdd, windows, found["data_bits"])
     return found
 
 
-ORDER = ["word_errors", "data_bits", "eye_mv", "vth_error_pct", "energy_pj_bit", "dark_null_code", "dark_offset_mv",
-         "slip_bits", "burst1_word_errors", "burst2_word_errors", "burst1_eye_mv", "burst2_eye_mv",
-         "burst1_vth_error_pct", "burst2_vth_error_pct", "burst1_swing_mv", "burst2_swing_mv"]
+ORDER = ["word_errors", "data_bits", "eye_mv", "vth_error_pct", "energy_pj_bit", "eye_model_error_pct", "eye_model_mv",
+         "eye_model_phase_ps", "dac_code", "trim_even_code", "trim_odd_code", "offset_flag", "slip_found", "slip_requests",
+         "model_word_errors", "burst1_word_errors", "burst2_word_errors", "burst1_eye_mv", "burst2_eye_mv",
+         "burst1_vth_error_pct", "burst2_vth_error_pct", "burst1_swing_mv", "burst2_swing_mv", "cpu_s"]
 
 
 def main(argv=None):
@@ -389,18 +470,18 @@ def main(argv=None):
     parser.add_argument("--wire", type=float, default=1.0)
     parser.add_argument("--weak", type=float, default=80.0)
     parser.add_argument("--rate", type=float, default=10.0)
-    parser.add_argument("--behavioural", action="store_true", help="behavioural views, never for sign-off")
     parser.add_argument("--folder")
+    parser.add_argument("--behavioural", action="store_true", help="behavioural views, never for sign-off")
     parser.add_argument("--cells", help="a folder of trial cells, never for sign-off")
-    parser.add_argument("--request-lead", type=int, default=0, help="words by which every request comes earlier")
-    parser.add_argument("--request-delay", type=float, default=0.0, help="extra request delay in seconds")
+    parser.add_argument("--request-delay", type=float, default=0.0,
+                        help="extra clock-to-output of the request flops in seconds, never for sign-off")
     arguments = parser.parse_args(argv)
     setting = settings(arguments)
     if setting["rate"] != 10:
         print(f"lane: the {setting['rate']:g} Gb/s mode is not built yet", file=sys.stderr)
         return 2
-    if (arguments.behavioural or arguments.cells) and os.environ.get("SIGNOFF_NETLIST"):
-        print("lane: behavioural or trial views never run under signoff", file=sys.stderr)
+    if (arguments.behavioural or arguments.cells or arguments.request_delay) and os.environ.get("SIGNOFF_NETLIST"):
+        print("lane: trial views and request delays never run under signoff", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or
                   ROOT / "build" / "lane" / f"{setting['corner']}-wire{setting['wirefac']:g}-weak{setting['weak_mvpp']:g}")
@@ -408,16 +489,29 @@ def main(argv=None):
 
     try:
         text = lane_netlist(arguments.behavioural, arguments.cells)
-        code, offset = dark_null_code(setting, text, folder)
-        edges = timing_run(setting, text, folder)
-        starts = word_starts(edges)
-        spice.run(lane_deck(setting, text, code, starts, edges, arguments.request_lead, arguments.request_delay),
-                  folder, "lane", timeout=None)
-        found = figures(setting, spice.read_table(folder / "lane.txt"), starts, text, folder, code, offset)
-    except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, LaneError) as error:
+        parameters, offsets, decks, record = train(setting, text, folder)
+        replay = Replay(record)
+        first = timing_run(setting, text, folder)
+        edges = predicted_edges(first, replay)
+        start = grid_start(first)
+        spice.run(lane_deck(setting, text, replay, start, edges, arguments.request_delay), folder, "lane", timeout=None)
+        found = figures(setting, spice.read_table(folder / "lane.txt"), start, text, folder, replay, parameters, edges)
+    except Exception as error:
+        from . import blocks, logic
+        if not isinstance(error, (spice.SpiceError, measure.MeasureError, netlist.NetlistError, LaneError,
+                                  model.ModelError, blocks.BlocksError, logic.LogicError)):
+            raise
         print(f"lane: {error}", file=sys.stderr)
         return 1
-    (folder / "lane.json").write_text(json.dumps({"starts": list(starts), "setting": setting, "figures": found}, indent=1))
+    found |= {"dac_code": record["dac"], "trim_even_code": record["trime"], "trim_odd_code": record["trimo"],
+              "offset_flag": int(record["offset_flag"]), "slip_found": record["slip_found"],
+              "model_word_errors": record["word_errors"], "cpu_s": cpu_seconds()}
+    sent, _ = sent_bits(setting, replay)
+    (folder / "lane.json").write_text(json.dumps({"start": start, "guards": replay.guards, "sent": [int(bit) for bit in sent],
+                                                  "setting": setting, "figures": found}, indent=1))
+    print(f"codes: DAC {record['dac']} (even {record['dac_even']}, odd {record['dac_odd']}), trims {record['trime']} "
+          f"and {record['trimo']}, found by hb_ctrl (RTL under cocotb on Icarus) on the model of this corner, whose "
+          f"parameters and offsets the blocks measured in this run")
     for name in ORDER:
         print(f"{name} = {found[name]:.6g}")
     return 0

@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -269,6 +270,8 @@ def main(argv=None):
     print(f"word_errors = {found['word_errors']}")
     print(f"flag_errors = {found['flag_errors']}")
     print(f"reset_unknown_bits = {reset['unknown_bits']}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     if failed:
         print(f"logic: {len(failed)} cases did not run", file=sys.stderr)
         return 1

@@ -46,6 +46,9 @@ class Parameters:
 NUMBERS = ("ui_ps", "gain", "dac_step_mv", "trim_step_mv", "sigma_mv", "slicer_sigma_mv", "chain_noise_mv",
            "tia_noise_mv", "threshold_noise_mv", "attack_tau_ns")
 
+# A run without mismatch samples writes null for these, which reads back as NaN, and the summary refuses it.
+UNMEASURED = ("sigma_mv", "slicer_sigma_mv")
+
 
 def check_pulse(time_ps, values_mv):
     """A pulse response as two equal-length finite arrays, time rising, with one main cursor above the rest."""
@@ -84,6 +87,9 @@ def load_parameters(path):
         raise ModelError(f"{path}: missing {', '.join(missing)}")
     for name in NUMBERS:
         value = raw[name]
+        if value is None and name in UNMEASURED:
+            raw[name] = math.nan
+            continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{path}: {name} is not a finite number")
     pulse = raw["pulse"]
@@ -102,6 +108,9 @@ def load_parameters(path):
 
 def save_parameters(parameters, path, offsets=None):
     raw = {name: getattr(parameters, name) for name in ("corner", "source", *NUMBERS, "dac_zero", "trim_zero")}
+    for name in UNMEASURED:
+        if not math.isfinite(raw[name]):
+            raw[name] = None
     raw["pulse"] = {"time_ps": [float(t) for t in parameters.pulse_time_ps],
                     "slicer_mv": [float(v) for v in parameters.pulse_mv],
                     "height_mv": parameters.pulse_height_mv}
@@ -459,6 +468,13 @@ def analyse_rate(parameters, name, symbol_bits, residuals, swing_mv=BURST_MVPP):
                 penalty_db=10 * math.log10(at_yield / offset_free), eye_mv=scale * float(eyes.max()),
                 eye_width_ps=eye_width(phases, scale * eyes, needed_height(parameters, swing_mv)),
                 open_width_ps=eye_width(phases, eyes, 0.0), chips=chips, coverage=reach)
+
+
+def peak_eye_mv(parameters, symbol_bits=1, swing_mv=BURST_MVPP):
+    """Peak-distortion eye of a burst at the best phase, from the pulse response alone."""
+    channel = link(parameters, symbol_bits)
+    _, eyes = eye_scan(channel.time_ps, channel.pulse_mv, channel.ui_ps)
+    return swing_mv / parameters.pulse_height_mv * float(eyes.max())
 
 
 def check_parameters(parameters):

@@ -20,15 +20,14 @@ def eye(folder, output):
     run = json.loads((folder / "lane.json").read_text())
     table = spice.read_table(folder / "lane.txt")
     time, vdd = table["time"], run["setting"]["vdd"]
-    starts = np.array(run["starts"])
-    bits, _ = lane.sent_bits(run["setting"])
+    start, guard = run["start"], run["guards"][1]
+    bits = np.array(run["sent"])
     signal = 1e3 * (table["v(xlane.limp)"] - table["v(xlane.limn)"])
     instants = np.sort(np.concatenate([measure.crossings(time, table[f"v(xlane.{clock})"], vdd / 2) for clock in ("cke", "cko")]))
-    instants = instants[(instants > starts[0]) & (instants < time[-1] - UI)]
-    latency = measure.bit_latency(instants, measure.sample(time, signal, instants), bits, starts[0])
-    index = np.floor((instants - starts[0]) / UI).astype(int) - latency
-    word = lane.BURSTS[1]
-    chosen = instants[(index >= (word + 2) * WORD_BITS) & (index < (word + 4) * WORD_BITS)]
+    instants = instants[(instants > start) & (instants < time[-1] - UI)]
+    latency = measure.bit_latency(instants, measure.sample(time, signal, instants), bits, start)
+    index = np.floor((instants - start) / UI).astype(int) - latency
+    chosen = instants[(index >= guard + 2 * WORD_BITS) & (index < guard + 4 * WORD_BITS)]
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     offsets = np.linspace(-UI, UI, 201)

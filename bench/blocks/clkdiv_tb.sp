@@ -1,87 +1,67 @@
 * clkdiv block testbench
 * ---------------------------------------------------------------------------
-* clkdiv_tb.sp  block testbench for the divide-by-8 clock divider
+* clkdiv_tb.sp  divide-by-8, request timing, slip and POR
 * ---------------------------------------------------------------------------
 .param vdd=0.7 rfac=1 cfac=1
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../../cells/clkdiv.sp
 .include ../../cells/demux8.sp
+.include ../drivers.sp
 .temp 25
 
-* ---- supplies --------------------------------------------------------------
+* ===========================================================================
+* supplies
+* ===========================================================================
 Vdd    vdd     0  {vdd}
 Vdut   vdd_dut 0  {vdd}
 
-* ---- 5 GHz clock through an inverter pair ----------------------------------
+* ===========================================================================
+* 5 GHz clock through an inverter pair
+* ===========================================================================
 Vck    ck_src  0  pulse(0 {vdd} 100p 20p 20p 80p 200p)
 Nc1_p  ck_mid  ck_src vdd vdd pmos_lvt l=20n nfin=4  $ bench clock buffer
 Nc1_n  ck_mid  ck_src 0   0   nmos_lvt l=20n nfin=4  $ bench clock buffer
 Nc2_p  ck      ck_mid vdd vdd pmos_lvt l=20n nfin=8  $ bench clock buffer
 Nc2_n  ck      ck_mid 0   0   nmos_lvt l=20n nfin=8  $ bench clock buffer
 
-* ---- reset, released once -------------------------------------------------
-Vpor   por     0  pwl(0 {vdd} 1.03n {vdd} 1.05n 0)
+* ===========================================================================
+* reset, released once
+* ===========================================================================
+Vpor   por_src 0  pwl(0 {vdd} 1.03n {vdd} 1.05n 0)
+Xpor   por_src por  vdd 0  bench_buffer
 
-* ---- request flop ---------------------------------------------------------
-* static C2MOS rising-edge flop with both outputs, standing for the logic
-.subckt request_dff D C Q QN VDD VSS
+* ===========================================================================
+* word requests
+* ===========================================================================
+* Words are counted from the first WCLK rising edge after POR (word 0, at
+* 2.763 ns at tt). Each request is high for one word and reaches the divider
+* a set time after that word's WCLK edge, between 0 and 1000 ps. The divider
+* must act on it in the next word. SLIP in word 5 moves every later edge by
+* 200 ps.
+*   PDRSTREQ   words 1, 7, 11   at 0, 1000, 500 ps
+*   PDHOLDREQ  words 3, 9       at 1000, 0 ps
+*   SLIP       word 5           at 300 ps
+Vrq    rst_src  0  pwl(0 0 4.3483n 0 4.3683n {vdd} 5.9483n {vdd} 5.9683n 0
++                      15.1483n 0 15.1683n {vdd} 16.7483n {vdd} 16.7683n 0
++                      21.0483n 0 21.0683n {vdd} 22.6483n {vdd} 22.6683n 0)
+Vhq    hold_src 0  pwl(0 0 8.5483n 0 8.5683n {vdd} 10.1483n {vdd} 10.1683n 0
++                      17.3483n 0 17.3683n {vdd} 18.9483n {vdd} 18.9683n 0)
+Vsq    slip_src 0  pwl(0 0 11.0483n 0 11.0683n {vdd} 12.8483n {vdd} 12.8683n 0)
+Xrq    rst_src  rstreq   vdd 0  bench_buffer
+Xhq    hold_src holdreq  vdd 0  bench_buffer
+Xsq    slip_src slip     vdd 0  bench_buffer
 
-* local clock phases
-Nci_p  cn   C    VDD  VDD  pmos_lvt l=20n nfin=2  $ drives four clocked gates
-Nci_n  cn   C    VSS  VSS  nmos_lvt l=20n nfin=2  $ drives four clocked gates
-Ncp_p  cp   cn   VDD  VDD  pmos_lvt l=20n nfin=2  $ second phase, same load
-Ncp_n  cp   cn   VSS  VSS  nmos_lvt l=20n nfin=2  $ second phase, same load
-
-* master input, open with C low
-Nmi_p1 mi1  D    VDD  VDD  pmos_lvt l=20n nfin=2  $ writes master in 15 ps
-Nmi_p2 m    cp   mi1  VDD  pmos_lvt l=20n nfin=2  $ stacked with data device
-Nmi_n2 m    cn   mi2  VSS  nmos_lvt l=20n nfin=2  $ stacked with data device
-Nmi_n1 mi2  D    VSS  VSS  nmos_lvt l=20n nfin=2  $ writes master in 15 ps
-
-* master latch
-Nma_p  mb   m    VDD  VDD  pmos_lvt l=20n nfin=2  $ drives slave input and keeper
-Nma_n  mb   m    VSS  VSS  nmos_lvt l=20n nfin=2  $ drives slave input and keeper
-Nmk_p1 mk1  mb   VDD  VDD  pmos_lvt l=20n nfin=1  $ weak keeper, static hold
-Nmk_p2 m    cn   mk1  VDD  pmos_lvt l=20n nfin=1  $ keeper closed with C high
-Nmk_n2 m    cp   mk2  VSS  nmos_lvt l=20n nfin=1  $ keeper closed with C high
-Nmk_n1 mk2  mb   VSS  VSS  nmos_lvt l=20n nfin=1  $ weak keeper, static hold
-
-* slave input, open with C high
-Nsi_p1 si1  mb   VDD  VDD  pmos_lvt l=20n nfin=2  $ writes slave in 15 ps
-Nsi_p2 s    cn   si1  VDD  pmos_lvt l=20n nfin=2  $ stacked with data device
-Nsi_n2 s    cp   si2  VSS  nmos_lvt l=20n nfin=2  $ stacked with data device
-Nsi_n1 si2  mb   VSS  VSS  nmos_lvt l=20n nfin=2  $ writes slave in 15 ps
-
-* slave latch and outputs
-Nq_p   Q    s    VDD  VDD  pmos_lvt l=20n nfin=3  $ fanout of three gates
-Nq_n   Q    s    VSS  VSS  nmos_lvt l=20n nfin=3  $ fanout of three gates
-Nsk_p1 sk1  Q    VDD  VDD  pmos_lvt l=20n nfin=1  $ weak keeper, static hold
-Nsk_p2 s    cp   sk1  VDD  pmos_lvt l=20n nfin=1  $ keeper closed with C low
-Nsk_n2 s    cn   sk2  VSS  nmos_lvt l=20n nfin=1  $ keeper closed with C low
-Nsk_n1 sk2  Q    VSS  VSS  nmos_lvt l=20n nfin=1  $ weak keeper, static hold
-Nqn_p  QN   Q    VDD  VDD  pmos_lvt l=20n nfin=2  $ fanout of two gates
-Nqn_n  QN   Q    VSS  VSS  nmos_lvt l=20n nfin=2  $ fanout of two gates
-
-.ends request_dff
-
-* ---- word requests, launched by flops on WCLK rising ----------------------
-* Request data changes mid-word, so every flop output is a whole word long.
-* Words counted from the first WCLK rising edge after POR release (word 0).
-Vrd    rst_d   0  pwl(0 0  5.15n 0  5.17n {vdd}  6.75n {vdd}  6.77n 0
-+                         14.95n 0 14.97n {vdd} 16.55n {vdd} 16.57n 0)
-Vhd    hold_d  0  pwl(0 0 11.75n 0 11.77n {vdd} 13.35n {vdd} 13.37n 0)
-Vsd    slip_d  0  pwl(0 0  8.35n 0  8.37n {vdd}  9.95n {vdd}  9.97n 0)
-Xfr    rst_d   wclk  rstreq  rstreq_n  vdd 0  request_dff
-Xfh    hold_d  wclk  holdreq holdreq_n vdd 0  request_dff
-Xfs    slip_d  wclk  slip    slip_n    vdd 0  request_dff
-
-* ---- device under test ------------------------------------------------------
+* ===========================================================================
+* device under test
+* ===========================================================================
 Xdut   ck por rstreq holdreq slip wclk ldck pdrst pdhold vdd_dut 0  clkdiv
 
-* ---- loads -------------------------------------------------------------------
-* LDCK sees the retiming flop input of each demux8.
-Xle    ldck  le_q  ck_mid  ck      vdd 0  demux8_stage
-Xlo    ldck  lo_q  ck      ck_mid  vdd 0  demux8_stage
+* ===========================================================================
+* loads
+* ===========================================================================
+* LDCK sees the first phase flop of each demux8.
+Xle    ldck  le_q  le_qn  ck      ck_mid  vdd 0  demux8_flop
+Xlo    ldck  lo_q  lo_qn  ck_mid  ck      vdd 0  demux8_flop
 Cwclk  wclk   0  {1f*cfac}
 Cldck  ldck   0  {0.5f*cfac}
 Crst   pdrst  0  {1f*cfac}
@@ -93,23 +73,107 @@ Cph    pdhold 0  {0.15f*cfac}
 
 * Start from zero as the lane does. The dynamic flop nodes float in the
 * operating point, which does not converge at every corner.
-.tran 1p 18n 0 1p uic
+.tran 1p 24n 0 1p uic
 
 .control
 run
 set wr_singlescale
 wrdata clkdiv_tb.txt v(ck) v(wclk) v(ldck) v(pdrst) v(pdhold) v(slip) v(rstreq) v(holdreq)
-echo
-echo "edge times (ns), 0.35 V crossings"
-foreach sig ck wclk ldck pdrst pdhold rstreq holdreq slip
-  let n = 1
-  repeat 12
-    meas tran tr_{$sig} when v({$sig})=0.35 rise=$&n
-    meas tran tf_{$sig} when v({$sig})=0.35 fall=$&n
-    let n = n + 1
-  end
+
+* WCLK parked high through POR
+meas tran wclk_por_min min v(wclk) from=0.3n to=1.05n
+
+* word clock edges after POR, word n at edge n+1
+let n = 1
+repeat 14
+  meas tran tw when v(wclk)=0.35 rise=$&n td=1.1n
+  let tw{$&n} = tw
+  let n = n + 1
 end
-meas tran idd avg i(vdut) from=3n to=18n
+let period = tw3 - tw2
+let slipped_ps = ((tw7 - tw6) - period)*1e12
+print period slipped_ps
+
+* request arrival after the word's WCLK edge (ps)
+meas tran ta_r1 when v(rstreq)=0.35 rise=1 td=1.1n
+meas tran ta_r2 when v(rstreq)=0.35 rise=2 td=1.1n
+meas tran ta_r3 when v(rstreq)=0.35 rise=3 td=1.1n
+meas tran ta_h1 when v(holdreq)=0.35 rise=1 td=1.1n
+meas tran ta_h2 when v(holdreq)=0.35 rise=2 td=1.1n
+let arrive_r1 = (ta_r1 - tw2)*1e12
+let arrive_r2 = (ta_r2 - tw8)*1e12
+let arrive_r3 = (ta_r3 - tw12)*1e12
+let arrive_h1 = (ta_h1 - tw4)*1e12
+let arrive_h2 = (ta_h2 - tw10)*1e12
+print arrive_r1 arrive_r2 arrive_r3 arrive_h1 arrive_h2
+
+* reset windows in bits after the next word's WCLK edge, 2 to 14 expected
+meas tran tr_rst1 when v(pdrst)=0.35 rise=1 td=1.1n
+meas tran tf_rst1 when v(pdrst)=0.35 fall=1 td=1.1n
+meas tran tr_rst2 when v(pdrst)=0.35 rise=2 td=1.1n
+meas tran tf_rst2 when v(pdrst)=0.35 fall=2 td=1.1n
+meas tran tr_rst3 when v(pdrst)=0.35 rise=3 td=1.1n
+meas tran tf_rst3 when v(pdrst)=0.35 fall=3 td=1.1n
+let rst1_from = (tr_rst1 - tw3)/100p
+let rst1_to = (tf_rst1 - tw3)/100p
+let rst2_from = (tr_rst2 - tw9)/100p
+let rst2_to = (tf_rst2 - tw9)/100p
+let rst3_from = (tr_rst3 - tw13)/100p
+let rst3_to = (tf_rst3 - tw13)/100p
+print rst1_from rst1_to rst2_from rst2_to rst3_from rst3_to
+
+* hold from the next word's WCLK edge to the next reset window
+meas tran tr_hold1 when v(pdhold)=0.35 rise=1 td=1.1n
+meas tran tf_hold1 when v(pdhold)=0.35 fall=1 td=1.1n
+meas tran tr_hold2 when v(pdhold)=0.35 rise=2 td=1.1n
+meas tran tf_hold2 when v(pdhold)=0.35 fall=2 td=1.1n
+let hold1_start_ps = (tr_hold1 - tw5)*1e12
+let hold1_end_ps = (tf_hold1 - tr_rst2)*1e12
+let hold2_start_ps = (tr_hold2 - tw11)*1e12
+let hold2_end_ps = (tf_hold2 - tr_rst3)*1e12
+print hold1_start_ps hold1_end_ps hold2_start_ps hold2_end_ps
+
+* no window or hold outside those words (V)
+let a0 = tw1
+let a1 = tr_rst1 - 50p
+let b0 = tf_rst1 + 50p
+let b1 = tr_rst2 - 50p
+let c0 = tf_rst2 + 50p
+let c1 = tr_rst3 - 50p
+let d0 = tf_rst3 + 50p
+meas tran q1 max v(pdrst) from=$&a0 to=$&a1
+meas tran q2 max v(pdrst) from=$&b0 to=$&b1
+meas tran q3 max v(pdrst) from=$&c0 to=$&c1
+meas tran q4 max v(pdrst) from=$&d0 to=24n
+let quiet = vector(4)
+let quiet[0] = q1
+let quiet[1] = q2
+let quiet[2] = q3
+let quiet[3] = q4
+let rst_quiet_max = vecmax(quiet)
+let e1 = tr_hold1 - 50p
+let f0 = tf_hold1 + 50p
+let f1 = tr_hold2 - 50p
+let g0 = tf_hold2 + 50p
+meas tran u1 max v(pdhold) from=$&a0 to=$&e1
+meas tran u2 max v(pdhold) from=$&f0 to=$&f1
+meas tran u3 max v(pdhold) from=$&g0 to=24n
+let still = vector(3)
+let still[0] = u1
+let still[1] = u2
+let still[2] = u3
+let hold_quiet_max = vecmax(still)
+print rst_quiet_max hold_quiet_max
+
+* LDCK and WCLK after the CK edge that starts the word (ps)
+meas tran tck when v(ck)=0.35 rise=1 td=2.6n
+let wclk_delay_ps = (tw1 - tck)*1e12
+meas tran tl when v(ldck)=0.35 rise=1 td=3.2n
+meas tran tck3 when v(ck)=0.35 rise=1 td=3.2n
+let ldck_delay_ps = (tl - tck3)*1e12
+print wclk_delay_ps ldck_delay_ps
+
+meas tran idd avg i(vdut) from=3n to=24n
 let pwr = -idd*0.7
 print pwr
 .endc

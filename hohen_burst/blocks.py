@@ -1,0 +1,942 @@
+# ---------------------------------------------------------------------------
+# blocks.py  model parameters measured on the transistor blocks
+# ---------------------------------------------------------------------------
+import argparse
+import dataclasses
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import lane, measure, model, netlist, spice
+from .stimulus import DARK, UI, source_pwl
+
+# ---- bench constants ----------------------------------------------------------------------------
+
+PULSE_MV           = 80.0
+PULSE_LENGTH       = 600e-12
+PULSE_STEP         = 5e-12
+PULSE_LEAD         = 100e-12
+PREAMBLE_BITS      = (1, 1, 0, 0) * 8
+ATTACK_DELTA       = 0.01
+NOISE_BAND         = (1e6, 20e9)
+MISMATCH_SIGMA     = 0.010
+MISMATCH_SEEDS     = tuple(range(1, 21))
+TRIP_RANGE         = 0.1
+TRIM_END_RANGE     = 0.3
+TRIP_PLAN          = ((8, 15), (8, 6), (8, 6))
+MISMATCH_PLAN      = ((8, 15), (8, 6))
+MISMATCH_SPAN      = 0.15
+SLICER_SEEDS       = tuple(range(1, 11))
+TRIM_FILTER        = "trimbias"
+THRESHOLD_NET      = "vavg"
+TIA_NOISE_MV       = 3.0
+DAC_ZERO           = 128
+TRIM_ZERO          = lane.TRIM_ZERO
+TRIM_CODES         = (8, 24)
+PAD_SPAN           = 0.2
+PAD_STEP           = 0.5e-3
+SETTLE_TIME        = 25e-9
+SETTLE_CHECK       = 2e-9
+SETTLE_LIMIT       = 0.2e-3
+DARK_LEVEL         = 0.35
+TRIP_EDGE          = 20e-12
+# The lane's bias core starts from its operating point only in part (device-internal nodes start at zero), so every
+# transient settles this long before it measures.
+CHAIN_SETTLE       = 2.0e-9
+
+# Nets that every deck names the same way
+COMMON = {"vdd": "vdd", "vss": "0", "vbn": "vbn", "vbp": "vbp", "idle": "idle", "half": "half"}
+
+
+class BlocksError(RuntimeError):
+    pass
+
+
+# ---- measurements from waveforms and sweeps -----------------------------------------------------
+
+def pulse_response(time, plus, minus, pad_plus, pad_minus, length=PULSE_LENGTH, step=PULSE_STEP, lead=PULSE_LEAD):
+    """Pulse response as (time, value): plus less minus, on a grid that starts lead before the pad pulse's
+    half-height crossing."""
+    time, plus, minus, pad_plus, pad_minus = measure._checked(time, plus, minus, pad_plus, pad_minus)
+    if step <= 0 or length <= step:
+        raise measure.MeasureError("the pulse grid needs a positive step shorter than its length")
+    pad = pad_plus - pad_minus
+    if pad.max() <= 0:
+        raise measure.MeasureError("the pad pulse never rises")
+    arrivals = measure.crossings(time, pad, pad.max() / 2)
+    if len(arrivals) == 0:
+        raise measure.MeasureError("the pad pulse has no rising half-height crossing")
+    grid = np.arange(0.0, length + step / 2, step)
+    instants = arrivals[0] - lead + grid
+    return grid, measure.sample(time, plus - minus, instants)
+
+
+def step_per_code(codes, nulls):
+    """Least-squares shift of the slicer input per code, referred to the pad, from the pad nulls at each code.
+
+    A higher code that lowers the null moves the slicer input up, so the step is positive."""
+    codes, nulls = np.asarray(codes, dtype=float), np.asarray(nulls, dtype=float)
+    if len(codes) < 2 or len(codes) != len(nulls) or len(set(codes)) < 2 or not np.all(np.isfinite(nulls)):
+        raise measure.MeasureError("a step needs nulls at two codes or more")
+    return float(-np.polyfit(codes, nulls, 1)[0])
+
+
+def full_scale(codes, nulls, zero=DAC_ZERO):
+    """The smaller reach of the two ends of the code range from the null at the zero code."""
+    codes, nulls = list(codes), np.asarray(nulls, dtype=float)
+    if zero not in codes or len(codes) != len(nulls):
+        raise measure.MeasureError(f"full scale needs the null at code {zero}")
+    centre = nulls[codes.index(zero)]
+    below = [abs(null - centre) for code, null in zip(codes, nulls) if code < zero]
+    above = [abs(null - centre) for code, null in zip(codes, nulls) if code > zero]
+    if not below or not above:
+        raise measure.MeasureError("full scale needs a code on each side of the zero code")
+    return float(min(max(below), max(above)))
+
+
+def slope_at(sweep, output, centre, half_width):
+    """Least-squares slope of output over the sweep points within half_width of centre."""
+    sweep, output = measure._checked(sweep, output)
+    chosen = np.abs(sweep - centre) <= half_width
+    if np.count_nonzero(chosen) < 3:
+        raise measure.MeasureError("fewer than three sweep points around the null")
+    return float(np.polyfit(sweep[chosen], output[chosen], 1)[0])
+
+
+def narrow(levels, decisions, low, high):
+    """The new bracket of a trip point from decisions at increasing levels inside (low, high), from the level
+    below the first 1 to the level above the last 0. A decision is 1 when the slicer reads its input as above
+    the trip point. Where the decisions near the trip point depend on the ones before, the bracket keeps the
+    whole span in which they disagree."""
+    levels, decisions = np.asarray(levels, dtype=float), np.asarray(decisions)
+    if len(levels) == 0 or len(levels) != len(decisions) or np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("trip search needs increasing levels, one decision each")
+    if not set(decisions.tolist()) <= {0, 1}:
+        raise measure.MeasureError("a decision is neither 0 nor 1")
+    edges = np.concatenate([[low], levels, [high]])
+    ones, zeros = np.nonzero(decisions == 1)[0], np.nonzero(decisions == 0)[0]
+    first_one = int(ones[0]) if len(ones) else len(decisions)
+    last_zero = int(zeros[-1]) if len(zeros) else -1
+    return float(edges[min(first_one, last_zero + 1)]), float(edges[max(first_one, last_zero + 1) + 1])
+
+
+def attack_tau(time, detector, start, level, pattern=PREAMBLE_BITS, delta=ATTACK_DELTA):
+    """Attack time constant -t / ln(delta), where t is the charging time (the time spent in the bits of pattern
+    equal to level) until the detector's residual first falls to delta. The residual is taken against the mean of
+    the last eight bits and the value half a bit before the first charging bit."""
+    time, detector = measure._checked(time, detector)
+    pattern = list(pattern)
+    charging = [index for index, bit in enumerate(pattern) if bit == level]
+    if not charging or len(pattern) < 16 or not 0 < delta < 1:
+        raise measure.MeasureError("the pattern needs a charging bit and sixteen bits, and delta lies in (0, 1)")
+    first = start + charging[0] * UI
+    before = measure.sample(time, detector, [first - UI / 2])[0]
+    settled = float(np.mean(measure.sample(time, detector, start + np.linspace(len(pattern) - 8, len(pattern), 33) * UI)))
+    reach = settled - before
+    if abs(reach) < 1e-4:
+        raise measure.MeasureError("the detector did not move during the preamble")
+    inside = (time >= first) & (time <= start + len(pattern) * UI)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("the preamble lies outside the simulated time")
+    when, residual = time[inside], np.abs(settled - detector[inside]) / abs(reach)
+    below = np.nonzero(residual <= delta)[0]
+    if len(below) == 0:
+        raise measure.MeasureError(f"the detector's residual never falls to {delta}")
+    index = below[0]
+    if index == 0:
+        crossing = when[0]
+    else:
+        share = (residual[index - 1] - delta) / (residual[index - 1] - residual[index])
+        crossing = when[index - 1] + share * (when[index] - when[index - 1])
+    charge = sum(max(0.0, min(crossing, start + (bit + 1) * UI) - (start + bit * UI)) for bit in charging)
+    return float(-charge / np.log(delta))
+
+
+def band_rms(frequency, density, band=NOISE_BAND):
+    """Root of the integral of a noise density squared over the band, by the trapezoid rule."""
+    frequency, density = measure._checked(frequency, density)
+    low, high = band
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or high <= low:
+        raise measure.MeasureError("the noise band lies outside the simulated frequencies")
+    grid = np.concatenate([[low], frequency[(frequency > low) & (frequency < high)], [high]])
+    power = np.interp(grid, frequency, np.abs(density) ** 2)
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid))))
+
+
+# ---- netlist helpers ----------------------------------------------------------------------------
+
+SCALES = {"": 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3}
+
+
+def load_ohms(cell, port, rails=("vdd", "vss")):
+    """Resistance seen into a port through the cell's resistors to its rails, before rfac."""
+    conductance = 0.0
+    for element in cell.elements:
+        if element.name.startswith("r") and port in element.nodes:
+            other = element.nodes[1] if element.nodes[0] == port else element.nodes[0]
+            if other not in rails and other not in netlist.GROUND:
+                continue
+            match = re.fullmatch(r"\{\s*([0-9.]+(?:e-?[0-9]+)?)(meg|k|m)?\s*\*\s*rfac\s*\}", element.line.split()[3].lower())
+            if not match:
+                raise BlocksError(f"{cell.name}: can't read {element.name} as a value times rfac")
+            conductance += 1.0 / (float(match.group(1)) * SCALES[match.group(2) or ""])
+    if conductance == 0:
+        raise BlocksError(f"{cell.name}: no resistor from {port} to a rail")
+    return 1.0 / conductance
+
+
+def node_voltages(printed):
+    """Node voltages from an operating point's printout, without device-internal nodes and branch currents."""
+    return {name: value for name, value in printed.items() if not name.startswith("n.") and "#" not in name}
+
+
+def hold_partners(cell):
+    """Inner nets of a detector that a transistor joins to its OUT port and that carry a capacitor of their own,
+    such as a second hold capacitor behind a pass gate."""
+    capped = {node for element in cell.elements if element.name.startswith("c")
+              and not element.name.startswith(netlist.WIRE_PREFIX) for node in element.nodes}
+    partners = set()
+    for element in cell.elements:
+        if element.name.startswith("n") and "out" in (element.nodes[0], element.nodes[2]):
+            partners |= {element.nodes[0], element.nodes[2]}
+    return sorted((partners & capped) - set(cell.ports) - netlist.GROUND)
+
+
+def instance(cells, name, cell, nets):
+    """Instance line with every port of the cell mapped by name."""
+    if cell not in cells:
+        raise BlocksError(f"the netlist has no subcircuit {cell}")
+    mapping = COMMON | {port.lower(): net for port, net in nets.items()}
+    missing = [port for port in cells[cell].ports if port not in mapping]
+    if missing:
+        raise BlocksError(f"{name}: no net for port {', '.join(missing)} of {cell}")
+    return f"{name} {' '.join(mapping[port] for port in cells[cell].ports)} {cell}"
+
+
+def draw(cells, roots, rng, sigma=MISMATCH_SIGMA):
+    """A delvtrand value for every transistor below the given (path, cell) roots, keyed by device path."""
+    found = {}
+
+    def walk(cell, path):
+        for element in cells[cell].elements:
+            if element.name.startswith("x"):
+                if element.model not in cells:
+                    raise BlocksError(f"{path}.{element.name}: no subcircuit {element.model}")
+                walk(element.model, f"{path}.{element.name}")
+            elif element.name.startswith("n"):
+                found[f"{path}.{element.name}"] = float(rng.normal(0.0, sigma))
+
+    for path, cell in roots:
+        walk(cell, path)
+    return found
+
+
+def copy(cells, cell, path, draws, out):
+    """Name of a copy of cell whose transistors carry the draws of path; the copy and its children go to out."""
+    if not draws:
+        return cell
+    name = f"{cell}__{path.replace('.', '_')}"
+    lines = [f".subckt {name} {' '.join(cells[cell].ports)}"]
+    for element in cells[cell].elements:
+        words = element.line.split()
+        if element.name.startswith("x"):
+            child = copy(cells, element.model, f"{path}.{element.name}", draws, out)
+            position = max(index for index, word in enumerate(words) if "=" not in word)
+            words[position] = child
+        elif element.name.startswith("n"):
+            key = f"{path}.{element.name}"
+            if key not in draws or any(word.lower().startswith("delvtrand") for word in words):
+                raise BlocksError(f"{key}: no draw, or a delvtrand of its own")
+            words.append(f"delvtrand={draws[key]:.6g}")
+        lines.append(" ".join(words))
+    lines += cells[cell].lines + [f".ends {name}"]
+    out.append("\n".join(lines))
+    return name
+
+
+def inline(cells, cell, path, nets, draws, out, skip=()):
+    """Element lines of cell at the top level, ports mapped to nets and inner nets prefixed, leaving out the
+    instances of the cells in skip."""
+    ports = {port: nets[port] for port in cells[cell].ports}
+    prefix = path.replace(".", "_") + "_"
+    lines = []
+    for element in cells[cell].elements:
+        mapped = [node if node in netlist.GROUND else ports.get(node, prefix + node) for node in element.nodes]
+        if element.name.startswith("x") and element.model in skip:
+            continue
+        words = element.line.split()
+        head = [f"{words[0]}_{prefix.rstrip('_')}", *mapped]
+        if element.name.startswith("x"):
+            rest = [word for word in words[1 + len(mapped):] if "=" in word]
+            lines.append(" ".join([*head, copy(cells, element.model, f"{path}.{element.name}", draws, out), *rest]))
+        else:
+            rest = words[1 + len(mapped):]
+            if element.name.startswith("n") and draws:
+                rest.append(f"delvtrand={draws[f'{path}.{element.name}']:.6g}")
+            lines.append(" ".join([*head, *rest]))
+    return lines
+
+
+# ---- decks --------------------------------------------------------------------------------------
+
+class Bench:
+    """One corner's decks on one netlist, run in one folder."""
+
+    def __init__(self, setting, text, folder):
+        self.setting, self.text, self.folder = setting, text, Path(folder)
+        self.cells, _ = netlist.read(text)
+        self.decks = {}
+
+    def deck(self, title, body, extra=()):
+        split = next((index for index, line in enumerate(body) if line.lower().startswith(".control")), len(body))
+        return "\n".join([f"* hohen-burst {title}", lane.header(self.setting), self.text, *extra, lane.bench_includes(),
+                          f".param wirefac={self.setting['wirefac']}", *lane.supplies(), *body[:split],
+                          *self.top_wires(body, extra), *body[split:], ".end", ""])
+
+    def top_wires(self, body, extra):
+        """One wire load on every top-level net that reaches a lane cell and has none yet."""
+        names = set(self.cells) | {line.split()[1].lower() for line in extra if line.lower().startswith(".subckt")}
+        loaded, reached = set(), []
+        for line in body:
+            words = line.split()
+            if words and words[0].lower() == ".control":
+                break
+            if not words or words[0].startswith((".", "*")):
+                continue
+            element = netlist.parse_element(line)
+            if element.name.startswith(netlist.WIRE_PREFIX):
+                loaded.add(element.nodes[0])
+            elif element.name.startswith("x") and element.model in names:
+                reached += [node for node in element.nodes if node not in netlist.GROUND]
+        return netlist.wire_lines(list(dict.fromkeys(net for net in reached if net not in loaded)), prefix="top")
+
+    def run(self, name, title, body, extra=(), figure=None):
+        log = spice.run(self.deck(title, body, extra), self.folder, name)
+        if figure:
+            self.decks.setdefault(figure, []).append(f"{name}.sp")
+        return log
+
+    def table(self, name):
+        return spice.read_table(self.folder / f"{name}.txt")
+
+    def printed(self, log, name, wanted):
+        found = spice.values(log)
+        missing = [key for key in wanted if key not in found]
+        if missing:
+            raise BlocksError(f"{name}: the run printed no {', '.join(missing)}")
+        return {key: found[key] for key in wanted}
+
+    # ---- shared pieces ----
+
+    def chain(self, pdrst, pdhold):
+        """Pad to limiter through the lane's own frontend, with the bias and static codes."""
+        cells = self.cells
+        bits = {f"D{index}": (DAC_ZERO >> index) & 1 for index in range(8)}
+        lines = [*lane.static_inputs(bits | {"IDLE": 0, "HALF": 0}),
+                 instance(cells, "xbias", "bias", {"ibias": "ibias"}),
+                 instance(cells, "xfe", "frontend", {"pad": "pad", "vtt": "vtt", "pdrst": pdrst, "pdhold": pdhold,
+                                                     "outp": "subp", "outn": "subn"}
+                          | {f"d{index}": f"d{index}" for index in range(8)}),
+                 instance(cells, "xctle", "ctle", {"inp": "subp", "inn": "subn", "outp": "ctlp", "outn": "ctln"}),
+                 instance(cells, "xlim", "limamp", {"inp": "ctlp", "inn": "ctln", "outp": "limp", "outn": "limn"})]
+        nodes = list(self.hold_nodes().values())
+        for element in cells["frontend"].elements:
+            if element.model in ("pkdet_top", "pkdet_bot"):
+                nodes += [f"xfe.{element.name}.{net}" for net in hold_partners(cells[element.model])]
+        lines.append(".nodeset " + " ".join(f"v({node})={DARK_LEVEL}" for node in nodes))
+        return lines
+
+    def hold_nodes(self):
+        """The detectors' hold nodes inside the frontend instance xfe."""
+        cells = self.cells
+        return {("top" if element.model == "pkdet_top" else "bottom"):
+                f"xfe.{element.nodes[cells[element.model].ports.index('out')]}"
+                for element in cells["frontend"].elements if element.model in ("pkdet_top", "pkdet_bot")}
+
+    def slicer_pair(self, inp_even, inn_even, ckp, ckn, tag, code, inp_odd=None, inn_odd=None, demux=True):
+        """Clock buffer, both slicers on their own phases at one trim code, each loaded by its demux."""
+        cells = self.cells
+        inp_odd, inn_odd = inp_odd or inp_even, inn_odd or inn_even
+        even_code, odd_code = code if isinstance(code, tuple) else (code, code)
+        trims = self.drivers({f"TE{index}": (even_code >> index) & 1 for index in range(5)}
+                             | {f"TO{index}": (odd_code >> index) & 1 for index in range(5)}
+                             | ({"LDCK": 0} if demux else {}), tag)
+        lines = [*trims,
+                 instance(cells, f"xclk{tag}", "clkbuf", {"ckp": ckp, "ckn": ckn, "cke": f"{tag}cke", "cko": f"{tag}cko",
+                                                          "ckd": f"{tag}ckd"})]
+        for side, clock_net, inp, inn, trim in (("e", f"{tag}cke", inp_even, inn_even, "te"),
+                                                ("o", f"{tag}cko", inp_odd, inn_odd, "to")):
+            lines.append(instance(cells, f"xs{side}{tag}", "slicer",
+                                  {"inp": inp, "inn": inn, "ck": clock_net, "q": f"{tag}q{side}", "qb": f"{tag}q{side}b"}
+                                  | {f"t{index}": f"{tag}{trim}{index}" for index in range(5)}))
+            if not demux:
+                continue
+            lines.append(instance(cells, f"xd{side}{tag}", "demux8",
+                                  {"d": f"{tag}q{side}", "ck": clock_net, "ldck": f"{tag}ldck"}
+                                  | {f"q{index}": f"{tag}w{side}{index}" for index in range(8)}))
+        # the divider's clock input stands in for clkdiv, which these decks leave out
+        lines.append(f"Cdiv{tag} {tag}ckd 0 {{3f*cfac}}")
+        return lines
+
+    def drivers(self, codes, tag=""):
+        """Static code bits, each from its own source through a bench driver."""
+        lines = []
+        for name, level in codes.items():
+            net = f"{tag}{name.lower()}"
+            lines += [f"V{net}_src {net}_src 0 {{{'vdd' if level else '0'}}}", f"x{net}_drv {net}_src {net} vddb 0 bench_buffer"]
+        return lines
+
+    # ---- pad-referred DC figures ----
+
+    def dark_point(self, name, draws=None, figure=None):
+        """Held values, pad and limiter output at dark with the detectors in reset, on one DC point."""
+        extra, body = [], ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+                           *lane.static_inputs({"PDRST": 1, "PDHOLD": 0})]
+        body += self.held_chain(draws, extra, keep_detectors=True)
+        body += [".control", "op", "let pad_dark = v(pad)", f"let top_held = v({self.held_nets['top']})",
+                 f"let bottom_held = v({self.held_nets['bottom']})", "let lim_diff = v(limp) - v(limn)",
+                 "let lim_cm = (v(limp) + v(limn))/2", "print pad_dark top_held bottom_held lim_diff lim_cm", "print all", ".endc"]
+        try:
+            log = self.run(name, "dark operating point, detectors in reset", body, extra, figure)
+        except spice.SpiceError as error:
+            raise BlocksError(f"{name}: the DC operating point at dark failed ({error})") from None
+        found = self.printed(log, name, ["pad_dark", "top_held", "bottom_held", "lim_diff", "lim_cm"])
+        found["nodes"] = node_voltages({key.lower(): value for key, value in spice.values(log).items()
+                                        if key not in found})
+        return found
+
+    def dark_settle(self, name, draws, nominal, gain, figure=None):
+        """The same figures as dark_point for a mismatch sample, from a transient at dark that starts on the
+        nominal operating point. The pad, both held values and the limiter output referred to the pad by gain must
+        each move less than SETTLE_LIMIT over the last SETTLE_CHECK."""
+        # The detectors' loops in reset make the operating point of some samples fail to converge, so each
+        # sample settles in time from the nominal point instead, as the lane reaches its own reset state.
+        extra, body = [], ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+                           *lane.static_inputs({"PDRST": 1, "PDHOLD": 0})]
+        body += [line for line in self.held_chain(draws, extra, keep_detectors=True) if not line.startswith(".nodeset")]
+        probes = {"pad_dark": "v(pad)", "top_held": f"v({self.held_nets['top']})",
+                  "bottom_held": f"v({self.held_nets['bottom']})", "limp": "v(limp)", "limn": "v(limn)"}
+        body += [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in nominal["nodes"].items()),
+                 f".tran 50p {SETTLE_TIME:.4e} 0 100p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+                 f"wrdata {name}.txt {' '.join(probes.values())}", ".endc"]
+        try:
+            self.run(name, "dark settling, detectors in reset", body, extra, figure)
+        except spice.SpiceError as error:
+            raise BlocksError(f"{name}: the settling run at dark failed ({error})") from None
+        table = self.table(name)
+        table["lim_diff"] = (table["v(limp)"] - table["v(limn)"]) / gain
+        last, before = table["time"][-1], table["time"][-1] - SETTLE_CHECK
+        found = {}
+        # The limiter's common mode may still creep, so its outputs are judged as the difference alone.
+        for key, probe in (probes | {"lim_diff": "lim_diff"}).items():
+            end, earlier = measure.sample(table["time"], table[probe], [last, before])
+            if key not in ("limp", "limn") and abs(end - earlier) > SETTLE_LIMIT:
+                raise BlocksError(f"{name}: {probe} still moves {1e3 * (end - earlier):.3g} mV in the last "
+                                  f"{1e9 * SETTLE_CHECK:g} ns at dark")
+            found[key] = float(end)
+        found["lim_diff"] = found["limp"] - found["limn"]
+        found["lim_cm"] = (found["limp"] + found["limn"]) / 2
+        return found
+
+    def held_chain(self, draws, extra, keep_detectors, top=None, bottom=None):
+        """The frontend inlined at the top level (detectors kept, or replaced by sources at held values), with the
+        CTLE and limiter, each transistor carrying its draw."""
+        cells = self.cells
+        bits = {f"D{index}": (DAC_ZERO >> index) & 1 for index in range(8)}
+        nets = {"pad": "pad", "vtt": "vtt", "pdrst": "pdrst", "pdhold": "pdhold", "half": "half", "outp": "subp",
+                "outn": "subn", "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "0"} | {f"d{i}": f"d{i}" for i in range(8)}
+        missing = [port for port in cells["frontend"].ports if port not in nets]
+        if missing:
+            raise BlocksError(f"no net for frontend port {', '.join(missing)}")
+        skip = () if keep_detectors else ("pkdet_top", "pkdet_bot")
+        lines = inline(cells, "frontend", "xfe", nets, draws, extra, skip)
+        detectors = [(element.model, dict(zip(cells[element.model].ports, element.nodes)))
+                     for element in cells["frontend"].elements if element.model in ("pkdet_top", "pkdet_bot")]
+        if len(detectors) != 2:
+            raise BlocksError("the frontend must hold one pkdet_top and one pkdet_bot")
+        self.held_nets = {}
+        for model_name, ports in detectors:
+            label = "top" if model_name == "pkdet_top" else "bottom"
+            node = ports["out"]
+            node = nets[node] if node in nets else f"xfe_{node}"
+            self.held_nets[label] = node
+            if not keep_detectors:
+                lines.append(f"V{label} {node} 0 {(top if label == 'top' else bottom):.6f}")
+        # The detectors' loops in reset stall the operating point unless their hold nodes start near the dark level.
+        if keep_detectors:
+            nodes = list(self.held_nets.values())
+            for element in cells["frontend"].elements:
+                if element.model in ("pkdet_top", "pkdet_bot"):
+                    nodes += [f"{element.name}_xfe.{net}" for net in hold_partners(cells[element.model])]
+            lines.append(".nodeset " + " ".join(f"v({node})={DARK_LEVEL}" for node in nodes))
+        lines += [*lane.static_inputs(bits | {"IDLE": 0, "HALF": 0}),
+                  instance(cells, "xbias", "bias", {"ibias": "ibias"}),
+                  self.copied_instance("xctle", "ctle", draws, extra,
+                                       {"inp": "subp", "inn": "subn", "outp": "ctlp", "outn": "ctln"}),
+                  self.copied_instance("xlim", "limamp", draws, extra,
+                                       {"inp": "ctlp", "inn": "ctln", "outp": "limp", "outn": "limn"})]
+        return lines
+
+    def copied_instance(self, name, cell, draws, extra, nets):
+        line = instance(self.cells, name, cell, nets)
+        words = line.split()
+        words[-1] = copy(self.cells, cell, name, draws, extra)
+        return " ".join(words)
+
+    def pad_sweep(self, name, held, codes, draws=None, figure=None, span=PAD_SPAN, step=PAD_STEP):
+        """Limiter output against an ideal pad source, the detectors replaced by their held values, at each code."""
+        extra = []
+        centre = held["pad_dark"]
+        body = ["Vpad pad 0 0.35", *self.held_chain(draws, extra, False, held["top_held"], held["bottom_held"])]
+        body += [".control", "set wr_singlescale", "set wr_vecnames"]
+        for code in codes:
+            for index in range(8):
+                body.append(f"alter vd{index}_src dc = {self.setting['vdd'] * ((code >> index) & 1):.4f}")
+            body += [f"dc Vpad {centre - span:.6f} {centre + span:.6f} {step:g}",
+                     "let lim_diff = v(limp) - v(limn)", f"wrdata {name}_{code}.txt lim_diff"]
+        body.append(".endc")
+        try:
+            self.run(name, "pad sweep, detectors held", body, extra, figure)
+        except spice.SpiceError as error:
+            raise BlocksError(f"{name}: the pad sweep failed ({error})") from None
+        sweeps = {}
+        for code in codes:
+            table = self.table(f"{name}_{code}")
+            sweep = table.get("v-sweep", next(iter(table.values())))
+            sweeps[code] = (sweep, table["lim_diff"])
+        return sweeps
+
+    # ---- pulse ----
+
+    def pulse(self, held):
+        """Slicer-input responses to a one-UI pad pulse of each sign, detectors reset at dark and then held."""
+        hold = CHAIN_SETTLE
+        start = hold + 0.15e-9
+        stop = start + 0.2e-9 + PULSE_LENGTH + 0.05e-9
+        found = {}
+        for sign, label in ((1, "plus"), (0, "minus")):
+            bits = [DARK] * 3 + [sign] + [DARK] * 3
+            times, values = source_pwl(bits, [PULSE_MV / 1e3] * len(bits), start - 3 * UI)
+            extra = []
+            body = [*lane.clocks(),
+                    f"Vemf emf 0 {lane.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+                    f"Vpdrst_src pdrst_src 0 PWL(0 {{vdd}} {hold:.4e} {{vdd}} {hold + 20e-12:.4e} 0)",
+                    f"Vpdhold_src pdhold_src 0 PWL(0 0 {hold - 30e-12:.4e} 0 {hold - 10e-12:.4e} {{vdd}})",
+                    "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", "xpdhold_drv pdhold_src pdhold vddb 0 bench_buffer",
+                    *self.held_chain(None, extra, keep_detectors=True),
+                    # the demultiplexers sit behind the slicers' latches and do not load the limiter
+                    *self.slicer_pair("limp", "limn", "ckp", "ckn", "", TRIM_ZERO, demux=False),
+                    # The slicers' latches stall the operating point, so the run starts from the chain's own
+                    # operating point at dark and the slicers settle before the pulse.
+                    ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in held["nodes"].items()),
+                    f".tran 1p {stop:.4e} 0 2p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+                    f"wrdata pulse_{label}.txt v(pad) v(limp) v(limn)", ".endc"]
+            name = f"pulse_{label}"
+            try:
+                self.run(name, f"pulse response, {label} pad pulse", body, extra, figure="pulse")
+            except spice.SpiceError as error:
+                raise BlocksError(f"{name}: the pulse run failed ({error})") from None
+            found[label] = self.table(name)
+        plus, minus = found["plus"], found["minus"]
+        if len(plus["time"]) != len(minus["time"]) or np.any(plus["time"] != minus["time"]):
+            grid = plus["time"]
+            minus = {key: np.interp(grid, minus["time"], value) for key, value in minus.items()}
+        time = plus["time"]
+        return pulse_response(time, plus["v(limp)"] - plus["v(limn)"], minus["v(limp)"] - minus["v(limn)"],
+                              plus["v(pad)"], minus["v(pad)"])
+
+    # ---- attack ----
+
+    def attack(self):
+        """Both detectors' attack time constants from the 1100 preamble at the weak burst's swing."""
+        release = CHAIN_SETTLE
+        start = release + 2 * UI
+        preamble, holds = list(PREAMBLE_BITS), self.hold_nodes()
+        bits = [DARK] * 3 + preamble + [DARK]
+        times, values = source_pwl(bits, [self.setting["weak_mvpp"] / 1e3] * len(bits), start - 3 * UI)
+        stop = start + 0.4e-9 + (len(preamble) + 4) * UI
+        body = [f"Vemf emf 0 {lane.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+                f"Vpdrst_src pdrst_src 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
+                "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", *lane.static_inputs({"PDHOLD": 0}),
+                *self.chain("pdrst", "pdhold"),
+                f".tran 1p {stop:.4e} 0 2p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata attack.txt v(pad) v({holds['top']}) v({holds['bottom']})", ".endc"]
+        try:
+            self.run("attack", "detector attack through the channel", body, figure="attack_tau_ns")
+        except spice.SpiceError as error:
+            raise BlocksError(f"attack: the preamble run failed ({error})") from None
+        table = self.table("attack")
+        pad = table["v(pad)"]
+        middle = (pad.max() + pad.min()) / 2
+        edges = measure.crossings(table["time"], pad, middle)
+        if len(edges) == 0:
+            raise BlocksError("attack: the preamble never reached the pad")
+        arrival = edges[0]
+        top = attack_tau(table["time"], table[f"v({holds['top']})"], arrival, 1)
+        bottom = attack_tau(table["time"], table[f"v({holds['bottom']})"], arrival, 0)
+        return top, bottom
+
+    # ---- noise ----
+
+    def noise(self, held):
+        """Chain noise at the slicer input with the detectors held, and the threshold's noise at VAVG with both
+        detectors in reset, each referred to the pad by its own gain."""
+        # The slicers are left out, because their latches stall the operating point that the noise run needs.
+        extra = []
+        body = ["Vemf emf 0 dc 0.35 ac 1", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+                *self.held_chain(None, extra, False, held["top_held"], held["bottom_held"])]
+        chain = self.noise_run("noise_chain", "chain noise, detectors held", body, extra, "v(limp,limn)",
+                               "v(limp)-v(limn)", "chain_noise_mv")
+        body = ["Vemf emf 0 dc 0.35 ac 1", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+                *lane.static_inputs({"PDRST": 1, "PDHOLD": 0}), *self.chain("pdrst", "pdhold")]
+        average = self.threshold_node()
+        threshold = self.noise_run("noise_threshold", "threshold noise, detectors in reset", body, [],
+                                   f"v({average})", f"v({average})", "threshold_noise_mv")
+        return chain, threshold
+
+    def threshold_node(self):
+        """VAVG, the subtractor's inner net where the two detector taps meet through their resistors."""
+        cells = self.cells
+        for element in cells["frontend"].elements:
+            if element.model == "subtractor":
+                inner = netlist.internal_nets(cells["subtractor"])
+                if THRESHOLD_NET in inner:
+                    return f"xfe.{element.name}.{THRESHOLD_NET}"
+        raise BlocksError(f"the frontend's subtractor has no inner net {THRESHOLD_NET}")
+
+    def noise_run(self, name, title, body, extra, output, vector, figure):
+        points = 20
+        low, high = NOISE_BAND[0], 1.25 * NOISE_BAND[1]
+        body = body + [".control", f"noise {output} Vemf dec {points} {low:g} {high:g}",
+                       "setplot noise1", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_density.txt onoise_spectrum",
+                       f"ac dec {points} {low:g} {high:g}", f"let gain_mag = mag(({vector})/v(pad))",
+                       f"wrdata {name}_gain.txt gain_mag", ".endc"]
+        try:
+            self.run(name, title, body, extra, figure)
+        except spice.SpiceError as error:
+            raise BlocksError(f"{name}: the noise run failed ({error})") from None
+        density = self.table(f"{name}_density")
+        gain = self.table(f"{name}_gain")
+        frequency = density["frequency"]
+        if abs(gain["frequency"][0] / frequency[0] - 1) > 1e-6:
+            raise BlocksError(f"{name}: the noise and ac runs start at different frequencies")
+        low_gain = float(np.real(gain["gain_mag"][0]))
+        if not low_gain > 0:
+            raise BlocksError(f"{name}: no gain from the pad to {output}")
+        return band_rms(frequency, np.real(density["onoise_spectrum"])) / low_gain
+
+    # ---- slicers ----
+
+    def trip_points(self, name, groups, held, figure, plan, spans):
+        """Each slicer's trip point at its input, narrowed run by run over a staircase of levels. plan gives each
+        run's level count and settling periods. groups maps a tag to (trim code, draws or None, trim filter start
+        by side or None), and every group holds one clock buffer with both slicers on their own phases. spans
+        gives each group's search range either side of zero. Returns the trip points and each trim filter's value
+        at the clock phase of time zero."""
+        period, middle = 2 * UI, held["lim_cm"]
+        source = load_ohms(self.cells["limamp"], "outp")
+        slicers = [(tag, side) for tag in groups for side in "eo"]
+        bracket = {(tag, side): (-spans[tag], spans[tag]) for tag, side in slicers}
+        filters = {(tag, side): (groups[tag][2] or {}).get(side) for tag, side in slicers}
+        for run, (count, settle) in enumerate(plan):
+            extra = []
+            levels = {key: low + (high - low) * np.arange(1, count + 1) / (count + 1)
+                      for key, (low, high) in bracket.items()}
+            rising = [TRIP_EDGE + 10e-12 + (settle + index) * period for index in range(count)]
+            body = [*self.drivers({"IDLE": 0}), instance(self.cells, "xbias", "bias", {"ibias": "ibias"})]
+            start = self.bias_start(held)
+            for tag, (code, draws, _) in groups.items():
+                body += [f"Vckp{tag} ckp{tag}_src 0 PULSE(0 {{vdd}} {TRIP_EDGE:.4e} 20p 20p {UI - 20e-12:.4e} {period:.4e})",
+                         f"Vckn{tag} ckn{tag}_src 0 PULSE({{vdd}} 0 {TRIP_EDGE:.4e} 20p 20p {UI - 20e-12:.4e} {period:.4e})",
+                         f"Rckp{tag} ckp{tag}_src ckp{tag} 50", f"Rckn{tag} ckn{tag}_src ckn{tag} 50"]
+                pair = self.slicer_pair(f"ip{tag}e", f"in{tag}e", f"ckp{tag}", f"ckn{tag}", tag, code,
+                                        f"ip{tag}o", f"in{tag}o", demux=False)
+                body += [self.slicer_copy(line, draws, extra) for line in pair]
+                for side in "eo":
+                    # each level starts 50 ps before the source edge that leads to its evaluation
+                    steps = [edge + (UI if side == "o" else 0.0) - 50e-12 for edge in rising]
+                    plus = self.staircase(steps, middle + levels[(tag, side)] / 2)
+                    minus = self.staircase(steps, middle - levels[(tag, side)] / 2)
+                    body += [f"Vip{tag}{side} ip{tag}{side}_src 0 {plus}", f"Vin{tag}{side} in{tag}{side}_src 0 {minus}",
+                             f"Rip{tag}{side} ip{tag}{side}_src ip{tag}{side} {{{source:.4g}*rfac}}",
+                             f"Rin{tag}{side} in{tag}{side}_src in{tag}{side} {{{source:.4g}*rfac}}"]
+                    if filters[(tag, side)] is not None:
+                        start[f"xs{side}{tag}.{TRIM_FILTER}"] = filters[(tag, side)]
+
+            # The slicers' output latches stall the operating point, so each run starts from rest with the bias
+            # at its value on the chain's operating point. The trim filters start where the last run left them at
+            # the same clock phase, and the settling periods let them find the clock's kick-back again.
+            body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
+            saved = " ".join(f"v({tag}ck{side}) v({tag}q{side}) v(xs{side}{tag}.{TRIM_FILTER})" for tag, side in slicers)
+            step_name = f"{name}_{run}"
+            body += [f".tran 2p {rising[-1] + UI + period:.4e} 0 2p uic", ".control", "run",
+                     "set wr_singlescale", "set wr_vecnames", f"wrdata {step_name}.txt {saved}", ".endc"]
+            try:
+                self.run(step_name, "slicer trip search", body, extra, figure)
+            except spice.SpiceError as error:
+                raise BlocksError(f"{step_name}: the slicer run failed ({error})") from None
+            table = self.table(step_name)
+            for tag, side in slicers:
+                instants = [edge + (UI if side == "o" else 0.0) + 150e-12 for edge in rising]
+                decisions = self.decisions(table, tag, side, step_name, instants)
+                low, high = bracket[(tag, side)]
+                try:
+                    bracket[(tag, side)] = narrow(levels[(tag, side)], decisions, low, high)
+                except measure.MeasureError as error:
+                    raise BlocksError(f"{step_name}: slicer {tag}{side}: {error}") from None
+                phase = (settle + count) * period
+                filters[(tag, side)] = float(measure.sample(table["time"], table[f"v(xs{side}{tag}.{TRIM_FILTER})"], [phase])[0])
+        for (tag, side), (low, high) in bracket.items():
+            if low <= -spans[tag] or high >= spans[tag]:
+                raise BlocksError(f"{name}: slicer {tag}{side} trips outside ±{1e3 * spans[tag]:g} mV")
+        return {key: sum(bracket[key]) / 2 for key in slicers}, filters
+
+    def staircase(self, steps, values, edge=10e-12):
+        times, points = [0.0], [values[0]]
+        for instant, previous, value in zip(steps[1:], values[:-1], values[1:]):
+            times += [instant - edge / 2, instant + edge / 2]
+            points += [previous, value]
+        return lane.pwl(times, points)
+
+    def bias_start(self, held):
+        nodes = {node: value for node, value in held["nodes"].items()
+                 if node in ("vbn", "vbp", "ibias") or node.startswith("xbias.")}
+        if "vbn" not in nodes:
+            raise BlocksError("the chain's operating point gave no VBN")
+        return nodes
+
+    def decisions(self, table, tag, side, name, instants):
+        """The slicer's output at each pause, each read between 60 ps after its clock's last rising edge and the
+        next edge."""
+        vdd = self.setting["vdd"]
+        edges = measure.crossings(table["time"], table[f"v({tag}ck{side})"], vdd / 2)
+        found = []
+        for instant in instants:
+            earlier = edges[edges < instant]
+            if len(earlier) == 0 or not 60e-12 < instant - earlier[-1] < 2 * UI - 10e-12:
+                raise BlocksError(f"{name}: slicer {tag}{side} is read too near its clock edge")
+            level = measure.sample(table["time"], table[f"v({tag}q{side})"], [instant])[0]
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise BlocksError(f"{name}: slicer {tag}{side} output is mid-rail when read")
+            found.append(int(level > vdd / 2))
+        return found
+
+    def slicer_copy(self, line, draws, extra):
+        words = line.split()
+        if not draws or words[-1] != "slicer":
+            return line
+        words[-1] = copy(self.cells, "slicer", words[0], draws, extra)
+        return " ".join(words)
+
+
+# ---- the whole measurement ----------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Result:
+    parameters: model.Parameters
+    offsets: model.Offsets
+    decks: dict
+    figures: dict
+
+
+def measure_all(setting, text, folder, mismatch=True):
+    bench = Bench(setting, text, folder)
+    figures = {}
+
+    # pad-referred DC figures
+    held = bench.dark_point("dark_point", figure="offset_pad_mv")
+    # At ff the chain compresses before the pad reaches the null of the lowest codes, so the step and full scale
+    # come from the codes that null, and the full scale says how far the chain can follow the ladder.
+    codes = (0, 64, DAC_ZERO, 192, 255)
+    sweeps = bench.pad_sweep("pad_sweep", held, codes, figure="dac_step_mv")
+    found_nulls = {}
+    for code in codes:
+        try:
+            found_nulls[code] = null_of(sweeps, code, "pad_sweep")
+        except BlocksError:
+            if code == DAC_ZERO:
+                raise
+    codes = tuple(found_nulls)
+    nulls = [found_nulls[code] for code in codes]
+    null = found_nulls[DAC_ZERO]
+    figures["gain"] = slope_at(*sweeps[DAC_ZERO], null, 2e-3)
+    figures["dac_step_mv"] = 1e3 * step_per_code(codes, nulls)
+    figures["dac_full_scale_mv"] = 1e3 * full_scale(codes, nulls)
+    figures["offset_pad_mv"] = 1e3 * (held["pad_dark"] - null)
+    bench.decks["gain"] = ["pad_sweep.sp"]
+    bench.decks["dac_full_scale_mv"] = ["pad_sweep.sp"]
+    bench.decks["offset_pad_mv"].append("pad_sweep.sp")
+
+    # slicers at trim zero, and each at one end of its trim
+    low, high = TRIM_CODES
+    groups = {"mid": (TRIM_ZERO, None, None), "end": ((low, high), None, None)}
+    trips, filters = bench.trip_points("slicer_trim", groups, held, "trim_step_mv", TRIP_PLAN,
+                                       {"mid": TRIP_RANGE, "end": TRIM_END_RANGE})
+    figures["offset_even_mv"] = -1e3 * trips[("mid", "e")]
+    figures["offset_odd_mv"] = -1e3 * trips[("mid", "o")]
+    even = trips[("end", "e")] - trips[("mid", "e")]
+    odd = trips[("mid", "o")] - trips[("end", "o")]
+    figures["trim_step_mv"] = 1e3 * (even + odd) / (high - low)
+    bench.decks["offset_even_mv"] = bench.decks["offset_odd_mv"] = bench.decks["trim_step_mv"]
+    held["trim_filter"] = {side: filters[("mid", side)] for side in "eo"}
+
+    # detectors, pulse and noise
+    top, bottom = bench.attack()
+    figures["attack_tau_ns"] = 1e9 * max(top, bottom)
+    time, response = bench.pulse(held)
+    chain, threshold = bench.noise(held)
+    figures["chain_noise_mv"] = 1e3 * chain
+    figures["threshold_noise_mv"] = 1e3 * threshold
+
+    # mismatch
+    if mismatch:
+        figures["sigma_mv"], figures["slicer_sigma_mv"] = mismatch_sigmas(bench, held, figures["gain"])
+        sigma, slicer_sigma = figures["sigma_mv"], figures["slicer_sigma_mv"]
+        note = (f"Mismatch of {1e3 * MISMATCH_SIGMA:g} mV a transistor, {len(MISMATCH_SEEDS)} chain samples and "
+                f"{len(SLICER_SEEDS)} slicer samples.")
+    else:
+        sigma = slicer_sigma = float("nan")
+        note = "No mismatch samples, so sigma_mv and slicer_sigma_mv are not measured."
+
+    source = (f"model bench on the transistor cells at {setting['corner']}, {setting['vdd']:g} V, {setting['temp']:g} C, "
+              f"rfac {setting['rfac']:g}, cfac {setting['cfac']:g}, wirefac {setting['wirefac']:g}. {note}")
+    parameters = model.Parameters(
+        corner=setting["corner"], source=source, ui_ps=1e12 * UI, gain=figures["gain"],
+        pulse_time_ps=1e12 * time, pulse_mv=1e3 * response, pulse_height_mv=PULSE_MV,
+        dac_step_mv=figures["dac_step_mv"], dac_zero=DAC_ZERO, trim_step_mv=figures["trim_step_mv"],
+        trim_zero=TRIM_ZERO, sigma_mv=sigma, slicer_sigma_mv=slicer_sigma, chain_noise_mv=figures["chain_noise_mv"],
+        tia_noise_mv=TIA_NOISE_MV, threshold_noise_mv=figures["threshold_noise_mv"],
+        attack_tau_ns=figures["attack_tau_ns"])
+    model.check_pulse(parameters.pulse_time_ps, parameters.pulse_mv)
+    offsets = model.Offsets(pad_mv=figures["offset_pad_mv"], even_mv=figures["offset_even_mv"],
+                            odd_mv=figures["offset_odd_mv"])
+    return Result(parameters, offsets, bench.decks, figures)
+
+
+def null_of(sweeps, code, name):
+    try:
+        return measure.zero_crossing(*sweeps[code])
+    except measure.MeasureError as error:
+        raise BlocksError(f"{name}: code {code}: {error}") from None
+
+
+def mismatch_sigmas(bench, nominal, gain):
+    """Offset sigma at the pad over the chain's samples, and at the slicer input over the slicer's samples."""
+    cells = bench.cells
+    pads = []
+    for seed in MISMATCH_SEEDS:
+        rng = np.random.default_rng([seed, 0])
+        draws = draw(cells, [("xfe", "frontend"), ("xctle", "ctle"), ("xlim", "limamp")], rng)
+        name = f"mismatch_{seed:02d}"
+        held = bench.dark_settle(f"{name}_dark", draws, nominal, gain, "sigma_mv")
+        sweeps = bench.pad_sweep(f"{name}_sweep", held, (DAC_ZERO,), draws, "sigma_mv", 0.25, 1e-3)
+        pads.append(held["pad_dark"] - null_of(sweeps, DAC_ZERO, f"{name}_sweep"))
+
+    groups = {}
+    for first, second in zip(SLICER_SEEDS[0::2], SLICER_SEEDS[1::2]):
+        draws = {}
+        for seed, side in ((first, "e"), (second, "o")):
+            rng = np.random.default_rng([seed, 1])
+            draws |= draw(cells, [(f"xs{side}s{first}", "slicer")], rng)
+        groups[f"s{first}"] = (TRIM_ZERO, draws, nominal["trim_filter"])
+    trips, _ = bench.trip_points("slicer_mismatch", groups, nominal, "slicer_sigma_mv", MISMATCH_PLAN,
+                                 {tag: MISMATCH_SPAN for tag in groups})
+    return 1e3 * float(np.std(pads, ddof=1)), 1e3 * float(np.std(list(trips.values()), ddof=1))
+
+
+def measure_blocks(setting, text, folder, mismatch=True):
+    """Parameters, offsets and the decks behind each figure, for the lane bench."""
+    result = measure_all(setting, text, folder, mismatch)
+    return result.parameters, result.offsets, result.decks
+
+
+# ---- command ------------------------------------------------------------------------------------
+
+ORDER = ["noise_mv", "penalty_10g_db", "penalty_5g_db", "yield", "eye_mv", "eye_5g_mv", "sigma_mv", "slicer_sigma_mv",
+         "dac_step_mv", "dac_full_scale_mv", "trim_step_mv", "gain", "attack_tau_ns", "chain_noise_mv",
+         "threshold_noise_mv", "offset_pad_mv", "offset_even_mv", "offset_odd_mv", "cpu_s"]
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+CROSSING_ORDER = ["eye_mv", "eye_5g_mv", "dac_step_mv", "dac_full_scale_mv", "trim_step_mv", "gain", "attack_tau_ns",
+                  "chain_noise_mv", "threshold_noise_mv", "offset_pad_mv", "offset_even_mv", "offset_odd_mv", "cpu_s"]
+
+
+def crossing(setting):
+    """True when the supply, temperature or passives differ from the locked corner's own."""
+    entry = lane.corner(setting["corner"])
+    locked = {"vdd": entry["vdd"], "temp": entry["temp"], "rfac": entry["params"]["rfac"], "cfac": entry["params"]["cfac"]}
+    return any(abs(setting[name] - value) > 1e-9 for name, value in locked.items())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hohen_burst.blocks")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire", type=float, default=1.0)
+    parser.add_argument("--weak", type=float, default=80.0)
+    parser.add_argument("--rate", type=float, default=10.0)
+    parser.add_argument("--folder")
+    parser.add_argument("--no-mismatch", action="store_true", help="skip the mismatch samples, never for sign-off")
+    arguments = parser.parse_args(argv)
+    setting = lane.settings(arguments)
+    if arguments.no_mismatch and os.environ.get("SIGNOFF_DIR"):
+        print("blocks: the mismatch samples always run under signoff", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or
+                  lane.ROOT / "build" / "blocks" / f"{setting['corner']}-wire{setting['wirefac']:g}")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # At a crossing the rows judge the eye alone, so the mismatch samples and the penalty are left to the corners.
+    if crossing(setting):
+        try:
+            result = measure_all(setting, lane.lane_netlist(), folder, mismatch=False)
+            model.save_parameters(result.parameters, folder / f"model_{setting['corner']}.json", result.offsets)
+            found = result.figures | {"eye_mv": model.peak_eye_mv(result.parameters),
+                                      "eye_5g_mv": model.peak_eye_mv(result.parameters, symbol_bits=2)}
+        except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, model.ModelError, lane.LaneError,
+                BlocksError) as error:
+            print(f"blocks: {error}", file=sys.stderr)
+            return 1
+        found["cpu_s"] = cpu_seconds()
+        print(f"crossing: {setting['vdd']:g} V, {setting['temp']:g} C, rfac {setting['rfac']:g}, cfac {setting['cfac']:g} "
+              f"at {setting['corner']}; eye and block figures only, no mismatch samples or penalty")
+        for name in CROSSING_ORDER:
+            print(f"{name} = {found[name]:.6g}")
+        for name, decks in result.decks.items():
+            print(f"deck {name}: {' '.join(dict.fromkeys(decks))}")
+        return 0
+
+    try:
+        result = measure_all(setting, lane.lane_netlist(), folder, not arguments.no_mismatch)
+        model.save_parameters(result.parameters, folder / f"model_{setting['corner']}.json", result.offsets)
+        if not hasattr(model, "summary"):
+            raise BlocksError("the model has no summary yet, so no penalty, yield or eye can be given")
+        summary = model.summary(result.parameters, seed=1)
+    except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, model.ModelError, lane.LaneError,
+            BlocksError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+
+    found = dict(summary) | result.figures
+    found["cpu_s"] = cpu_seconds()
+    missing = [name for name in ORDER if name not in found]
+    if missing:
+        print(f"blocks: the model's summary gave no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    for name in ORDER:
+        print(f"{name} = {found[name]:.6g}")
+    for name, decks in result.decks.items():
+        print(f"deck {name}: {' '.join(dict.fromkeys(decks))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

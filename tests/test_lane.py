@@ -1,0 +1,128 @@
+# ---------------------------------------------------------------------------
+# test_lane.py  replay of the logic's record on the lane's word clock
+# ---------------------------------------------------------------------------
+import copy
+
+import numpy as np
+
+import pytest
+
+from hohen_burst import lane
+
+EDGES = 40
+
+
+def record(slips=(13, 14, 15, 16)):
+    """A record with calibration ending at edge 5, bursts guarded at edges 10 and 18 of a grid 8 bits off."""
+    cycles = {name: [0] * EDGES for name in ("pdrstreq", "pdholdreq", "slip", "idle", "half")}
+    cycles |= {"dac": [131] * EDGES, "trime": [15] * EDGES, "trimo": [17] * EDGES}
+    for edge in (4, 9, 17):
+        cycles["pdrstreq"][edge] = 1
+    for edge in (5, 11, 19):
+        cycles["pdholdreq"][edge] = 1
+    edge_bits, bit = [], 24
+    for edge in range(EDGES):
+        edge_bits.append(bit)
+        bit += 18 if edge in slips else 16
+        cycles["slip"][edge] = int(edge in slips)
+    return {"cycles": cycles, "edge_bits": edge_bits, "calibration_end": 5, "guard_bits": [184, 312],
+            "dac": 131, "trime": 15, "trimo": 17}
+
+
+def test_waiting_words_are_left_out_but_one():
+    replay = lane.Replay(record(slips=()))
+    assert replay.kept[:4] == [4, 5, 9, 10]
+    assert replay.edge_bits[:4] == [0, 16, 32, 48]
+    # guard 184 lies 8 bits after edge 10 (bit 184 - 8 on the full grid), which is lane edge 3 after 3 left out
+    assert replay.guards == [184 - 3 * 16 - 88, 312 - 3 * 16 - 88]
+    assert replay.codes == (131, 15, 17)
+
+
+def test_slips_lengthen_their_own_words_and_drop_bits_where_they_start():
+    replay = lane.Replay(record())
+    periods = replay.periods()
+    long = [index for index, length in enumerate(periods) if length == 18]
+    assert [replay.kept[index] for index in long] == [13, 14, 15, 16]
+    assert replay.dropped() == [replay.edge_bits[index] for index in long]
+    assert all(replay.edge_bits[index + 1] - replay.edge_bits[index] == periods[index] for index in range(len(periods)))
+
+
+def test_a_code_that_moves_after_calibration_fails():
+    moved = record()
+    moved["cycles"]["trimo"] = copy.copy(moved["cycles"]["trimo"])
+    moved["cycles"]["trimo"][12] = 18
+    with pytest.raises(lane.LaneError, match="trimo"):
+        lane.Replay(moved)
+
+
+def test_idle_after_calibration_fails():
+    idle = record()
+    idle["cycles"]["idle"][15] = 1
+    with pytest.raises(lane.LaneError, match="IDLE"):
+        lane.Replay(idle)
+
+
+def test_a_request_while_waiting_fails():
+    busy = record()
+    busy["cycles"]["slip"][7] = 1
+    with pytest.raises(lane.LaneError, match="waiting"):
+        lane.Replay(busy)
+
+
+def test_a_record_without_bursts_fails():
+    empty = record()
+    empty["cycles"]["pdrstreq"] = [1 if edge == 4 else 0 for edge in range(EDGES)]
+    with pytest.raises(lane.LaneError, match="no burst"):
+        lane.Replay(empty)
+
+
+def test_a_record_shorter_than_the_run_fails():
+    short = record()
+    short["guard_bits"] = [184, 24 + 16 * EDGES]
+    with pytest.raises(lane.LaneError, match="shorter"):
+        lane.Replay(short)
+
+
+# ---- the model's eye at the lane's phase ---------------------------------------------------------
+
+class Guards:
+    guards = [0, 32]
+
+
+def pulse_parameters():
+    from hohen_burst import model
+    parameters = model.load_parameters(lane.ROOT / "tests" / "cases" / "model_tt.json")
+    time = np.arange(0.0, 600.0, 5.0)
+    # a triangle peaking 200 ps after the grid's start, 100 ps before and after it at zero
+    parameters.pulse_time_ps = time
+    parameters.pulse_mv = np.clip(1.0 - np.abs(time - 200.0) / 100.0, 0.0, None) * 80.0
+    parameters.pulse_height_mv = 80.0
+    return parameters
+
+
+def pad_wave(boundary_ps):
+    from hohen_burst.stimulus import UI
+    time = np.arange(0.0, 12e-9, 1e-12)
+    bit = np.floor((time - boundary_ps * 1e-12) / UI).astype(int)
+    return time, 0.35 + 0.04 * np.where(bit % 2 == 0, 1.0, -1.0)
+
+
+@pytest.mark.parametrize("sample_ps, expected_phase, expected_eye", [(0.0, 200.0, 80.0), (30.0, 230.0, 32.0), (70.0, 170.0, 32.0)])
+def test_model_eye_follows_the_lane_sampling_phase(sample_ps, expected_phase, expected_eye):
+    from hohen_burst.stimulus import UI
+    time, pad = pad_wave(30.0)
+    start = 0.0
+    instants = 30e-12 + 1e-12 * sample_ps + UI * np.arange(40, 100)
+    eye, phase = lane.lane_phase_eye(pulse_parameters(), instants, time, pad, 80.0, start, Guards())
+    # pulse time counts from 100 ps before the pad's boundary, so a sample on the boundary lies at 100 ps + k UI
+    assert phase % 100.0 == pytest.approx((100.0 + sample_ps) % 100.0, abs=2.0)
+    assert phase == pytest.approx(expected_phase, abs=2.0)
+    assert eye == pytest.approx(expected_eye, abs=2.0)
+
+
+def test_model_eye_needs_pad_transitions():
+    from hohen_burst.stimulus import UI
+    time = np.arange(0.0, 12e-9, 1e-12)
+    pad = np.full_like(time, 0.35)
+    with pytest.raises(lane.LaneError, match="transitions"):
+        lane.lane_phase_eye(pulse_parameters(), UI * np.arange(40, 100), time, pad, 80.0, 0.0, Guards())

@@ -4,9 +4,11 @@ hohen-burst is a DC-coupled burst-mode receiver slice for the upstream port of a
 terminal. It takes the single-ended output of a burst-mode TIA at a pad, finds each burst's decision
 threshold from top and bottom peak detectors during a 16-bit 1100 preamble, and delivers 16-bit
 words at 625 MHz from 10 Gb/s NRZ. It is a pre-layout design on the ASAP7 predictive FinFET kit at
-0.7 V, written as hand-made ngspice subcircuits. The threshold path is calibrated at dark level as a
-whole: with the detectors held in reset, an 8-bit DAC at the subtractor's load nulls the offsets of
-the followers, detectors and amplifiers together.
+0.7 V, written as hand-made ngspice subcircuits, with its control logic (hb_ctrl) in SystemVerilog.
+The threshold path is calibrated at dark level as a whole: with the detectors held in reset, an 8-bit
+DAC at the subtractor's load nulls the offsets of the followers, detectors and amplifiers together,
+and each slicer's 5-bit trim then removes what is left for that slicer. hb_ctrl finds the codes by
+successive approximation on each slicer's own decisions.
 
 ## 1 Block diagram
 
@@ -20,8 +22,10 @@ bench.
                                      +- pkdet_bot - follower -+- R -+-> VAVG -> subtractor -> ctle -> limamp -+-> slicer E -> demux8 E -> DE[7:0]
                                                                          idac8 at the load                    +-> slicer O -> demux8 O -> DO[7:0]
     CKP/CKN 5 GHz -> clkbuf -> slicers, demuxes, clkdiv -> WCLK 625 MHz
-    clkdiv decodes the detectors' reset and hold windows from PDRSTREQ and PDHOLDREQ; POR alone resets it
+    clkdiv decodes the detectors' reset and hold windows from PDRSTREQ and PDHOLDREQ, each registered in
+    the middle of the word that requests it and applied from the next; POR alone resets it
     bias mirrors IBIAS (20 uA) into VBN and VBP for every tail
+    hb_ctrl (RTL on WCLK): burst sequencer, SAR calibration, PRBS7, word former with SLIP, registers
 
 ## 2 Results
 

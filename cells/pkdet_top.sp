@@ -13,10 +13,8 @@ Nfn     halfb   HALF    VSS    VSS   nmos_lvt  l=20n nfin=1   $ static select, m
 Ntail   tail    VBN     VSS    VSS   nmos_lvt  l=20n nfin=4   $ 20 uA tail
 Nina    drive   IN      tail   VSS   nmos_slvt l=20n nfin=4   $ slvt keeps the tail saturated at 0.35 V
 Ninb    mirror  OUT     tail   VSS   nmos_slvt l=20n nfin=4   $ matched to Nina
-* Nlda is 5:4 against the diode so that the charger is off at balance. With
-* equal devices the top crept 15 mV past the peak at ss, twice the bottom.
-Nlda    drive   mirror  VDD    VDD   pmos_slvt l=20n nfin=5   $ 5:4 against Nldb holds the charger off at balance
-Nldb    mirror  mirror  VDD    VDD   pmos_slvt l=20n nfin=4   $ diode of the mirror
+Nlda    drive   mirror  VDD    VDD   pmos_slvt l=20n nfin=2   $ balance level keeps charger near off
+Nldb    mirror  mirror  VDD    VDD   pmos_slvt l=20n nfin=2   $ matched to Nlda
 
 * charger into hold node
 Nlim    source  VBP     VDD    VDD   pmos_lvt  l=20n nfin=8   $ caps charge current at 40 uA
@@ -35,12 +33,9 @@ Rdelay  PDRST   late    {100k*rfac}
 Cdelay  late    VSS     {10f*cfac}
 Nlp     lateb   late    VDD    VDD   pmos_lvt  l=20n nfin=1   $ sharpens the RC edge
 Nln     lateb   late    VSS    VSS   nmos_lvt  l=20n nfin=1   $ sharpens the RC edge
-* The window switch sits at OUT so that the node below it is held by the
-* bleed source in reset. In the other order that node was set by leakage
-* alone and stalled the DC point at -40 C.
-Nfwin   OUT     lateb   window VSS   nmos_lvt  l=20n nfin=4   $ gates the early window
-Nfsrc   window  VBN     fast   VSS   nmos_lvt  l=20n nfin=4   $ 20 uA fast bleed
 Nfsw    fast    PDRST   VSS    VSS   nmos_rvt  l=20n nfin=4   $ rvt for hold leakage
+Nfwin   window  lateb   fast   VSS   nmos_lvt  l=20n nfin=4   $ gates the early window
+Nfsrc   OUT     VBN     window VSS   nmos_lvt  l=20n nfin=4   $ 20 uA fast bleed
 
 * hold clamp on charger gate
 Nclamp  drive   holdb   VDD    VDD   pmos_lvt  l=20n nfin=4   $ overrides the 20 uA tail
@@ -50,7 +45,4 @@ Chold   OUT     VSS     {20f*cfac}
 Nhalfn  OUT     HALF    extra  VSS   nmos_rvt  l=20n nfin=2   $ pass gate, low leakage
 Nhalfp  OUT     halfb   extra  VDD   pmos_rvt  l=20n nfin=2   $ pass gate, upper range
 Cextra  extra   VSS     {20f*cfac}
-* The spare capacitor is parked at VSS while HALF is low. Left floating, its
-* node had only leakage to set it, which stalled the DC point at -40 C.
-Npark   extra   halfb   VSS    VSS   nmos_rvt  l=20n nfin=1   $ rvt, leaks little in half-rate hold
 .ends pkdet_top

@@ -35,29 +35,26 @@ The following failures were met on ``bench/blocks/detector_tb.sp``.
      - Internal nodes named ``half`` and ``hold`` were the pins HALF and PDHOLD, because ngspice
        ignores case.
      - Internal nodes renamed.
-   * - The threshold of the 80 mVpp burst after the 400 mVpp one was 3.19 % of swing at ss in the lane, while
-       the detector testbench gave 0.2 %.
-     - The testbench took its dark reference from a settled reset and had no channel, and the follower's sink
-       went into triode as its output neared 0.1 V, so the bottom tap read high.
-     - The detector testbench now runs from the TIA model through the channel with the lane's reset and hold
-       timing from zero, within 0.1 % of the lane. The signal follower has 512 fins instead of 64, which lowers
-       its Vgs and keeps the sink saturated down to an input of 0.25 V.
-   * - The averaging resistors drew 7 to 34 uA from the tap followers, which dark calibration cannot see.
-     - 5 kohm from each tap to VAVG.
-     - 10 kohm each, which halves the current.
-   * - At ss the top detector crept 15 mV past the peak, twice the bottom.
-     - The single-stage error amplifier has a gain of about 7, so the charger still conducts at balance.
-     - The top detector's first-stage mirror is 5:4, so it stops short. Both at 5:4 moved tt to -1.65 % and
-       was rejected.
-   * - At -40 C with the passives at 1.2 the front end's DC point failed at some DAC codes (144, 192).
-     - Two nodes in each detector were set only by leakage: the spare HALF capacitor node and the node between
-       the off window switch and the bleed source.
-     - The spare node is tied to VSS by a 1-fin switch while HALF is low, and the window switch sits next to
-       OUT. ss and ff at -40 C then converged at every code tried. With the top detector's 5:4 mirror, ss at -40 C
-       failed 3 of 9 codes again, which is open.
-   * - The follower testbench's bandwidth measure failed.
-     - Its 8-fin load gave bandwidths above 2 THz.
-     - The testbench loads the follower with the real subtractor.
+   * - The threshold of the 80 mVpp burst after the 400 mVpp one was 3.19 % of swing at ss in the lane
+       (review finding L1), while the detector testbench gave 0.2 %.
+     - The testbench took its dark reference from a settled reset and had no channel. In the lane, the
+       averaging resistors draw 7 to 34 uA from the tap followers, which dark calibration cannot see, the
+       followers' sinks go into triode as their outputs near 0.1 V, so the bottom tap reads high, and the top
+       detector creeps 15 mV past the peak at ss, twice the bottom, because its single-stage error amplifier
+       (gain about 7) still conducts at balance.
+     - Not fixed yet. First attempt: 512-fin followers, 10 kohm averaging resistors, a 5:4 mirror in the top
+       detector's error amplifier, and a detector testbench run through the channel from zero with the lane's
+       timing (within 0.1 % of the lane). The lane at ss then gave 1.90 % for the 80 mVpp burst and 2.59 % for
+       the 400 mVpp one, but on the same cells the model bench's pulse response fell to under 20 mV at tt with
+       its DC gain unchanged at 4.1, so the model lost the lane and hb_ctrl found no slip on it. The cause was
+       not traced, and the front end was taken back to the landed cells.
+   * - At -40 C with the passives at 1.2 the front end's DC point failed at some DAC codes (144, 192)
+       (review finding L4).
+     - Two nodes in each detector are set only by leakage: the spare hold capacitor node while HALF is low,
+       and the node between the off window switch and the bleed source.
+     - Not fixed yet. Tying the spare node to VSS with a 1-fin switch while HALF is low and moving the window
+       switch next to OUT made ss and ff at -40 C converge at every code tried, but it was taken back with the
+       rest of the first attempt at L1.
 
 1.2 Subtractor and DAC
 ----------------------
@@ -190,7 +187,7 @@ The following failures were met on ``bench/blocks/demux8_tb.sp`` and ``clkdiv_tb
    * - PDHOLD now rises at bit 1.21 of the first data word instead of 1.77, which moved the ss threshold from
        3.19 % to 3.78 % on the earlier front end.
      - The hold is decoded from the registered request at the start of the word.
-     - Accepted, because the front end's repairs bring the ss threshold within the row.
+     - Accepted. The threshold row at ss is not met either way and stays listed.
    * - After the clocks are gated for idle, the first word repeats the word in flight and the next even word is
        garbled.
      - The capture phases restart from where the clock stopped.
@@ -242,8 +239,10 @@ The following failures were met on the lane bench (``python -m hohen_burst.lane`
    * - A lane run with POR released 8 bits late, the logic's slips and its dark reference took 19 CPU minutes
        at tt.
      - Four dark words between the bursts for the SLIP requests, and a 2 ps largest time step.
-     - A 4 ps largest step: the same tt run moved its eye by 0.5 mV, its threshold by 0.03 % and its energy not
-       at all, and took 29 % less CPU time. One trailing word instead of two.
+     - One trailing word instead of two. A 4 ps largest step moved the tt run's eye by 0.5 mV, its threshold
+       by 0.03 % and its energy not at all, and took 29 % less CPU time, but at ff a 4 ps and a 3 ps step both
+       stopped with "timestep too small" at the board's VTT inductor, so the lane keeps 2 ps and costs 16 to
+       21 CPU minutes a run.
 
 1.7 Logic
 ---------
@@ -341,8 +340,9 @@ The following failures were met on the model bench (``python -m hohen_burst.bloc
    * - At ff, 105 C and 0.665 V trim code 0 tripped beyond 300 mV.
      - The trim's end units leave the pair far from balance there.
      - The trim step is taken between codes 8 and 24.
-   * - At ff the chain did not null the DAC's code 0 anywhere between 0.15 and 0.55 V at the pad.
+   * - With the first attempt at the front end (section 1.1), the chain did not null the DAC's code 0
+       anywhere between 0.15 and 0.55 V at the pad at ff.
      - The subtractor's signal input compresses above about 0.45 V at the pad when cold, where the larger
-       signal follower puts its output 60 to 70 mV higher.
+       signal follower put its output 60 to 70 mV higher.
      - The step and full scale come from the codes among 0, 64, 128, 192 and 255 that null, so the printed
        full scale is what the chain can follow at that corner.

@@ -189,11 +189,12 @@ table holds the findings of that reading.
        and the rest from the detectors charging 14 and 9 mV past the pad's peaks on the first preamble
        pulse. The detector testbench without the channel showed 0.2 %.
      - serious
-     - A larger signal follower that stays saturated down to 0.25 V, 10 kohm averaging resistors, a
-       5:4 mirror in the top detector's error amplifier, and a detector testbench driven through the
-       channel from zero with the lane's timing.
-     - Row threshold_error at ss (lane bench); the project's row threshold_strong holds the 400 mVpp
-       burst at 2 % at every corner; ``bench/blocks/detector_tb.sp``, run outside CI.
+     - Not fixed yet. A first attempt (larger followers, 10 kohm averaging resistors, a 5:4 mirror in the top
+       detector) met the row at ss in the lane (1.90 %) but broke the model bench's pulse response, and was
+       taken back (design failures, section 1.1). The detector testbench is not yet driven through the
+       channel.
+     - Row threshold_error at ss (lane bench), and the project's row threshold_strong for the 400 mVpp
+       burst at every corner, both listed as unmet in ``signoff/pending``.
    * - L2
      - The dynamic demultiplexer gave 6 of 6 words wrong at ss with doubled wire loads, with an output
        register opened by a 40 ps RC pulse and keeperless flops that float in idle.
@@ -213,11 +214,10 @@ table holds the findings of that reading.
    * - L4
      - At -40 C with the passives at 1.2 the dark calibration's DC point failed at some codes.
      - serious
-     - The two detector nodes that only leakage set are now driven: the spare hold capacitor node is
-       tied low while HALF is low, and the window switch sits next to OUT.
-     - The model bench at the crossings ss at -40 C and ff with the passives at 1.2, which stops on a DC
-       point that fails. With the top detector's 5:4 mirror, 3 of 9 codes failed again at ss and -40 C
-       in a run outside CI, which is open.
+     - Not fixed yet. Driving the two detector nodes that only leakage sets made every code tried converge,
+       and was taken back with the first attempt at L1.
+     - The model bench at the crossings ss at -40 C and ff with the passives at 1.2 stops on a DC point
+       that fails; both crossing rows are listed as unmet.
    * - L5
      - The lane ran on a DAC code from the bench's own search and trims at mid code.
      - serious

@@ -19,8 +19,9 @@ CONFIG = ROOT / "signoff" / "hohen-burst.toml"
 LIMITS = ROOT / "signoff" / "hohen-burst.limits.toml"
 
 CLOCK_START = 100e-12
-# Largest time step of the lane's transient
-MAX_STEP = 4e-12
+# Largest time step of the lane's transient. At ff a 3 or 4 ps step stops with "timestep too small" at the
+# board's VTT inductor, so the lane keeps 2 ps.
+MAX_STEP = 2e-12
 POR_RELEASE = 1.0e-9
 STRONG_MVPP = 400.0
 TRIM_ZERO = 16

@@ -30,31 +30,44 @@ bench.
 ## 2 Results
 
 The lane figures below are from the lane bench (`python -m hohen_burst.lane`, the script behind
-`make lane`), one run for each corner of the specification, with two bursts of 64 bits each, the DAC
-code that each corner's dark calibration found and both trims at 16. The tt column was run by
-`signoff sim signoff/hohen-burst.toml lane --corner tt`, and the ss and ff columns outside signoff on
-the same cells with the same script. `signoff run` in a clean clone repeated every column and gave
-the same figures; the 50 mVpp rows come from that run alone.
+`make lane`), one run for each corner of the specification on the transistor schematic, with two bursts
+of 64 bits each. Each run first measures the model's parameters and this lane's own offsets on its
+blocks at that corner, runs hb_ctrl's calibration on that model (the RTL under cocotb on Icarus), and
+then loads the codes that hb_ctrl found and replays its requests into the transistor lane. The pad's
+word grid lies 8 bits off the word clock, as after a POR released 8 bits late, so every run is
+aligned by the four SLIP requests that hb_ctrl makes after the first burst. The columns were run
+outside signoff with the same script on the cells of this release, tt and ss with a largest time
+step of 4 ps and ff with the 2 ps that the release keeps (4 and 3 ps stop at ff). At tt the same lane
+with a 2 ps step gave the same figures within 0.5 mV of eye and 0.03 % of threshold.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Word errors, 400 then 80 mVpp | 0 | 0 | 0 | 0 at every corner |
 | Data bits compared | 64 | 64 | 64 | at least 64 |
-| Eye at the slicer input, 80 mVpp burst | 211 mV | 164 mV | 200 mV | 120 mV at ss |
-| Threshold error, 80 mVpp after 400 mVpp | 0.67 % | 3.19 % | 0.38 % | 2 % at ss (not met) |
-| Threshold error, 400 mVpp burst | 5.3 % | 5.4 % | 4.6 % | none |
+| Eye at the slicer input, 80 mVpp burst | 212 mV | 165 mV | 202 mV | 120 mV at ss |
+| Model's eye at the lane's sampling phase | 212 mV | 165 mV | 204 mV | within 20 % |
+| Threshold error, 80 mVpp after 400 mVpp | 1.18 % | 3.83 % | 1.09 % | 2 % at ss (not met) |
+| Threshold error, 400 mVpp burst | 5.34 % | 5.48 % | 1.09 %1 | 2 %, the project's own (not met) |
 | Energy over both bursts' data | 0.46 pJ/bit | 0.39 pJ/bit | 0.54 pJ/bit | 1.3 pJ/bit at tt |
-| Dark calibration code | 130 | 133 | 129 | 0 to 255 |
-| Word errors, every wire load doubled | 0 | 6 of 6 | 0 | 0 (not met at ss) |
-| Eye at the slicer input, wire loads doubled | 208 mV | 162 mV | 198 mV | 120 mV at ss |
-| Word errors, second burst at 50 mVpp | 0 | 0 | 0 | 0 (stretch) |
-| Eye at the slicer input, 50 mVpp burst | 140 mV | 108 mV | 133 mV | none |
+| DAC code, then trims, from hb_ctrl | 128, 16, 16 | 129, 16, 16 | 128, 16, 16 | 0 to 255, 0 to 31 |
+| Slip found on the first burst | 8 bits | 8 bits | 8 bits | 8 |
+| CPU time of the run | 16.0 min | 15.5 min | 21.3 min | none |
 
-All figures come from the transistor schematic with 0.15 fF of wire load on every net (0.3 fF where
-doubled). The channel's loss at 5 GHz is 6.03 dB (`python -m hohen_burst.channel`, ngspice ac of
-`bench/channel.sp`). The 400 mVpp burst's threshold is high because the follower compresses below
-0.3 V at its input, which calibration at dark can't see. That burst still has an eye of 368 to 422 mV
-at the slicer.
+With every wire load doubled, the ss run gave 0 word errors and an eye of 162 mV (limit 120 mV).
+The model bench (`python -m hohen_burst.blocks`, the model's parameters from the blocks with 20
+fixed-seed mismatch samples) gave at ss an offset sensitivity penalty at 99.7 % yield of 0.54 dB at
+10 Gb/s and 0.54 dB at 5 Gb/s, an estimated BER of 1e-10, against 1 dB (the 0.3 dB stretch is not
+met). It assumes 3.2 mV rms of noise at the pad: 3 mV from the TIA, the chain's own from a .noise
+run, and the threshold's. The input-referred offset sigma is 29 mV, and the DAC reaches 130 mV at the pad, 4.5 sigma.
+The logic bench (`python -m hohen_burst.logic`, 34 cases around the model) gave a worst calibration
+residual of 0.75 LSB, no word error at 10 and 5 Gb/s, no flag error and no unknown output bit
+after reset.
+
+All lane figures come from the transistor schematic with 0.15 fF of wire load on every net; the
+penalty, noise and sigma come from the model on parameters that the model bench measured on the
+schematic. The channel's loss at 5 GHz is 6.03 dB (`python -m hohen_burst.channel`, ngspice ac of
+`bench/channel.sp`). The 400 mVpp burst's threshold is high because the followers compress at the
+burst's extremes, which calibration at dark can't see.
 
 A short run proves no low error rate, and ngspice's devices are silent in transient: the word
 errors count the bits simulated and nothing more. Rows of the specification that are not met yet are
@@ -62,22 +75,26 @@ listed, with their reasons, in `signoff/pending`.
 
 ## 3 Use
 
-Two commands do all the set-up on a fresh machine. Both create the Python environment (numpy,
-scipy, matplotlib, pytest in `.venv`) on first use.
+Every target creates the Python environment (numpy, scipy, matplotlib, pytest and cocotb 2.1.0 in
+`.venv`) on first use.
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt\|ss\|ff] [WIRE=1\|2]` | two bursts through the transistor lane, prints the figures |
+| `make lane [CORNER=tt\|ss\|ff] [WIRE=1\|2]` | the model of the corner, hb_ctrl's calibration on it, and two bursts through the transistor lane on its codes |
+| `make budget [CORNER=...]` | the model's parameters from the blocks, then the peak-distortion eye and the voltage and timing budget |
+| `make yield [CORNER=...]` | the same parameters, then the offset Monte Carlo, the penalty and the yield at both speeds |
+| `make logic` | hb_ctrl around the lane model (cocotb on Icarus) and the reset test |
 | `make check` | the tests, then `signoff run signoff/hohen-burst.toml` |
-| `make plots` | the channel loss and the typical eye in `doc/plots/` |
+| `make plots` | the channel loss, the typical eye, the model's bathtub and its yield against sensitivity in `doc/plots/` |
 
-`make lane RATE=5`, `make offset`, `make budget`, `make yield` and `make wireload` are not built yet;
-each says so and exits non-zero.
+`make lane RATE=5`, `make offset` and `make wireload` are not built yet; each says so and exits
+non-zero.
 
 ## 4 Tools
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, GNU make, Python 3.11 and
-`signoff`, the sign-off command installed on the machine. `signoff` judges every row of the
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog (`.ci/run` installs
+Debian's package where the image has none), GNU make, Python 3.11 and `signoff`, the sign-off
+command installed on the machine. `signoff` judges every row of the
 specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means every miss is on the pending list.
 
@@ -87,9 +104,10 @@ The following table lists the folders.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one leaf block a file, `frontend.sp` and `lane.sp` above them, `behavioural/` views for fast runs |
+| `cells/` | one leaf block a file, `frontend.sp` and `lane.sp` above them, `behavioural/` views of the first lane for fast runs (their divider still applies requests in the word that raises them) |
+| `rtl/`, `tb/` | hb_ctrl in SystemVerilog, its cocotb bench and reset test |
 | `bench/` | TIA model, channel, bench drivers, `blocks/` testbenches of each block |
-| `hohen_burst/` | lane bench, measurements, channel analysis, ngspice runner, plots |
+| `hohen_burst/` | lane bench, model bench (`blocks.py`), the model, the lane model and logic bench, measurements, channel analysis, ngspice runner, plots |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | design review, design failures, plots |
-| `tests/` | pytest, `faults/` planted bugs |
+| `tests/` | pytest, `cases/` inputs written here, `faults/` planted bugs |

@@ -54,11 +54,24 @@ with a 2 ps step gave the same figures within 0.5 mV of eye and 0.03 % of thresh
 | CPU time of the run | 16.0 min | 15.5 min | 21.3 min | none |
 
 With every wire load doubled, the ss run gave 0 word errors and an eye of 162 mV (limit 120 mV).
-The model bench (`python -m hohen_burst.blocks`, the model's parameters from the blocks with 20
-fixed-seed mismatch samples) gave at ss an offset sensitivity penalty at 99.7 % yield of 0.54 dB at
-10 Gb/s and 0.54 dB at 5 Gb/s, an estimated BER of 1e-10, against 1 dB (the 0.3 dB stretch is not
-met). It assumes 3.2 mV rms of noise at the pad: 3 mV from the TIA, the chain's own from a .noise
-run, and the threshold's. The input-referred offset sigma is 29 mV, and the DAC reaches 130 mV at the pad, 4.5 sigma.
+The model bench (`python -m hohen_burst.blocks`) measures the model's parameters on the transistor
+blocks, with 20 fixed-seed mismatch samples for the offset sigma, and runs the model on them. The
+following table gives its figures from the `signoff run` of this release's clean-clone CI check. The
+penalty is at 99.7 % yield and an estimated BER of 1e-10, with the noise that the model assumes:
+3 mV rms from the TIA, the chain's own from a .noise run, and the threshold's.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Offset sensitivity penalty, 10 Gb/s | 0.32 dB | 0.54 dB | 0.30 dB | 1 dB (0.3 dB stretch) |
+| Offset sensitivity penalty, 5 Gb/s | 0.32 dB | 0.54 dB | 0.29 dB | 1 dB (0.3 dB stretch) |
+| Noise at the pad, as the model assumes it | 3.17 mV | 3.22 mV | 3.13 mV | none |
+| Input-referred offset sigma | 29.1 mV | 29.1 mV | 30.2 mV | none |
+| DAC reach at the pad | 124 mV | 130 mV | 104 mV | four sigma |
+| Peak-distortion eye, 80 mVpp, best phase | 224 mV | 165 mV | 206 mV | none |
+| Gain from pad to slicer input | 4.01 | 2.50 | 4.89 | none |
+
+At ff the DAC reaches 3.4 sigma, short of the four sigma that the plan sizes it for, because its
+step at the pad shrinks to 0.82 mV with the passives at 0.8. This is listed in `signoff/pending`.
 The logic bench (`python -m hohen_burst.logic`, 34 cases around the model) gave a worst calibration
 residual of 0.75 LSB, no word error at 10 and 5 Gb/s, no flag error and no unknown output bit
 after reset.

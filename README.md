@@ -35,10 +35,8 @@ of 64 bits each. Each run first measures the model's parameters and this lane's 
 blocks at that corner, runs hb_ctrl's calibration on that model (the RTL under cocotb on Icarus), and
 then loads the codes that hb_ctrl found and replays its requests into the transistor lane. The pad's
 word grid lies 8 bits off the word clock, as after a POR released 8 bits late, so every run is
-aligned by the four SLIP requests that hb_ctrl makes after the first burst. The columns were run
-outside signoff with the same script on the cells of this release, tt and ss with a largest time
-step of 4 ps and ff with the 2 ps that the release keeps (4 and 3 ps stop at ff). At tt the same lane
-with a 2 ps step gave the same figures within 0.5 mV of eye and 0.03 % of threshold.
+aligned by the four SLIP requests that hb_ctrl makes after the first burst. The figures are from the
+`signoff run` of this release's clean-clone CI check, with a largest time step of 2 ps.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -46,14 +44,20 @@ with a 2 ps step gave the same figures within 0.5 mV of eye and 0.03 % of thresh
 | Data bits compared | 64 | 64 | 64 | at least 64 |
 | Eye at the slicer input, 80 mVpp burst | 212 mV | 165 mV | 202 mV | 120 mV at ss |
 | Model's eye at the lane's sampling phase | 212 mV | 165 mV | 204 mV | within 20 % |
-| Threshold error, 80 mVpp after 400 mVpp | 1.18 % | 3.83 % | 1.09 % | 2 % at ss (not met) |
-| Threshold error, 400 mVpp burst | 5.34 % | 5.48 % | 1.09 %1 | 2 %, the project's own (not met) |
+| Threshold error, 80 mVpp after 400 mVpp | 1.15 % | 3.89 % | 1.09 % | 2 % at ss (not met) |
+| Threshold error, 400 mVpp burst | 5.38 % | 5.51 % | 4.64 % | 2 %, the project's own (not met) |
 | Energy over both bursts' data | 0.46 pJ/bit | 0.39 pJ/bit | 0.54 pJ/bit | 1.3 pJ/bit at tt |
 | DAC code, then trims, from hb_ctrl | 128, 16, 16 | 129, 16, 16 | 128, 16, 16 | 0 to 255, 0 to 31 |
 | Slip found on the first burst | 8 bits | 8 bits | 8 bits | 8 |
-| CPU time of the run | 16.0 min | 15.5 min | 21.3 min | none |
+| CPU time of the run | 21.2 min | 21.7 min | 21.3 min | none |
 
-With every wire load doubled, the ss run gave 0 word errors and an eye of 162 mV (limit 120 mV).
+The trims stay at 16 because the two slicers' offsets are equal on the schematic, so the DAC's mean
+code takes them both.
+
+With every wire load doubled, the same check gave 0 word errors at tt and ss and eyes of 209 and
+163 mV (limit 120 mV at ss). With the second burst at 50 mVpp (a stretch row) it gave 0 word errors at
+tt, ss and ff, with eyes of 142, 108 and 136 mV.
+
 The model bench (`python -m hohen_burst.blocks`) measures the model's parameters on the transistor
 blocks, with 20 fixed-seed mismatch samples for the offset sigma, and runs the model on them. The
 following table gives its figures from the `signoff run` of this release's clean-clone CI check. The

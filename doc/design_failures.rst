@@ -241,8 +241,21 @@ The following failures were met on the lane bench (``python -m hohen_burst.lane`
      - Four dark words between the bursts for the SLIP requests, and a 2 ps largest time step.
      - One trailing word instead of two. A 4 ps largest step moved the tt run's eye by 0.5 mV, its threshold
        by 0.03 % and its energy not at all, and took 29 % less CPU time, but at ff a 4 ps and a 3 ps step both
-       stopped with "timestep too small" at the board's VTT inductor, so the lane keeps 2 ps and costs 16 to
-       21 CPU minutes a run.
+       stopped with "timestep too small", so the lane kept 2 ps and cost 16 to 21 CPU minutes a run.
+   * - The clean-clone check took 65 minutes on 8 cores and about 250 CPU minutes, over both budgets.
+     - Ten lane runs at a 2 ps step (three corners, doubled wire loads, the 50 mVpp stretch and the planted
+       slicer-clock fault), each about 21.5 CPU minutes, and four crossings that measured every block.
+     - The slicer-clock fault is caught by a 6 ns lane deck of alternating bits (``tests/test_phases.py``, about
+       3.5 CPU minutes), the crossings measure only the dark point, gain and pulse response (72 CPU seconds at
+       ff with the passives at 1.2), and tt and ss run at a 4 ps step (14.6 CPU minutes for a tt lane run
+       outside CI). ff keeps 2 ps, and a 4 ps run that stops is run again at 2 ps.
+   * - At ff the 4 ps and 3 ps runs stopped with "timestep too small" about 17 ps after a word clock edge,
+       naming VTT, the clock input or the POR driver.
+     - Not traced. Damping the VTT inductor, removing it, tighter or looser tolerances, Gear integration,
+       trapezoidal damping (xmu 0.4, which only moved the stop to the word clock timing run) and ideal bench
+       drivers in place of the request flops each still stopped within the first 6 ns. The word clock timing
+       run stops the same way at 2 ps at ff and keeps 1 ps.
+     - ff runs at 2 ps.
 
 1.7 Logic
 ---------

@@ -819,6 +819,28 @@ def measure_all(setting, text, folder, mismatch=True):
     return Result(parameters, offsets, bench.decks, figures)
 
 
+def measure_eye(setting, text, folder):
+    """Gain and pulse response from the dark point, which is all that the eye at a crossing needs."""
+    bench = Bench(setting, text, folder)
+    held = bench.dark_point("dark_point", figure="offset_pad_mv")
+    sweeps = bench.pad_sweep("pad_sweep", held, (DAC_ZERO,), figure="gain")
+    null = null_of(sweeps, DAC_ZERO, "pad_sweep")
+    figures = {"gain": slope_at(*sweeps[DAC_ZERO], null, 2e-3), "offset_pad_mv": 1e3 * (held["pad_dark"] - null)}
+    bench.decks["offset_pad_mv"].append("pad_sweep.sp")
+    time, response = bench.pulse(held)
+    unmeasured = float("nan")
+    parameters = model.Parameters(
+        corner=setting["corner"], source=f"model bench, eye only, at {setting['corner']}", ui_ps=1e12 * UI,
+        gain=figures["gain"], pulse_time_ps=1e12 * time, pulse_mv=1e3 * response, pulse_height_mv=PULSE_MV,
+        dac_step_mv=unmeasured, dac_zero=DAC_ZERO, trim_step_mv=unmeasured, trim_zero=TRIM_ZERO,
+        sigma_mv=unmeasured, slicer_sigma_mv=unmeasured, chain_noise_mv=unmeasured, tia_noise_mv=TIA_NOISE_MV,
+        threshold_noise_mv=unmeasured, attack_tau_ns=unmeasured)
+    model.check_pulse(parameters.pulse_time_ps, parameters.pulse_mv)
+    figures["eye_mv"] = model.peak_eye_mv(parameters)
+    figures["eye_5g_mv"] = model.peak_eye_mv(parameters, symbol_bits=2)
+    return figures, bench.decks
+
+
 def null_of(sweeps, code, name):
     try:
         return measure.zero_crossing(*sweeps[code])
@@ -868,8 +890,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-CROSSING_ORDER = ["eye_mv", "eye_5g_mv", "dac_step_mv", "dac_full_scale_mv", "trim_step_mv", "gain", "attack_tau_ns",
-                  "chain_noise_mv", "threshold_noise_mv", "offset_pad_mv", "offset_even_mv", "offset_odd_mv", "cpu_s"]
+CROSSING_ORDER = ["eye_mv", "eye_5g_mv", "gain", "offset_pad_mv", "cpu_s"]
 
 
 def crossing(setting):
@@ -896,24 +917,22 @@ def main(argv=None):
                   lane.ROOT / "build" / "blocks" / f"{setting['corner']}-wire{setting['wirefac']:g}")
     folder.mkdir(parents=True, exist_ok=True)
 
-    # At a crossing the rows judge the eye alone, so the mismatch samples and the penalty are left to the corners.
+    # At a crossing the rows judge the eye alone, so the slicers, DAC, detectors, noise, mismatch samples and
+    # penalty are left to the corners.
     if crossing(setting):
         try:
-            result = measure_all(setting, lane.lane_netlist(), folder, mismatch=False)
-            model.save_parameters(result.parameters, folder / f"model_{setting['corner']}.json", result.offsets)
-            found = result.figures | {"eye_mv": model.peak_eye_mv(result.parameters),
-                                      "eye_5g_mv": model.peak_eye_mv(result.parameters, symbol_bits=2)}
+            found, decks = measure_eye(setting, lane.lane_netlist(), folder)
         except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, model.ModelError, lane.LaneError,
                 BlocksError) as error:
             print(f"blocks: {error}", file=sys.stderr)
             return 1
         found["cpu_s"] = cpu_seconds()
         print(f"crossing: {setting['vdd']:g} V, {setting['temp']:g} C, rfac {setting['rfac']:g}, cfac {setting['cfac']:g} "
-              f"at {setting['corner']}; eye and block figures only, no mismatch samples or penalty")
+              f"at {setting['corner']}; the dark point, gain and pulse response only")
         for name in CROSSING_ORDER:
             print(f"{name} = {found[name]:.6g}")
-        for name, decks in result.decks.items():
-            print(f"deck {name}: {' '.join(dict.fromkeys(decks))}")
+        for name, names in decks.items():
+            print(f"deck {name}: {' '.join(dict.fromkeys(names))}")
         return 0
 
     try:

@@ -19,9 +19,12 @@ CONFIG = ROOT / "signoff" / "hohen-burst.toml"
 LIMITS = ROOT / "signoff" / "hohen-burst.limits.toml"
 
 CLOCK_START = 100e-12
-# Largest time step of the lane's transient. At ff a 3 or 4 ps step stops with "timestep too small" at the
-# board's VTT inductor, so the lane keeps 2 ps.
-MAX_STEP = 2e-12
+# Largest time steps of the lane's transient, coarse first. At ff a 3 or 4 ps step stops with "timestep too small"
+# some 17 ps after a word clock edge, whatever node ngspice names, so ff starts at 2 ps, and a run that stops so
+# at 4 ps runs again at 2 ps.
+STEPS = (4e-12, 2e-12)
+FINE_PROCESSES = {"ff"}
+FINE_STEP = STEPS[-1]
 POR_RELEASE = 1.0e-9
 STRONG_MVPP = 400.0
 TRIM_ZERO = 16
@@ -319,7 +322,7 @@ PINS = ("pad vtt ckp ckn ibias por pdrstreq pdholdreq slip idle half d7 d6 d5 d4
         "to4 to3 to2 to1 to0 de7 de6 de5 de4 de3 de2 de1 de0 do7 do6 do5 do4 do3 do2 do1 do0 wclk vdd 0").split()
 
 
-def lane_deck(setting, text, replay, start, edges, delay=0.0):
+def lane_deck(setting, text, replay, start, edges, delay=0.0, step=FINE_STEP):
     bits, swing = sent_bits(setting, replay)
     times, values = source_pwl(bits, swing, start)
     body = [*supplies(), *clocks(), *power_on_reset(),
@@ -327,23 +330,39 @@ def lane_deck(setting, text, replay, start, edges, delay=0.0):
             *static_inputs({"IDLE": 0, "HALF": 0} | code_bits(*replay.codes))]
     for name in REQUESTS:
         request_times, request_values = request_pwl(edges, replay.requests[name])
-        body += [f"V{name}_d {name}_d 0 {pwl(request_times, [level * setting['vdd'] for level in request_values])}",
-                 f"x{name}_ff {name}_d wclk {name}_q vddb 0 bench_dff"]
+        body.append(f"V{name}_d {name}_d 0 {pwl(request_times, [level * setting['vdd'] for level in request_values])}")
         # extra clock-to-output of a placed request flop, as an RC on the bench side of the lane pin
         if delay > 0:
-            body += [f"R{name}_late {name}_q {name}_late {delay / (0.693 * 10e-15):.4g}",
+            body += [f"x{name}_ff {name}_d wclk {name}_q vddb 0 bench_dff",
+                     f"R{name}_late {name}_q {name}_late {delay / (0.693 * 10e-15):.4g}",
                      f"C{name}_late {name}_late 0 10f",
                      f"x{name}_sq {name}_late {name} vddb 0 bench_buffer"]
         else:
-            body.append(f"R{name}_wire {name}_q {name} 1")
+            body.append(f"x{name}_ff {name}_d wclk {name} vddb 0 bench_dff")
     body.append("xlane " + " ".join(PINS) + " lane")
     body += netlist.wire_lines([pin for pin in PINS if pin not in netlist.GROUND], prefix="top")
     stop = start + (replay.bits + FLUSH_BITS) * UI
     # The lane's latches and hold loops stall ngspice's operating point, so the run powers up from zero instead.
-    body += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.0e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    body += [f".tran 1p {stop:.4e} 0 {step:.0e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata lane.txt " + " ".join(SAVED), ".endc"]
     return "\n".join(["* hohen-burst lane, two bursts", header(setting), text, bench_includes(),
                       f".param wirefac={setting['wirefac']}", f".save {' '.join(SAVED)}", *body, ".end", ""])
+
+
+def transient(setting, text, replay, start, edges, delay, folder):
+    """The lane's transient at the coarsest step that runs through, and that step."""
+    steps = [FINE_STEP] if setting["process"] in FINE_PROCESSES else list(STEPS)
+    for step in steps:
+        try:
+            spice.run(lane_deck(setting, text, replay, start, edges, delay, step), folder, "lane", timeout=None)
+            return step
+        except spice.SpiceError:
+            log = Path(folder) / "lane.log"
+            stalled = log.is_file() and "Timestep too small" in log.read_text(errors="replace")
+            if not stalled or step == steps[-1]:
+                raise
+            print(f"lane: the transient stopped at a {1e12 * step:g} ps step (timestep too small) and runs again "
+                  f"at {1e12 * FINE_STEP:g} ps", file=sys.stderr)
 
 
 # ---- figures ------------------------------------------------------------------------------------
@@ -462,7 +481,7 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
 ORDER = ["word_errors", "data_bits", "eye_mv", "vth_error_pct", "energy_pj_bit", "eye_model_error_pct", "eye_model_mv",
          "eye_model_phase_ps", "dac_code", "trim_even_code", "trim_odd_code", "offset_flag", "slip_found", "slip_requests",
          "model_word_errors", "burst1_word_errors", "burst2_word_errors", "burst1_eye_mv", "burst2_eye_mv",
-         "burst1_vth_error_pct", "burst2_vth_error_pct", "burst1_swing_mv", "burst2_swing_mv", "cpu_s"]
+         "burst1_vth_error_pct", "burst2_vth_error_pct", "burst1_swing_mv", "burst2_swing_mv", "step_ps", "cpu_s"]
 
 
 def main(argv=None):
@@ -495,7 +514,7 @@ def main(argv=None):
         first = timing_run(setting, text, folder)
         edges = predicted_edges(first, replay)
         start = grid_start(first)
-        spice.run(lane_deck(setting, text, replay, start, edges, arguments.request_delay), folder, "lane", timeout=None)
+        step = transient(setting, text, replay, start, edges, arguments.request_delay, folder)
         found = figures(setting, spice.read_table(folder / "lane.txt"), start, text, folder, replay, parameters, edges)
     except Exception as error:
         from . import blocks, logic
@@ -506,7 +525,7 @@ def main(argv=None):
         return 1
     found |= {"dac_code": record["dac"], "trim_even_code": record["trime"], "trim_odd_code": record["trimo"],
               "offset_flag": int(record["offset_flag"]), "slip_found": record["slip_found"],
-              "model_word_errors": record["word_errors"], "cpu_s": cpu_seconds()}
+              "model_word_errors": record["word_errors"], "step_ps": 1e12 * step, "cpu_s": cpu_seconds()}
     sent, _ = sent_bits(setting, replay)
     (folder / "lane.json").write_text(json.dumps({"start": start, "guards": replay.guards, "sent": [int(bit) for bit in sent],
                                                   "setting": setting, "figures": found}, indent=1))

@@ -86,6 +86,16 @@ schematic. The channel's loss at 5 GHz is 6.03 dB (`python -m hohen_burst.channe
 `bench/channel.sp`). The 400 mVpp burst's threshold is high because the followers compress at the
 burst's extremes, which calibration at dark can't see.
 
+Four planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy of the
+project, show that the checks catch a designer's slip. The following table lists them.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `odd_slicer_even_clock` | the odd slicer on the even clock | `tests/test_phases.py`, a 6 ns lane deck of alternating bits at tt |
+| `logic_no_discard` | the SAR reads the word after a code write | the logic bench's row logic_cal |
+| `model_beta_sign` | the sign of the threshold level swapped | the model's tests |
+| `model_pulse_reader` | the pulse-response reader garbled | the model's tests |
+
 A short run proves no low error rate, and ngspice's devices are silent in transient: the word
 errors count the bits simulated and nothing more. Rows of the specification that are not met yet are
 listed, with their reasons, in `signoff/pending`.

@@ -27,17 +27,22 @@ Nrefn   trickle VBN     VSS    VSS   nmos_lvt  l=20n nfin=1   $ 5 uA reference
 Nrefp   trickle trickle VDD    VDD   pmos_lvt  l=20n nfin=10  $ 10:1 mirror for the trickle bleed
 
 * fast discharge early in reset
-* The first 0.7 ns of PDRST adds a 20 uA bleed, so a full-swing trough is
-* cleared within the reset window while the final tracking runs at 0.5 uA.
-Rdelay  PDRST   late    {100k*rfac}
+* The first 0.35 ns of PDRST (0.5 ns at ss) adds a 20 uA bleed, so a full-swing
+* trough is cleared early in the reset window and the detector settles at the
+* 0.5 uA tracking point before PDRST falls. With 100 kohm the window took 1 ns
+* of the 1.2 ns at ss and the dark reference was held before the loop settled.
+Rdelay  PDRST   late    {50k*rfac}
 Cdelay  late    VSS     {10f*cfac}
 Nlp     lateb   late    VDD    VDD   pmos_lvt  l=20n nfin=1   $ sharpens the RC edge
 Nln     lateb   late    VSS    VSS   nmos_lvt  l=20n nfin=1   $ sharpens the RC edge
 Nlbp    lated   lateb   VDD    VDD   pmos_lvt  l=20n nfin=1   $ restores polarity
 Nlbn    lated   lateb   VSS    VSS   nmos_lvt  l=20n nfin=1   $ restores polarity
+* The window switch sits at OUT so that the node below it is held by the
+* bleed source in reset. In the other order that node was set by leakage
+* alone and stalled the DC point at -40 C.
+Nfwin   OUT     lated   window VDD   pmos_lvt  l=20n nfin=4   $ gates the early window
+Nfsrc   window  VBP     fast   VDD   pmos_lvt  l=20n nfin=4   $ 20 uA fast bleed
 Nfsw    fast    resetb  VDD    VDD   pmos_rvt  l=20n nfin=4   $ rvt for hold leakage
-Nfwin   window  lated   fast   VDD   pmos_lvt  l=20n nfin=4   $ gates the early window
-Nfsrc   OUT     VBP     window VDD   pmos_lvt  l=20n nfin=4   $ 20 uA fast bleed
 
 * hold clamp on charger gate
 Nclamp  drive   PDHOLD  VSS    VSS   nmos_lvt  l=20n nfin=4   $ overrides the 20 uA tail
@@ -47,4 +52,7 @@ Chold   OUT     VSS     {20f*cfac}
 Nhalfn  OUT     HALF    extra  VSS   nmos_rvt  l=20n nfin=2   $ pass gate, low leakage
 Nhalfp  OUT     halfb   extra  VDD   pmos_rvt  l=20n nfin=2   $ pass gate, upper range
 Cextra  extra   VSS     {20f*cfac}
+* The spare capacitor is parked at VSS while HALF is low. Left floating, its
+* node had only leakage to set it, which stalled the DC point at -40 C.
+Npark   extra   halfb   VSS    VSS   nmos_rvt  l=20n nfin=1   $ rvt, leaks little in half-rate hold
 .ends pkdet_bot

@@ -13,8 +13,10 @@ Nfn     halfb   HALF    VSS    VSS   nmos_lvt  l=20n nfin=1   $ static select, m
 Ntail   tail    VBN     VSS    VSS   nmos_lvt  l=20n nfin=4   $ 20 uA tail
 Nina    drive   IN      tail   VSS   nmos_slvt l=20n nfin=4   $ slvt keeps the tail saturated at 0.35 V
 Ninb    mirror  OUT     tail   VSS   nmos_slvt l=20n nfin=4   $ matched to Nina
-Nlda    drive   mirror  VDD    VDD   pmos_slvt l=20n nfin=2   $ balance level keeps charger near off
-Nldb    mirror  mirror  VDD    VDD   pmos_slvt l=20n nfin=2   $ matched to Nlda
+* Nlda is 5:4 against the diode so that the charger is nearly off at balance.
+* With equal devices the top crept 15 mV past the peak at ss, twice the bottom.
+Nlda    drive   mirror  VDD    VDD   pmos_slvt l=20n nfin=5   $ 5:4 against Nldb holds the charger off at balance
+Nldb    mirror  mirror  VDD    VDD   pmos_slvt l=20n nfin=4   $ diode of the mirror
 
 * charger into hold node
 Nlim    source  VBP     VDD    VDD   pmos_lvt  l=20n nfin=8   $ caps charge current at 40 uA
@@ -27,15 +29,20 @@ Nrefp   trickle VBP     VDD    VDD   pmos_lvt  l=20n nfin=1   $ 5 uA reference
 Nrefn   trickle trickle VSS    VSS   nmos_lvt  l=20n nfin=10  $ 10:1 mirror for the trickle bleed
 
 * fast discharge early in reset
-* The first 0.7 ns of PDRST adds a 20 uA bleed, so a full-swing peak is
-* cleared within the reset window while the final tracking runs at 0.5 uA.
-Rdelay  PDRST   late    {100k*rfac}
+* The first 0.35 ns of PDRST (0.5 ns at ss) adds a 20 uA bleed, so a full-swing
+* peak is cleared early in the reset window and the detector settles at the
+* 0.5 uA tracking point before PDRST falls. With 100 kohm the window took 1 ns
+* of the 1.2 ns at ss and the dark reference was held before the loop settled.
+Rdelay  PDRST   late    {50k*rfac}
 Cdelay  late    VSS     {10f*cfac}
 Nlp     lateb   late    VDD    VDD   pmos_lvt  l=20n nfin=1   $ sharpens the RC edge
 Nln     lateb   late    VSS    VSS   nmos_lvt  l=20n nfin=1   $ sharpens the RC edge
+* The window switch sits at OUT so that the node below it is held by the
+* bleed source in reset. In the other order that node was set by leakage
+* alone and stalled the DC point at -40 C.
+Nfwin   OUT     lateb   window VSS   nmos_lvt  l=20n nfin=4   $ gates the early window
+Nfsrc   window  VBN     fast   VSS   nmos_lvt  l=20n nfin=4   $ 20 uA fast bleed
 Nfsw    fast    PDRST   VSS    VSS   nmos_rvt  l=20n nfin=4   $ rvt for hold leakage
-Nfwin   window  lateb   fast   VSS   nmos_lvt  l=20n nfin=4   $ gates the early window
-Nfsrc   OUT     VBN     window VSS   nmos_lvt  l=20n nfin=4   $ 20 uA fast bleed
 
 * hold clamp on charger gate
 Nclamp  drive   holdb   VDD    VDD   pmos_lvt  l=20n nfin=4   $ overrides the 20 uA tail
@@ -45,4 +52,7 @@ Chold   OUT     VSS     {20f*cfac}
 Nhalfn  OUT     HALF    extra  VSS   nmos_rvt  l=20n nfin=2   $ pass gate, low leakage
 Nhalfp  OUT     halfb   extra  VDD   pmos_rvt  l=20n nfin=2   $ pass gate, upper range
 Cextra  extra   VSS     {20f*cfac}
+* The spare capacitor is parked at VSS while HALF is low. Left floating, its
+* node had only leakage to set it, which stalled the DC point at -40 C.
+Npark   extra   halfb   VSS    VSS   nmos_rvt  l=20n nfin=1   $ rvt, leaks little in half-rate hold
 .ends pkdet_top

@@ -6,9 +6,9 @@
 * ===========================================================================
 * Reference average
 * ===========================================================================
-Rtop     TOP   vavg  {5k*rfac}   $ light load on the followers
-Rbot     BOT   vavg  {5k*rfac}   $ matches Rtop
-* VAVG is decoupled to VSS because its 2.5 kohm source cannot hold it against
+Rtop     TOP   vavg  {10k*rfac}  $ 20 uA at most from a follower at 400 mVpp
+Rbot     BOT   vavg  {10k*rfac}  $ matches Rtop
+* VAVG is decoupled to VSS because its 5 kohm source cannot hold it against
 * the Cgs of Nref, which would otherwise cut the bandwidth to about 6 GHz.
 Cavg     vavg  VSS   {100f*cfac}
 

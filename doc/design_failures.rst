@@ -42,19 +42,61 @@ The following failures were met on ``bench/blocks/detector_tb.sp``.
        followers' sinks go into triode as their outputs near 0.1 V, so the bottom tap reads high, and the top
        detector creeps 15 mV past the peak at ss, twice the bottom, because its single-stage error amplifier
        (gain about 7) still conducts at balance.
-     - Not fixed yet. First attempt: 512-fin followers, 10 kohm averaging resistors, a 5:4 mirror in the top
-       detector's error amplifier, and a detector testbench run through the channel from zero with the lane's
-       timing (within 0.1 % of the lane). The lane at ss then gave 1.90 % for the 80 mVpp burst and 2.59 % for
-       the 400 mVpp one, but on the same cells the model bench's pulse response fell to under 20 mV at tt with
-       its DC gain unchanged at 4.1, so the model lost the lane and hb_ctrl found no slip on it. The cause was
-       not traced, and the front end was taken back to the landed cells.
+     - Followers of 1024 fins in weak inversion, 10 kohm averaging resistors, a 5:4 mirror in the top
+       detector's error amplifier and a shorter fast-bleed window (two rows below). The lane gives -0.32 %
+       at ss, -0.65 % at tt and -1.36 % at ff. The detector testbench now drives the detectors from the TIA
+       model through the channel, from zero and with the lane's reset and hold timing.
+   * - On the first attempt at L1 (512-fin followers, 10 kohm, 5:4 mirror) the model bench's pulse response
+       fell from 255 mV to 20 mV at tt with its DC gain unchanged at 4.1, so the model lost the lane and
+       hb_ctrl found no slip on it. The attempt was taken back.
+     - A fault of the bench. The pulse decks start under ``uic`` from the chain's operating point at dark,
+       which holds no device-internal nodes, so these start at zero. Their first step kicked the top hold
+       node up through the tap follower's gate capacitance, by 30 mV with 64 fins and by 260 mV with 512.
+       A settled reset bleeds only 0.5 uA, so the top was still 230 mV high when it was held, and the
+       subtractor and limiter were saturated through the pulse.
+     - The model bench holds both hold nodes at their dark values through a bench switch for the first
+       0.5 ns of the pulse and dark-settling decks. The pulse response at tt is 255 mV on the landed cells
+       as before, 254 mV on the first attempt's cells and 257 mV on the present ones.
+   * - Second attempt at L1: the first attempt's cells with 1024-fin followers and a 6:4 mirror in the top
+       detector gave 1.67 % at ss in the lane and 2.41 % for the 400 mVpp burst, too little margin against
+       2 %.
+     - The 20 uA fast bleed's window (100 kohm and 10 fF) lasted about 1 ns of the 1.2 ns reset window at
+       ss. The top detector climbed back from the bleed only in the last 0.2 ns, so it was still rising when
+       the dark reference was held, 2 to 3 mV below its settled point.
+     - Window resistor 50 kohm, and the top's mirror back to 5:4. In the detector testbench at ss the error
+       fell from 1.27 % to 0.69 %, and at ff the top is still brought down from a 400 mVpp peak within the
+       reset window.
+   * - The 400 mVpp burst's threshold error was 4.6 to 5.5 % at the three corners (the project's row
+       threshold_strong).
+     - With 64 fins at 80 uA the bottom tap's output falls to a few tens of mV at the burst's trough,
+       where its sink is in triode, and the 5 kohm averaging resistors load both taps unequally. In the
+       lane the first burst is also held after only 8 preamble bits, because the word grid is aligned by
+       SLIP only after it, and the bottom detector is then further from its trough than the top from its
+       peak.
+     - Partly fixed by the follower and averaging changes above: 2.79 % at tt, 2.25 % at ss and 1.61 % at ff.
+       The followers alone still give 1.9 % at tt, 1.5 % at ss and 2.5 % at ff with ideal held values
+       200 mV either side of 0.35 V. Followers of 2048 fins with 20 kohm would bring that to 1.1, 0.8 and
+       1.5 %, but were not run in the lane.
+   * - With the present front end the model bench's offset penalty at tt rose from 0.32 to 0.40 dB, although
+       the offset sigma fell from 29.1 to 23.9 mV.
+     - The DAC's step at the pad grew from 0.93 to 1.08 mV and its reach fell from 124 to 115 mV. Not traced
+       yet. The followers' dark output rose from 0.16 to 0.24 V, which leaves the subtractor's tail less
+       headroom.
+     - Not fixed yet.
    * - At -40 C with the passives at 1.2 the front end's DC point failed at some DAC codes (144, 192)
        (review finding L4).
      - Two nodes in each detector are set only by leakage: the spare hold capacitor node while HALF is low,
        and the node between the off window switch and the bleed source.
-     - Not fixed yet. Tying the spare node to VSS with a 1-fin switch while HALF is low and moving the window
-       switch next to OUT made ss and ff at -40 C converge at every code tried, but it was taken back with the
-       rest of the first attempt at L1.
+     - The spare node is tied to VSS by a 1-fin switch while HALF is low, and the window switch sits next to
+       OUT. The model bench then runs at both crossings (eye 390 mV at ss and 433 mV at ff).
+   * - With the spare node parked, the front end's DC point at dark (detectors in reset, each of the 256
+       codes on its own operating point) still fails at codes 144 and 189 at ss, -40 C with the passives at
+       1.2, while ff converges at every code.
+     - Not traced. ngspice reports a singular matrix at the spare node and the parking switch, and gmin
+       stepping, source stepping and the transient operating point all fail. Without the bench's start
+       value on the spare nodes, four other codes fail at each crossing (131, 141, 187, 201 at ss and 52,
+       58, 195, 198 at ff).
+     - Not fixed yet.
 
 1.2 Subtractor and DAC
 ----------------------
@@ -107,12 +149,31 @@ The following failures were met on ``bench/blocks/ctle_tb.sp``, ``limamp_tb.sp``
    * - With the passives at 0.8 the 80 mVpp eye fell to 51 mV at ss and 82 mV at ff, 105 C, 0.665 V (review
        finding L3).
      - Every stage's gain is gm R with gm from the fixed IBIAS and R spread by 20 %.
-     - First attempt: a constant-gm core on a resistor scaled by rfac, with the CTLE and limiter pairs moved
-       near weak inversion and the limiter loads raised to 430 ohm. The transistor lane at ss gave an eye of
-       383 mV, but in the model bench's transients, which start from the chain's operating point, VBN fell
-       from 352 to 140 mV within 3 ns and the pulse response collapsed to under 1 mV, so the core has a
-       second state or a slow drift that was not traced. The bias, CTLE and limiter were taken back to the
-       IBIAS mirror, and the finding stays open with the rows at the crossings.
+     - Not fixed. A constant-gm core on a resistor scaled by rfac sets both line currents, so every tail
+       follows 1/rfac, with the CTLE and limiter pairs near weak inversion and the limiter's loads at 430 ohm
+       to VSS. This held the model bench's eye at 167 to 613 mV over the crossings, but the first attempt lost
+       the model bench's pulse response and the second the trims' reach at ff (rows below). Both were taken
+       back to the IBIAS mirror, and one recorded attempt is left.
+   * - In the first attempt at L3 the model bench's pulse response collapsed to under 1 mV, because VBN fell
+       from 352 to 140 mV within 3 ns, while the transistor lane at ss gave an eye of 383 mV.
+     - The model bench starts each transient from the chain's operating point, but the transistors' internal
+       nodes start at 0 V, and the first step threw the core's reference from 0.44 to 0.95 V, which turned the
+       core off. Its stacked diodes recharged their middle nodes only through the lower device, and the
+       0.6 uA start-up current had 1632 PMOS fins to pull on, so the core came back only after 10 to 30 ns
+       against the 2 ns that the bench lets the chain settle. It had no second DC state: from 0 V and on a
+       supply ramp it started within 3.0 to 6.2 ns at tt and at ss, -40 C.
+     - Second attempt: single devices in the core, the VBN feed on a diode of its own, and a 4-fin rvt
+       start-up device between the reference and the core's NMOS gate that conducts only while the core is
+       off. After the same disturbance VBN and VBP were back within 2 mV after 0.9 to 1.5 ns at tt, ss and ff.
+   * - The second attempt at L3 met the crossings and the lane at ss (no word error, eye 359 mV), but the
+       model bench at ff gave an infinite penalty at a yield of 97.1 %, and the bias drew 0.26 mW.
+     - The slicers' trim step fell to 1.44 mV at ff against 3.09 mV at tt, so the trims reached only 22 mV.
+       The limiter's output common mode is half its tail current times its load, which the constant-gm bias
+       makes proportional to absolute temperature, so it fell from 0.24 V at tt to 0.205 V at ff, -40 C, and
+       the PMOS StrongARM's trim step shrinks with its input common mode (slicer testbench at ff, -40 C:
+       3.55 mV at 0.25 V, 1.87 mV at 0.205 V).
+     - Taken back. The limiter's output common mode must be held apart from its tail current, or the trim
+       units must follow the slicer pair's current at its own input common mode.
 
 1.4 Slicer and clock buffer
 ---------------------------

@@ -189,12 +189,13 @@ table holds the findings of that reading.
        and the rest from the detectors charging 14 and 9 mV past the pad's peaks on the first preamble
        pulse. The detector testbench without the channel showed 0.2 %.
      - serious
-     - Not fixed yet. A first attempt (larger followers, 10 kohm averaging resistors, a 5:4 mirror in the top
-       detector) met the row at ss in the lane (1.90 %) but broke the model bench's pulse response, and was
-       taken back (design failures, section 1.1). The detector testbench is not yet driven through the
-       channel.
+     - Followers of 1024 fins, 10 kohm averaging resistors, a 5:4 mirror in the top detector and a fast-bleed
+       window of half the length. The lane gives -0.32 % at ss. The first attempt's loss of the pulse
+       response was a fault of the model bench, which now holds the hold nodes through the start of its
+       decks (design failures, section 1.1). The detector testbench is driven through the channel. The
+       400 mVpp burst still gives 2.25 % at ss and 2.79 % at tt.
      - Row threshold_error at ss (lane bench), and the project's row threshold_strong for the 400 mVpp
-       burst at every corner, both listed as unmet in ``signoff/pending``.
+       burst at every corner, which stays listed as unmet in ``signoff/pending``.
    * - L2
      - The dynamic demultiplexer gave 6 of 6 words wrong at ss with doubled wire loads, with an output
        register opened by a 40 ps RC pulse and keeperless flops that float in idle.
@@ -207,17 +208,22 @@ table holds the findings of that reading.
        51 mV at ss and 82 mV at ff, 105 C, 0.665 V, and rose ninefold at -40 C with the passives at
        1.2.
      - serious
-     - Not fixed. A constant-gm core was tried and taken back, because the model bench saw its
-       current collapse in transients from the operating point (section 1.3 of the design failures).
+     - Not fixed. Two constant-gm cores were tried and taken back: the first lost the model bench's pulse
+       response after its start from the operating point, and the second, with a start-up device, held the
+       crossings' eyes at 167 to 613 mV but shrank the slicers' trim step at ff to 1.44 mV, for an infinite
+       penalty there (section 1.3 of the design failures).
      - The project's rows eye_ss_cold, eye_ff_hot_low, eye_ss_passives_low and eye_ff_passives_high
-       (model bench at each crossing), listed as unmet in ``signoff/pending``.
+       (model bench at each crossing). The two rows with the passives at 0.8 stay listed as unmet in
+       ``signoff/pending``.
    * - L4
      - At -40 C with the passives at 1.2 the dark calibration's DC point failed at some codes.
      - serious
-     - Not fixed yet. Driving the two detector nodes that only leakage sets made every code tried converge,
-       and was taken back with the first attempt at L1.
-     - The model bench at the crossings ss at -40 C and ff with the passives at 1.2 stops on a DC point
-       that fails; both crossing rows are listed as unmet.
+     - The spare hold capacitor node is tied to VSS while HALF is low, and the window switch sits next to
+       OUT, so no detector node is set by leakage alone. The model bench runs at both crossings, but the
+       front end's DC point at dark still fails at codes 144 and 189 at ss, -40 C (ff converges at all 256
+       codes), so the finding stays open.
+     - The model bench at the crossings ss at -40 C and ff with the passives at 1.2 (rows eye_ss_cold and
+       eye_ff_passives_high), and a DC point at each code at both crossings, listed in ``signoff/pending``.
    * - L5
      - The lane ran on a DAC code from the bench's own search and trims at mid code.
      - serious

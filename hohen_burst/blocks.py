@@ -49,6 +49,7 @@ TRIP_EDGE          = 20e-12
 # The lane's bias core starts from its operating point only in part (device-internal nodes start at zero), so every
 # transient settles this long before it measures.
 CHAIN_SETTLE       = 2.0e-9
+CLAMP_TIME         = 0.5e-9
 
 # Nets that every deck names the same way
 COMMON = {"vdd": "vdd", "vss": "0", "vbn": "vbn", "vbp": "vbp", "idle": "idle", "half": "half"}
@@ -359,6 +360,18 @@ class Bench:
                 f"xfe.{element.nodes[cells[element.model].ports.index('out')]}"
                 for element in cells["frontend"].elements if element.model in ("pkdet_top", "pkdet_bot")}
 
+    def hold_clamps(self, held, until=CLAMP_TIME):
+        """Bench switches that hold both hold nodes at their dark values from time zero until the given time."""
+        # Under uic the device-internal nodes start at zero, and their first step kicks the hold nodes up through
+        # the tap followers' gate capacitance (about 0.4 V with 1024 fins). The trickle bleed of a settled reset
+        # takes tens of ns to undo that, so the nodes are held until the kick is over.
+        lines = [f"Vclamp_on clamp_on 0 PWL(0 1 {until:.4e} 1 {until + 10e-12:.4e} 0)",
+                 ".model bench_clamp sw vt=0.5 vh=0.1 ron=10 roff=1e15"]
+        for label, node in self.held_nets.items():
+            lines += [f"Vclamp_{label} clamp_{label} 0 {held[f'{label}_held']:.6f}",
+                      f"Sclamp_{label} {node} clamp_{label} clamp_on 0 bench_clamp"]
+        return lines
+
     def slicer_pair(self, inp_even, inn_even, ckp, ckn, tag, code, inp_odd=None, inn_odd=None, demux=True):
         """Clock buffer, both slicers on their own phases at one trim code, each loaded by its demux."""
         cells = self.cells
@@ -420,6 +433,7 @@ class Bench:
         extra, body = [], ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel",
                            *lane.static_inputs({"PDRST": 1, "PDHOLD": 0})]
         body += [line for line in self.held_chain(draws, extra, keep_detectors=True) if not line.startswith(".nodeset")]
+        body += self.hold_clamps(nominal)
         probes = {"pad_dark": "v(pad)", "top_held": f"v({self.held_nets['top']})",
                   "bottom_held": f"v({self.held_nets['bottom']})", "limp": "v(limp)", "limn": "v(limn)"}
         body += [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in nominal["nodes"].items()),
@@ -529,7 +543,7 @@ class Bench:
                     f"Vpdrst_src pdrst_src 0 PWL(0 {{vdd}} {hold:.4e} {{vdd}} {hold + 20e-12:.4e} 0)",
                     f"Vpdhold_src pdhold_src 0 PWL(0 0 {hold - 30e-12:.4e} 0 {hold - 10e-12:.4e} {{vdd}})",
                     "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", "xpdhold_drv pdhold_src pdhold vddb 0 bench_buffer",
-                    *self.held_chain(None, extra, keep_detectors=True),
+                    *self.held_chain(None, extra, keep_detectors=True), *self.hold_clamps(held),
                     # the demultiplexers sit behind the slicers' latches and do not load the limiter
                     *self.slicer_pair("limp", "limn", "ckp", "ckn", "", TRIM_ZERO, demux=False),
                     # The slicers' latches stall the operating point, so the run starts from the chain's own

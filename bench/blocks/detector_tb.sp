@@ -1,172 +1,212 @@
 * ---------------------------------------------------------------------------
-* detector_tb.sp  peak detector threshold accuracy across two bursts
+* detector_tb.sp  peak detectors through the channel, two bursts
 * ---------------------------------------------------------------------------
 .param vdd=0.7 rfac=1 cfac=1 half=0
 .csparam supply={vdd}
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../cells/term.sp
 .include ../../cells/pkdet_top.sp
 .include ../../cells/pkdet_bot.sp
 .include ../../cells/follower.sp
+.include ../../cells/subtractor.sp
+.include ../../cells/idac8.sp
+.include ../../cells/ctle.sp
+.include ../../cells/bias.sp
+.include ../channel.sp
+.include ../tia.sp
+.include ../drivers.sp
 .temp 25
 
-* The hold nodes have no DC path in hold, so the operating point does not
-* converge without a small shunt conductance on every node.
+* The hold nodes have no DC path in hold, so every node gets a 1 Tohm shunt.
 .options rshunt=1e12
 
-* ---------------------------------------------------------------------------
-* supplies and bias
-* ---------------------------------------------------------------------------
-Vdd     VDD     VSS     {vdd}
-Vdet    VDDDET  VSS     {vdd}
-Vfol    VDDFOL  VSS     {vdd}
-Vss     VSS     0       0
-I1      VDD     vbn     20u
-Nd      vbn     vbn     VSS    VSS   nmos_lvt  l=20n nfin=4
-Np      vbp     vbp     VDD    VDD   pmos_lvt  l=20n nfin=4
-I2      vbp     VSS     20u
+* ===========================================================================
+* Supplies and bias
+* ===========================================================================
+Vdet     vdddet  0       {vdd}
+Vfol     vddfol  0       {vdd}
+Vrest    vdd     0       {vdd}
+Vbench   vddb    0       {vdd}
+Ibias    vddb    ibias   20u
+Vidle    idlesrc 0       0
+xidledrv idlesrc idle    vddb    0      bench_buffer
+xbias    ibias   idle    vbn     vbp    vdd 0  bias
+Vvtt     vttsrc  0       0.35
+Rvtt     vttsrc  vttwire 2
+Lvtt     vttwire vtt     0.1n
 
-* ---------------------------------------------------------------------------
-* pad stimulus
-* ---------------------------------------------------------------------------
-* dark, then a 400 mVpp burst at 4.0 ns and an 80 mVpp burst at 10.4 ns
-* data bits 00000010000011000010100011110010 (PRBS7)
-Vpad    padsrc  VSS  pwl(
-+ 0.000n 0.350 5.600n 0.350 5.640n 0.550 5.800n 0.550 5.840n 0.150 6.000n 0.150
-+ 6.040n 0.550 6.200n 0.550 6.240n 0.150 6.400n 0.150 6.440n 0.550 6.600n 0.550
-+ 6.640n 0.150 6.800n 0.150 6.840n 0.550 7.000n 0.550 7.040n 0.150 7.800n 0.150
-+ 7.840n 0.550 7.900n 0.550 7.940n 0.150 8.400n 0.150 8.440n 0.550 8.600n 0.550
-+ 8.640n 0.150 9.000n 0.150 9.040n 0.550 9.100n 0.550 9.140n 0.150 9.200n 0.150
-+ 9.240n 0.550 9.300n 0.550 9.340n 0.150 9.600n 0.150 9.640n 0.550 10.000n 0.550
-+ 10.040n 0.150 10.200n 0.150 10.240n 0.550 10.300n 0.550 10.340n 0.150 10.400n 0.150
-+ 10.440n 0.350 12.000n 0.350 12.040n 0.390 12.200n 0.390 12.240n 0.310 12.400n 0.310
-+ 12.440n 0.390 12.600n 0.390 12.640n 0.310 12.800n 0.310 12.840n 0.390 13.000n 0.390
-+ 13.040n 0.310 13.200n 0.310 13.240n 0.390 13.400n 0.390 13.440n 0.310 14.200n 0.310
-+ 14.240n 0.390 14.300n 0.390 14.340n 0.310 14.800n 0.310 14.840n 0.390 15.000n 0.390
-+ 15.040n 0.310 15.400n 0.310 15.440n 0.390 15.500n 0.390 15.540n 0.310 15.600n 0.310
-+ 15.640n 0.390 15.700n 0.390 15.740n 0.310 16.000n 0.310 16.040n 0.390 16.400n 0.390
-+ 16.440n 0.310 16.600n 0.310 16.640n 0.390 16.700n 0.390 16.740n 0.310 16.800n 0.310
-+ 16.840n 0.350 17.600n 0.350
+* ===========================================================================
+* TIA and channel
+* ===========================================================================
+* Words of 1.6 ns from 0.2 ns: start, dark reset, dark hold, 400 mVpp burst
+* (guard, 1100 preamble, 32 PRBS7 bits), 80 mVpp burst, then a guard and 36
+* preamble bits at 80 mVpp for the attack figure. The EMF swings twice the pad.
+Vemf     emf     0       pwl(
++ 0.000n 0.350 6.579n 0.350 6.621n 0.750 6.779n 0.750 6.821n -0.050 6.979n -0.050
++ 7.021n 0.750 7.179n 0.750 7.221n -0.050 7.379n -0.050 7.421n 0.750 7.579n 0.750
++ 7.621n -0.050 7.779n -0.050 7.821n 0.750 7.979n 0.750 8.021n -0.050 8.179n -0.050
++ 8.221n 0.750 8.879n 0.750 8.921n -0.050 9.479n -0.050 9.521n 0.750 9.579n 0.750
++ 9.621n -0.050 10.079n -0.050 10.121n 0.750 10.279n 0.750 10.321n -0.050 10.679n -0.050
++ 10.721n 0.750 10.779n 0.750 10.821n -0.050 10.879n -0.050 10.921n 0.750 10.979n 0.750
++ 11.021n -0.050 11.279n -0.050 11.321n 0.750 11.379n 0.750 11.421n 0.350 12.979n 0.350
++ 13.021n 0.430 13.179n 0.430 13.221n 0.270 13.379n 0.270 13.421n 0.430 13.579n 0.430
++ 13.621n 0.270 13.779n 0.270 13.821n 0.430 13.979n 0.430 14.021n 0.270 14.179n 0.270
++ 14.221n 0.430 14.379n 0.430 14.421n 0.270 14.579n 0.270 14.621n 0.430 14.879n 0.430
++ 14.921n 0.270 15.079n 0.270 15.121n 0.430 15.179n 0.430 15.221n 0.270 15.479n 0.270
++ 15.521n 0.430 15.579n 0.430 15.621n 0.270 15.679n 0.270 15.721n 0.430 15.879n 0.430
++ 15.921n 0.270 16.079n 0.270 16.121n 0.430 16.379n 0.430 16.421n 0.270 16.479n 0.270
++ 16.521n 0.430 16.579n 0.430 16.621n 0.270 16.679n 0.270 16.721n 0.430 16.779n 0.430
++ 16.821n 0.270 16.979n 0.270 17.021n 0.430 17.479n 0.430 17.521n 0.270 17.579n 0.270
++ 17.621n 0.430 17.679n 0.430 17.721n 0.270 17.779n 0.270 17.821n 0.350 19.379n 0.350
++ 19.421n 0.430 19.579n 0.430 19.621n 0.270 19.779n 0.270 19.821n 0.430 19.979n 0.430
++ 20.021n 0.270 20.179n 0.270 20.221n 0.430 20.379n 0.430 20.421n 0.270 20.579n 0.270
++ 20.621n 0.430 20.779n 0.430 20.821n 0.270 20.979n 0.270 21.021n 0.430 21.179n 0.430
++ 21.221n 0.270 21.379n 0.270 21.421n 0.430 21.579n 0.430 21.621n 0.270 21.779n 0.270
++ 21.821n 0.430 21.979n 0.430 22.021n 0.270 22.179n 0.270 22.221n 0.430 22.379n 0.430
++ 22.421n 0.270 22.579n 0.270 22.621n 0.430 22.779n 0.430 22.821n 0.270 22.979n 0.270
++ 23.021n 0.350
 + )
-Rpad    padsrc  pad     {50*rfac}
-Cpad    pad     VSS     {150f*cfac}
+xtia     emf     tiaout  tia
+xchannel tiaout  pad     channel
 
-* ---------------------------------------------------------------------------
-* control drivers
-* ---------------------------------------------------------------------------
-* dark reset 0..3.0 ns, hold at dark, then reset over guard bits 2..13 and
-* hold from the first data bit of each burst
-Vrst    rstsrc  VSS     pwl(0 {vdd} 3.0n {vdd} 3.02n 0
-+                           4.2n 0 4.22n {vdd} 5.4n {vdd} 5.42n 0
-+                           10.6n 0 10.62n {vdd} 11.8n {vdd} 11.82n 0)
-Vhold   holdsrc VSS     pwl(0 0 3.0n 0 3.02n {vdd} 4.2n {vdd} 4.22n 0
-+                           7.2n 0 7.22n {vdd} 10.6n {vdd} 10.62n 0
-+                           13.6n 0 13.62n {vdd})
-Vhalf   halfsrc VSS     {half*vdd}
+* ===========================================================================
+* Reset and hold requests
+* ===========================================================================
+* Reset over bits 2 to 13 of the dark and guard words, hold from the first
+* data bit until the next reset, as clkdiv makes them.
+Vrst     rstsrc 0       pwl(0 0 1.98n 0 2.02n {vdd} 3.18n {vdd}
++                           3.22n 0 5.18n 0 5.22n {vdd} 6.38n {vdd}
++                           6.42n 0 11.58n 0 11.62n {vdd} 12.78n {vdd}
++                           12.82n 0 17.98n 0 18.02n {vdd} 19.18n {vdd}
++                           19.22n 0)
+Vhold    holdsrc 0       pwl(0 0 3.43n 0 3.47n {vdd} 5.18n {vdd}
++                           5.22n 0 8.23n 0 8.27n {vdd} 11.58n {vdd}
++                           11.62n 0 14.63n 0 14.67n {vdd} 17.98n {vdd}
++                           18.02n 0)
+Vhalf    halfsrc 0       {half*vdd}
+xrstdrv  rstsrc  pdrst   vddb    0      bench_buffer
+xholddrv holdsrc pdhold  vddb    0      bench_buffer
+xhalfdrv halfsrc halfsel vddb    0      bench_buffer
 
-Nr1p    rstb    rstsrc  VDD    VDD   pmos_lvt  l=20n nfin=2
-Nr1n    rstb    rstsrc  VSS    VSS   nmos_lvt  l=20n nfin=2
-Nr2p    pdrst   rstb    VDD    VDD   pmos_lvt  l=20n nfin=4
-Nr2n    pdrst   rstb    VSS    VSS   nmos_lvt  l=20n nfin=4
-Nh1p    holdb   holdsrc VDD    VDD   pmos_lvt  l=20n nfin=2
-Nh1n    holdb   holdsrc VSS    VSS   nmos_lvt  l=20n nfin=2
-Nh2p    pdhold  holdb   VDD    VDD   pmos_lvt  l=20n nfin=4
-Nh2n    pdhold  holdb   VSS    VSS   nmos_lvt  l=20n nfin=4
-Nf1p    halfb   halfsrc VDD    VDD   pmos_lvt  l=20n nfin=2
-Nf1n    halfb   halfsrc VSS    VSS   nmos_lvt  l=20n nfin=2
-Nf2p    halfsel halfb   VDD    VDD   pmos_lvt  l=20n nfin=4
-Nf2n    halfsel halfb   VSS    VSS   nmos_lvt  l=20n nfin=4
+* ===========================================================================
+* Detectors and their loads
+* ===========================================================================
+xterm    pad     vtt     0       term
+xtop     pad     top     pdrst   pdhold halfsel vbn vbp vdddet 0  pkdet_top
+xbot     pad     bot     pdrst   pdhold halfsel vbn vbp vdddet 0  pkdet_bot
+xfsig    pad     sig     vbn     vddfol 0  follower
+xftop    top     topb    vbn     vddfol 0  follower
+xfbot    bot     botb    vbn     vddfol 0  follower
+xsub     sig     topb    botb    outp   outn vbn vbp vdd 0  subtractor
+xdac     vdd 0 0 0 0 0 0 0  outp outn vbn vbp vdd 0  idac8
+xctle    outp    outn    ctlp    ctln   vbn vbp vdd 0  ctle
 
-* ---------------------------------------------------------------------------
-* detectors and followers
-* ---------------------------------------------------------------------------
-Xtop    pad  top  pdrst pdhold halfsel vbn vbp VDDDET VSS  pkdet_top
-Xbot    pad  bot  pdrst pdhold halfsel vbn vbp VDDDET VSS  pkdet_bot
-Xfsig   pad  fsig vbn VDDFOL VSS  follower
-Xftop   top  ftop vbn VDDFOL VSS  follower
-Xfbot   bot  fbot vbn VDDFOL VSS  follower
+* wire loads
+Cwpad    pad     0       {0.15f*cfac}
+Cwtop    top     0       {0.15f*cfac}
+Cwbot    bot     0       {0.15f*cfac}
+Cwsig    sig     0       {0.15f*cfac}
+Cwtopb   topb    0       {0.15f*cfac}
+Cwbotb   botb    0       {0.15f*cfac}
+Cwoutp   outp    0       {0.15f*cfac}
+Cwoutn   outn    0       {0.15f*cfac}
+Cwrst    pdrst   0       {0.15f*cfac}
+Cwhold   pdhold  0       {0.15f*cfac}
 
-* averaging network and subtractor gate loads
-Ravgt   ftop    vavg    {5k*rfac}
-Ravgb   fbot    vavg    {5k*rfac}
-Nlsig   VDD     fsig    VDD    VDD   pmos_lvt  l=20n nfin=8
-Nlavg   VDD     vavg    VDD    VDD   pmos_lvt  l=20n nfin=8
-Nltop   VDD     ftop    VDD    VDD   pmos_lvt  l=20n nfin=4
-Nlbot   VDD     fbot    VDD    VDD   pmos_lvt  l=20n nfin=4
-
-* probe loading
-Cptop   top     VSS     {0.15f*cfac}
-Cpbot   bot     VSS     {0.15f*cfac}
-Cpavg   vavg    VSS     {0.15f*cfac}
-Cpsig   fsig    VSS     {0.15f*cfac}
-
-.tran 0.5p 17.6n
+* The run starts from zero as the lane does, so the dark reset begins from
+* the same state as there. It stops 0.5 ns after the last sample because a
+* stop on the final source edge ended in a time-step failure at -40 C.
+.tran 1p 23.5n 0 2p uic
 
 .control
 run
 
-* dark in reset, then hold at dark
-meas tran top_dark   find v(top)  at=2.95n
-meas tran bot_dark   find v(bot)  at=2.95n
-meas tran avg_dark   find v(vavg) at=2.95n
-meas tran top_dhold  find v(top)  at=4.15n
-meas tran bot_dhold  find v(bot)  at=4.15n
+* ===========================================================================
+* Dark reference
+* ===========================================================================
+meas tran pad_dark   avg v(pad) from=3.4n to=5.0n
+meas tran top_dark   find v(top) at=3.77n
+meas tran bot_dark   find v(bot) at=3.77n
 
+* ===========================================================================
 * 400 mVpp burst
-meas tran top_a0     find v(top)  at=7.25n
-meas tran bot_a0     find v(bot)  at=7.25n
-meas tran avg_a0     find v(vavg) at=7.25n
-meas tran top_a1     find v(top)  at=10.35n
-meas tran bot_a1     find v(bot)  at=10.35n
+* ===========================================================================
+meas tran pad_mid1   avg v(pad) from=7.06n to=8.26n
+meas tran pad_max1   max v(pad) from=8.2n to=11.4n
+meas tran pad_min1   min v(pad) from=8.2n to=11.4n
+meas tran top_held1  find v(top) at=8.57n
+meas tran bot_held1  find v(bot) at=8.57n
+meas tran top_late1  find v(top) at=11.5n
+meas tran bot_late1  find v(bot) at=11.5n
+meas tran pre_max1   max v(pad) from=6.6n to=8.3n
+meas tran pre_min1   min v(pad) from=6.6n to=8.3n
+meas tran top_max1   max v(top) from=6.6n to=8.3n
+meas tran bot_min1   min v(bot) from=6.6n to=8.3n
 
+* ===========================================================================
 * 80 mVpp burst
-meas tran top_b0     find v(top)  at=13.65n
-meas tran bot_b0     find v(bot)  at=13.65n
-meas tran avg_b0     find v(vavg) at=13.65n
-meas tran top_b1     find v(top)  at=16.75n
-meas tran bot_b1     find v(bot)  at=16.75n
+* ===========================================================================
+meas tran pad_mid2   avg v(pad) from=13.46n to=14.66n
+meas tran pad_max2   max v(pad) from=14.6n to=17.8n
+meas tran pad_min2   min v(pad) from=14.6n to=17.8n
+meas tran top_held2  find v(top) at=14.97n
+meas tran bot_held2  find v(bot) at=14.97n
+meas tran pre_max2   max v(pad) from=13.0n to=14.7n
+meas tran pre_min2   min v(pad) from=13.0n to=14.7n
+meas tran top_max2   max v(top) from=13.0n to=14.7n
+meas tran bot_min2   min v(bot) from=13.0n to=14.7n
 
-* attack to within 1 % of the 200 mV step from dark
-let top_level = top_a0 - 2m
-let bot_level = bot_a0 + 2m
-meas tran a_top_settle when v(top)=$&top_level rise=1 from=5.6n
-meas tran a_bot_settle when v(bot)=$&bot_level fall=1 from=5.6n
+* ===========================================================================
+* Attack over the long preamble
+* ===========================================================================
+* Residual after 8 charging bits against the value after 16. It is taken in
+* magnitude because a settled detector can drift a few uV the other way.
+meas tran t_arrive   when v(pad)=0.36 rise=1 from=19.3n
+let t_top0 = t_arrive
+let t_top1 = t_arrive + 1.6n
+let t_top2 = t_arrive + 3.2n
+let t_bot0 = t_arrive + 0.2n
+let t_bot1 = t_arrive + 1.8n
+let t_bot2 = t_arrive + 3.4n
+meas tran top_a0     find v(top) at=t_top0
+meas tran top_a1     find v(top) at=t_top1
+meas tran top_a2     find v(top) at=t_top2
+meas tran bot_a0     find v(bot) at=t_bot0
+meas tran bot_a1     find v(bot) at=t_bot1
+meas tran bot_a2     find v(bot) at=t_bot2
 
 * supply currents
-meas tran idet avg i(Vdet) from=0 to=17.6n
-meas tran ifol avg i(Vfol) from=0 to=17.6n
+meas tran idet       avg i(Vdet) from=1.8n to=23.5n
+meas tran ifol       avg i(Vfol) from=1.8n to=23.5n
 
-let dark_mean      = (top_dark + bot_dark)/2
-let dark_offset    = dark_mean - 0.35
-let dark_hold_mean = (top_dhold + bot_dhold)/2
-let a_offset       = (top_a0 + bot_a0)/2 - 0.35
-let b_offset       = (top_b0 + bot_b0)/2 - 0.35
-let a_error_mv     = (a_offset - dark_offset)*1e3
-let b_error_mv     = (b_offset - dark_offset)*1e3
-let a_error_pct    = a_error_mv/400*100
-let b_error_pct    = b_error_mv/80*100
-let a_top_mv       = (top_a0 - 0.55)*1e3 - (top_dark - 0.35)*1e3
-let a_bot_mv       = (bot_a0 - 0.15)*1e3 - (bot_dark - 0.35)*1e3
-let b_top_mv       = (top_b0 - 0.39)*1e3 - (top_dark - 0.35)*1e3
-let b_bot_mv       = (bot_b0 - 0.31)*1e3 - (bot_dark - 0.35)*1e3
-let a_droop_top_mv = (top_a1 - top_a0)*1e3
-let a_droop_bot_mv = (bot_a1 - bot_a0)*1e3
-let b_droop_top_mv = (top_b1 - top_b0)*1e3
-let b_droop_bot_mv = (bot_b1 - bot_b0)*1e3
-let a_tap_error_mv = (avg_a0 - avg_dark)*1e3
-let b_tap_error_mv = (avg_b0 - avg_dark)*1e3
-let a_top_attack_ns = (a_top_settle - 5.6n)*1e9
-let a_bot_attack_ns = (a_bot_settle - 5.6n)*1e9
-let det_power_uw   = -idet*supply*1e6
-let fol_power_uw   = -ifol*supply*1e6
+* ===========================================================================
+* Figures
+* ===========================================================================
+let dark_offset   = (top_dark + bot_dark)/2 - pad_dark
+let swing1        = pad_max1 - pad_min1
+let swing2        = pad_max2 - pad_min2
+let vth_error1_pct = 100*((top_held1 + bot_held1)/2 - pad_mid1 - dark_offset)/swing1
+let vth_error2_pct = 100*((top_held2 + bot_held2)/2 - pad_mid2 - dark_offset)/swing2
+let top_over1_mv  = 1e3*(top_max1 - pre_max1)
+let bot_over1_mv  = 1e3*(pre_min1 - bot_min1)
+let top_over2_mv  = 1e3*(top_max2 - pre_max2)
+let bot_over2_mv  = 1e3*(pre_min2 - bot_min2)
+let top_attack_ns = -0.8/ln(abs(top_a2 - top_a1)/abs(top_a2 - top_a0))
+let bot_attack_ns = -0.8/ln(abs(bot_a2 - bot_a1)/abs(bot_a2 - bot_a0))
+let top_droop_mv  = 1e3*(top_held1 - top_late1)
+let bot_droop_mv  = 1e3*(bot_late1 - bot_held1)
+let top_hold_ns   = 2.93*(top_held1 - pad_mid1)/abs(top_held1 - top_late1)
+let bot_hold_ns   = 2.93*(pad_mid1 - bot_held1)/abs(bot_late1 - bot_held1)
+let det_power_uw  = -idet*supply*1e6
+let fol_power_uw  = -ifol*supply*1e6
+let swing1_mv     = 1e3*swing1
+let swing2_mv     = 1e3*swing2
 
 echo "results"
-print dark_mean dark_offset dark_hold_mean
-print a_offset b_offset
-print a_error_mv a_error_pct b_error_mv b_error_pct
-print a_top_mv a_bot_mv b_top_mv b_bot_mv
-print a_droop_top_mv a_droop_bot_mv b_droop_top_mv b_droop_bot_mv
-print a_tap_error_mv b_tap_error_mv
-print a_top_attack_ns a_bot_attack_ns
+print vth_error2_pct vth_error1_pct swing1_mv swing2_mv
+print top_over2_mv bot_over2_mv top_over1_mv bot_over1_mv
+print top_attack_ns bot_attack_ns
+print top_droop_mv bot_droop_mv top_hold_ns bot_hold_ns
 print det_power_uw fol_power_uw
 .endc
 .end

@@ -4,6 +4,7 @@
 .param vdd=0.7 rfac=1 cfac=1 vin=0.35
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../../cells/follower.sp
+.include ../../cells/subtractor.sp
 .temp 25
 
 * ---------------------------------------------------------------------------
@@ -14,6 +15,8 @@ Vfol    VDDFOL  VSS     {vdd}
 Vss     VSS     0       0
 I1      VDD     vbn     20u
 Nd      vbn     vbn     VSS    VSS   nmos_lvt  l=20n nfin=4
+Np      vbp     vbp     VDD    VDD   pmos_lvt  l=20n nfin=4
+I2      vbp     VSS     20u
 Vidle   VDDIDLE VSS     {vdd}
 
 * ---------------------------------------------------------------------------
@@ -25,8 +28,10 @@ Xdut    in      out     vbn    VDDFOL VSS  follower
 * averaging resistor returns to a second follower held at dark
 Vdark   dark    VSS     0.35
 Xpeer   dark    peer    vbn    VDD    VSS  follower
-Ravg    out     peer    {5k*rfac}
-Nload   VDD     out     VDD    VDD   pmos_lvt  l=20n nfin=8
+Ravg    out     peer    {10k*rfac}
+
+* next stage, the subtractor with its reference at the dark level
+Xsub    out     peer    peer   subp   subn  vbn  vbp  VDD  VSS  subtractor
 Cprobe  out     VSS     {0.15f*cfac}
 
 * idle copy with VBN at VSS

@@ -24,9 +24,9 @@ I2       vbp     0      20u
 * Follower outputs
 * ===========================================================================
 * Dark level of the follower (pad at 0.35 V), each through its 400 ohm.
-Vsig     sigsrc  0      dc 0.156 ac 1
-Vtop     topsrc  0      0.156
-Vbot     botsrc  0      0.156
+Vsig     sigsrc  0      dc 0.238 ac 1
+Vtop     topsrc  0      0.238
+Vbot     botsrc  0      0.238
 Rsig     sigsrc  sig    {400*rfac}
 Rtop     topsrc  top    {400*rfac}
 Rbot     botsrc  bot    {400*rfac}
@@ -61,19 +61,19 @@ let half = gain0 / sqrt(2)
 meas ac f3db when gain=half fall=1
 
 * transfer over the follower output range (pad 0.15 to 0.55 V)
-dc vsig 0.0 0.4 2m
+dc vsig 0.0 0.45 2m
 let diff  = v(outp) - v(outn)
 let slope = deriv(diff)
-meas dc gainsmall find slope at=0.156
+meas dc gainsmall find slope at=0.238
 meas dc diffmax max diff
 meas dc diffmin min diff
 let vppd = diffmax - diffmin
-meas dc difflow find diff at=0.013
-meas dc diffhigh find diff at=0.348
+meas dc difflow find diff at=0.055
+meas dc diffhigh find diff at=0.432
 print vppd
 
 * gain at other input levels
-foreach level 0.1 0.2 0.25
+foreach level 0.15 0.25 0.3
   alter vsig dc = $level
   alter vtop dc = $level
   alter vbot dc = $level

@@ -83,6 +83,13 @@ The following failures were met on ``bench/blocks/detector_tb.sp``.
        yet. The followers' dark output rose from 0.16 to 0.24 V, which leaves the subtractor's tail less
        headroom.
      - Not fixed yet.
+   * - With the present front end the model bench in CI found the DAC's reach at the pad at 59 mV at ss and
+       39 mV at ff, against 130 and 104 mV before, with sigma at 24 mV.
+     - Code 0 no longer nulls anywhere below 0.55 V at the pad at ss and ff, because the 1024-fin signal
+       follower sits higher and the subtractor's signal side compresses above about 0.45 V, so the reach is
+       taken on the side of code 64 (pad_sweep decks). The linear reach, 128 steps, is 121 mV at ss and
+       94 mV at ff.
+     - Not fixed yet. Listed with the offset bench, which must show the codes that calibrate at each corner.
    * - At -40 C with the passives at 1.2 the front end's DC point failed at some DAC codes (144, 192)
        (review finding L4).
      - Two nodes in each detector are set only by leakage: the spare hold capacitor node while HALF is low,
@@ -309,7 +316,10 @@ The following failures were met on the lane bench (``python -m hohen_burst.lane`
      - The slicer-clock fault is caught by a 6 ns lane deck of alternating bits (``tests/test_phases.py``, about
        3.5 CPU minutes), the crossings measure only the dark point, gain and pulse response (72 CPU seconds at
        ff with the passives at 1.2), and tt and ss run at a 4 ps step (14.6 CPU minutes for a tt lane run
-       outside CI). ff keeps 2 ps, and a 4 ps run that stops is run again at 2 ps.
+       outside CI). ff keeps 2 ps, and a 4 ps run that stops is run again at 2 ps. The next clean-clone check
+       still came to about 204 CPU minutes in 51 minutes, so the model bench's transients now settle 1 ns
+       instead of 2 (pulse peak within 0.4 % and eye within 0.5 % at tt and ss), the word clock timing run
+       stops after its second edge, and the phases deck reads one word.
    * - At ff the 4 ps and 3 ps runs stopped with "timestep too small" about 17 ps after a word clock edge,
        naming VTT, the clock input or the POR driver.
      - Not traced. Damping the VTT inductor, removing it, tighter or looser tolerances, Gear integration,
@@ -398,7 +408,7 @@ The following failures were met on the model bench (``python -m hohen_burst.bloc
    * - Operating points with the slicers in the deck did not converge.
      - The slicers' output latches leave the operating point without a unique solution.
      - Transients start from rest with the chain's dark operating point as initial condition, and settle
-       for 2 ns before they measure.
+       before they measure (1 ns since the hold nodes are clamped through the first 0.5 ns).
    * - A 5 ps largest step stopped with "timestep too small" at IBIAS.
      - Not traced.
      - The bench's transients use a 2 ps largest step.

@@ -48,7 +48,7 @@ DARK_LEVEL         = 0.35
 TRIP_EDGE          = 20e-12
 # The lane's bias core starts from its operating point only in part (device-internal nodes start at zero), so every
 # transient settles this long before it measures.
-CHAIN_SETTLE       = 2.0e-9
+CHAIN_SETTLE       = 1.0e-9
 CLAMP_TIME         = 0.5e-9
 
 # Nets that every deck names the same way

@@ -274,7 +274,7 @@ def timing_run(setting, text, folder):
             "xclk ckp ckn idle cke cko ckd vdd 0 clkbuf",
             "xdiv ckd por pdrstreq pdholdreq slip wclk ldck pdrst pdhold vdd 0 clkdiv",
             "Cwclk wclk 0 2f",
-            f".tran 1p {POR_RELEASE + 3.5 * WORD:.4e} 0 1p uic",
+            f".tran 1p {POR_RELEASE + 2.5 * WORD:.4e} 0 1p uic",
             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata timing.txt v(wclk)", ".endc"]
     deck = "\n".join(["* hohen-burst word clock timing", header(setting), text, bench_includes(), ".param wirefac=1", *body, ".end", ""])
     spice.run(deck, folder, "timing")

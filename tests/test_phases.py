@@ -11,7 +11,7 @@ from hohen_burst.stimulus import UI, WORD, source_pwl
 # decides the same bits as its neighbour.
 SWING = 0.4
 BITS = 60
-WORDS_READ = 2
+WORDS_READ = 1
 
 
 def alternating_deck(setting, text):

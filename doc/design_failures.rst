@@ -43,8 +43,9 @@ The following failures were met on ``bench/blocks/detector_tb.sp``.
        detector creeps 15 mV past the peak at ss, twice the bottom, because its single-stage error amplifier
        (gain about 7) still conducts at balance.
      - Followers of 1024 fins in weak inversion, 10 kohm averaging resistors, a 5:4 mirror in the top
-       detector's error amplifier and a shorter fast-bleed window (two rows below). The lane gives -0.32 %
-       at ss, -0.65 % at tt and -1.36 % at ff. The detector testbench now drives the detectors from the TIA
+       detector's error amplifier and a shorter fast-bleed window (two rows below). The lane gave -0.32 %
+       at ss, -0.65 % at tt and -1.36 % at ff in runs outside CI, and -0.35, -0.79 and -1.36 % in the
+       clean-clone check. The detector testbench now drives the detectors from the TIA
        model through the channel, from zero and with the lane's reset and hold timing.
    * - On the first attempt at L1 (512-fin followers, 10 kohm, 5:4 mirror) the model bench's pulse response
        fell from 255 mV to 20 mV at tt with its DC gain unchanged at 4.1, so the model lost the lane and
@@ -73,7 +74,8 @@ The following failures were met on ``bench/blocks/detector_tb.sp``.
        lane the first burst is also held after only 8 preamble bits, because the word grid is aligned by
        SLIP only after it, and the bottom detector is then further from its trough than the top from its
        peak.
-     - Partly fixed by the follower and averaging changes above: 2.79 % at tt, 2.25 % at ss and 1.61 % at ff.
+     - Partly fixed by the follower and averaging changes above: 2.79 % at tt, 2.25 % at ss and 1.61 % at ff
+       (lane runs outside CI).
        The followers alone still give 1.9 % at tt, 1.5 % at ss and 2.5 % at ff with ideal held values
        200 mV either side of 0.35 V. Followers of 2048 fins with 20 kohm would bring that to 1.1, 0.8 and
        1.5 %, but were not run in the lane.
@@ -317,9 +319,10 @@ The following failures were met on the lane bench (``python -m hohen_burst.lane`
        3.5 CPU minutes), the crossings measure only the dark point, gain and pulse response (72 CPU seconds at
        ff with the passives at 1.2), and tt and ss run at a 4 ps step (14.6 CPU minutes for a tt lane run
        outside CI). ff keeps 2 ps, and a 4 ps run that stops is run again at 2 ps. The next clean-clone check
-       still came to about 204 CPU minutes in 51 minutes, so the model bench's transients now settle 1 ns
+       still used 207.8 CPU minutes in 53 minutes, so the model bench's transients now settle 1 ns
        instead of 2 (pulse peak within 0.4 % and eye within 0.5 % at tt and ss), the word clock timing run
-       stops after its second edge, and the phases deck reads one word.
+       stops after its second edge, and the phases deck reads one word. The check after that took
+       39 minutes and 168.1 CPU minutes.
    * - At ff the 4 ps and 3 ps runs stopped with "timestep too small" about 17 ps after a word clock edge,
        naming VTT, the clock input or the POR driver.
      - Not traced. Damping the VTT inductor, removing it, tighter or looser tolerances, Gear integration,

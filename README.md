@@ -36,65 +36,88 @@ blocks at that corner, runs hb_ctrl's calibration on that model (the RTL under c
 then loads the codes that hb_ctrl found and replays its requests into the transistor lane. The pad's
 word grid lies 8 bits off the word clock, as after a POR released 8 bits late, so every run is
 aligned by the four SLIP requests that hb_ctrl makes after the first burst. The figures are from the
-`signoff run` of this release's clean-clone CI check, with a largest time step of 2 ps.
+`signoff run` of this release's clean-clone CI check. The transient's largest step is 4 ps at tt and
+ss and 2 ps at ff, where a coarser step stops ngspice.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Word errors, 400 then 80 mVpp | 0 | 0 | 0 | 0 at every corner |
 | Data bits compared | 64 | 64 | 64 | at least 64 |
-| Eye at the slicer input, 80 mVpp burst | 212 mV | 165 mV | 202 mV | 120 mV at ss |
-| Model's eye at the lane's sampling phase | 212 mV | 165 mV | 204 mV | within 20 % |
-| Threshold error, 80 mVpp after 400 mVpp | 1.15 % | 3.89 % | 1.09 % | 2 % at ss (not met) |
-| Threshold error, 400 mVpp burst | 5.38 % | 5.51 % | 4.64 % | 2 %, the project's own (not met) |
-| Energy over both bursts' data | 0.46 pJ/bit | 0.39 pJ/bit | 0.54 pJ/bit | 1.3 pJ/bit at tt |
-| DAC code, then trims, from hb_ctrl | 128, 16, 16 | 129, 16, 16 | 128, 16, 16 | 0 to 255, 0 to 31 |
+| Eye at the slicer input, 80 mVpp burst | 217 mV | 165 mV | 204 mV | 120 mV at ss |
+| Model's eye at the lane's sampling phase | 212 mV | 170 mV | 200 mV | within 20 % |
+| Threshold error, 80 mVpp after 400 mVpp | -0.79 % | -0.35 % | -1.36 % | 2 % at ss |
+| Threshold error, 400 mVpp burst | 2.75 % | 2.22 % | 1.61 % | 2 %, the project's own (not met) |
+| Energy over both bursts' data | 0.46 pJ/bit | 0.38 pJ/bit | 0.54 pJ/bit | 1.3 pJ/bit at tt |
+| DAC code, then trims, from hb_ctrl | 122, 16, 16 | 117, 17, 17 | 121, 16, 16 | 0 to 255, 0 to 31 |
 | Slip found on the first burst | 8 bits | 8 bits | 8 bits | 8 |
-| CPU time of the run | 21.2 min | 21.7 min | 21.3 min | none |
+| CPU time of the run | 13.5 min | 13.4 min | 18.4 min | none |
 
-The trims stay at 16 because the two slicers' offsets are equal on the schematic, so the DAC's mean
-code takes them both.
-
-With every wire load doubled, the same check gave 0 word errors at tt and ss and eyes of 209 and
-163 mV (limit 120 mV at ss). With the second burst at 50 mVpp (a stretch row) it gave 0 word errors at
-tt, ss and ff, with eyes of 142, 108 and 136 mV.
+With every wire load doubled, the same check gave 0, 0 and
+0 word errors at tt, ss and ff and eyes of 211, 161 and
+200 mV (limit 120 mV at ss). The threshold error of the 80 mVpp burst then moved to
+-7.30, -5.79 and -6.78 %, which no row
+binds; this is listed for the wire-load study. With the second burst at 50 mVpp (a stretch row) it gave
+0, 0 and 0 word errors, with
+eyes of 142, 106 and 134 mV.
 
 The model bench (`python -m hohen_burst.blocks`) measures the model's parameters on the transistor
 blocks, with 20 fixed-seed mismatch samples for the offset sigma, and runs the model on them. The
-following table gives its figures from the `signoff run` of this release's clean-clone CI check. The
-penalty is at 99.7 % yield and an estimated BER of 1e-10, with the noise that the model assumes:
-3 mV rms from the TIA, the chain's own from a .noise run, and the threshold's.
+following table gives its figures from the same check. The penalty is at 99.7 % yield and an
+estimated BER of 1e-10, with the noise that the model assumes: 3 mV rms from the TIA, the chain's own
+from a .noise run, and the threshold's.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Offset sensitivity penalty, 10 Gb/s | 0.32 dB | 0.54 dB | 0.30 dB | 1 dB (0.3 dB stretch) |
-| Offset sensitivity penalty, 5 Gb/s | 0.32 dB | 0.54 dB | 0.29 dB | 1 dB (0.3 dB stretch) |
-| Noise at the pad, as the model assumes it | 3.17 mV | 3.22 mV | 3.13 mV | none |
-| Input-referred offset sigma | 29.1 mV | 29.1 mV | 30.2 mV | none |
-| DAC reach at the pad | 124 mV | 130 mV | 104 mV | four sigma |
-| Peak-distortion eye, 80 mVpp, best phase | 224 mV | 165 mV | 206 mV | none |
-| Gain from pad to slicer input | 4.01 | 2.50 | 4.89 | none |
+| Offset sensitivity penalty, 10 Gb/s | 0.40 dB | 0.53 dB | 0.26 dB | 1 dB (0.3 dB stretch) |
+| Offset sensitivity penalty, 5 Gb/s | 0.39 dB | 0.53 dB | 0.25 dB | 1 dB (0.3 dB stretch) |
+| Noise at the pad, as the model assumes it | 3.13 mV | 3.16 mV | 3.09 mV | none |
+| Input-referred offset sigma | 23.9 mV | 24.3 mV | 24.2 mV | none |
+| DAC step at the pad | 1.08 mV | 0.95 mV | 0.74 mV | none |
+| DAC reach at the pad, codes that null | 115 mV | 58.8 mV | 39.2 mV | four sigma (not met) |
+| Peak-distortion eye, 80 mVpp, best phase | 227 mV | 171 mV | 204 mV | none |
+| Gain from pad to slicer input | 4.05 | 2.58 | 4.87 | none |
 
-At ff the DAC reaches 3.4 sigma, short of the four sigma that the plan sizes it for, because its
-step at the pad shrinks to 0.82 mV with the passives at 0.8. This is listed in `signoff/pending`.
-The logic bench (`python -m hohen_burst.logic`, 34 cases around the model) gave a worst calibration
-residual of 0.75 LSB, no word error at 10 and 5 Gb/s, no flag error and no unknown output bit
-after reset.
+The DAC's reach is taken from the codes whose null the chain can follow at the pad. At ss and ff
+code 0 does not null below 0.55 V at the pad, where the subtractor's signal side compresses behind
+the larger signal follower, so the reach falls to the side of code 64. Its linear reach, 128 steps, is
+larger. This is listed in `signoff/pending` for the offset bench. The logic bench
+(`python -m hohen_burst.logic`, 34 cases around the model) gave a worst calibration residual of
+0.74 LSB, no word error at 10 and 5 Gb/s, no flag error and no unknown output bit after
+reset.
+
+At each crossing of the specification's ranges the model bench measures the dark point, the gain
+and the transistor pulse response, and gives the peak-distortion eye of the 80 mVpp burst. The
+following table gives these rows of the project's own from the same check.
+
+| Crossing | Eye | Gain | Limit |
+|---|---|---|---|
+| ss at -40 C (eye_ss_cold) | 391 mV | 8.00 | 120 mV |
+| ff at 105 C and 0.665 V (eye_ff_hot_low) | 78.4 mV | 1.67 | 120 mV (not met) |
+| ss with the passives at 0.8 (eye_ss_passives_low) | 49.8 mV | 1.07 | 120 mV (not met) |
+| ff with the passives at 1.2 (eye_ff_passives_high) | 432 mV | 11.09 | 120 mV |
+
+Every gain is gm R with gm from a fixed bias current, so the eye follows the passives (review finding
+L3, two recorded attempts taken back).
 
 All lane figures come from the transistor schematic with 0.15 fF of wire load on every net; the
 penalty, noise and sigma come from the model on parameters that the model bench measured on the
 schematic. The channel's loss at 5 GHz is 6.03 dB (`python -m hohen_burst.channel`, ngspice ac of
-`bench/channel.sp`). The 400 mVpp burst's threshold is high because the followers compress at the
-burst's extremes, which calibration at dark can't see.
+`bench/channel.sp`). The 400 mVpp burst's threshold is still above 2 % at tt and ss because the
+followers compress at the burst's trough and the first burst is held after 8 preamble bits.
 
 Four planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy of the
 project, show that the checks catch a designer's slip. The following table lists them.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `odd_slicer_even_clock` | the odd slicer on the even clock | `tests/test_phases.py`, a 6 ns lane deck of alternating bits at tt |
+| `odd_slicer_even_clock` | the odd slicer on the even clock | `tests/test_phases.py`, a 4.5 ns lane deck of alternating bits at tt |
 | `logic_no_discard` | the SAR reads the word after a code write | the logic bench's row logic_cal |
 | `model_beta_sign` | the sign of the threshold level swapped | the model's tests |
 | `model_pulse_reader` | the pulse-response reader garbled | the model's tests |
+
+The clean-clone check (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) took 2363 s, of
+which the rows took 1883 s and the faults 268 s. `make check` used 168.1 CPU minutes, 158.5 of them in
+the bench runs, against a budget of 60 minutes on 8 cores and 200 CPU minutes.
 
 A short run proves no low error rate, and ngspice's devices are silent in transient: the word
 errors count the bits simulated and nothing more. Rows of the specification that are not met yet are

@@ -36,7 +36,8 @@ blocks at that corner, runs hb_ctrl's calibration on that model (the RTL under c
 then loads the codes that hb_ctrl found and replays its requests into the transistor lane. The pad's
 word grid lies 8 bits off the word clock, as after a POR released 8 bits late, so every run is
 aligned by the four SLIP requests that hb_ctrl makes after the first burst. The figures are from the
-`signoff run` of this release's clean-clone CI check. The transient's largest step is 4 ps at tt and
+`signoff run` of the clean-clone CI check of commit a8d0416, from which this release differs in
+documents only. The transient's largest step is 4 ps at tt and
 ss and 2 ps at ff, where a coarser step stops ngspice.
 
 | Figure | tt | ss | ff | Limit |
@@ -115,7 +116,8 @@ project, show that the checks catch a designer's slip. The following table lists
 | `model_beta_sign` | the sign of the threshold level swapped | the model's tests |
 | `model_pulse_reader` | the pulse-response reader garbled | the model's tests |
 
-The clean-clone check (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) took 2363 s, of
+The clean-clone check of commit a8d0416 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
+took 2363 s, of
 which the rows took 1883 s and the faults 268 s. `make check` used 168.1 CPU minutes, 158.5 of them in
 the bench runs, against a budget of 60 minutes on 8 cores and 200 CPU minutes.
 

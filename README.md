@@ -117,9 +117,8 @@ project, show that the checks catch a designer's slip. The following table lists
 | `model_pulse_reader` | the pulse-response reader garbled | the model's tests |
 
 The clean-clone check of commit a8d0416 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
-took 2363 s, of
-which the rows took 1883 s and the faults 268 s. `make check` used 168.1 CPU minutes, 158.5 of them in
-the bench runs, against a budget of 60 minutes on 8 cores and 200 CPU minutes.
+took 2363 s, of which the rows took 1883 s and the faults 268 s. `make check` used 168.1 CPU minutes,
+158.5 of them in the bench runs, against a budget of 60 minutes on 8 cores and 200 CPU minutes.
 
 A short run proves no low error rate, and ngspice's devices are silent in transient: the word
 errors count the bits simulated and nothing more. Rows of the specification that are not met yet are

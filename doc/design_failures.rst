@@ -330,6 +330,15 @@ The following failures were met on the lane bench (``python -m hohen_burst.lane`
        drivers in place of the request flops each still stopped within the first 6 ns. The word clock timing
        run stops the same way at 2 ps at ff and keeps 1 ps.
      - ff runs at 2 ps.
+   * - With the static code and mode bits driven through 1 kohm from ideal sources instead of bench buffers (a
+       cost cut tried for the lane), the front end's dark operating point failed at ff.
+     - Not traced. The buffers' output stage gives those nets another starting point for Newton.
+     - Taken back. The static bits keep their bench buffers.
+   * - With every wire load doubled the lane's threshold error for the 80 mVpp burst was -7.3, -5.8 and -6.8 %
+       at tt, ss and ff in the clean-clone check, against -0.8, -0.4 and -1.4 % with single loads, while the
+       words and eyes stayed clean. The earlier front end moved alike at ss (3.9 to -0.8 %, outside CI).
+     - Not traced. No row binds it.
+     - Not fixed yet. Listed for the wire-load study.
 
 1.7 Logic
 ---------

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_phases.py  even and odd slicers on their own clock phases
 # ---------------------------------------------------------------------------
-import numpy as np
-
 from hohen_burst import lane, measure, netlist, spice
 from hohen_burst.stimulus import UI, WORD, source_pwl
 

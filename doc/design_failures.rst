@@ -81,17 +81,18 @@ The following failures were met on ``bench/blocks/detector_tb.sp``.
        1.5 %, but were not run in the lane.
    * - With the present front end the model bench's offset penalty at tt rose from 0.32 to 0.40 dB, although
        the offset sigma fell from 29.1 to 23.9 mV.
-     - The DAC's step at the pad grew from 0.93 to 1.08 mV and its reach fell from 124 to 115 mV. Not traced
-       yet. The followers' dark output rose from 0.16 to 0.24 V, which leaves the subtractor's tail less
-       headroom.
-     - Not fixed yet.
+     - The DAC's step at the pad grew from 0.93 to 1.08 mV and its reach fell from 124 to 115 mV. The
+       followers' dark output rose from 0.16 to 0.24 V, so the subtractor's tail lost current as the pad rose
+       and code 0 nulled 183 mV above the dark null, which steepened the fitted step (section 1.2).
+     - The stacked subtractor tail of section 1.2: step 0.89 mV and penalty 0.31 dB at tt.
    * - With the present front end the model bench in CI found the DAC's reach at the pad at 59 mV at ss and
        39 mV at ff, against 130 and 104 mV before, with sigma at 24 mV.
      - Code 0 no longer nulls anywhere below 0.55 V at the pad at ss and ff, because the 1024-fin signal
        follower sits higher and the subtractor's signal side compresses above about 0.45 V, so the reach is
        taken on the side of code 64 (pad_sweep decks). The linear reach, 128 steps, is 121 mV at ss and
        94 mV at ff.
-     - Not fixed yet. Listed with the offset bench, which must show the codes that calibrate at each corner.
+     - Traced to the subtractor's tail and fixed there (section 1.2). The offset bench must still show the
+       codes that calibrate at each corner.
    * - At -40 C with the passives at 1.2 the front end's DC point failed at some DAC codes (144, 192)
        (review finding L4).
      - Two nodes in each detector are set only by leakage: the spare hold capacitor node while HALF is low,
@@ -130,6 +131,43 @@ The following failures were met on ``bench/blocks/subtractor_tb.sp`` and ``idac8
      - Bits stepped mid-rail turned both steering devices of a pair off.
      - One DC operating point a code with full-rail bits, with ``.nodeset`` on the bias and output
        nodes.
+   * - The model bench gave the DAC's reach at the pad as 115, 58.8 and 39.2 mV at tt, ss and ff, against
+       four sigma of about 97 mV, because code 0 did not null within 0.2 V of the dark pad at ss and ff.
+     - DC sweeps of the front end at codes 0, 128 and 255 showed the tail current falling as the pad rose.
+       Once Nsig turns off, the tail node sits at VAVG plus the Vsg of Nref, 0.53 V at ss, where the 188-fin
+       tail had 0.13 V left and fell from 0.85 to 0.66 mA, the DAC's own full scale, so code 0 nulled only
+       at 0.6 V. At ff the tail stayed saturated but fell from 0.92 to 0.84 mA, below the DAC's 0.86 mA
+       (194 fins on the same VBP), and code 0 never nulled.
+     - Third attempt below.
+   * - First attempt: an slvt pair lowered the tail node by 55 mV and gave 110, 122 and 96 mV at tt, ss and
+       ff, short on the side of code 255 at ff. With 202 DAC source fins code 255 reached 104 mV at ff but
+       code 0 moved to 176 mV, and with 210 fins code 0 was lost.
+     - The single tail device still changed its current by 7.5 % over the tail node's 0.12 V swing at ff,
+       so no DAC current reaches far enough on one side and stays inside the tail on the other.
+     - The tail's output resistance (next rows).
+   * - Second attempt: two equal stacked 400-fin tail devices with the slvt pair gave 112.5, 118 and 109 mV,
+       but code 0 nulled 136 mV up at ff and was lost with 2 % fewer tail fins (2 x 392).
+     - An equal stack still moved 4.5 % over the swing at ff, and the 400-fin pair steers fully within
+       about 130 mV when cold.
+     - Third attempt below.
+   * - Third attempt, kept: the tail is an 852-fin lower device under a 284-fin upper one, so its current
+       changes by 3 % over the swing at tt and ff (9 % at ss), and the slvt pair has 320 fins a side.
+     - The model bench gave a reach of 117.7, 123.5 and 116.7 mV at tt, ss and ff, steps of 0.89, 0.95 and
+       0.90 mV, and the tail draws 0.90, 0.89 and 0.89 mA. In pad sweeps at ff, 1.4 % fewer tail fins gave
+       123 mV (code 0 at 147 mV) and 2.1 % more gave 110 mV. With 5.6 % more the front end's dark point at
+       ff failed at the detector's spare hold node (finding L4).
+     - Kept. The subtractor testbench at tt gives a gain of 2.12 (2.21 before), a bandwidth of 12.8 GHz
+       (11.4) and 0.66 mW (0.61). The lane at ss, on codes 117, 17 and 17 from hb_ctrl, had no word error
+       in 64 data bits, an eye of 172 mV (165 before), a threshold error of -0.39 % (2.09 % for the 400 mVpp
+       burst) and 0.39 pJ/bit. The crossings gave eyes of 398, 84.0, 53.8 and 430 mV (391, 78.4, 49.8 and
+       432 before).
+   * - With the stacked tail the model bench's sigma rose from 23.9, 24.3 and 24.2 mV to 26.6, 26.6 and
+       27.7 mV at tt, ss and ff.
+     - The fixed-seed draws are taken in the order of the transistors, and the stacked tail adds one in the
+       subtractor, so every later device got another draw. With each device keeping its old draw, sigma at ff
+       was 24.3 mV.
+     - None needed. The reach is 4.2 sigma or more on the new draws. Twenty samples give sigma to about
+       16 %.
 
 1.3 CTLE, limiter and bias
 --------------------------

@@ -37,8 +37,9 @@ Vd0      d0      0      0
 * ===========================================================================
 * DAC on the subtractor, inputs equal
 * ===========================================================================
-* Follower outputs at the dark level, each through the follower's 400 ohm.
-Vin      in      0      0.156
+* Follower outputs at the dark level of the 1024-fin follower at tt, each
+* through its 1/gm of about 400 ohm.
+Vin      in      0      0.23
 Rsig     in      sig    {400*rfac}
 Rtop     in      top    {400*rfac}
 Rbot     in      bot    {400*rfac}

@@ -23,10 +23,11 @@ I2       vbp     0      20u
 * ===========================================================================
 * Follower outputs
 * ===========================================================================
-* Dark level of the follower (pad at 0.35 V), each through its 400 ohm.
-Vsig     sigsrc  0      dc 0.238 ac 1
-Vtop     topsrc  0      0.238
-Vbot     botsrc  0      0.238
+* Dark level of the 1024-fin follower at tt (pad at 0.35 V), each through
+* its 1/gm of about 400 ohm.
+Vsig     sigsrc  0      dc 0.23 ac 1
+Vtop     topsrc  0      0.23
+Vbot     botsrc  0      0.23
 Rsig     sigsrc  sig    {400*rfac}
 Rtop     topsrc  top    {400*rfac}
 Rbot     botsrc  bot    {400*rfac}
@@ -61,15 +62,15 @@ let half = gain0 / sqrt(2)
 meas ac f3db when gain=half fall=1
 
 * transfer over the follower output range (pad 0.15 to 0.55 V)
-dc vsig 0.0 0.45 2m
+dc vsig 0.03 0.43 2m
 let diff  = v(outp) - v(outn)
 let slope = deriv(diff)
-meas dc gainsmall find slope at=0.238
+meas dc gainsmall find slope at=0.23
 meas dc diffmax max diff
 meas dc diffmin min diff
 let vppd = diffmax - diffmin
-meas dc difflow find diff at=0.055
-meas dc diffhigh find diff at=0.432
+meas dc difflow find diff at=0.05
+meas dc diffhigh find diff at=0.42
 print vppd
 
 * gain at other input levels

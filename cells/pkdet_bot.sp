@@ -18,7 +18,19 @@ Nldb    mirror  mirror  VSS    VSS   nmos_slvt l=20n nfin=2   $ matched to Nlda
 
 * charger from hold node
 Nlim    source  VBN     VSS    VSS   nmos_lvt  l=20n nfin=8   $ caps charge current at 40 uA
-Nchg    OUT     drive   source VSS   nmos_rvt  l=20n nfin=8   $ rvt for hold leakage
+Ncut    cut     cutg    source VSS   nmos_rvt  l=20n nfin=16  $ wide, drops little at 40 uA
+Nchg    OUT     drive   cut    VSS   nmos_rvt  l=20n nfin=8   $ rvt for hold leakage
+
+* creep cut
+* Outside reset Ncut opens once the replica Nsen carries less than the 0.5 uA
+* trickle bleed. Without it the bottom crept 0.3 mV a pulse at ss. Reset keeps
+* the switch closed, so the trickle point is unchanged.
+Nsen    sense   drive   VSS    VSS   nmos_rvt  l=20n nfin=8   $ replica of Nchg
+Nsref   sense   trickle VDD    VDD   pmos_lvt  l=20n nfin=1   $ 0.5 uA, equal to the trickle bleed
+Nap1    cutg    sense   VDD    VDD   pmos_lvt  l=20n nfin=1   $ NAND of sense and RESETB, minimum size
+Nap2    cutg    resetb  VDD    VDD   pmos_lvt  l=20n nfin=1   $ NAND of sense and RESETB, minimum size
+Nan1    cutg    sense   nandn  VSS   nmos_lvt  l=20n nfin=1   $ NAND of sense and RESETB, minimum size
+Nan2    nandn   resetb  VSS    VSS   nmos_lvt  l=20n nfin=1   $ NAND of sense and RESETB, minimum size
 
 * reset bleed
 Nbsw    bleed   resetb  VDD    VDD   pmos_rvt  l=20n nfin=1   $ rvt for hold leakage

@@ -20,7 +20,21 @@ Nldb    mirror  mirror  VDD    VDD   pmos_slvt l=20n nfin=4   $ diode of the mir
 
 * charger into hold node
 Nlim    source  VBP     VDD    VDD   pmos_lvt  l=20n nfin=8   $ caps charge current at 40 uA
-Nchg    OUT     drive   source VDD   pmos_rvt  l=20n nfin=8   $ rvt for hold leakage
+Ncut    cut     cutb    source VDD   pmos_rvt  l=20n nfin=16  $ wide, drops little at 40 uA
+Nchg    OUT     drive   cut    VDD   pmos_rvt  l=20n nfin=8   $ rvt for hold leakage
+
+* creep cut
+* Outside reset Ncut opens once the replica Nsen carries less than 1 uA. Near
+* balance the charger alone kept about 0.1 uA flowing at ss, so the top crept
+* 4.5 mV over the preamble and missed delta = 0.01. At 0.5 uA, the trickle
+* bleed, it still crept 1.1 mV on the second pulse. Reset keeps the switch
+* closed, so the trickle point is unchanged.
+Nsen    sense   drive   VDD    VDD   pmos_rvt  l=20n nfin=8   $ replica of Nchg
+Nsref   sense   trickle VSS    VSS   nmos_lvt  l=20n nfin=2   $ 1 uA, twice the trickle bleed
+Nnp1    norp    sense   VDD    VDD   pmos_lvt  l=20n nfin=1   $ NOR of sense and PDRST, minimum size
+Nnp2    cutb    PDRST   norp   VDD   pmos_lvt  l=20n nfin=1   $ NOR of sense and PDRST, minimum size
+Nnn1    cutb    sense   VSS    VSS   nmos_lvt  l=20n nfin=1   $ NOR of sense and PDRST, minimum size
+Nnn2    cutb    PDRST   VSS    VSS   nmos_lvt  l=20n nfin=1   $ NOR of sense and PDRST, minimum size
 
 * reset bleed
 Nbsw    bleed   PDRST   VSS    VSS   nmos_rvt  l=20n nfin=1   $ rvt for hold leakage

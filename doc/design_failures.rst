@@ -107,6 +107,34 @@ The following failures were met on ``bench/blocks/detector_tb.sp``.
        value on the spare nodes, four other codes fail at each crossing (131, 141, 187, 201 at ss and 52,
        58, 195, 198 at ff).
      - Not fixed yet.
+   * - The detector bench gave an attack time constant of 0.301 ns at ss against 0.174 ns (0.040 ns at tt,
+       0.032 ns at ff), and 0.43 to 0.60 ns at half speed against 0.347 ns. The model bench's deck, which
+       starts from a DC point 40 to 60 mV away from the lane's reset levels, gave 0.302 ns, so its start was
+       not the cause.
+     - After the first preamble pulse the top kept creeping about 0.65 mV a pulse. A DC sweep at ss showed
+       the charger still carrying 108 nA with OUT at IN and 43 nA with OUT 10 mV above it, because the 5:4
+       mirror leaves the charger in weak inversion near balance. A mirror ratio only shifts that curve, and
+       a stacked charger halves it, which is too little.
+     - Three recorded attempts below.
+   * - First attempt at the attack: two inverters between the error amplifier and the charger's gate.
+     - The top stayed flat after the first pulse, but reset became a 25 mV sawtooth, the top overshot the
+       peak by 12 mV, and the detector bench's check of a settled reset failed (17 mV between windows).
+     - Taken back.
+   * - Second attempt: a creep cut. A replica of the charger is compared with 0.5 uA and opens an lvt switch
+       in series with the charger outside reset.
+     - At ss the attack fell to 0.217 ns (top) and 0.130 ns (bottom). The top still crept 1.1 mV on the
+       second pulse and then through the switch's leakage.
+     - Third attempt below.
+   * - Third attempt, kept: the top's cut at 1 uA, the bottom's at 0.5 uA (its trickle), both switches rvt.
+     - The detector bench gave 0.130 ns at ss, 0.078 ns at tt and 0.043 ns at ff, and 0.059 ns at ss at half
+       speed. In lane runs outside CI the 80 mVpp burst's threshold error moved from -0.39 to +1.54 % at ss,
+       from -0.79 to +2.17 % at tt and from -1.36 to -1.94 % at ff, and the 400 mVpp burst's to 1.92, 2.82 and
+       1.66 %. With every wire load doubled at ss it was -3.62 % (-5.8 % before). Every lane run had no word
+       error.
+     - Kept, because it meets the attack at every corner and the threshold row at ss, where the
+       specification binds it. The error at tt, 2.17 %, is above the figure that binds at ss and is listed
+       in ``signoff/pending``. The top's and bottom's cut currents differ (1 and 0.5 uA). Whether that
+       causes the shift was not checked, and a fourth attempt waits for the rest of the specification.
 
 1.2 Subtractor and DAC
 ----------------------
@@ -480,3 +508,26 @@ The following failures were met on the model bench (``python -m hohen_burst.bloc
        signal follower put its output 60 to 70 mV higher.
      - The step and full scale come from the codes among 0, 64, 128, 192 and 255 that null, so the printed
        full scale is what the chain can follow at that corner.
+
+1.10 Detector bench
+-------------------
+
+The following failures were met on the detector bench (``python -m hohen_burst.detector``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The droop decks stopped with "timestep too small" at tt at both speeds with a 4 ps largest step.
+     - A long run of identical bits before an edge. Not traced further.
+     - A 2 ps largest step in the droop decks.
+   * - The attack deck at 5 Gb/s stopped at its final point at ss with a 2 ps largest step.
+     - Not traced.
+     - A 1 ps largest step in the attack decks.
+   * - At half speed at ss the bottom's reset level still moved 0.188 mV between the last two dark reset
+       windows, against the bench's limit of 0.1 mV.
+     - With the second hold capacitor the bottom climbs from its start at zero more slowly.
+     - One more dark reset word at 5 Gb/s (four in all).

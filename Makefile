@@ -6,6 +6,7 @@ CORNER   ?= tt
 WIRE     ?= 1
 RATE     ?= 10
 WEAK     ?= 80
+SEED     ?= 1
 
 .PHONY: lane check plots offset budget yield wireload logic check-model
 
@@ -18,9 +19,10 @@ WEAK     ?= 80
 lane: .venv/ready
 	$(PYTHON) -m hohen_burst.lane --corner $(CORNER) --wire $(WIRE) --weak $(WEAK) --rate $(RATE)
 
-# unit tests, then the whole sign-off
+# unit tests, then the whole sign-off. The faults check runs tests/test_phases.py itself, on the clean
+# copy and on the planted one, so the test run here leaves out that 2.5 CPU minute deck.
 check: .venv/ready
-	.venv/bin/pytest -q tests
+	.venv/bin/pytest -q tests --ignore=tests/test_phases.py
 	signoff run signoff/hohen-burst.toml
 
 # committed plots
@@ -47,6 +49,10 @@ yield: .venv/ready
 check-model: .venv/ready
 	.venv/bin/pytest -q -p no:cacheprovider tests/test_model.py
 
-offset wireload:
-	@echo "make $@: not built yet" >&2
-	@exit 1
+# mismatch samples trimmed as hb_ctrl trims, one table line a sample
+offset: .venv/ready
+	$(PYTHON) -m hohen_burst.offset --corner $(CORNER) --wire $(WIRE) --seed $(SEED)
+
+# lane, budget, detectors and subtractor with every wire load doubled, beside single loads
+wireload: .venv/ready
+	$(PYTHON) -m hohen_burst.wireload --corner $(CORNER)

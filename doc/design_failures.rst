@@ -281,6 +281,36 @@ The following failures were met on ``bench/blocks/slicer_tb.sp`` and ``clkbuf_tb
    * - CKE trailed CKO by 1.1 ps.
      - The CKD gate loaded only the CKP phase.
      - A spare copy of that gate on the CKN phase.
+   * - The offset bench's worst samples all loaded trim code 15. The slicer's trip point moved about
+       11 mV at its input from code 15 to 16 at tt with no mismatch, against about 1.2 mV between most
+       other codes, and 8.3 mV from 7 to 8 (``python -m hohen_burst.slicertrim``, one slicer with its clock
+       buffer and wire loads, outside CI).
+     - Every trim group's stack node carries one 0.15 fF wire load, whatever the group's size, and must
+       follow the tail through its switch at each evaluation, so each group loses a fixed part of its
+       current and the 1-unit group runs at about half strength. Without the stack nodes' wire loads the
+       step from 15 to 16 was 3.0 mV, and without the select lines' it stayed at 11 mV. The slicer
+       testbench carries no wire loads, so it showed a uniform step of 3.45 mV.
+     - Not fixed. Three attempts below.
+   * - First attempt: an NMOS grounding each off group's stack node.
+     - Codes 0 to 1, 7 to 8, 15 to 16 and 30 to 31 stepped 1.5, 7.25, 9.5 and 1.75 mV at tt. The floating
+       off nodes were a small part of the problem, and the clamps' drains added a fixed load to every group.
+     - Taken back.
+   * - Second attempt: no series switch, each group's gate switched between the bias (slvt NMOS) and VDD
+       (PMOS).
+     - The trim became non-monotonic at tt (-5.75, +4.25 and +11.25 mV from 0 to 1, 7 to 8 and 15 to 16).
+       Each gate node took the tail's and drain's kick itself, the wire load diluted it only in the small
+       groups, and the pass devices were too weak to hand it to the shared filter in time.
+     - Taken back.
+   * - Third attempt: switches of four fins a unit (64, 32, 16, 8 and 4) and select drivers scaled with them
+       (16, 8, 4, 2 and 1 fins).
+     - At tt the curve was monotonic with a mean step of 2.5 mV and 5.3 to 5.6 mV from 15 to 16, but at ss
+       that step was 9.7 mV (3.9 times the mean), and the range was about +-39 mV at tt and ss and +-33 mV
+       at ff. The clock to Q grew by 4 ps and the power by 8 uW. The offset bench with it (4 ps step,
+       outside CI) still left 6.98 mV at tt (7.00 mV on the present slicer at the same step) and 11.7 mV at
+       ss on samples that loaded trim 15.
+     - Taken back, because the offset bench's residual did not improve. A trim of identical units, each
+       with its own switch and stack node so that the wire load scales with the weight, is the next
+       candidate (about 100 more devices a slicer), untried.
 
 1.5 Demultiplexer and divider
 -----------------------------
@@ -530,4 +560,53 @@ The following failures were met on the detector bench (``python -m hohen_burst.d
    * - At half speed at ss the bottom's reset level still moved 0.188 mV between the last two dark reset
        windows, against the bench's limit of 0.1 mV.
      - With the second hold capacitor the bottom climbs from its start at zero more slowly.
-     - One more dark reset word at 5 Gb/s (four in all).
+     - One more dark reset word at 5 Gb/s than at 10 Gb/s.
+   * - The lane at ss with every wire load doubled stopped in its training, because the attack deck's
+       dark reset still moved 0.115 mV from one window to the next against the bench's 0.1 mV.
+     - Three dark reset words at 10 Gb/s were too few with the larger wire loads.
+     - Four words at 10 Gb/s and five at 5 Gb/s. The residue at ss with doubled wire loads fell to
+       0.023 mV.
+
+1.11 Offset bench
+-----------------
+
+The following failures were met on the offset bench (``python -m hohen_burst.offset``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A table of the chain's level at every DAC code from one DC sweep with swept code bits fell back to
+       gmin stepping at every point, took 133 s, and then stopped with "timestep too small". Gray-ordered
+       ramps failed alike.
+     - A code step drives the bits through the bench's inverter chains.
+     - DC points only at the codes that a search asks for, with ``.options noopiter``, about 0.2 s each.
+   * - With two clock periods of settling after the start, sample 0 went to DAC code 128 instead of 115, and
+       the identical slicers of the planted case ended at 127 and 143.
+     - The start from rest (uic) had not settled.
+     - Five periods; the planted case then ends at 143 and 143.
+   * - With the demultiplexers in the calibration deck 2 ns cost 29.8 CPU s, against 8.5 s without them.
+     - Their flops add most of the deck's transistors.
+     - Left out, as in the model bench's trip search; the slicers' latches hold their outputs.
+   * - residual_offset missed at every corner on the first run: 5.58, 8.32 and 5.13 mV at tt, ss and ff
+       against 4 mV, with every worst sample on trim code 15.
+     - The slicer's trip point moves 10.7 mV at its input from trim code 15 to 16 with no mismatch (9.5 and
+       19.4 mV on sample 3's two slicers) against about 1.2 mV between other codes, so a slicer whose trim
+       falls in that gap keeps up to the whole gap (trip points from the model bench's search at tt,
+       outside CI).
+     - In the slicer (section 1.4).
+   * - The bench cost 31 to 53 CPU s a sample against the 10 s planned.
+     - The calibration transient, about 5.5 simulated ns at 5 CPU s a ns with 244 transistors (the slicers
+       138 of them), holds about 40 decisions, each the slicers' own. Three cuts (a 4 ps step, bench
+       drivers in place of the clock buffer, three periods of settling in place of five) each flipped a
+       decision that sat within a few microvolts of its trip point, and were taken back.
+     - Not cut. The bench is left out of CI, whose 200 CPU minutes it would overrun beside the lane,
+       model and detector benches, and runs as ``make offset`` (see the next rows).
+   * - A 4 ps largest step in the calibration transient stopped at ff with "timestep too small" at IBIAS
+       during the nominal calibration, and at tt it moved samples' residuals by up to 1.7 mV against 2 ps.
+     - The step moves decisions that sit near a trip point, and near the trim's gap from code 15 to 16 one
+       decision moves the residual by the whole gap.
+     - The bench keeps a 2 ps step.

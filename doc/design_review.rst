@@ -43,35 +43,39 @@ The following table holds the findings of the first review.
      - The logic raises word-level requests (PDRSTREQ, PDHOLDREQ). ``clkdiv`` decodes the reset
        window (guard bits 2 to 13) and the hold from its own phases in 2-bit steps.
      - Lane bench, whose bench flops drive only the requests on WCLK edges; row lane_typical.
-       The logic bench's check of the request words is not built yet (``logic_bench``).
+       hb_ctrl raises the same requests in the logic bench around the lane model (``make logic``).
    * - 3
      - A divider reset from the logic stops WCLK, the logic's only clock, so it never leaves
        reset.
      - serious
      - ``clkdiv`` is reset by POR alone. Words are aligned by a slip found once.
-     - Lane bench, which starts from POR alone and finds the slip on the first burst. The Icarus
-       reset test is not built yet (``logic_bench``).
+     - Lane bench, which starts from POR alone and finds the slip on the first burst, and the Icarus
+       reset test (row logic_reset).
    * - 4
      - The gain of a resistively loaded stage is (gm/Id) x swing / 4, so a limiter gain of 3 is out
        of reach and the eye at ss fell to 90 to 112 mV.
      - serious
      - Gain is spread over subtractor (2.2), CTLE (1.1 at DC, 2.2 at 5 GHz) and limiter (1.8).
      - Lane bench ``eye_mv``; rows eye_height and wire_eye, met at ss (164 and 162 mV).
-       ``make budget`` is not built yet (``budget_target``).
+       ``make budget`` prints the model's eye and budget at a corner.
    * - 5
      - A rectifying detector whose charging current falls to the hold leakage approaches its peak
        logarithmically, so the shortfall moves by tens of mV between bursts.
      - serious
      - Closed-loop detectors. An error amplifier drives a current-limited charger, so the output
        settles on the peak itself, and the hold clamps the charger off.
-     - Lane bench ``vth_error_pct``. The attack_tau and hold_tau rows wait for the detector bench
-       (``detector_bench``).
+     - Lane bench ``vth_error_pct``, and the detector bench's rows attack_tau and hold_tau. A charger
+       left in weak inversion near balance still crept after the first preamble pulse, so both detectors
+       now open the charger's path once its replica carries less than a set current (design failures,
+       section 1.1).
    * - 6
      - An offset bench with a transient SAR takes 27 CPU minutes a corner.
      - serious
      - DAC code from DC operating points, slicer trip points from short transients.
-     - The lane's own dark calibration already runs on DC operating points. The offset bench is not
-       built yet (``offset_bench``). ``.ci/run`` prints its duration.
+     - The lane's own dark calibration already runs on DC operating points. The offset bench takes the
+       chain's level at each code from DC operating points, but its decisions from the slicers themselves
+       in one resumed transient, and costs 31 to 62 CPU s a sample, so it runs outside CI as ``make offset``
+       (rows residual_offset and offset_samples in ``signoff/pending``).
    * - 7
      - IDLE falling at guard bit 0 leaves no time to wake before the reset window.
      - serious
@@ -82,24 +86,25 @@ The following table holds the findings of the first review.
        difference and saturates on 9 % of 20-sample runs.
      - moderate
      - The DAC is trained on both slicers, and each trim covers half the difference.
-     - Not built yet (``offset_bench``, ``logic_bench``). See also case 3 of the second review.
+     - The logic bench, and the offset bench (``make offset``, outside CI), which prints both codes, the
+       mean and both trims a sample. See also case 3 of the second review.
    * - 9
      - The input-referred sigma is 22 to 25 mV, so a full scale of 80 mV is only 3.2 to 3.6 sigma.
      - moderate
      - Full scale of the DAC is 100 mV at the pad in 0.78 mV steps.
      - ``bench/blocks/idac8_tb.sp`` (step 1.455 mV at the subtractor output); the lane prints
-       ``dark_null_code``. The model bench is not built yet (``model_bench``).
+       ``dark_null_code``. The model bench prints ``sigma_mv`` and ``dac_full_scale_mv`` at each corner.
    * - 10
      - At half speed, halving only the attack current gives 7.2 % of droop over 72 bits.
      - moderate
      - HALF switches in a second, equal hold capacitor in each detector.
-     - ``bench/blocks/detector_tb.sp`` at HALF = 1 (run outside CI). The detector bench row at
-       HALF = 1 and ``make lane RATE=5`` are not built yet (``detector_bench``, ``half_speed``).
+     - The detector bench at HALF = 1 (rows attack_tau_half, hold_tau_half and droop_half).
+       ``make lane RATE=5`` is not built yet (``half_speed``).
    * - 11
      - A code that ends at 255 for an offset of +127.5 steps was flagged though in range.
      - moderate
      - The flag rises only if the slicers still decide outward at the end code.
-     - Not built yet (``logic_bench``).
+     - Logic bench, row logic_flag.
    * - 12
      - A dark reference taken after the guard's reset cancels the reset residue.
      - moderate
@@ -136,8 +141,10 @@ that shows it where the part exists.
        2.5 % at the end), against 1.5 % a 100 bits when the detectors kept acquiring, because the
        charger leaks upward whenever it is not clamped. Bursts much longer than 1000 bits still
        need detectors that refresh without creeping.
-     - Still open. The detector bench case with several hundred data bits ahead of the 72
-       identical bits is not built yet (``detector_long_burst``).
+     - The detector bench runs 544 data bits at 200 mVpp at ss (400 of them PRBS7) ahead of 72 identical
+       bits and prints the drift and the longest burst that keeps the threshold within 2 % of swing (row
+       droop_long). With the creep cut of the detectors the drift was 0.15 % of swing a 100 bits, for bursts
+       of up to about 1300 bits, in a run of the bench outside CI.
    * - S2
      - Calibration with the detectors in reset leaves out the offset of the devices that acquire
        the peak, so a threshold can be 10 mV high with every row passing.
@@ -147,16 +154,16 @@ that shows it where the part exists.
        same error amplifier and charger track the input, so their offsets enter the reset level and
        the acquired level alike. A 10 mV threshold offset on either input device moved both levels
        by 9.1 to 10.1 mV, and one on the charger by 0.6 to 1.3 mV. Neither deck is kept.
-     - The offset bench must take each sample's residual after the detectors have acquired a
-       preamble (``offset_bench``, not built yet).
+     - The offset bench takes each sample's residual after its detectors, with their mismatch, have
+       acquired an 80 mVpp preamble through the channel (``make offset``, outside CI).
    * - S3
      - With the even and odd decisions pooled, opposite slicer offsets tie between the two trip
        points, so the DAC settles on one slicer's trip point and the other trim runs out.
      - serious
      - The SAR will run once on each slicer's own decisions and load the mean of the two codes,
        then trim each slicer from its own decisions.
-     - Not built yet. The logic bench carries a case with opposite slicer offsets near the
-       full trim range (``logic_bench``).
+     - The logic bench carries a case with opposite slicer offsets near the full trim range (row
+       logic_cal).
    * - S4
      - The word slip realigns the data but not the detectors' windows, which clkdiv decodes from
        its own phase after POR.
@@ -195,7 +202,9 @@ table holds the findings of that reading.
        decks (design failures, section 1.1). The detector testbench is driven through the channel. The
        400 mVpp burst still gives 2.22 % at ss and 2.75 % at tt in the same check.
      - Row threshold_error at ss (lane bench), and the project's row threshold_strong for the 400 mVpp
-       burst at every corner, which stays listed as unmet in ``signoff/pending``.
+       burst at every corner, which stays listed as unmet in ``signoff/pending``. The detector bench drives
+       both detectors through the channel from the lane's settled dark reset (rows attack_tau, hold_tau and
+       droop).
    * - L2
      - The dynamic demultiplexer gave 6 of 6 words wrong at ss with doubled wire loads, with an output
        register opened by a 40 ps RC pulse and keeperless flops that float in idle.
@@ -265,5 +274,7 @@ table holds the findings of that reading.
      - serious
      - The model bench measures sigma at each corner on 20 fixed-seed samples through the limiter (29.1 mV
        at tt on the landed cells); the DAC full scale follows it.
-     - Model bench ``sigma_mv`` and ``dac_full_scale_mv``; the offset bench that repeats hb_ctrl's steps is
-       not built yet (``offset_bench``).
+     - Model bench ``sigma_mv`` and ``dac_full_scale_mv``, and the offset bench (``make offset``), which
+       repeats hb_ctrl's steps on each slicer's own decisions through the limiter and prints both DAC codes,
+       the mean and both trims a sample. The offset bench runs outside CI (rows residual_offset and
+       offset_samples in ``signoff/pending``).

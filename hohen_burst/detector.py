@@ -19,9 +19,10 @@ DROOP_MVPP         = 200.0
 IDENTICAL_BITS     = 72
 LONG_DATA_BITS     = 400
 RESET_BITS         = (2, 14)
-# Dark words with a reset window ahead of the guard, at 10 and 5 Gb/s. The second hold capacitor makes the bottom
-# detector climb from its start at zero more slowly, so half rate takes a word more.
-PRELUDE_WORDS      = (3, 4)
+# Dark words with a reset window ahead of the guard, at 10 and 5 Gb/s. Three at 10 Gb/s left 0.115 mV of residue at
+# ss with doubled wire loads. The second hold capacitor makes the bottom detector climb from its start at zero more
+# slowly, so half rate takes a word more.
+PRELUDE_WORDS      = (4, 5)
 # Each reset window must end within this of the one before it, or the detectors did not reach the lane's
 # settled dark reset. It is a third of delta times the weak burst's reach.
 SETTLE_LIMIT       = 0.1e-3

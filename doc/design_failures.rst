@@ -566,6 +566,14 @@ The following failures were met on the detector bench (``python -m hohen_burst.d
      - Three dark reset words at 10 Gb/s were too few with the larger wire loads.
      - Four words at 10 Gb/s and five at 5 Gb/s. The residue at ss with doubled wire loads fell to
        0.023 mV.
+   * - The clean-clone check of commit 10ba7b0 used 233.7 CPU minutes against 200, with the model bench's
+       attack taken from the detector bench's settled deck.
+     - That deck cost about 60 CPU s in each of the 12 model and lane trainings of a check, against 15 s
+       for the model bench's own short deck, and a low-priority run of the wire-load study beside the check
+       slowed every bench run.
+     - The model bench takes the attack from its own short deck again. With the present detectors it gives
+       0.130 ns at ss and 0.043 ns at ff, as the detector bench does, and 0.043 ns at tt against the
+       bench's 0.078 ns. The attack rows are judged on the detector bench alone.
 
 1.11 Offset bench
 -----------------

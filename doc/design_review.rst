@@ -197,10 +197,11 @@ table holds the findings of that reading.
        pulse. The detector testbench without the channel showed 0.2 %.
      - serious
      - Followers of 1024 fins, 10 kohm averaging resistors, a 5:4 mirror in the top detector and a fast-bleed
-       window of half the length. The lane gives -0.35 % at ss in the clean-clone check. The first attempt's loss of the pulse
+       window of half the length. The lane gave -0.35 % at ss in the clean-clone check of commit a8d0416,
+       and gives +1.54 % since both detectors cut their charger near balance for the attack time constant. The first attempt's loss of the pulse
        response was a fault of the model bench, which now holds the hold nodes through the start of its
        decks (design failures, section 1.1). The detector testbench is driven through the channel. The
-       400 mVpp burst still gives 2.22 % at ss and 2.75 % at tt in the same check.
+       400 mVpp burst gives 1.92 % at ss and 2.82 % at tt in the clean-clone check of commit 5c582af.
      - Row threshold_error at ss (lane bench), and the project's row threshold_strong for the 400 mVpp
        burst at every corner, which stays listed as unmet in ``signoff/pending``. The detector bench drives
        both detectors through the channel from the lane's settled dark reset (rows attack_tau, hold_tau and

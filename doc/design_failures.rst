@@ -618,3 +618,21 @@ The following failures were met on the offset bench (``python -m hohen_burst.off
      - The step moves decisions that sit near a trip point, and near the trim's gap from code 15 to 16 one
        decision moves the residual by the whole gap.
      - The bench keeps a 2 ps step.
+
+1.12 Wire-load study
+--------------------
+
+The following failure was met on ``make wireload``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first run of ``make wireload`` at ss stopped: the lane and the model bench at single wire loads
+       each ended on an ngspice run that hit the runner's 600 s limit.
+     - The study ran at low priority beside a clean-clone check that kept all eight cores busy, and the
+       runner's limit is in seconds of wall time.
+     - Not fixed. The study must run on an idle machine until the runner's limit is a count.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, lane, measure, netlist, spice
+from . import blocks, deck, measure, netlist, spice
 from .stimulus import DARK, UI, WORD_BITS, prbs7, source_pwl
 
 # ---- bench constants ----------------------------------------------------------------------------
@@ -140,7 +140,7 @@ def emf_pwl(bits, swing, start, symbols):
 
 # ---- decks --------------------------------------------------------------------------------------
 
-class Detector(blocks.Bench):
+class Detector(deck.Bench):
     """Both detectors, their followers and the subtractor with its load, through the channel."""
 
     def simulate(self, name, title, figure, half, pattern, swing, data_bit, step):
@@ -157,17 +157,17 @@ class Detector(blocks.Bench):
         reset_times, reset_levels = control_pwl(reset, bit, start)
         hold_times, hold_levels = control_pwl(hold, bit, start)
         vdd, cells = self.setting["vdd"], self.cells
-        codes = {f"D{index}": (blocks.DAC_ZERO >> index) & 1 for index in range(8)}
-        lines = [f"Vemf emf 0 {lane.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
-                 f"Vpdrst_src pdrst_src 0 {lane.pwl(reset_times, [level * vdd for level in reset_levels])}",
-                 f"Vpdhold_src pdhold_src 0 {lane.pwl(hold_times, [level * vdd for level in hold_levels])}",
+        codes = {f"D{index}": (deck.DAC_ZERO >> index) & 1 for index in range(8)}
+        lines = [f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+                 f"Vpdrst_src pdrst_src 0 {deck.pwl(reset_times, [level * vdd for level in reset_levels])}",
+                 f"Vpdhold_src pdhold_src 0 {deck.pwl(hold_times, [level * vdd for level in hold_levels])}",
                  "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", "xpdhold_drv pdhold_src pdhold vddb 0 bench_buffer",
-                 *lane.static_inputs(codes | {"IDLE": 0, "HALF": int(half)}),
-                 blocks.instance(cells, "xbias", "bias", {"ibias": "ibias"}),
-                 blocks.instance(cells, "xfe", "frontend", {"pad": "pad", "vtt": "vtt", "pdrst": "pdrst",
+                 *deck.static_inputs(codes | {"IDLE": 0, "HALF": int(half)}),
+                 deck.instance(cells, "xbias", "bias", {"ibias": "ibias"}),
+                 deck.instance(cells, "xfe", "frontend", {"pad": "pad", "vtt": "vtt", "pdrst": "pdrst",
                                                             "pdhold": "pdhold", "outp": "subp", "outn": "subn"}
                                  | {f"d{index}": f"d{index}" for index in range(8)}),
-                 blocks.instance(cells, "xctle", "ctle", {"inp": "subp", "inn": "subn", "outp": "ctlp", "outn": "ctln"}),
+                 deck.instance(cells, "xctle", "ctle", {"inp": "subp", "inn": "subn", "outp": "ctlp", "outn": "ctln"}),
                  f".save {' '.join(SAVED)}",
                  # The lane powers up from zero, so these decks do too and settle through the prelude's resets.
                  f".tran 1p {start + len(bits) * bit:.4e} 0 {step:.0e} uic", ".control", "run", "set wr_singlescale",
@@ -285,20 +285,20 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--cells", help="a folder of trial cells, never for sign-off")
     arguments = parser.parse_args(argv)
-    setting = lane.settings(arguments)
+    setting = deck.settings(arguments)
     if arguments.cells and os.environ.get("SIGNOFF_NETLIST"):
         print("detector: trial cells never run under signoff", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or
-                  lane.ROOT / "build" / "detector" / f"{setting['corner']}-wire{setting['wirefac']:g}")
+                  deck.ROOT / "build" / "detector" / f"{setting['corner']}-wire{setting['wirefac']:g}")
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        found, decks = measure_detectors(setting, lane.lane_netlist(folder=arguments.cells), folder)
-    except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, lane.LaneError, blocks.BlocksError,
+        found, decks = measure_detectors(setting, deck.lane_netlist(folder=arguments.cells), folder)
+    except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, deck.DeckError,
             DetectorError) as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
-    found["cpu_s"] = blocks.cpu_seconds()
+    found["cpu_s"] = deck.cpu_seconds()
     if "longest_burst_bits" in found:
         print(f"long burst: in hold the threshold drifts {found['drift_pct_per_100_bits']:.3g} % of swing a 100 bits "
               f"over PRBS7 data at {setting['corner']}, so a burst of up to {found['longest_burst_bits']:.0f} bits "

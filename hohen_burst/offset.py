@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, lane, measure, netlist, spice
-from .blocks import BlocksError, instance
+from . import blocks, deck, measure, netlist, spice
+from .blocks import BlocksError
+from .deck import instance
 from .stimulus import DARK, PREAMBLE, UI, source_pwl
 
 # ---- bench constants ----------------------------------------------------------------------------
@@ -20,7 +21,7 @@ SAMPLE_STREAM    = 7
 SIDES            = ("e", "o")
 DAC_BITS         = 8
 TRIM_BITS        = 5
-DAC_ZERO         = blocks.DAC_ZERO
+DAC_ZERO         = deck.DAC_ZERO
 TRIM_ZERO        = blocks.TRIM_ZERO
 TRIM_TOP         = (1 << TRIM_BITS) - 1
 WALK_LIMIT       = 4
@@ -188,7 +189,7 @@ def dac_alters(vdd, code):
 
 def next_edge(after, side):
     """The first bench clock edge at or after after + ALTER_LEAD that clocks the given slicer."""
-    offset = lane.CLOCK_START + (UI if side == "o" else 0.0)
+    offset = deck.CLOCK_START + (UI if side == "o" else 0.0)
     return offset + PERIOD * np.ceil((after + ALTER_LEAD - offset) / PERIOD - 1e-9)
 
 
@@ -214,11 +215,11 @@ def residual(trip_pad, top_pad, bottom_pad):
 
 
 def sample_draws(cells, seed, sample):
-    return blocks.draw(cells, ROOTS, np.random.default_rng([seed, sample, SAMPLE_STREAM]))
+    return deck.draw(cells, ROOTS, np.random.default_rng([seed, sample, SAMPLE_STREAM]))
 
 
 def planted_draws(cells):
-    draws = {key: 0.0 for key in blocks.draw(cells, ROOTS, np.random.default_rng(0))}
+    draws = {key: 0.0 for key in deck.draw(cells, ROOTS, np.random.default_rng(0))}
     if PLANTED_DEVICE not in draws:
         raise BlocksError(f"no transistor {PLANTED_DEVICE} to plant the shift on")
     draws[PLANTED_DEVICE] = PLANTED_SHIFT
@@ -313,7 +314,7 @@ class Session:
 
 # ---- decks --------------------------------------------------------------------------------------
 
-class OffsetBench(blocks.Bench):
+class OffsetBench(deck.Bench):
     """The front end, CTLE, limiter and slicers of one corner, trimmed sample by sample."""
 
     def static_deck(self, draws, top, bottom):
@@ -348,7 +349,7 @@ class OffsetBench(blocks.Bench):
         cells, extra = self.cells, []
         nets = {"pad": "pad", "vtt": "vtt", "pdrst": "pdrst", "pdhold": "pdhold", "half": "half", "outp": "subp",
                 "outn": "subn", "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "0"} | {f"d{i}": f"d{i}" for i in range(8)}
-        lines = blocks.inline(cells, "frontend", "xfe", nets, draws, extra, skip=("subtractor", "idac8"))
+        lines = deck.inline(cells, "frontend", "xfe", nets, draws, extra, skip=("subtractor", "idac8"))
         holds = {}
         for element in cells["frontend"].elements:
             if element.model in ("pkdet_top", "pkdet_bot"):
@@ -366,11 +367,11 @@ class OffsetBench(blocks.Bench):
         starting = {node: value for node, value in dark["nodes"].items()
                     if not node.startswith(("xsub_xfe", "xdac_xfe", "xctle", "xlim", "subp", "subn", "ctl", "lim",
                                             "xd", "d", "xidle", "idle"))}
-        body = [f"Vemf emf 0 {lane.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+        body = [f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
                 f"Vpdrst_src pdrst_src 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
                 f"Vpdhold_src pdhold_src 0 PWL(0 0 {hold - 20e-12:.4e} 0 {hold:.4e} {{vdd}})",
                 "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", "xpdhold_drv pdhold_src pdhold vddb 0 bench_buffer",
-                *lines, *lane.static_inputs({"IDLE": 0, "HALF": 0}), instance(cells, "xbias", "bias", {"ibias": "ibias"}),
+                *lines, *deck.static_inputs({"IDLE": 0, "HALF": 0}), instance(cells, "xbias", "bias", {"ibias": "ibias"}),
                 *self.hold_clamps(dark),
                 ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in starting.items()),
                 f".save {saved}", f".tran 1p {stop:.4e} 0 {TRAN_STEP:.0e} uic", ".control", "run", "set wr_singlescale",
@@ -402,10 +403,10 @@ class OffsetBench(blocks.Bench):
         # at static inputs as hb_ctrl's do one after the other. The second slicer adds only gate capacitance and a
         # kick a UI away from this one's evaluation, which settles long before it.
         cells, extra = self.cells, []
-        source = blocks.load_ohms(cells["ctle"], "outp")
-        limiter = blocks.copy(cells, "limamp", "xlim", draws, extra)
+        source = deck.load_ohms(cells["ctle"], "outp")
+        limiter = deck.copy(cells, "limamp", "xlim", draws, extra)
         trims = {f"T{side.upper()}{index}": (start_trims[side] >> index) & 1 for side in SIDES for index in range(5)}
-        body = [*lane.clocks(), *self.drivers({"IDLE": 0} | trims),
+        body = [*deck.clocks(), *self.drivers({"IDLE": 0} | trims),
                 instance(cells, "xbias", "bias", {"ibias": "ibias"}),
                 self.copied_instance("xclk", "clkbuf", draws, extra, {"ckp": "ckp", "ckn": "ckn", "cke": "cke",
                                                                       "cko": "cko", "ckd": "ckd"}),
@@ -426,9 +427,9 @@ class OffsetBench(blocks.Bench):
         start = self.bias_start(self.nominal_dark)
         for side in SIDES:
             if trim_start:
-                start[f"xs{side}.{blocks.TRIM_FILTER}"] = trim_start[side]
+                start[f"xs{side}.{deck.TRIM_FILTER}"] = trim_start[side]
         body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
-        saved = ["v(qe)", "v(qo)", "v(cke)", "v(cko)"] + [f"v(xs{side}.{blocks.TRIM_FILTER})" for side in SIDES]
+        saved = ["v(qe)", "v(qo)", "v(cke)", "v(cko)"] + [f"v(xs{side}.{deck.TRIM_FILTER})" for side in SIDES]
         body.append(".save " + " ".join(saved))
         return self.deck("calibration session", body, extra)
 
@@ -457,8 +458,8 @@ class OffsetBench(blocks.Bench):
             chain.close()
             raise
         session = Session(self.folder, name, deck)
-        stop = lane.CLOCK_START + (settle + MAX_PERIODS) * PERIOD
-        start = lane.CLOCK_START + settle * PERIOD - ALTER_LEAD
+        stop = deck.CLOCK_START + (settle + MAX_PERIODS) * PERIOD
+        start = deck.CLOCK_START + settle * PERIOD - ALTER_LEAD
         reads = {side: next_edge(start, side) + READ_DELAY for side in SIDES}
 
         def apply(side, now):
@@ -527,7 +528,7 @@ class OffsetBench(blocks.Bench):
                     raise BlocksError(f"{name}: one side's calibration ended before the other's")
                 for other in SIDES:
                     apply(other, now)
-            filters = session.values([f"v(xs{side}.{blocks.TRIM_FILTER})" for side in SIDES])
+            filters = session.values([f"v(xs{side}.{deck.TRIM_FILTER})" for side in SIDES])
         finally:
             session.close()
             chain.close()
@@ -586,7 +587,7 @@ class OffsetBench(blocks.Bench):
         settled = False
         try:
             dark = dark or self.dark_point(f"{name}_dark", draws)
-        except BlocksError:
+        except deck.DeckError:
             dark = self.dark_settle(f"{name}_settle", draws, self.nominal_dark, self.gain)
             dark["nodes"] = self.nominal_dark["nodes"]
             settled = True
@@ -627,33 +628,33 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--folder")
     arguments = parser.parse_args(argv)
-    setting = lane.settings(arguments)
+    setting = deck.settings(arguments)
     if os.environ.get("SIGNOFF_DIR") and (arguments.seed != 1 or arguments.samples != SAMPLES):
         print("offset: signoff runs seed 1 with all samples", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or
-                  lane.ROOT / "build" / "offset" / f"{setting['corner']}-wire{setting['wirefac']:g}-seed{arguments.seed}")
+                  deck.ROOT / "build" / "offset" / f"{setting['corner']}-wire{setting['wirefac']:g}-seed{arguments.seed}")
     folder.mkdir(parents=True, exist_ok=True)
 
     lines, found, costs = [], [], []
     try:
-        bench = OffsetBench(setting, lane.lane_netlist(), folder)
+        bench = OffsetBench(setting, deck.lane_netlist(), folder)
         figures, nominal = bench.nominal()
         lines.append(table_line("nominal", nominal))
         for sample in range(arguments.samples):
-            spent = blocks.cpu_seconds()
+            spent = deck.cpu_seconds()
             result = bench.sample(f"sample{sample:02d}", sample_draws(bench.cells, arguments.seed, sample))
-            costs.append(blocks.cpu_seconds() - spent)
+            costs.append(deck.cpu_seconds() - spent)
             found.append(result)
             lines.append(table_line(f"sample {sample:2d}", result) + (" (reset point from settling)" if result["settled"] else ""))
             print(lines[-1], file=sys.stderr, flush=True)
         planted = bench.sample("planted", planted_draws(bench.cells))
         lines.append(table_line("planted", planted))
-    except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, lane.LaneError, BlocksError) as error:
+    except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, deck.DeckError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
 
-    print(f"seed {arguments.seed}, {len(found)} samples of {1e3 * blocks.MISMATCH_SIGMA:g} mV a transistor at "
+    print(f"seed {arguments.seed}, {len(found)} samples of {1e3 * deck.MISMATCH_SIGMA:g} mV a transistor at "
           f"{setting['corner']}; offsets before trim as the model bench takes them, residuals at the pad against the "
           "preamble's mid-level after the detectors acquired it")
     for line in lines:
@@ -666,7 +667,7 @@ def main(argv=None):
     print(f"nominal_residual_mv = {figures['nominal_residual_mv']:.6g}")
     print(f"gain = {figures['gain']:.6g}")
     print(f"sample_cpu_s = {max(costs):.6g}")
-    print(f"cpu_s = {blocks.cpu_seconds():.6g}")
+    print(f"cpu_s = {deck.cpu_seconds():.6g}")
     return 0
 
 

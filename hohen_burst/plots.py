@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import lane, measure, spice
+from . import deck, measure, spice
 from .stimulus import UI, WORD_BITS
 
 
@@ -48,7 +48,7 @@ def eye(folder, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hohen_burst.plots")
     parser.add_argument("--eye", required=True, help="PNG to write")
-    parser.add_argument("--folder", default=str(lane.ROOT / "build" / "lane" / "tt-wire1-weak80"))
+    parser.add_argument("--folder", default=str(deck.ROOT / "build" / "lane" / "tt-wire1-weak80"))
     arguments = parser.parse_args(argv)
     eye(arguments.folder, arguments.eye)
 

@@ -2,13 +2,12 @@
 # slicertrim.py  slicer trip point against every trim code
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, lane, measure, netlist, spice
+from . import deck, measure, netlist, spice
 from .stimulus import UI
 
 # ---- search constants ---------------------------------------------------------------------------
@@ -68,7 +67,7 @@ def groups_body(bench, codes, levels, middle, source):
     """One clock buffer a code, each with both slicers at that code and their demultiplexers, and each slicer
     fed its own DC level through the limiter's output resistance."""
     period = 2 * UI
-    body = [*bench.drivers({"IDLE": 0}), blocks.instance(bench.cells, "xbias", "bias", {"ibias": "ibias"})]
+    body = [*bench.drivers({"IDLE": 0}), deck.instance(bench.cells, "xbias", "bias", {"ibias": "ibias"})]
     for code in codes:
         tag = f"c{code}"
         body += [f"Vckp{tag} ckp{tag}_src 0 PULSE(0 {{vdd}} {CLOCK_EDGE:.4e} 20p 20p {UI - 20e-12:.4e} {period:.4e})",
@@ -95,15 +94,15 @@ def read_instants(side):
 def trip_curve(setting, text, folder, codes=CODES, span=SPAN, halvings=HALVINGS):
     """Trip point of both slicers at every code, with no mismatch, by halving a DC level in one transient a
     halving. Returns {(code, side): volts} and the dark limiter common mode."""
-    bench = blocks.Bench(setting, text, folder)
+    bench = deck.Bench(setting, text, folder)
     held = bench.dark_point("trim_dark")
     middle = held["lim_cm"]
-    source = blocks.load_ohms(bench.cells["limamp"], "outp")
+    source = deck.load_ohms(bench.cells["limamp"], "outp")
     start = bench.bias_start(held)
     vbn = start["vbn"]
     for code in codes:
         for side in "eo":
-            start[f"xs{side}c{code}.{blocks.TRIM_FILTER}"] = vbn
+            start[f"xs{side}c{code}.{deck.TRIM_FILTER}"] = vbn
 
     brackets = {(code, side): (-span, span) for code in codes for side in "eo"}
     stop = CLOCK_EDGE + (SETTLE_PERIODS + READ_PERIODS + 1) * 2 * UI
@@ -123,7 +122,7 @@ def trip_curve(setting, text, folder, codes=CODES, span=SPAN, halvings=HALVINGS)
         for code, side in brackets:
             try:
                 found = bench.decisions(table, f"c{code}", side, name, read_instants(side))
-            except blocks.BlocksError as error:
+            except deck.DeckError as error:
                 raise TrimError(str(error)) from None
             brackets[(code, side)] = halve(brackets[(code, side)], levels[(code, side)], majority(found))
 
@@ -184,16 +183,16 @@ def sweep_body(codes, middle, source, start, span=SWEEP_SPAN, halvings=SWEEP_HAL
 
 def sweep(setting, text, folder, codes=CODES, span=SWEEP_SPAN, halvings=SWEEP_HALVINGS):
     """Trip point of both slicers at every code, a few codes a job. Returns {(code, side): volts}."""
-    bench = blocks.Bench(setting, text, folder)
+    bench = deck.Bench(setting, text, folder)
     held = bench.dark_point("sweep_dark")
     start = bench.bias_start(held)
     for side in "eo":
-        start[f"xs{side}.{blocks.TRIM_FILTER}"] = start["vbn"]
-    source = blocks.load_ohms(bench.cells["limamp"], "outp")
+        start[f"xs{side}.{deck.TRIM_FILTER}"] = start["vbn"]
+    source = deck.load_ohms(bench.cells["limamp"], "outp")
     found = {}
     for first in range(0, len(codes), SWEEP_CHUNK):
         chunk = codes[first:first + SWEEP_CHUNK]
-        body = [*bench.drivers({"IDLE": 0}), blocks.instance(bench.cells, "xbias", "bias", {"ibias": "ibias"})]
+        body = [*bench.drivers({"IDLE": 0}), deck.instance(bench.cells, "xbias", "bias", {"ibias": "ibias"})]
         body += bench.slicer_pair("ipe", "ine", "ckp", "ckn", "", 0, "ipo", "ino", demux=False)
         body += sweep_body(chunk, held["lim_cm"], source, start, span, halvings)
         body.insert(body.index(".control") + 1, f"set supply = {setting['vdd']}")
@@ -227,13 +226,12 @@ def main(argv=None):
     parser.add_argument("--lane-load", action="store_true", help="demultiplexers and a transient a halving")
     arguments = parser.parse_args(argv)
     codes = sorted(set(arguments.codes))
-    setting = lane.settings(arguments)
-    folder = Path(arguments.folder or lane.ROOT / "build" / "slicertrim" / setting["corner"])
+    setting = deck.settings(arguments)
+    folder = Path(arguments.folder or deck.ROOT / "build" / "slicertrim" / setting["corner"])
     try:
         measure_curve = trip_curve if arguments.lane_load else sweep
-        trips, middle = measure_curve(setting, lane.lane_netlist(), folder, codes)
-    except (TrimError, blocks.BlocksError, spice.SpiceError, measure.MeasureError, netlist.NetlistError,
-            lane.LaneError) as error:
+        trips, middle = measure_curve(setting, deck.lane_netlist(), folder, codes)
+    except (TrimError, deck.DeckError, spice.SpiceError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"slicertrim: {error}", file=sys.stderr)
         return 1
 
@@ -253,7 +251,7 @@ def main(argv=None):
               f"{figures['smallest_step']:.3f}, ratio = {figures['ratio']:.2f}, monotonic = {figures['monotonic']}, "
               f"range_mv = {figures['low_end']:.1f} to {figures['high_end']:.1f}")
         verdict |= not meets(figures)
-    print(f"cpu_s = {lane.cpu_seconds():.1f}")
+    print(f"cpu_s = {deck.cpu_seconds():.1f}")
     return verdict
 
 

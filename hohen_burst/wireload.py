@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, lane, measure, netlist, spice
+from . import blocks, deck, measure, netlist, spice
 
 # ---- study set-up ------------------------------------------------------------------------------
 
@@ -81,7 +81,7 @@ def subtractor_ac(setting, folder, text=None):
     differential output, at the dark point with the DAC at its zero code and the detectors replaced by their
     held values. The pad is driven by the TIA model through the channel, and the subtractor is loaded as in the
     lane by the DAC, the CTLE and limiter behind it and one wire load a net at the setting's wirefac."""
-    bench = blocks.Bench(setting, text or lane.lane_netlist(), folder)
+    bench = deck.Bench(setting, text or deck.lane_netlist(), folder)
     held = bench.dark_point("dark_point")
     extra = []
     body = ["Vemf emf 0 dc 0.35 ac 1", "xtia emf tia_out tia", "xchannel tia_out pad channel",
@@ -116,7 +116,7 @@ def run_bench(bench, corner, wire, folder):
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "-m", COMMANDS[bench], "--corner", corner, "--wire", f"{wire:g}", "--folder", str(folder)]
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run(command, cwd=lane.ROOT, env=environment, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=deck.ROOT, env=environment, capture_output=True, text=True)
     (folder / "bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise WireloadError(f"{bench} at {corner}, wire x{wire:g} failed: {result.stderr.strip()[-400:]}")
@@ -124,7 +124,7 @@ def run_bench(bench, corner, wire, folder):
 
 
 def subtractor(corner, wire, folder):
-    setting = lane.settings(argparse.Namespace(corner=corner, wire=wire, weak=80.0, rate=10.0))
+    setting = deck.settings(argparse.Namespace(corner=corner, wire=wire, weak=80.0, rate=10.0))
     gain, bandwidth = subtractor_ac(setting, folder)
     return {"gain": gain, "bandwidth_ghz": bandwidth / 1e9}
 
@@ -161,12 +161,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     arguments = parser.parse_args(argv)
-    folder = Path(arguments.folder or lane.ROOT / "build" / "wireload" / arguments.corner)
+    folder = Path(arguments.folder or deck.ROOT / "build" / "wireload" / arguments.corner)
     try:
         found = study(arguments.corner, folder)
         text = table(arguments.corner, found)
-    except (WireloadError, lane.LaneError, spice.SpiceError, measure.MeasureError, netlist.NetlistError,
-            blocks.BlocksError) as error:
+    except (WireloadError, deck.DeckError, spice.SpiceError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"wireload: {error}", file=sys.stderr)
         return 1
     (folder / "wireload.json").write_text(json.dumps({f"{bench}-x{wire:g}": figures

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from hohen_burst import blocks, measure, netlist
+from hohen_burst import blocks, deck, measure, netlist
 from hohen_burst.stimulus import UI
 
 
@@ -208,14 +208,14 @@ R1 in out {1k*rfac}
 
 def test_every_instance_gets_its_own_draws():
     cells, _ = netlist.read(CELLS)
-    draws = blocks.draw(cells, [("xfe", "top")], np.random.default_rng([1, 0]))
+    draws = deck.draw(cells, [("xfe", "top")], np.random.default_rng([1, 0]))
     assert sorted(draws) == ["xfe.xone.n1", "xfe.xone.n2", "xfe.xtwo.n1", "xfe.xtwo.n2"]
     assert len(set(draws.values())) == 4
-    again = blocks.draw(cells, [("xfe", "top")], np.random.default_rng([1, 0]))
+    again = deck.draw(cells, [("xfe", "top")], np.random.default_rng([1, 0]))
     assert again == draws
 
     out = []
-    name = blocks.copy(cells, "top", "xfe", draws, out)
+    name = deck.copy(cells, "top", "xfe", draws, out)
     copies, _ = netlist.read("\n".join(out))
     assert name in copies and len(copies) == 3
     lines = [element.line for cell in copies.values() for element in cell.elements if element.name.startswith("n")]
@@ -224,9 +224,9 @@ def test_every_instance_gets_its_own_draws():
 
 def test_copy_without_draws_is_the_cell_itself_and_a_missing_draw_fails():
     cells, _ = netlist.read(CELLS)
-    assert blocks.copy(cells, "top", "xfe", {}, []) == "top"
-    with pytest.raises(blocks.BlocksError):
-        blocks.copy(cells, "top", "xfe", {"xfe.xone.n1": 0.01}, [])
+    assert deck.copy(cells, "top", "xfe", {}, []) == "top"
+    with pytest.raises(deck.DeckError):
+        deck.copy(cells, "top", "xfe", {"xfe.xone.n1": 0.01}, [])
 
 
 def test_hold_partners_find_the_capacitor_behind_the_pass_gate():
@@ -240,7 +240,7 @@ Nlate late in vss vss nmos_lvt l=20n nfin=1
 Clate late vss {10f*cfac}
 .ends det
 """)
-    assert blocks.hold_partners(cells["det"]) == ["extra"]
+    assert deck.hold_partners(cells["det"]) == ["extra"]
 
 
 def test_limiter_load_is_the_parallel_of_its_rail_resistors():
@@ -252,7 +252,7 @@ Rother outp outn {1k*rfac}
 Rn outn vss {430*rfac}
 .ends split
 """)
-    assert blocks.load_ohms(cells["split"], "outp") == pytest.approx(1 / (1 / 233 + 1 / 955))
-    assert blocks.load_ohms(cells["split"], "outn") == pytest.approx(430)
-    with pytest.raises(blocks.BlocksError):
-        blocks.load_ohms(cells["split"], "inp")
+    assert deck.load_ohms(cells["split"], "outp") == pytest.approx(1 / (1 / 233 + 1 / 955))
+    assert deck.load_ohms(cells["split"], "outn") == pytest.approx(430)
+    with pytest.raises(deck.DeckError):
+        deck.load_ohms(cells["split"], "inp")

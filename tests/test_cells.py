@@ -6,14 +6,14 @@ import re
 
 import pytest
 
-from hohen_burst import lane, netlist
+from hohen_burst import deck, lane, lanedeck, netlist
 
-CELLS = lane.listed_cells()
+CELLS = deck.listed_cells()
 ALLOWED = {"n", "r", "c", "x"}
 
 
 def cell_file(name):
-    return lane.ROOT / "cells" / f"{name}.sp"
+    return deck.ROOT / "cells" / f"{name}.sp"
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -43,16 +43,16 @@ def test_passives_follow_the_corner_spread(name):
 
 
 def test_lane_levels_use_only_listed_cells():
-    subckts, _ = netlist.read("\n".join((lane.ROOT / "cells" / name).read_text() for name in ("frontend.sp", "lane.sp")))
+    subckts, _ = netlist.read("\n".join((deck.ROOT / "cells" / name).read_text() for name in ("frontend.sp", "lane.sp")))
     used = {element.model for subckt in subckts.values() for element in subckt.elements}
     assert used <= set(CELLS) | {"frontend"}
 
 
 def test_every_lane_net_carries_one_wire_load():
-    text = lane.lane_netlist()
+    text = deck.lane_netlist()
     subckts, _ = netlist.read(text)
-    pins = [pin for pin in lane.PINS if pin not in netlist.GROUND]
-    top = [netlist.Element("xlane", list(lane.PINS), "lane", "")]
+    pins = [pin for pin in lanedeck.PINS if pin not in netlist.GROUND]
+    top = [netlist.Element("xlane", list(lanedeck.PINS), "lane", "")]
     top += [netlist.parse_element(line) for line in netlist.wire_lines(pins, prefix="top")]
     flat = netlist.flatten(subckts, top)
     loads = collections.Counter(nodes[0] for element, nodes, _ in flat if element.split(".")[-1].startswith(netlist.WIRE_PREFIX))

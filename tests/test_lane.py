@@ -7,7 +7,7 @@ import numpy as np
 
 import pytest
 
-from hohen_burst import lane
+from hohen_burst import deck, lane, lanedeck
 
 EDGES = 40
 
@@ -30,7 +30,7 @@ def record(slips=(13, 14, 15, 16)):
 
 
 def test_waiting_words_are_left_out_but_one():
-    replay = lane.Replay(record(slips=()))
+    replay = lanedeck.Replay(record(slips=()))
     assert replay.kept[:4] == [4, 5, 9, 10]
     assert replay.edge_bits[:4] == [0, 16, 32, 48]
     # guard 184 lies 8 bits after edge 10 (bit 184 - 8 on the full grid), which is lane edge 3 after 3 left out
@@ -39,7 +39,7 @@ def test_waiting_words_are_left_out_but_one():
 
 
 def test_slips_lengthen_their_own_words_and_drop_bits_where_they_start():
-    replay = lane.Replay(record())
+    replay = lanedeck.Replay(record())
     periods = replay.periods()
     long = [index for index, length in enumerate(periods) if length == 18]
     assert [replay.kept[index] for index in long] == [13, 14, 15, 16]
@@ -51,36 +51,36 @@ def test_a_code_that_moves_after_calibration_fails():
     moved = record()
     moved["cycles"]["trimo"] = copy.copy(moved["cycles"]["trimo"])
     moved["cycles"]["trimo"][12] = 18
-    with pytest.raises(lane.LaneError, match="trimo"):
-        lane.Replay(moved)
+    with pytest.raises(lanedeck.LaneError, match="trimo"):
+        lanedeck.Replay(moved)
 
 
 def test_idle_after_calibration_fails():
     idle = record()
     idle["cycles"]["idle"][15] = 1
-    with pytest.raises(lane.LaneError, match="IDLE"):
-        lane.Replay(idle)
+    with pytest.raises(lanedeck.LaneError, match="IDLE"):
+        lanedeck.Replay(idle)
 
 
 def test_a_request_while_waiting_fails():
     busy = record()
     busy["cycles"]["slip"][7] = 1
-    with pytest.raises(lane.LaneError, match="waiting"):
-        lane.Replay(busy)
+    with pytest.raises(lanedeck.LaneError, match="waiting"):
+        lanedeck.Replay(busy)
 
 
 def test_a_record_without_bursts_fails():
     empty = record()
     empty["cycles"]["pdrstreq"] = [1 if edge == 4 else 0 for edge in range(EDGES)]
-    with pytest.raises(lane.LaneError, match="no burst"):
-        lane.Replay(empty)
+    with pytest.raises(lanedeck.LaneError, match="no burst"):
+        lanedeck.Replay(empty)
 
 
 def test_a_record_shorter_than_the_run_fails():
     short = record()
     short["guard_bits"] = [184, 24 + 16 * EDGES]
-    with pytest.raises(lane.LaneError, match="shorter"):
-        lane.Replay(short)
+    with pytest.raises(lanedeck.LaneError, match="shorter"):
+        lanedeck.Replay(short)
 
 
 # ---- the model's eye at the lane's phase ---------------------------------------------------------
@@ -91,7 +91,7 @@ class Guards:
 
 def pulse_parameters():
     from hohen_burst import model
-    parameters = model.load_parameters(lane.ROOT / "tests" / "cases" / "model_tt.json")
+    parameters = model.load_parameters(deck.ROOT / "tests" / "cases" / "model_tt.json")
     time = np.arange(0.0, 600.0, 5.0)
     # a triangle peaking 200 ps after the grid's start, 100 ps before and after it at zero
     parameters.pulse_time_ps = time
@@ -124,5 +124,5 @@ def test_model_eye_needs_pad_transitions():
     from hohen_burst.stimulus import UI
     time = np.arange(0.0, 12e-9, 1e-12)
     pad = np.full_like(time, 0.35)
-    with pytest.raises(lane.LaneError, match="transitions"):
+    with pytest.raises(lanedeck.LaneError, match="transitions"):
         lane.lane_phase_eye(pulse_parameters(), UI * np.arange(40, 100), time, pad, 80.0, 0.0, Guards())

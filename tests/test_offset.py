@@ -6,7 +6,7 @@ import argparse
 import numpy as np
 import pytest
 
-from hohen_burst import blocks, lane, offset, spice
+from hohen_burst import blocks, deck, offset, spice
 
 
 def linear(own, dac_step=2.0, trim_step=1.0, zero=offset.DAC_ZERO):
@@ -139,7 +139,7 @@ def test_bracket_starting_on_a_known_high_steps_down():
 
 
 def test_bracket_fails_when_the_trip_is_out_of_reach():
-    with pytest.raises(blocks.BlocksError):
+    with pytest.raises(deck.DeckError):
         run_bracket(1.0, 0.0)
 
 
@@ -159,7 +159,7 @@ def test_crossing_level_interpolates_and_refuses_a_sweep_that_misses():
 
 
 def test_next_edge_leaves_the_lead_before_each_slicer_evaluates():
-    start = lane.CLOCK_START
+    start = deck.CLOCK_START
     assert offset.next_edge(start - offset.ALTER_LEAD, "e") == pytest.approx(start)
     assert offset.next_edge(start - offset.ALTER_LEAD + 1e-12, "e") == pytest.approx(start + offset.PERIOD)
     assert offset.next_edge(start + 150e-12, "o") == pytest.approx(start + offset.PERIOD + offset.UI)
@@ -190,7 +190,7 @@ def test_dac_alters_set_every_bit():
 @pytest.fixture(scope="module")
 def cells():
     from hohen_burst import netlist
-    return netlist.read(lane.lane_netlist())[0]
+    return netlist.read(deck.lane_netlist())[0]
 
 
 def test_seeds_name_fixed_sets(cells):
@@ -199,7 +199,7 @@ def test_seeds_name_fixed_sets(cells):
     assert first != offset.sample_draws(cells, 3, 0)
     assert first != offset.sample_draws(cells, 1, 1)
     assert any(key.startswith("xse.") for key in first) and any(key.startswith("xclk.") for key in first)
-    assert np.std(list(first.values())) == pytest.approx(blocks.MISMATCH_SIGMA, rel=0.3)
+    assert np.std(list(first.values())) == pytest.approx(deck.MISMATCH_SIGMA, rel=0.3)
 
 
 def test_the_planted_sample_shifts_one_ctle_tail_alone(cells):
@@ -216,8 +216,8 @@ def test_signoff_runs_seed_one_only(monkeypatch, tmp_path):
 # ---- decks --------------------------------------------------------------------------------------
 
 def test_the_preamble_run_keeps_only_the_vectors_it_writes(monkeypatch, tmp_path):
-    setting = lane.settings(argparse.Namespace(corner="tt", wire=1.0, weak=80.0, rate=10.0))
-    bench = offset.OffsetBench(setting, lane.lane_netlist(), tmp_path)
+    setting = deck.settings(argparse.Namespace(corner="tt", wire=1.0, weak=80.0, rate=10.0))
+    bench = offset.OffsetBench(setting, deck.lane_netlist(), tmp_path)
     decks = []
 
     def refuse(name, title, body, extra=(), figure=None):
@@ -225,7 +225,7 @@ def test_the_preamble_run_keeps_only_the_vectors_it_writes(monkeypatch, tmp_path
         raise spice.SpiceError("not run")
 
     monkeypatch.setattr(bench, "run", refuse)
-    with pytest.raises(blocks.BlocksError):
+    with pytest.raises(deck.DeckError):
         bench.preamble("preamble", None, {"nodes": {}, "top_held": 0.38, "bottom_held": 0.32})
     saves = [line.split()[1:] for line in decks[0] if line.startswith(".save")]
     writes = [line.split()[2:] for line in decks[0] if line.startswith("wrdata")]

@@ -1,0 +1,197 @@
+# ---------------------------------------------------------------------------
+# lanedeck.py  whole-lane transient deck, replayed requests and timing
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import deck, measure, netlist, spice
+from .stimulus import DARK, UI, WORD, WORD_BITS, burst, prbs7, source_pwl
+
+# ---- constants ----------------------------------------------------------------------------------
+
+# Largest time steps of the lane's transient, coarse first. At ff a 3 or 4 ps step stops with "timestep too small"
+# some 17 ps after a word clock edge, whatever node ngspice names, so ff starts at 2 ps, and a run that stops so
+# at 4 ps runs again at 2 ps.
+STEPS              = (4e-12, 2e-12)
+FINE_PROCESSES     = {"ff"}
+FINE_STEP          = STEPS[-1]
+STRONG_MVPP        = 400.0
+
+# Data grid against the bench clock: a pad word starts this long after a CKP source edge. Set once at typical on
+# the centre of the 80 mVpp eye and kept at every corner, because the slice has no CDR.
+DATA_PHASE         = -10e-12
+
+# The pad's word grid lies this far off the word clock's at POR, as after a POR released 8 bits late, so the logic's
+# SLIP requests must align every run.
+LATE_POR_BITS      = 8
+
+# Dark words between the bursts, in which the logic's four SLIP requests go out: a slipped period loses 2 bits,
+# which must fall where no data is.
+BURST_GAP_WORDS    = 4
+
+# The demultiplexers deliver a bit about 18 bits after it reaches the pad, so the run goes on for a word and a bit
+# after the second burst's data.
+FLUSH_WORDS        = 1
+FLUSH_BITS         = 6
+
+
+class LaneError(deck.DeckError):
+    pass
+
+
+REQUESTS = ("pdrstreq", "pdholdreq", "slip")
+
+
+class Replay:
+    """hb_ctrl's record on the model, from the last word of calibration on, mapped onto the lane's word clock.
+
+    Lane edges 0 and 1 register what hb_ctrl registered with its last reset request and its dark hold request. The
+    words in which hb_ctrl then only waits for the first strobe are left out but the last, so lane edge 2 registers the
+    first burst's reset request, and every later lane edge follows the record one for one. Pad bits are placed on the
+    model's grid, so the bits keep their places against the word clock edges.
+    """
+
+    def __init__(self, record, burst_bits=4 * WORD_BITS):
+        cycles = record["cycles"]
+        first = record["calibration_end"] - 1
+        if first < 0:
+            raise LaneError("the logic's record ends calibration before its first edge")
+        resets = [edge for edge in range(first + 2, len(cycles["pdrstreq"])) if cycles["pdrstreq"][edge]]
+        if not resets:
+            raise LaneError("the record holds no burst after calibration")
+        waiting = range(first + 2, resets[0])
+        if any(cycles[name][edge] for name in REQUESTS for edge in waiting):
+            raise LaneError("the record requests something while waiting for the first strobe")
+        self.kept = [first, first + 1, *range(resets[0], len(cycles["pdrstreq"]))]
+        skipped = WORD_BITS * len(waiting)
+        bits = [record["edge_bits"][edge] - (skipped if edge >= resets[0] else 0) for edge in self.kept]
+        self.origin = bits[0]
+        self.edge_bits = [bit - self.origin for bit in bits]
+        self.requests = {name: [int(cycles[name][edge]) for edge in self.kept] for name in REQUESTS}
+        self.guards = [int(bit) - skipped - self.origin for bit in record["guard_bits"]]
+        if len(self.guards) != 2 or self.guards[0] < 2 * WORD_BITS:
+            raise LaneError(f"the record's bursts leave no room for the dark reference: guards at {self.guards}")
+        for name in ("dac", "trime", "trimo"):
+            settled = {cycles[name][edge] for edge in self.kept}
+            if settled != {record[name]}:
+                raise LaneError(f"the record's {name} code moves after calibration: {sorted(settled)}")
+        if any(cycles["idle"][edge] for edge in self.kept):
+            raise LaneError("the record holds IDLE high after calibration; the lane runs awake")
+        self.codes = (record["dac"], record["trime"], record["trimo"])
+        self.bits = self.guards[1] + burst_bits + FLUSH_WORDS * WORD_BITS
+        self.words = next((index for index, bit in enumerate(self.edge_bits) if bit >= self.bits), None)
+        if self.words is None:
+            raise LaneError("the record is shorter than the lane run")
+
+    def periods(self):
+        """Bits of each lane word clock period, as the model's divider placed its edges."""
+        return list(np.diff(self.edge_bits[:self.words + 1]))
+
+    def dropped(self):
+        """Bits after lane edge 0 at which a period longer than a word starts, each of which loses 2 bits."""
+        return [int(self.edge_bits[index]) for index, length in enumerate(self.periods()) if length > WORD_BITS]
+
+
+def grid_start(edge):
+    """Pad time of the word that opens at a word clock edge, on the bench clock's grid."""
+    period = 2 * UI
+    return deck.CLOCK_START + np.floor((edge - deck.CLOCK_START) / period) * period + DATA_PHASE
+
+
+def timing_run(setting, text, folder):
+    """The first word clock edge after POR. The clock buffer and divider alone give it, and the later edges follow
+    on the bench clock's exact period and the SLIP requests."""
+    body = [*deck.supplies(), *deck.clocks(), *deck.power_on_reset(), *deck.static_inputs({"IDLE": 0, "PDRSTREQ": 0, "PDHOLDREQ": 0, "SLIP": 0}),
+            "xclk ckp ckn idle cke cko ckd vdd 0 clkbuf",
+            "xdiv ckd por pdrstreq pdholdreq slip wclk ldck pdrst pdhold vdd 0 clkdiv",
+            "Cwclk wclk 0 2f",
+            f".tran 1p {deck.POR_RELEASE + 2.5 * WORD:.4e} 0 1p uic",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata timing.txt v(wclk)", ".endc"]
+    source = "\n".join(["* hohen-burst word clock timing", deck.header(setting), text, deck.bench_includes(), ".param wirefac=1", *body, ".end", ""])
+    spice.run(source, folder, "timing")
+    table = spice.read_table(Path(folder) / "timing.txt")
+    edges = measure.crossings(table["time"], table["v(wclk)"], setting["vdd"] / 2)
+    edges = edges[edges > deck.POR_RELEASE]
+    if len(edges) < 2 or abs(edges[1] - edges[0] - WORD) > 2e-12:
+        raise LaneError(f"the word clock does not run at one word a period after POR: edges {edges[:3]}")
+    return float(edges[0])
+
+
+def predicted_edges(first, replay):
+    return first + UI * np.array(replay.edge_bits[:replay.words + 1], dtype=float)
+
+
+def sent_bits(setting, replay):
+    """Pad bits from the start of lane word 0, DARK between bursts, and the swing of each."""
+    data = prbs7(64)
+    bits = np.full(replay.bits, DARK)
+    swing = np.zeros(replay.bits)
+    for guard, payload, level in zip(replay.guards, (data[:32], data[32:]), (STRONG_MVPP, setting["weak_mvpp"])):
+        pattern = burst(payload)
+        bits[guard:guard + len(pattern)] = pattern
+        swing[guard:guard + len(pattern)] = level / 1e3
+    return bits, swing
+
+
+def request_pwl(edges, levels):
+    """D input of a request flop: each level set half a word before the edge that registers it."""
+    times, values, level = [0.0], [0.0], 0
+    for edge, wanted in zip(edges, levels):
+        if wanted != level:
+            change = edge - WORD / 2
+            times += [change, change + 20e-12]
+            values += [level, wanted]
+            level = wanted
+    return times, values
+
+
+SAVED = (["v(pad)", "v(wclk)"] + [f"v(de{index})" for index in range(8)] + [f"v(do{index})" for index in range(8)]
+         + ["v(xlane.limp)", "v(xlane.limn)", "v(xlane.cke)", "v(xlane.cko)", "v(xlane.xfe.top)", "v(xlane.xfe.bot)",
+            "v(xlane.pdrst)", "v(xlane.pdhold)", "v(slip)", "i(vlane)"])
+PINS = ("pad vtt ckp ckn ibias por pdrstreq pdholdreq slip idle half d7 d6 d5 d4 d3 d2 d1 d0 te4 te3 te2 te1 te0 "
+        "to4 to3 to2 to1 to0 de7 de6 de5 de4 de3 de2 de1 de0 do7 do6 do5 do4 do3 do2 do1 do0 wclk vdd 0").split()
+
+
+def lane_deck(setting, text, replay, start, edges, delay=0.0, step=FINE_STEP):
+    bits, swing = sent_bits(setting, replay)
+    times, values = source_pwl(bits, swing, start)
+    body = [*deck.supplies(), *deck.clocks(), *deck.power_on_reset(),
+            f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+            *deck.static_inputs({"IDLE": 0, "HALF": 0} | deck.code_bits(*replay.codes))]
+    for name in REQUESTS:
+        request_times, request_values = request_pwl(edges, replay.requests[name])
+        body.append(f"V{name}_d {name}_d 0 {deck.pwl(request_times, [level * setting['vdd'] for level in request_values])}")
+        # extra clock-to-output of a placed request flop, as an RC on the bench side of the lane pin
+        if delay > 0:
+            body += [f"x{name}_ff {name}_d wclk {name}_q vddb 0 bench_dff",
+                     f"R{name}_late {name}_q {name}_late {delay / (0.693 * 10e-15):.4g}",
+                     f"C{name}_late {name}_late 0 10f",
+                     f"x{name}_sq {name}_late {name} vddb 0 bench_buffer"]
+        else:
+            body.append(f"x{name}_ff {name}_d wclk {name} vddb 0 bench_dff")
+    body.append("xlane " + " ".join(PINS) + " lane")
+    body += netlist.wire_lines([pin for pin in PINS if pin not in netlist.GROUND], prefix="top")
+    stop = start + (replay.bits + FLUSH_BITS) * UI
+    # The lane's latches and hold loops stall ngspice's operating point, so the run powers up from zero instead.
+    body += [f".tran 1p {stop:.4e} 0 {step:.0e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             "wrdata lane.txt " + " ".join(SAVED), ".endc"]
+    return "\n".join(["* hohen-burst lane, two bursts", deck.header(setting), text, deck.bench_includes(),
+                      f".param wirefac={setting['wirefac']}", f".save {' '.join(SAVED)}", *body, ".end", ""])
+
+
+def transient(setting, text, replay, start, edges, delay, folder):
+    """The lane's transient at the coarsest step that runs through, and that step."""
+    steps = [FINE_STEP] if setting["process"] in FINE_PROCESSES else list(STEPS)
+    for step in steps:
+        try:
+            spice.run(lane_deck(setting, text, replay, start, edges, delay, step), folder, "lane", timeout=None)
+            return step
+        except spice.SpiceError:
+            log = Path(folder) / "lane.log"
+            stalled = log.is_file() and "Timestep too small" in log.read_text(errors="replace")
+            if not stalled or step == steps[-1]:
+                raise
+            print(f"lane: the transient stopped at a {1e12 * step:g} ps step (timestep too small) and runs again "
+                  f"at {1e12 * FINE_STEP:g} ps", file=sys.stderr)

@@ -30,6 +30,7 @@ plots: .venv/ready
 	$(PYTHON) -m hohen_burst.channel --plot doc/plots/channel_loss.png --folder build/channel
 	$(PYTHON) -m hohen_burst.plots --eye doc/plots/eye_tt.png
 	$(PYTHON) -m hohen_burst.modelplots --parameters tests/cases/model_tt.json
+	$(PYTHON) -m hohen_burst.traceplot --output doc/plots/training_trace.png
 
 # hb_ctrl around the lane model, and the reset test
 logic: .venv/ready

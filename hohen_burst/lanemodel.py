@@ -12,6 +12,9 @@ CODE_LATENCY = 4
 RESET_WINDOW = (2, 14)
 SLIP_BITS = 2
 
+# Hold nodes start at VSS, and the spare hold capacitor that HALF joins is parked there, 0.35 V below dark.
+VSS_MV = -350.0
+
 
 class LaneModelError(ValueError):
     """A lane model set-up or request sequence that the model can't follow."""
@@ -51,23 +54,19 @@ def cursors(parameters, rate=10):
 class LaneModel:
     """The lane from pad to demultiplexer words, one bit at a time.
 
-    Bits are counted on the model's grid from 0. POR is released at bit por_bit, WCLK is parked high until then and
-    rises first 16 bits later. The word read at an edge holds the 16 bits before it, so the 2 extra bits of a slipped
-    period are never read.
+    Bits are counted on the model's grid from 0, each one bit of the bench clock: 100 ps, or 200 ps while HALF is
+    high, as the bench clock follows HALF. POR is released at bit por_bit, WCLK is parked high until then and rises
+    first 16 bits later. The word read at an edge holds the 16 bits before it, so the 2 extra bits of a slipped period
+    are never read.
     """
 
-    def __init__(self, parameters, offsets, seed=1, por_bit=0, rate=10, bits=4096):
+    def __init__(self, parameters, offsets, seed=1, por_bit=0, bits=4096):
         if por_bit % 2:
             raise LaneModelError("POR can only be released on a bench clock edge (an even bit)")
-        if rate not in (5, 10):
-            raise LaneModelError(f"no {rate} Gb/s mode")
-        self.parameters, self.offsets, self.rate = parameters, offsets, rate
-        self.cursor = cursors(parameters, rate)
+        self.parameters, self.offsets = parameters, offsets
+        self.cursors = {rate: cursors(parameters, rate) for rate in (10, 5)}
         self.noise_mv = math.hypot(parameters.tia_noise_mv, parameters.chain_noise_mv) * parameters.gain
         self.rng = np.random.default_rng(seed)
-
-        # HALF doubles the detectors' tau with the bit, so the attack a bit is the same in both modes.
-        self.attack = 1.0 - math.exp(-parameters.ui_ps / (1e3 * parameters.attack_tau_ns))
 
         self.pad_mv = np.zeros(bits)
         self.slicer_mv = np.zeros(bits)
@@ -79,17 +78,33 @@ class LaneModel:
         self.edges = [por_bit + WORD_BITS]
         self.registered = []
         self.evaluated = 0
-        self.top = self.bottom = 0.0
+        self.top = self.bottom = VSS_MV
+        self.half = 0
         self.held = False
         self.code_changes = [(0, Requests())]
         self.wake_until = 0
 
     # ---- pad -------------------------------------------------------------------------------------
 
-    def add_burst(self, start_bit, bits, swing_mv):
-        """Place a burst (DARK, 0 or 1 a bit) on the pad from start_bit, at swing_mv peak to peak."""
+    def rate(self, bit):
+        """Bench clock in Gb/s at a bit, as HALF sets it."""
+        return 5 if self._codes(bit).half else 10
+
+    def add_burst(self, start_bit, bits, swing_mv, rate=10):
+        """Place a burst (DARK, 0 or 1 a bit) sent at rate Gb/s on the pad from start_bit, at swing_mv peak to peak.
+
+        A burst sent at 5 Gb/s to a lane clocked at 10 Gb/s fills two bits a symbol; one sent at 10 Gb/s to a lane at
+        5 Gb/s is seen at every other symbol.
+        """
         if start_bit < self.evaluated:
             raise LaneModelError(f"burst at bit {start_bit} comes after bit {self.evaluated} was decided")
+        if rate not in (5, 10):
+            raise LaneModelError(f"no {rate} Gb/s mode")
+        clock = self.rate(start_bit)
+        if rate < clock:
+            bits = [bit for bit in bits for _ in range(clock // rate)]
+        elif rate > clock:
+            bits = list(bits)[::rate // clock]
         levels = np.array([0.0 if bit == DARK else (swing_mv / 2 if bit else -swing_mv / 2) for bit in bits])
         self._grow(start_bit + len(levels) + WORD_BITS)
         self.pad_mv[start_bit:start_bit + len(levels)] = levels
@@ -114,8 +129,8 @@ class LaneModel:
 
         A request registered at edge k acts in word k + 1: PDRSTREQ resets the detectors over its bits 2 to 13 and
         PDHOLDREQ holds them from its start until the next reset window. SLIP delays word k + 1 by 2 bits, as the
-        divider swallows one bench clock period at the end of word k, so word k is 18 bits long. A code registered at
-        edge k reaches the slicers 4 bits before edge k + 1.
+        divider swallows one bench clock period at the end of word k, so word k is 18 bits long. A code, IDLE or HALF
+        registered at edge k reaches the lane 4 bits before edge k + 1.
         """
         index = len(self.registered)
         self.registered.append(outputs)
@@ -163,21 +178,33 @@ class LaneModel:
         while self.evaluated < stop:
             bit = self.evaluated
 
-            # detectors, at dark level in reset
+            codes = self._codes(bit)
+            asleep = codes.idle or bit < self.wake_until
+
+            # HALF rising joins the spare capacitor to each hold node and shares their charge.
+            if codes.half and not self.half:
+                self.top = (self.top + VSS_MV) / 2
+                self.bottom = (self.bottom + VSS_MV) / 2
+            self.half = codes.half
+            rate = 5 if codes.half else 10
+
+            # detectors, at dark level in reset, and unpowered while asleep
             pad = self.pad_mv[bit]
-            if self.reset[bit]:
+            if asleep:
+                pass
+            elif self.reset[bit]:
                 self.top = self.bottom = 0.0
             elif not self.hold[bit]:
+                attack = self._attack(rate, codes.half)
                 if pad > self.top:
-                    self.top += self.attack * (pad - self.top)
+                    self.top += attack * (pad - self.top)
                 if pad < self.bottom:
-                    self.bottom += self.attack * (pad - self.bottom)
+                    self.bottom += attack * (pad - self.bottom)
             self.threshold_mv[bit] = (self.top + self.bottom) / 2
 
             # slicer input, the pre-cursor taken against this bit's threshold
-            codes = self._codes(bit)
             signal = 0.0
-            for index, weight in enumerate(self.cursor):
+            for index, weight in enumerate(self.cursors[rate]):
                 source = bit + 1 - index
                 if source >= 0:
                     signal += weight * (self.pad_mv[source] - self.threshold_mv[min(source, bit)])
@@ -188,9 +215,13 @@ class LaneModel:
             self.slicer_mv[bit] = value
 
             # powered down in idle, and not yet awake after it
-            asleep = codes.idle or bit < self.wake_until
             self.decision[bit] = 0 if asleep else int(value > 0)
             self.evaluated += 1
+
+    def _attack(self, rate, half):
+        """Share of the way to the pad that a detector charges in one bit; HALF doubles its tau."""
+        ui_ps = self.parameters.ui_ps * 10 / rate
+        return 1.0 - math.exp(-ui_ps / (1e3 * self.parameters.attack_tau_ns * (2 if half else 1)))
 
 
 def needed_codes(parameters, offsets):

@@ -22,7 +22,12 @@ SOURCES = ("hb_pkg.sv", "hb_prbs7.sv", "hb_checker.sv", "hb_calibration.sv", "hb
 TOPLEVEL = "hb_ctrl"
 SAMPLES = 20
 SAMPLE_SEED = 2718
+LEAD_IDLE = 3
 BURST_WORDS = 4
+
+REG_LEAD, REG_DECISIONS, REG_FINAL_SHIFT = 1, 2, 3
+REG_GUARD_LIMIT, REG_RESET_LIMIT, REG_PREAMBLE_LIMIT, REG_DATA_LIMIT = 5, 6, 7, 8
+CONTROL_HALF_IDLE = 3
 
 
 class LogicError(RuntimeError):
@@ -44,6 +49,9 @@ def cases(parameters, offsets):
         {"name": "pad_minus_4sigma", "pad_mv": -4 * sigma, "even_mv": 0.0, "odd_mv": 0.0},
         {"name": "slicers_opposite_low_high", "pad_mv": 0.0, "even_mv": 50.0, "odd_mv": -50.0, "decisions": 64},
         {"name": "slicers_opposite_high_low", "pad_mv": 0.0, "even_mv": -48.0, "odd_mv": 48.0, "decisions": 64},
+        {"name": "slicers_beyond_trims_60", "pad_mv": 0.0, "even_mv": 60.0, "odd_mv": -60.0, "decisions": 64},
+        {"name": "slicers_beyond_trims_minus_60", "pad_mv": 0.0, "even_mv": -60.0, "odd_mv": 60.0,
+         "decisions": 64},
         {"name": "dac_135", "pad_mv": -7 * step, "even_mv": 0.0, "odd_mv": 0.0},
         {"name": "dac_120", "pad_mv": 8 * step, "even_mv": 0.0, "odd_mv": 0.0},
         {"name": "dac_top_end", "pad_mv": -127.5 * step, "even_mv": 0.0, "odd_mv": 0.0, "decisions": 64},
@@ -57,25 +65,78 @@ def cases(parameters, offsets):
         {"name": "burst_5g", **lane, "rate": 5, "half": 1, "idle_enable": 1},
         {"name": "burst_10g_por_late_8", **lane, "por_bit": 8},
         {"name": "burst_10g_phase_5", **lane, "grid_offset": 5},
+        {"name": "burst_10g_por_late_14_idle", **lane, "por_bit": 14, "idle_enable": 1},
+        {"name": "burst_10g_data_late_14_idle", **lane, "por_bit": 2, "idle_enable": 1},
+    ]
+
+    # starts, strobes and writes at awkward moments
+    late = {"pad_mv": 2 * sigma, "even_mv": offsets.even_mv, "odd_mv": offsets.odd_mv, "bursts": True}
+    found += [
+        {"name": "recalibrate_from_idle", **late, "idle_enable": 1, "recalibrate": 8,
+         "actions": [{"anchor": "restart", "words": 20, "strobe": 1}], "timeouts": 1},
+        {"name": "cal_start_in_burst", **lane, "idle_enable": 1,
+         "actions": [{"anchor": "strobe0", "words": 4, "cal_start": 1}]},
+        {"name": "decisions_written_mid_sar", **late,
+         "actions": [{"anchor": "start", "words": 2, "write": [REG_DECISIONS, 64]}]},
+        {"name": "shift_written_in_refinement", **late,
+         "actions": [{"anchor": "start", "words": 100, "write": [REG_FINAL_SHIFT, 3]}]},
+        {"name": "lead_1_idle", **lane, "idle_enable": 1, "lead": 1},
+        {"name": "half_written_mid_burst", **lane, "idle_enable": 1,
+         "slots": [{"swing": 400.0}, {"swing": 80.0}, {"swing": 80.0, "gap": 8, "rate": 5}],
+         "actions": [{"anchor": "strobe1", "words": 4, "write": [0, CONTROL_HALF_IDLE]}]},
+        {"name": "half_written_in_idle", **lane, "idle_enable": 1, "lead": 4,
+         "slots": [{"swing": 400.0}, {"swing": 80.0, "gap": 12, "rate": 5}],
+         "actions": [{"anchor": "strobe0", "words": 12, "write": [0, CONTROL_HALF_IDLE]}]},
+        {"name": "half_written_awake", **lane,
+         "slots": [{"swing": 400.0}, {"swing": 80.0, "gap": 12, "rate": 5}],
+         "actions": [{"anchor": "strobe0", "words": 12, "write": [0, 1]}]},
+    ]
+
+    # time-outs
+    three = [{"swing": 400.0}, {"swing": 80.0}, {"swing": 80.0}]
+    found += [
+        {"name": "empty_slot", **lane, "idle_enable": 1, "timeouts": 1,
+         "slots": [three[0], {**three[1], "kind": "empty"}, three[2]]},
+        {"name": "preamble_cut_short", **lane, "idle_enable": 1, "timeouts": 1,
+         "slots": [three[0], {**three[1], "kind": "short"}, three[2]]},
+        {"name": "guard_limit_1", **lane, "registers": [[REG_GUARD_LIMIT, 1]], "timeouts": 2,
+         "slots": [{"swing": 400.0, "kind": "refused"}, {"swing": 80.0, "kind": "refused"}]},
+        {"name": "data_limit_1", **lane, "registers": [[REG_DATA_LIMIT, 1]], "timeouts": 2,
+         "slots": [{"swing": 400.0, "words": 1}, {"swing": 80.0, "words": 1}]},
+        {"name": "reset_and_preamble_limits_1", **lane, "idle_enable": 1,
+         "registers": [[REG_RESET_LIMIT, 1], [REG_PREAMBLE_LIMIT, 1]]},
+        {"name": "limits_255", **lane, "idle_enable": 1,
+         "registers": [[address, 255] for address in (REG_GUARD_LIMIT, REG_RESET_LIMIT, REG_PREAMBLE_LIMIT,
+                                                      REG_DATA_LIMIT)]},
     ]
     for index, case in enumerate(found):
         case["seed"] = 100 + index
     return found
 
 
-def within_full_scale(parameters, case):
-    """True when the DAC at the rounded mean of both slicers' ideal codes, clamped to its range, leaves each slicer a
-    trim within its range to half a step."""
+def expected_flags(parameters, case):
+    """offset_flag and trim_saturated that the case must end with.
+
+    The DAC goes to the rounded mean of both slicers' ideal codes, clamped to its range. A trim saturates when its
+    slicer then needs a code beyond 0 to 31 by more than half a step, and the offset is flagged only when the DAC
+    is clamped as well.
+    """
     codes = []
     for own in (case["even_mv"], case["odd_mv"]):
         codes.append(parameters.dac_zero - (case["pad_mv"] + own / parameters.gain) / parameters.dac_step_mv)
-    dac = min(max(round(sum(codes) / 2), 0), 255)
+    mean = sum(codes) / 2
+    dac = min(max(round(mean), 0), 255)
+    saturated = False
     for own in (case["even_mv"], case["odd_mv"]):
         left = parameters.gain * (case["pad_mv"] + parameters.dac_step_mv * (dac - parameters.dac_zero)) + own
         trim = parameters.trim_zero - left / parameters.trim_step_mv
-        if not -0.5 <= trim <= 31.5:
-            return False
-    return True
+        saturated = saturated or not -0.5 <= trim <= 31.5
+    return int(saturated and not -0.5 <= mean <= 255.5), int(saturated)
+
+
+def within_full_scale(parameters, case):
+    """True when the DAC and both trims can reach the case's offsets."""
+    return not expected_flags(parameters, case)[1]
 
 
 # ---- simulation -------------------------------------------------------------------------------------
@@ -152,6 +213,7 @@ def run_cases(parameters_file, chosen, folder, rtl=RTL):
 # ---- figures ----------------------------------------------------------------------------------------
 
 def expected_words(burst):
+    """The two PRBS7 data words of one whole burst in a run of whole bursts."""
     from .stimulus import prbs7
 
     bits = prbs7(64)[32 * burst:32 * burst + 32]
@@ -159,8 +221,8 @@ def expected_words(burst):
 
 
 def word_errors(result):
-    """Data words of both bursts that were missing, wrong or extra, against the RTL checker's own count."""
-    expected = expected_words(0) + expected_words(1)
+    """Data words that were missing, wrong or extra, against the RTL checker's own count."""
+    expected = result.get("expected_words", expected_words(0) + expected_words(1))
     received = result["words"]
     errors = sum(1 for index, word in enumerate(expected) if index >= len(received) or received[index] != word)
     errors += max(len(received) - len(expected), 0)
@@ -168,37 +230,106 @@ def word_errors(result):
     return max(errors, checker)
 
 
+def idle_timing(result):
+    """For each strobe taken while IDLE was high: words from the strobe to the edge that registers IDLE low, from
+    there to the guard, and to the extra reset window if there is one."""
+    idle, resets = result["record"]["idle"], result["record"]["pdrstreq"]
+    found = []
+    for strobe, guard in zip(result["strobe_cycles"], result["guard_cycles"]):
+        if strobe < 1 or not idle[strobe - 1]:
+            continue
+        fall = next((cycle for cycle in range(strobe, len(idle)) if not idle[cycle]), None)
+        if fall is None:
+            continue
+        window = guard - 2 if guard - 2 > fall and resets[guard - 2] else None
+        found.append({"to_idle": fall - strobe, "to_guard": guard - fall,
+                      "to_window": None if window is None else window - fall})
+    return found
+
+
+def half_errors(result):
+    """HALF changes that came during a burst or were not followed by a reset window that the lane can act on: at
+    once while awake, or after a whole wake word while asleep."""
+    record, errors = result["record"], []
+    half, idle, resets = record["half"], record["idle"], record["pdrstreq"]
+    bursts = list(zip(result["strobe_cycles"], result["guard_cycles"]))
+    for edge in range(1, len(half)):
+        if half[edge] == half[edge - 1]:
+            continue
+        if any(strobe <= edge <= guard + BURST_WORDS for strobe, guard in bursts):
+            errors.append(f"HALF changed at edge {edge} during a burst")
+        elif not idle[edge - 1]:
+            if not any(resets[edge:edge + 2]):
+                errors.append(f"no reset window after HALF changed at edge {edge}")
+        else:
+            guard = next((guard for _, guard in bursts if guard > edge), None)
+            fall = None if guard is None else next(
+                (cycle for cycle in range(edge, guard) if not idle[cycle]), None)
+            if guard is not None and (fall is None or not resets[guard - 2] or guard - 2 - fall < 2):
+                errors.append(f"no reset window after the wake that followed HALF at edge {edge}")
+    return errors
+
+
+def sequence_errors(case, result):
+    """Time-out count, number of calibrations, the held lead and HALF's windows against what the case must give."""
+    errors = half_errors(result)
+    if result["timeouts"] != case.get("timeouts", 0):
+        errors.append(f"{result['timeouts']} time-outs for {case.get('timeouts', 0)}")
+    calibrations = 2 if "recalibrate" in case else 1
+    if len(result["calibration_ends"]) != calibrations:
+        errors.append(f"{len(result['calibration_ends'])} calibrations for {calibrations}")
+    if case.get("idle_enable") and any(lead < LEAD_IDLE for lead in result["leads"]):
+        errors.append(f"lead {min(result['leads'])} with idle enabled")
+    return errors
+
+
 def figures(parameters, chosen, results):
-    lines, residual, flag_errors, words = [], 0.0, 0, 0
+    lines, residual, flag_errors, saturated_errors, words, sequence, timeouts = [], 0.0, 0, 0, 0, 0, 0
+    timing = []
     failed = [result for result in results if "error" in result]
     for case, result in zip(chosen, results):
         if "error" in result:
-            lines.append(f"{case['name']:28s} FAILED TO RUN: {result['error']}")
+            lines.append(f"{case['name']:30s} FAILED TO RUN: {result['error']}")
             continue
         offsets = model.Offsets(case["pad_mv"], case["even_mv"], case["odd_mv"])
-        within = within_full_scale(parameters, case)
+        flag, saturated = expected_flags(parameters, case)
         left = max(residual_lsb(parameters, offsets, result["dac"], result["trime"], "even"),
                    residual_lsb(parameters, offsets, result["dac"], result["trimo"], "odd"))
-        if within:
+        if not saturated:
             residual = max(residual, left)
-        wrong_flag = int(bool(result["offset_flag"]) == within)
+        wrong_flag = int(result["offset_flag"] != flag)
+        wrong_saturated = int(result["trim_saturated"] != saturated)
         flag_errors += wrong_flag
-        text = (f"{case['name']:28s} pad {case['pad_mv']:7.2f} mV  even {case['even_mv']:6.1f}  odd {case['odd_mv']:6.1f}"
+        saturated_errors += wrong_saturated
+        text = (f"{case['name']:30s} pad {case['pad_mv']:7.2f} mV  even {case['even_mv']:6.1f}  odd {case['odd_mv']:6.1f}"
                 f"  dac {result['dac_even']:3d}/{result['dac_odd']:3d}->{result['dac']:3d}"
                 f"  trims {result['trime']:2d} {result['trimo']:2d}  flag {result['offset_flag']}"
                 f"  sat {result['trim_saturated']}  residual {left:5.2f} LSB"
-                f"  {'within' if within else 'beyond'}{'  FLAG WRONG' if wrong_flag else ''}"
-                f"  {result['cycles']} words")
-        if case.get("bursts"):
+                f"  {'beyond' if saturated else 'within'}{'  FLAG WRONG' if wrong_flag else ''}"
+                f"{'  SATURATION WRONG' if wrong_saturated else ''}  {result['cycles']} words")
+        if result.get("strobe_cycles"):
             errors = word_errors(result)
             words += errors
-            idle = result["record"]["idle"]
-            falls = [cycle for cycle in range(1, len(idle)) if idle[cycle - 1] and not idle[cycle]]
-            awake = (f"idle falls {result['guard_cycles'][0] - falls[0]} words before the guard" if falls
-                     else "idle disabled")
-            text += f"  slip {result['slip_found']}  {awake}  word errors {errors} of {BURST_WORDS}"
+            idle = idle_timing(result)
+            timing += idle
+            awake = ", ".join(f"idle falls {entry['to_idle']} after the strobe, {entry['to_guard']} before the guard"
+                              + ("" if entry["to_window"] is None else f", window {entry['to_window']} after it")
+                              for entry in idle) or "awake"
+            text += (f"  slip {result['slip_found']}  lead {'/'.join(str(lead) for lead in result['leads'])}"
+                     f"  {awake}  word errors {errors} of {len(result['expected_words'])}")
+        wrong = sequence_errors(case, result)
+        sequence += int(bool(wrong))
+        timeouts += result["timeouts"]
+        text += f"  timeouts {result['timeouts']}" + (f"  SEQUENCE WRONG: {'; '.join(wrong)}" if wrong else "")
         lines.append(text)
-    return lines, {"cal_residual_lsb": residual, "word_errors": words, "flag_errors": flag_errors}, failed
+    found = {"cal_residual_lsb": residual, "word_errors": words, "flag_errors": flag_errors + saturated_errors,
+             "offset_flag_errors": flag_errors, "trim_saturated_errors": saturated_errors,
+             "sequence_errors": sequence, "timeouts_counted": timeouts,
+             "strobe_to_idle_words": max((entry["to_idle"] for entry in timing), default=None),
+             "idle_to_guard_words": min((entry["to_guard"] for entry in timing), default=None),
+             "idle_to_window_words": min((entry["to_window"] for entry in timing if entry["to_window"] is not None),
+                                         default=None)}
+    return lines, found, failed
 
 
 # ---- the lane bench's call --------------------------------------------------------------------------
@@ -267,13 +398,18 @@ def main(argv=None):
         print(line)
     print(f"reset test: {reset['unknown_bits']} output bits unknown with POR asserted and WCLK parked high")
     print(f"cal_residual_lsb = {found['cal_residual_lsb']:.3f}")
-    print(f"word_errors = {found['word_errors']}")
-    print(f"flag_errors = {found['flag_errors']}")
+    for name in ("word_errors", "flag_errors", "offset_flag_errors", "trim_saturated_errors", "sequence_errors",
+                 "timeouts_counted", "strobe_to_idle_words", "idle_to_guard_words", "idle_to_window_words"):
+        print(f"{name} = {found[name]}")
     print(f"reset_unknown_bits = {reset['unknown_bits']}")
+    unmeasured = [name for name, value in found.items() if value is None]
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     if failed:
         print(f"logic: {len(failed)} cases did not run", file=sys.stderr)
+        return 1
+    if unmeasured:
+        print(f"logic: no case gave {', '.join(unmeasured)}", file=sys.stderr)
         return 1
     return 0
 

@@ -5,6 +5,7 @@ module hb_calibration (
   input  logic        wclk,
   input  logic        por,
   input  logic        start_i,
+  input  logic        idle_i,
   input  logic [7:0]  decisions_i,
   input  logic [3:0]  final_shift_i,
   input  logic [7:0]  de_i,
@@ -37,6 +38,9 @@ module hb_calibration (
   localparam int unsigned WalkLimit = 4;
 
   cal_state_e  state_d, state_q;
+  logic [7:0]  decisions_d, decisions_q;
+  logic [3:0]  final_shift_d, final_shift_q;
+  logic [1:0]  awake_d, awake_q;
   logic [2:0]  bit_d, bit_q;
   logic [7:0]  result_d, result_q;
   logic [4:0]  code_e_d, code_e_q, code_o_d, code_o_q;
@@ -55,7 +59,7 @@ module hb_calibration (
   logic        calibrated_d, calibrated_q;
   logic        offset_flag_d, offset_flag_q, trim_saturated_d, trim_saturated_q;
 
-  // step sizes
+  // step sizes, from the settings latched at the start
   logic [4:0]  sar_words;
   logic [15:0] sar_half;
   logic [3:0]  shift;
@@ -63,9 +67,9 @@ module hb_calibration (
   logic [15:0] final_half;
   logic [16:0] final_total;
 
-  assign sar_words   = (decisions_i[7:3] == 5'd0) ? 5'd1 : decisions_i[7:3];
+  assign sar_words   = (decisions_q[7:3] == 5'd0) ? 5'd1 : decisions_q[7:3];
   assign sar_half    = 16'(sar_words) << 2;
-  assign shift       = (final_shift_i < 4'd3) ? 4'd3 : final_shift_i;
+  assign shift       = (final_shift_q < 4'd3) ? 4'd3 : final_shift_q;
   assign final_words = 13'd1 << (shift - 4'd3);
   assign final_half  = 16'd1 << (shift - 4'd1);
   assign final_total = 17'd1 << shift;
@@ -113,6 +117,8 @@ module hb_calibration (
     logic       walk_e, walk_o;
 
     state_d          = state_q;
+    decisions_d      = decisions_q;
+    final_shift_d    = final_shift_q;
     bit_d            = bit_q;
     result_d         = result_q;
     code_e_d         = code_e_q;
@@ -147,6 +153,9 @@ module hb_calibration (
     walk_e           = 1'b0;
     walk_o           = 1'b0;
 
+    // edges since IDLE was last seen high
+    awake_d = idle_i ? 2'd0 : ((awake_q == 2'd3) ? awake_q : awake_q + 2'd1);
+
     // counting words
     if (measuring && !measured) begin
       if (discard_q) begin
@@ -162,6 +171,8 @@ module hb_calibration (
       CalIdle: begin
         if (start_i) begin
           state_d          = CalSettle;
+          decisions_d      = decisions_i;
+          final_shift_d    = final_shift_i;
           pdrstreq_d       = 1'b1;
           calibrated_d     = 1'b0;
           offset_flag_d    = 1'b0;
@@ -172,11 +183,14 @@ module hb_calibration (
         end
       end
 
+      // The first trial code waits for the slicers' wake. Its word is then thrown away as usual.
       CalSettle: begin
-        state_d  = CalDacEven;
-        bit_d    = 3'd7;
-        result_d = '0;
-        dac_d    = 8'h80;
+        if (!idle_i && awake_q != 2'd0) begin
+          state_d  = CalDacEven;
+          bit_d    = 3'd7;
+          result_d = '0;
+          dac_d    = 8'h80;
+        end
       end
 
       CalDacEven, CalDacOdd: begin
@@ -309,6 +323,9 @@ module hb_calibration (
   always_ff @(posedge wclk or posedge por) begin
     if (por) begin
       state_q          <= CalIdle;
+      decisions_q      <= 8'd8;
+      final_shift_q    <= 4'd10;
+      awake_q          <= 2'd3;
       bit_q            <= '0;
       result_q         <= '0;
       code_e_q         <= 5'h10;
@@ -338,6 +355,9 @@ module hb_calibration (
       trim_saturated_q <= 1'b0;
     end else begin
       state_q          <= state_d;
+      decisions_q      <= decisions_d;
+      final_shift_q    <= final_shift_d;
+      awake_q          <= awake_d;
       bit_q            <= bit_d;
       result_q         <= result_d;
       code_e_q         <= code_e_d;

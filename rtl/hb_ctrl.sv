@@ -37,7 +37,8 @@ module hb_ctrl
   logic [7:0] dac_even, dac_odd;
   logic       cal_pdrstreq, cal_pdholdreq, cal_busy, offset_flag, trim_saturated;
 
-  logic       seq_pdrstreq, seq_pdholdreq, first_data, quiet;
+  logic       seq_pdrstreq, seq_pdholdreq, first_data, quiet, free, refresh_owed;
+  logic       cal_go, apply, half_toggled, preamble_miss;
   word_kind_e kind;
   logic [7:0] timeouts;
 
@@ -47,6 +48,10 @@ module hb_ctrl
   logic [15:0] error_words, error_bits;
   logic [7:0]  checked_words;
 
+  // A calibration starts only on a quiet sequencer, and a control write is applied only then.
+  assign cal_go = cal_start && free;
+  assign apply  = free && !cal_busy && !cal_start;
+
   hb_registers u_registers (
     .wclk             (wclk),
     .por              (por),
@@ -54,6 +59,9 @@ module hb_ctrl
     .address_i        (reg_address),
     .write_data_i     (reg_write_data),
     .read_data_o      (reg_read_data),
+    .apply_i          (apply),
+    .refresh_owed_i   (refresh_owed),
+    .half_toggled_o   (half_toggled),
     .half_o           (half),
     .idle_enable_o    (idle_enable),
     .relock_o         (relock),
@@ -86,7 +94,8 @@ module hb_ctrl
   hb_calibration u_calibration (
     .wclk             (wclk),
     .por              (por),
-    .start_i          (cal_start),
+    .start_i          (cal_go),
+    .idle_i           (idle),
     .decisions_i      (decisions),
     .final_shift_i    (final_shift),
     .de_i             (de),
@@ -109,6 +118,7 @@ module hb_ctrl
     .por              (por),
     .burst_start_i    (burst_start),
     .enable_i         (calibrated && !cal_busy),
+    .busy_i           (cal_busy),
     .idle_enable_i    (idle_enable),
     .lead_i           (lead),
     .data_words_i     (data_words),
@@ -116,29 +126,34 @@ module hb_ctrl
     .reset_limit_i    (reset_limit),
     .preamble_limit_i (preamble_limit),
     .data_limit_i     (data_limit),
+    .half_toggled_i   (half_toggled),
+    .preamble_miss_i  (preamble_miss),
     .pdrstreq_o       (seq_pdrstreq),
     .pdholdreq_o      (seq_pdholdreq),
     .idle_o           (idle),
     .kind_o           (kind),
     .first_data_o     (first_data),
     .quiet_o          (quiet),
+    .free_o           (free),
+    .refresh_owed_o   (refresh_owed),
     .timeouts_o       (timeouts)
   );
 
   hb_word_former u_word_former (
-    .wclk         (wclk),
-    .por          (por),
-    .de_i         (de),
-    .dodd_i       (dodd),
-    .kind_i       (kind),
-    .first_data_i (first_data),
-    .quiet_i      (quiet),
-    .relock_i     (relock),
-    .word_o       (word),
-    .valid_o      (word_valid),
-    .slip_o       (slip),
-    .locked_o     (locked),
-    .slip_found_o (slip_found)
+    .wclk            (wclk),
+    .por             (por),
+    .de_i            (de),
+    .dodd_i          (dodd),
+    .kind_i          (kind),
+    .first_data_i    (first_data),
+    .quiet_i         (quiet),
+    .relock_i        (relock),
+    .word_o          (word),
+    .valid_o         (word_valid),
+    .slip_o          (slip),
+    .locked_o        (locked),
+    .slip_found_o    (slip_found),
+    .preamble_miss_o (preamble_miss)
   );
 
   hb_checker u_checker (
@@ -152,7 +167,7 @@ module hb_ctrl
     .checked_words_o (checked_words)
   );
 
-  // Calibration and bursts never overlap, so each request is one flop or the other.
+  // Calibration starts only on a quiet sequencer and refuses strobes, so each request is one flop or the other.
   assign pdrstreq  = cal_pdrstreq | seq_pdrstreq;
   assign pdholdreq = cal_pdholdreq | seq_pdholdreq;
 

@@ -16,11 +16,13 @@ module hb_word_former
   output logic        valid_o,
   output logic        slip_o,
   output logic        locked_o,
-  output logic [3:0]  slip_found_o
+  output logic [3:0]  slip_found_o,
+  output logic        preamble_miss_o
 );
 
   logic [15:0] prev_d, prev_q, older_d, older_q;
   logic        data_d, data_q, first_d, first_q;
+  logic        rejected_d, rejected_q;
   logic        locked_d, locked_q;
   logic [3:0]  found_d, found_q;
   logic [3:0]  offset_d, offset_q;
@@ -55,6 +57,26 @@ module hb_word_former
     end
   end
 
+  // preamble at the kept slip, read with the first data word
+  logic [31:0] latest;
+  logic [15:0] preamble_wrong;
+  logic [4:0]  preamble_errors;
+  logic        late_miss, early_miss;
+  assign latest         = {incoming, prev_q};
+  assign preamble_wrong = latest[offset_q +: 16] ^ PreambleWord;
+
+  always_comb begin
+    preamble_errors = '0;
+    for (int i = 0; i < 16; i++) begin
+      preamble_errors = preamble_errors + 5'(preamble_wrong[i]);
+    end
+  end
+
+  // Before the slip is known the lock search stands for the preamble check.
+  assign late_miss       = first_data_i && locked_q && (preamble_errors > PreambleErrors);
+  assign early_miss      = first_q && !locked_q && !match;
+  assign preamble_miss_o = late_miss || early_miss;
+
   always_comb begin
     logic        found;
     logic [3:0]  offset;
@@ -64,15 +86,16 @@ module hb_word_former
     offset = found ? match_slip : offset_q;
     pair   = {incoming, prev_q};
 
-    older_d   = prev_q;
-    prev_d    = incoming;
-    data_d    = (kind_i == WordData);
-    first_d   = first_data_i;
-    word_d    = pair[offset +: 16];
-    valid_d   = data_q && (locked_q || found);
-    locked_d  = relock_i ? 1'b0 : (locked_q || found);
-    found_d   = found ? match_slip : found_q;
-    slipped_d = slip_q;
+    older_d    = prev_q;
+    prev_d     = incoming;
+    data_d     = (kind_i == WordData);
+    first_d    = first_data_i;
+    word_d     = pair[offset +: 16];
+    rejected_d = first_data_i ? late_miss : rejected_q;
+    valid_d    = data_q && (locked_q || found) && !rejected_q;
+    locked_d   = relock_i ? 1'b0 : (locked_q || found);
+    found_d    = found ? match_slip : found_q;
+    slipped_d  = slip_q;
 
     // A SLIP makes the next divider word 18 bits long, and 2 bits around it are never read. It is raised only
     // when neither this word nor the next carries data, and the words read from two edges later on start
@@ -84,31 +107,33 @@ module hb_word_former
 
   always_ff @(posedge wclk or posedge por) begin
     if (por) begin
-      prev_q    <= '0;
-      older_q   <= '0;
-      data_q    <= 1'b0;
-      first_q   <= 1'b0;
-      locked_q  <= 1'b0;
-      found_q   <= '0;
-      offset_q  <= '0;
-      pending_q <= '0;
-      slip_q    <= 1'b0;
-      slipped_q <= 1'b0;
-      word_q    <= '0;
-      valid_q   <= 1'b0;
+      prev_q     <= '0;
+      older_q    <= '0;
+      data_q     <= 1'b0;
+      first_q    <= 1'b0;
+      rejected_q <= 1'b0;
+      locked_q   <= 1'b0;
+      found_q    <= '0;
+      offset_q   <= '0;
+      pending_q  <= '0;
+      slip_q     <= 1'b0;
+      slipped_q  <= 1'b0;
+      word_q     <= '0;
+      valid_q    <= 1'b0;
     end else begin
-      prev_q    <= prev_d;
-      older_q   <= older_d;
-      data_q    <= data_d;
-      first_q   <= first_d;
-      locked_q  <= locked_d;
-      found_q   <= found_d;
-      offset_q  <= offset_d;
-      pending_q <= pending_d;
-      slip_q    <= slip_d;
-      slipped_q <= slipped_d;
-      word_q    <= word_d;
-      valid_q   <= valid_d;
+      prev_q     <= prev_d;
+      older_q    <= older_d;
+      data_q     <= data_d;
+      first_q    <= first_d;
+      rejected_q <= rejected_d;
+      locked_q   <= locked_d;
+      found_q    <= found_d;
+      offset_q   <= offset_d;
+      pending_q  <= pending_d;
+      slip_q     <= slip_d;
+      slipped_q  <= slipped_d;
+      word_q     <= word_d;
+      valid_q    <= valid_d;
     end
   end
 

@@ -12,13 +12,15 @@ from hohen_burst import model
 from hohen_burst.lanemodel import LaneModel, Requests
 from hohen_burst.stimulus import DARK, PREAMBLE, WORD_BITS, prbs7
 
-REG_CONTROL, REG_DECISIONS, REG_FINAL_SHIFT, REG_LEAD = 0, 2, 3, 1
+REG_CONTROL, REG_LEAD, REG_DECISIONS, REG_FINAL_SHIFT = 0, 1, 2, 3
 REG_STATUS, REG_ERROR_WORDS, REG_SAR_CODES, REG_COUNTS = 11, 12, 14, 15
 
 LANE_OUTPUTS = ("pdrstreq", "pdholdreq", "slip", "idle", "half", "dac", "trime", "trimo")
 MAC_OUTPUTS = ("word", "word_valid", "calibrated", "reg_read_data")
-SWINGS_MV = (400.0, 80.0)
+BURST_WORDS = 4
+DATA_WORDS = 2
 TAIL_WORDS = 12
+SHORT_PREAMBLE_BITS = 4
 
 
 class BenchError(RuntimeError):
@@ -38,25 +40,46 @@ async def read_register(dut, address):
     return number(dut.reg_read_data, f"register {address}")
 
 
+def slots_of(case):
+    """Burst slots after the last calibration, each a dict of kind, swing, gap in words, rate and words kept."""
+    if "slots" in case:
+        return case["slots"]
+    if case.get("bursts"):
+        rate = case.get("rate", 10)
+        return [{"swing": 400.0, "rate": rate}, {"swing": 80.0, "gap": case.get("burst_gap", 0), "rate": rate}]
+    return []
+
+
+def slot_bits(slot, stream):
+    """Pad bits of one slot from its guard on, with the PRBS7 payload taken from stream onwards."""
+    data = prbs7(stream + DATA_WORDS * WORD_BITS)[stream:]
+    kind = slot.get("kind", "burst")
+    if kind == "short":
+        cut = len(PREAMBLE) - SHORT_PREAMBLE_BITS
+        return [DARK] * (WORD_BITS + cut) + PREAMBLE[cut:] + data
+    return [DARK] * WORD_BITS + PREAMBLE + data
+
+
 # ---- one case ---------------------------------------------------------------------------------------
 
 async def run_case(dut, parameters, case):
-    rate = case.get("rate", 10)
-    ui = parameters.ui_ps * 10 / rate
     offsets = model.Offsets(case["pad_mv"], case["even_mv"], case["odd_mv"])
-    lane = LaneModel(parameters, offsets, seed=case["seed"], por_bit=case.get("por_bit", 0), rate=rate)
-    lead = case.get("lead", 3)
-    writes = [(REG_CONTROL, (case.get("half", 0)) | (case.get("idle_enable", 0) << 1)),
+    lane = LaneModel(parameters, offsets, seed=case["seed"], por_bit=case.get("por_bit", 0))
+    writes = [(REG_CONTROL, case.get("half", 0) | (case.get("idle_enable", 0) << 1)),
               (REG_DECISIONS, case.get("decisions", 8)), (REG_FINAL_SHIFT, case.get("final_shift", 10)),
-              (REG_LEAD, lead)]
+              (REG_LEAD, case.get("lead", 3))] + [tuple(write) for write in case.get("registers", [])]
+    slots = slots_of(case)
+    calibrations = 2 if "recalibrate" in case else 1
     record = {name: [] for name in LANE_OUTPUTS}
-    found = {"name": case["name"], "words": [], "guard_cycles": [], "guard_bits": []}
+    found = {"name": case["name"], "words": [], "guard_cycles": [], "guard_bits": [], "strobe_cycles": [],
+             "leads": [], "calibration_ends": [], "slot_kinds": [slot.get("kind", "burst") for slot in slots]}
 
     # POR with WCLK parked high
     for name in ("burst_start", "cal_start", "reg_write", "reg_address", "reg_write_data", "de", "dodd"):
         getattr(dut, name).value = 0
     dut.wclk.value = 1
     dut.por.value = 1
+    ui = parameters.ui_ps
     await Timer(int(4 * ui), "ps")
     dut.por.value = 0
     even, odd = lane.start()
@@ -64,12 +87,15 @@ async def run_case(dut, parameters, case):
     dut.wclk.value = 0
     await Timer(int((WORD_BITS // 2 - 1) * ui), "ps")
 
-    strobes, guards, placed = [], [], set()
-    calibration_end = None
+    # events on the word clock, each one edge's inputs
+    anchors = {"start": len(writes) + 2}
+    planned = [{"anchor": "start", "words": 0, "cal_start": 1}] + list(case.get("actions", []))
+    if "recalibrate" in case:
+        planned.append({"anchor": "calibrated", "words": case["recalibrate"], "cal_start": 1, "restart": True})
+    strobes, placing, stream = {}, {}, 0
+    last_cycle, calibrated_before = None, 0
     limit = case.get("cycles", 20000)
-    last_cycle = None
     for cycle in range(limit):
-        # inputs for this edge
         dut.de.value = sum(bit << index for index, bit in enumerate(even))
         dut.dodd.value = sum(bit << index for index, bit in enumerate(odd))
         dut.reg_write.value = 0
@@ -78,10 +104,27 @@ async def run_case(dut, parameters, case):
         if cycle < len(writes):
             dut.reg_write.value = 1
             dut.reg_address.value, dut.reg_write_data.value = writes[cycle]
-        elif cycle == len(writes):
-            dut.cal_start.value = 1
+        for action in planned:
+            if action["anchor"] in anchors and anchors[action["anchor"]] + action["words"] == cycle:
+                if "write" in action:
+                    dut.reg_write.value = 1
+                    dut.reg_address.value, dut.reg_write_data.value = action["write"]
+                if action.get("cal_start"):
+                    dut.cal_start.value = 1
+                    if action.get("restart"):
+                        anchors["restart"] = cycle
+                if action.get("strobe"):
+                    dut.burst_start.value = 1
         if cycle in strobes:
+            index = strobes[cycle]
+            lead = await read_register(dut, REG_LEAD)
             dut.burst_start.value = 1
+            found["strobe_cycles"].append(cycle)
+            found["leads"].append(lead)
+            anchors[f"strobe{index}"] = cycle
+            if slots[index].get("kind", "burst") != "refused":
+                placing[cycle + lead] = index
+                found["guard_cycles"].append(cycle + lead)
         await Timer(int(ui), "ps")
 
         # edge
@@ -95,30 +138,34 @@ async def run_case(dut, parameters, case):
         calibrated = number(dut.calibrated, "calibrated")
         period, (even, odd) = lane.edge(outputs)
 
-        # bursts on the model's grid, placed once the guard word's first bit is known
-        for guard in guards:
-            if guard == cycle + 1 and guard not in placed:
-                placed.add(guard)
-                start = lane.edges[guard]
-                shift = (case.get("grid_offset", 0) - start) % WORD_BITS
-                burst = len(placed) - 1
-                data = prbs7(64)[32 * burst:32 * burst + 32]
-                lane.add_burst(start + shift, [DARK] * WORD_BITS + PREAMBLE + data, SWINGS_MV[burst])
-                found["guard_bits"].append(start + shift)
+        # a burst on the model's grid, placed once its guard word's first bit is known
+        if cycle + 1 in placing:
+            guard = cycle + 1
+            slot = slots[placing.pop(guard)]
+            start = lane.edges[guard]
+            shift = (case.get("grid_offset", 0) - start) % WORD_BITS
+            if slot.get("kind", "burst") != "empty":
+                lane.add_burst(start + shift, slot_bits(slot, stream), slot["swing"], slot.get("rate", 10))
+            if slot.get("kind", "burst") == "burst":
+                stream += WORD_BITS * slot.get("words", DATA_WORDS)
+            found["guard_bits"].append(start + shift)
 
-        if calibrated and calibration_end is None:
-            calibration_end = cycle - 1
-            if case.get("bursts"):
-                first = cycle + 4
-                strobes = [first, first + 4 + case.get("burst_gap", 0)]
-                guards = [strobe + lead for strobe in strobes]
-                found["guard_cycles"] = guards
-                last_cycle = guards[1] + TAIL_WORDS
-            else:
-                last_cycle = cycle + 1
+        # calibration ends, then the strobes
+        if calibrated and not calibrated_before:
+            found["calibration_ends"].append(cycle - 1)
+            anchors.setdefault("calibrated", cycle)
+            if len(found["calibration_ends"]) == calibrations:
+                strobe = cycle + 4
+                for index, slot in enumerate(slots):
+                    strobe += slot.get("gap", 0) + (BURST_WORDS if index else 0)
+                    strobes[strobe] = index
+                last_cycle = (strobe + max(case.get("lead", 3), 4) + BURST_WORDS + TAIL_WORDS if slots
+                              else cycle + 1)
+        calibrated_before = calibrated
         if last_cycle is not None and cycle >= last_cycle:
             break
 
+        ui = parameters.ui_ps * (2 if outputs.half else 1)
         await Timer(int(period * ui / 2 - 1), "ps")
         dut.wclk.value = 0
         await Timer(int(period * ui / 2 - ui), "ps")
@@ -135,11 +182,25 @@ async def run_case(dut, parameters, case):
         "offset_flag": (status >> 2) & 1, "trim_saturated": (status >> 3) & 1, "locked": (status >> 4) & 1,
         "slip_found": (status >> 8) & 0xF,
         "checker_error_words": await read_register(dut, REG_ERROR_WORDS), "checked_words": counts & 0xFF,
-        "timeouts": counts >> 8, "calibration_end": calibration_end, "cycles": len(record["dac"]),
-        "record": record, "edge_bits": lane.edges[:len(record["dac"])],
-        "strobe_cycles": strobes,
+        "timeouts": counts >> 8, "calibration_end": found["calibration_ends"][0] if found["calibration_ends"] else None,
+        "cycles": len(record["dac"]), "record": record, "edge_bits": lane.edges[:len(record["dac"])],
+        "expected_words": expected_words(slots),
     })
     return found
+
+
+def expected_words(slots):
+    """Data words that the checker must see, in order, from every slot that delivers."""
+    words, stream = [], 0
+    for slot in slots:
+        if slot.get("kind", "burst") != "burst":
+            continue
+        kept = slot.get("words", DATA_WORDS)
+        bits = prbs7(stream + WORD_BITS * kept)[stream:]
+        words += [sum(bit << index for index, bit in enumerate(bits[start:start + WORD_BITS]))
+                  for start in range(0, len(bits), WORD_BITS)]
+        stream += WORD_BITS * kept
+    return words
 
 
 # ---- tests ------------------------------------------------------------------------------------------

@@ -31,7 +31,7 @@ package hb_pkg;
   // 1100 preamble then the first 16 PRBS7 bits, bit 0 sent first
   localparam logic [15:0] PreambleWord   = 16'h3333;
   localparam logic [31:0] LockPattern    = {16'h207F, PreambleWord};
-  localparam logic [4:0]  PreambleErrors = 5'd2;
+  localparam logic [4:0]  PreambleErrors = 5'd1;
 
   // shortest strobe-to-guard lead in words
   localparam logic [3:0]  LeadIdle       = 4'd3;

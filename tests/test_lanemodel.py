@@ -2,12 +2,14 @@
 # test_lanemodel.py  known answers of the word-level lane model
 # ---------------------------------------------------------------------------
 import dataclasses
+import math
 from pathlib import Path
 
 import pytest
 
 from hohen_burst import model
-from hohen_burst.lanemodel import LaneModel, LaneModelError, Requests, cursors, residual_lsb
+from hohen_burst.lanemodel import VSS_MV, LaneModel, LaneModelError, Requests, cursors, residual_lsb
+from hohen_burst.stimulus import WORD_BITS
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_tt.json"
 
@@ -18,9 +20,17 @@ def quiet():
     return dataclasses.replace(parameters, tia_noise_mv=0.0, chain_noise_mv=0.0)
 
 
-def decisions(parameters, offsets, requests, words=3, por_bit=0):
+def started(parameters, offsets, por_bit=0):
+    """A lane whose detectors two reset windows have brought from VSS to the dark level."""
     lane = LaneModel(parameters, offsets, por_bit=por_bit)
     lane.start()
+    lane.edge(Requests(pdrstreq=1))
+    lane.edge(Requests(pdrstreq=1))
+    return lane
+
+
+def decisions(parameters, offsets, requests, words=3, por_bit=0):
+    lane = started(parameters, offsets, por_bit)
     found = []
     for _ in range(words):
         _, (even, odd) = lane.edge(requests)
@@ -52,8 +62,7 @@ def test_trims_act_on_their_own_slicer(quiet):
 # ---- pipeline and word clock ------------------------------------------------------------------------
 
 def test_code_reaches_the_last_two_decisions_of_each_slicer(quiet):
-    lane = LaneModel(quiet, model.Offsets(0.0, 0.0, 0.0))
-    lane.start()
+    lane = started(quiet, model.Offsets(0.0, 0.0, 0.0))
     lane.edge(Requests(dac=127))
     _, (even, odd) = lane.edge(Requests(dac=129))
     assert even == [0] * 6 + [1] * 2 and odd == [0] * 6 + [1] * 2
@@ -75,6 +84,61 @@ def test_reset_window_and_hold(quiet):
     first = lane.edges[1]
     assert list(lane.reset[first:first + 16]) == [False] * 2 + [True] * 12 + [False] * 2
     assert not lane.hold[lane.edges[2] - 1] and lane.hold[lane.edges[2]] and lane.hold[lane.edges[3] + 5]
+
+
+# ---- detectors, HALF and idle ----------------------------------------------------------------------
+
+def test_hold_nodes_start_at_vss(quiet):
+    lane = LaneModel(quiet, model.Offsets(0.0, 0.0, 0.0))
+    lane.start()
+    assert lane.bottom == pytest.approx(VSS_MV)
+    assert lane.threshold_mv[lane.edges[0] - 1] == pytest.approx(VSS_MV / 2, abs=1.0)
+    lane.edge(Requests(pdrstreq=1))
+    lane.edge(Requests())
+    assert lane.threshold_mv[lane.edges[1] + 5] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_half_rising_shares_charge_with_vss(quiet):
+    lane = started(quiet, model.Offsets(0.0, 0.0, 0.0))
+    lane.edge(Requests(pdholdreq=1))
+    lane.edge(Requests(half=1))
+    lane.edge(Requests(half=1))
+    assert lane.top == pytest.approx(VSS_MV / 2) and lane.bottom == pytest.approx(VSS_MV / 2)
+    lane.edge(Requests(half=0))
+    lane.edge(Requests(half=0))
+    assert lane.bottom == pytest.approx(VSS_MV / 2)
+
+
+def test_reset_needs_the_lane_awake(quiet):
+    lane = LaneModel(quiet, model.Offsets(0.0, 0.0, 0.0))
+    lane.start()
+    for _ in range(3):
+        lane.edge(Requests(idle=1, pdrstreq=1))
+    assert lane.bottom == pytest.approx(VSS_MV)
+    for _ in range(4):
+        lane.edge(Requests(pdrstreq=1))
+    assert lane.bottom == pytest.approx(0.0)
+
+
+def test_clock_follows_half(quiet):
+    lane = started(quiet, model.Offsets(0.0, 0.0, 0.0))
+    lane.edge(Requests(half=1))
+    assert lane.rate(lane.edges[-2] - 5) == 10 and lane.rate(lane.edges[-1] - 3) == 5
+
+
+def test_attack_a_bit_is_the_same_at_both_speeds(quiet):
+    lane = LaneModel(quiet, model.Offsets(0.0, 0.0, 0.0))
+    assert lane._attack(5, 1) == pytest.approx(lane._attack(10, 0))
+    assert lane._attack(10, 1) == pytest.approx(1 - math.sqrt(1 - lane._attack(10, 0)))
+
+
+@pytest.mark.parametrize("rate, clock, placed", [(5, 10, [1, 1, 0, 0, 1, 1]), (10, 5, [1, 1, 0]), (10, 10, [1, 0, 1])])
+def test_burst_on_a_clock_of_another_rate(quiet, rate, clock, placed):
+    lane = started(quiet, model.Offsets(0.0, 0.0, 0.0))
+    lane.edge(Requests(half=int(clock == 5)))
+    start = lane.edges[-1] + WORD_BITS
+    lane.add_burst(start, [1, 0, 1, 0, 0, 1][:6 if rate == 10 else 3], 80.0, rate)
+    assert list(lane.pad_mv[start:start + len(placed)] > 0) == [bool(bit) for bit in placed]
 
 
 def test_odd_por_release_is_refused(quiet):

@@ -636,3 +636,78 @@ The following failure was met on ``make wireload``.
      - The study ran at low priority beside a clean-clone check that kept all eight cores busy, and the
        runner's limit is in seconds of wall time.
      - Not fixed. The study must run on an idle machine until the runner's limit is a count.
+
+1.13 Logic repairs
+------------------
+
+The following failures were met on the logic bench while hb_ctrl was repaired for the review of the trained
+lane. Unless stated, a row's figures come from the new cases run on the RTL of commit d929d26, before the
+repair, through ``python -m hohen_burst.logic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A calibration started from idle with a +46 mV pad offset ended at DAC 98 (even 128), both trims at
+       0, 10.5 steps of residual, and a strobe during it was not counted (case recalibrate_from_idle).
+     - The start was taken while IDLE was high, so the even MSB was decided on a word with 2 of its 8
+       decisions awake.
+     - A start is taken only while the sequencer is quiet, and the first trial code waits until IDLE has
+       been low for two edges, so one whole word is thrown away after the wake. Strobes refused during a
+       calibration are counted as time-outs.
+   * - A start during the first burst's preamble moved the DAC to 192 (62.6 steps) and broke a data word
+       (case cal_start_in_burst).
+     - The calibration's reset request and the sequencer's hold request reached the lane in the same word.
+     - Same fix as above.
+   * - The decision count written during the DAC's MSB step left DAC 99 and 11.5 steps; the final shift
+       written during the trims' refinement left 1.91 steps (cases decisions_written_mid_sar and
+       shift_written_in_refinement).
+     - Both settings were read live by the SAR.
+     - Both are latched when a calibration starts.
+   * - A lead of 1 was accepted with idle enabled (case lead_1_idle).
+     - The lead register had no floor.
+     - The lead reads back and acts as at least 3 while idle is enabled, and at least 4 while an extra
+       window is owed (see below).
+   * - With the data 14 bits behind the word clock and idle enabled, one data word was delivered wrong
+       (case burst_10g_data_late_14_idle).
+     - IDLE rose on the first dark word, while the last 14 bits of data were still being decided.
+     - IDLE rises only after a whole dark word has followed the data.
+   * - An empty burst slot delivered two words of dark-level noise, a burst with only 4 preamble bits
+       delivered two wrong words, and neither counted a time-out (cases empty_slot and
+       preamble_cut_short).
+     - Nothing checked the preamble, and the reset and preamble limits were only compared with zero.
+     - The preamble word is compared with the 1100 pattern at the word former's slip. On a miss the
+       burst's words are not valid and a time-out is counted. Before the first lock the lock search
+       stands for the check. The reset limit counts the burst's reset words (two with an extra window, so
+       its default is now 2).
+   * - With 2 bit errors allowed in the preamble check, preamble_cut_short still passed on the repaired
+       RTL (seed 147).
+     - Its 12 dark bits were decided with 2 errors against the pattern. Random dark bits pass 2 errors in
+       12 with a chance of 79 in 4096.
+     - One bit error is allowed, a chance of 13 in 4096.
+   * - HALF written during the 80 mVpp burst broke 2 of its words; HALF written in idle or between bursts
+       with idle disabled was followed by no reset window that the lane could act on (cases
+       half_written_mid_burst, half_written_in_idle and half_written_awake).
+     - HALF acted at once. Its spare capacitor, parked at VSS, halves each hold node's voltage, and in
+       idle the detectors are unpowered, so a reset window there does nothing.
+     - A control write waits for a quiet sequencer. An awake lane gets a reset window and a dark hold at
+       once, and IDLE waits for them. In idle the window is owed to the next strobe and placed in the word
+       before the guard's, two words after IDLE falls with the lead of 4 that the owed window holds.
+   * - The first version of the decisions case, written 8 words after the start, passed the unrepaired
+       RTL with DAC codes 80 and 70 and 0.51 steps; the first HALF case, written during the 400 mVpp
+       burst, passed it with no word error.
+     - The trims absorbed the split DAC codes. The shared charge moved the threshold by about 175 mV,
+       less than that burst's half swing.
+     - The decisions are written during the MSB step, and HALF during the 80 mVpp burst.
+   * - The first version of the POR case, released 14 bits off the grid, passed the unrepaired RTL.
+     - A release 14 bits late puts the data only 2 bits behind the word clock.
+     - A release 2 bits off the grid was added, which puts the data 14 bits behind. Both cases stay.
+   * - Removing the calibration's PDRSTREQ, or tying HALF low, changed no figure of the bench.
+     - The model's detectors started at the dark level, and the model ignored HALF.
+     - The model's hold nodes start at VSS, HALF rising shares their charge with a spare capacitor at VSS,
+       the detectors are unpowered while the slicers sleep, and the bench clock follows HALF. Without the
+       calibration's PDRSTREQ the residual is 225 steps; with HALF tied low 10 words are wrong and 4 cases
+       miss their time-out count.

@@ -673,7 +673,7 @@ repair, through ``python -m hohen_burst.logic``.
        window is owed (see below).
    * - With the data 14 bits behind the word clock and idle enabled, one data word was delivered wrong
        (case burst_10g_data_late_14_idle).
-     - IDLE rose on the first dark word, while the last 14 bits of data were still being decided.
+     - IDLE rose with the first dark word, which still held the last 14 bits of data.
      - IDLE rises only after a whole dark word has followed the data.
    * - An empty burst slot delivered two words of dark-level noise, a burst with only 4 preamble bits
        delivered two wrong words, and neither counted a time-out (cases empty_slot and
@@ -688,11 +688,12 @@ repair, through ``python -m hohen_burst.logic``.
      - Its 12 dark bits were decided with 2 errors against the pattern. Random dark bits pass 2 errors in
        12 with a chance of 79 in 4096.
      - One bit error is allowed, a chance of 13 in 4096.
-   * - HALF written during the 80 mVpp burst broke 2 of its words; HALF written in idle or between bursts
-       with idle disabled was followed by no reset window that the lane could act on (cases
-       half_written_mid_burst, half_written_in_idle and half_written_awake).
-     - HALF acted at once. Its spare capacitor, parked at VSS, halves each hold node's voltage, and in
-       idle the detectors are unpowered, so a reset window there does nothing.
+   * - HALF written during the 80 mVpp burst broke 2 of its words. HALF written in idle was followed only
+       by the next guard's own window, and HALF written between bursts with idle disabled by no window
+       until the next guard (cases half_written_mid_burst, half_written_in_idle and half_written_awake).
+     - HALF acted at once. Its spare capacitor, parked at VSS, halves each hold node's voltage. In idle
+       the detectors are unpowered, so a window there does nothing, and one window after the wake may not
+       restore the bottom detector in the circuit.
      - A control write waits for a quiet sequencer. An awake lane gets a reset window and a dark hold at
        once, and IDLE waits for them. In idle the window is owed to the next strobe and placed in the word
        before the guard's, two words after IDLE falls with the lead of 4 that the owed window holds.

@@ -71,7 +71,7 @@ module hb_registers
 
   assign half_toggled_o = apply_i && control_pending_q && (control_q[0] != half_q);
 
-  // lead held long enough for the wake, and for the extra window that a HALF change in idle leaves owed
+  // lead floor for the wake and for an owed window
   assign lead_floor = !idle_enable_q ? 4'd1 : (refresh_owed_i ? LeadRefresh : LeadIdle);
   assign lead_held  = (lead_q < lead_floor) ? lead_floor : lead_q;
 

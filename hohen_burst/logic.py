@@ -25,7 +25,7 @@ SAMPLE_SEED = 2718
 LEAD_IDLE = 3
 BURST_WORDS = 4
 
-REG_LEAD, REG_DECISIONS, REG_FINAL_SHIFT = 1, 2, 3
+REG_DECISIONS, REG_FINAL_SHIFT = 2, 3
 REG_GUARD_LIMIT, REG_RESET_LIMIT, REG_PREAMBLE_LIMIT, REG_DATA_LIMIT = 5, 6, 7, 8
 CONTROL_HALF_IDLE = 3
 
@@ -87,6 +87,10 @@ def cases(parameters, offsets):
         {"name": "half_written_in_idle", **lane, "idle_enable": 1, "lead": 4,
          "slots": [{"swing": 400.0}, {"swing": 80.0, "gap": 12, "rate": 5}],
          "actions": [{"anchor": "strobe0", "words": 12, "write": [0, CONTROL_HALF_IDLE]}]},
+        {"name": "half_in_idle_then_awake", **lane, "idle_enable": 1,
+         "slots": [{"swing": 400.0}, {"swing": 80.0, "gap": 16, "rate": 5}],
+         "actions": [{"anchor": "strobe0", "words": 12, "write": [0, CONTROL_HALF_IDLE]},
+                     {"anchor": "strobe0", "words": 15, "write": [0, 1]}]},
         {"name": "half_written_awake", **lane,
          "slots": [{"swing": 400.0}, {"swing": 80.0, "gap": 12, "rate": 5}],
          "actions": [{"anchor": "strobe0", "words": 12, "write": [0, 1]}]},
@@ -262,11 +266,11 @@ def half_errors(result):
             if not any(resets[edge:edge + 2]):
                 errors.append(f"no reset window after HALF changed at edge {edge}")
         else:
-            guard = next((guard for _, guard in bursts if guard > edge), None)
-            fall = None if guard is None else next(
-                (cycle for cycle in range(edge, guard) if not idle[cycle]), None)
-            if guard is not None and (fall is None or not resets[guard - 2] or guard - 2 - fall < 2):
-                errors.append(f"no reset window after the wake that followed HALF at edge {edge}")
+            guard = next((guard for _, guard in bursts if guard > edge), len(half))
+            fall = next((cycle for cycle in range(edge, guard) if not idle[cycle]), None)
+            window = None if fall is None else next((cycle for cycle in range(fall, guard - 1) if resets[cycle]), None)
+            if fall is not None and (window is None or window - fall < 2):
+                errors.append(f"no reset window a word after the wake that followed HALF at edge {edge}")
     return errors
 
 

@@ -39,7 +39,7 @@ module hb_sequencer
   logic [7:0] data_count_d, data_count_q;
   logic       first_data_d, first_data_q;
   logic       pdrstreq_d, pdrstreq_q, pdholdreq_d, pdholdreq_q;
-  logic       idle_d, idle_q;
+  logic       idle_d, idle_q, idle_before_q;
   logic [7:0] timeouts_d, timeouts_q;
 
   // The guard must come at least one word after the strobe, because its reset request goes out a word earlier.
@@ -110,10 +110,11 @@ module hb_sequencer
     end
 
     // A HALF change shares charge onto the hold nodes. Awake, a reset window and a dark hold follow at once.
-    // In idle the bleeds are off, so the window is owed to the next strobe and placed after its wake.
-    awake_toggle = half_toggled_i && !idle_q;
+    // In idle the bleeds are off, so the window is owed to the next strobe and placed after its wake, or
+    // given a whole word after the wake if the lane wakes without a strobe.
+    awake_toggle = (half_toggled_i && !idle_q) || (owed_q && free_o && !idle_q && !idle_before_q);
     fresh_d      = awake_toggle;
-    if (busy_i || (accepted && extra_now)) begin
+    if (busy_i || (accepted && extra_now) || awake_toggle) begin
       owed_d = 1'b0;
     end else begin
       owed_d = owed_q || (half_toggled_i && idle_q);
@@ -132,33 +133,35 @@ module hb_sequencer
 
   always_ff @(posedge wclk or posedge por) begin
     if (por) begin
-      kind_q       <= WordIdle;
-      settled_q    <= 1'b1;
-      pending_q    <= 1'b0;
-      extra_q      <= 1'b0;
-      owed_q       <= 1'b0;
-      fresh_q      <= 1'b0;
-      to_guard_q   <= '0;
-      data_count_q <= '0;
-      first_data_q <= 1'b0;
-      pdrstreq_q   <= 1'b0;
-      pdholdreq_q  <= 1'b0;
-      idle_q       <= 1'b0;
-      timeouts_q   <= '0;
+      kind_q        <= WordIdle;
+      settled_q     <= 1'b1;
+      pending_q     <= 1'b0;
+      extra_q       <= 1'b0;
+      owed_q        <= 1'b0;
+      fresh_q       <= 1'b0;
+      to_guard_q    <= '0;
+      data_count_q  <= '0;
+      first_data_q  <= 1'b0;
+      pdrstreq_q    <= 1'b0;
+      pdholdreq_q   <= 1'b0;
+      idle_q        <= 1'b0;
+      idle_before_q <= 1'b0;
+      timeouts_q    <= '0;
     end else begin
-      kind_q       <= kind_d;
-      settled_q    <= settled_d;
-      pending_q    <= pending_d;
-      extra_q      <= extra_d;
-      owed_q       <= owed_d;
-      fresh_q      <= fresh_d;
-      to_guard_q   <= to_guard_d;
-      data_count_q <= data_count_d;
-      first_data_q <= first_data_d;
-      pdrstreq_q   <= pdrstreq_d;
-      pdholdreq_q  <= pdholdreq_d;
-      idle_q       <= idle_d;
-      timeouts_q   <= timeouts_d;
+      kind_q        <= kind_d;
+      settled_q     <= settled_d;
+      pending_q     <= pending_d;
+      extra_q       <= extra_d;
+      owed_q        <= owed_d;
+      fresh_q       <= fresh_d;
+      to_guard_q    <= to_guard_d;
+      data_count_q  <= data_count_d;
+      first_data_q  <= first_data_d;
+      pdrstreq_q    <= pdrstreq_d;
+      pdholdreq_q   <= pdholdreq_d;
+      idle_q        <= idle_d;
+      idle_before_q <= idle_q;
+      timeouts_q    <= timeouts_d;
     end
   end
 

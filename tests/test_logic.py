@@ -151,6 +151,10 @@ def test_half_errors():
     assert not logic.half_errors({"record": timeline(idle_until=9, half_at=5, resets=(11, 12)), **asleep})
     assert logic.half_errors({"record": timeline(idle_until=9, half_at=5, resets=(12,)), **asleep})
     assert logic.half_errors({"record": timeline(idle_until=10, half_at=5, resets=(11, 12)), **asleep})
+    woken = {"strobe_cycles": [20], "guard_cycles": [23]}
+    assert not logic.half_errors({"record": timeline(idle_until=9, half_at=5, resets=(11, 22)), **woken})
+    assert logic.half_errors({"record": timeline(idle_until=9, half_at=5, resets=(10, 22)), **woken})
+    assert logic.half_errors({"record": timeline(idle_until=9, half_at=5, resets=(22,)), **woken})
 
 
 def test_sequence_errors():

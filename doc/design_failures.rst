@@ -696,7 +696,9 @@ repair, through ``python -m hohen_burst.logic``.
        restore the bottom detector in the circuit.
      - A control write waits for a quiet sequencer. An awake lane gets a reset window and a dark hold at
        once, and IDLE waits for them. In idle the window is owed to the next strobe and placed in the word
-       before the guard's, two words after IDLE falls with the lead of 4 that the owed window holds.
+       before the guard's, two words after IDLE falls with the lead of 4 that the owed window holds. A lane
+       woken without a strobe gets the owed window two words after IDLE falls (case
+       half_in_idle_then_awake).
    * - The first version of the decisions case, written 8 words after the start, passed the unrepaired
        RTL with DAC codes 80 and 70 and 0.51 steps; the first HALF case, written during the 400 mVpp
        burst, passed it with no word error.

@@ -662,11 +662,13 @@ repair, through ``python -m hohen_burst.logic``.
        (case cal_start_in_burst).
      - The calibration's reset request and the sequencer's hold request reached the lane in the same word.
      - Same fix as above.
-   * - The decision count written during the DAC's MSB step left DAC 99 and 11.5 steps; the final shift
-       written during the trims' refinement left 1.91 steps (cases decisions_written_mid_sar and
-       shift_written_in_refinement).
-     - Both settings were read live by the SAR.
-     - Both are latched when a calibration starts.
+   * - The decision count written during the DAC's MSB step left DAC 99 and 11.5 steps (case
+       decisions_written_mid_sar). The final shift written during the trims' refinement cut the
+       calibration to 191 words against the 300 that its start settings need, and left 1.91 steps in one
+       run and 0.33 in another, as the model's noise fell (case shift_written_in_refinement).
+     - Both settings were read live by the SAR, so the refinement went on over 8 decisions a code.
+     - Both are latched when a calibration starts. The bench holds every calibration to the length that
+       its start settings need, which catches the shift whatever the noise.
    * - A lead of 1 was accepted with idle enabled (case lead_1_idle).
      - The lead register had no floor.
      - The lead reads back and acts as at least 3 while idle is enabled, and at least 4 while an extra

@@ -274,6 +274,15 @@ def half_errors(result):
     return errors
 
 
+def shortest_calibration(case):
+    """Fewest words from the start to the dark hold request that the start's settings allow: 21 SAR steps of one
+    discarded word and decisions / 8 counted words, then two refinement steps of one discarded word and
+    2 ** (final_shift - 3) counted words."""
+    step = max(case.get("decisions", 8) >> 3, 1)
+    final = 2 ** (max(case.get("final_shift", 10), 3) - 3)
+    return 21 * (1 + step) + 2 * (1 + final)
+
+
 def sequence_errors(case, result):
     """Time-out count, number of calibrations, the held lead and HALF's windows against what the case must give."""
     errors = half_errors(result)
@@ -282,6 +291,9 @@ def sequence_errors(case, result):
     calibrations = 2 if "recalibrate" in case else 1
     if len(result["calibration_ends"]) != calibrations:
         errors.append(f"{len(result['calibration_ends'])} calibrations for {calibrations}")
+    elif result["calibration_ends"][0] - result["calibration_start"] < shortest_calibration(case):
+        errors.append(f"calibration of {result['calibration_ends'][0] - result['calibration_start']} words, "
+                      f"under the {shortest_calibration(case)} that its settings need")
     if case.get("idle_enable") and any(lead < LEAD_IDLE for lead in result["leads"]):
         errors.append(f"lead {min(result['leads'])} with idle enabled")
     return errors

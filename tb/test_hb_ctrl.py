@@ -184,7 +184,7 @@ async def run_case(dut, parameters, case):
         "checker_error_words": await read_register(dut, REG_ERROR_WORDS), "checked_words": counts & 0xFF,
         "timeouts": counts >> 8, "calibration_end": found["calibration_ends"][0] if found["calibration_ends"] else None,
         "cycles": len(record["dac"]), "record": record, "edge_bits": lane.edges[:len(record["dac"])],
-        "expected_words": expected_words(slots),
+        "expected_words": expected_words(slots), "calibration_start": anchors["start"],
     })
     return found
 

@@ -43,7 +43,8 @@ def test_model_file_without_offsets_fails(tmp_path, capsys):
 
 def result(dac, trime, trimo, flag=0, saturated=0, **extra):
     return {"dac": dac, "trime": trime, "trimo": trimo, "dac_even": dac, "dac_odd": dac, "offset_flag": flag,
-            "trim_saturated": saturated, "cycles": 1, "timeouts": 0, "calibration_ends": [10], "leads": [],
+            "trim_saturated": saturated, "cycles": 1, "timeouts": 0, "calibration_ends": [400],
+            "calibration_start": 6, "leads": [],
             "strobe_cycles": [], "guard_cycles": [], "record": {"half": [0] * 4, "idle": [0] * 4, "pdrstreq": [0] * 4},
             **extra}
 
@@ -163,9 +164,17 @@ def test_sequence_errors():
     assert logic.sequence_errors(case("plain", 0.0) | {"timeouts": 1}, clean)
     assert logic.sequence_errors(case("plain", 0.0), clean | {"timeouts": 1})
     assert logic.sequence_errors(case("again", 0.0) | {"recalibrate": 8}, clean)
-    assert logic.sequence_errors(case("again", 0.0) | {"recalibrate": 8}, clean | {"calibration_ends": [10, 90]}) == []
+    assert logic.sequence_errors(case("again", 0.0) | {"recalibrate": 8}, clean | {"calibration_ends": [400, 900]}) == []
     assert logic.sequence_errors(case("idle", 0.0) | {"idle_enable": 1}, clean | {"leads": [3, 2]})
     assert logic.sequence_errors(case("awake", 0.0), clean | {"leads": [1, 1]}) == []
+
+
+def test_shortest_calibration():
+    assert logic.shortest_calibration(case("default", 0.0)) == 21 * 2 + 2 * 129
+    assert logic.shortest_calibration(case("slow", 0.0) | {"decisions": 64, "final_shift": 3}) == 21 * 9 + 2 * 2
+    clean = result(128, 16, 16)
+    assert logic.sequence_errors(case("default", 0.0), clean | {"calibration_ends": [6 + 300]}) == []
+    assert logic.sequence_errors(case("default", 0.0), clean | {"calibration_ends": [6 + 299]})
 
 
 def test_unmeasured_figure_fails_the_bench(tmp_path, monkeypatch, capsys):

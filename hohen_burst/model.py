@@ -41,6 +41,8 @@ class Parameters:
     tia_noise_mv: float
     threshold_noise_mv: float
     attack_tau_ns: float
+    dac_transfer_mv: dict = dataclasses.field(default_factory=dict)
+    trim_transfer_mv: dict = dataclasses.field(default_factory=dict)
 
 
 NUMBERS = ("ui_ps", "gain", "dac_step_mv", "trim_step_mv", "sigma_mv", "slicer_sigma_mv", "chain_noise_mv",
@@ -48,6 +50,12 @@ NUMBERS = ("ui_ps", "gain", "dac_step_mv", "trim_step_mv", "sigma_mv", "slicer_s
 
 # A run without mismatch samples writes null for these, which reads back as NaN, and the summary refuses it.
 UNMEASURED = ("sigma_mv", "slicer_sigma_mv")
+
+# Transfers map a code to the shift of the slicer input against the zero code, positive up. The DAC's is
+# referred to the pad and each trim's to its own slicer input.
+TRIMS      = ("even", "odd")
+DAC_CODES  = 256
+TRIM_CODES = 32
 
 
 def check_pulse(time_ps, values_mv):
@@ -68,6 +76,22 @@ def check_pulse(time_ps, values_mv):
     if value.max() <= 0 or value.max() <= abs(value.min()):
         raise ModelError("pulse response has no main cursor")
     return time, value
+
+
+def read_transfer(raw, codes, zero, name):
+    """A transfer from its JSON form, each code a decimal string within range, the zero code included."""
+    if not isinstance(raw, dict) or not raw:
+        raise ModelError(f"{name} must map codes to shifts")
+    transfer = {}
+    for key, value in raw.items():
+        if not (isinstance(key, str) and key.isdigit() and int(key) < codes):
+            raise ModelError(f"{name} has a code {key!r} outside 0 to {codes - 1}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name} at code {key} is not a finite number")
+        transfer[int(key)] = float(value)
+    if zero not in transfer:
+        raise ModelError(f"{name} has no value at its zero code {zero}")
+    return dict(sorted(transfer.items()))
 
 
 def load_parameters(path):
@@ -96,6 +120,18 @@ def load_parameters(path):
     if not isinstance(pulse, dict) or not {"time_ps", "slicer_mv", "height_mv"} <= set(pulse):
         raise ModelError(f"{path}: pulse needs time_ps, slicer_mv and height_mv")
     time, value = check_pulse(pulse["time_ps"], pulse["slicer_mv"])
+
+    # files written before the transfers were measured still serve the lane model, and the summary refuses them
+    dac_zero, trim_zero = int(raw["dac_zero"]), int(raw["trim_zero"])
+    dac_transfer, trim_transfer = {}, {}
+    if "dac_transfer_mv" in raw:
+        dac_transfer = read_transfer(raw["dac_transfer_mv"], DAC_CODES, dac_zero, f"{path}: dac_transfer_mv")
+    if "trim_transfer_mv" in raw:
+        trims = raw["trim_transfer_mv"]
+        if not isinstance(trims, dict) or set(trims) != set(TRIMS):
+            raise ModelError(f"{path}: trim_transfer_mv needs {' and '.join(TRIMS)}")
+        trim_transfer = {side: read_transfer(trims[side], TRIM_CODES, trim_zero, f"{path}: trim_transfer_mv.{side}")
+                         for side in TRIMS}
     return Parameters(corner=str(raw["corner"]), source=str(raw["source"]), ui_ps=float(raw["ui_ps"]),
                       gain=float(raw["gain"]), pulse_time_ps=time, pulse_mv=value,
                       pulse_height_mv=float(pulse["height_mv"]), dac_step_mv=float(raw["dac_step_mv"]),
@@ -103,7 +139,8 @@ def load_parameters(path):
                       trim_zero=int(raw["trim_zero"]), sigma_mv=float(raw["sigma_mv"]),
                       slicer_sigma_mv=float(raw["slicer_sigma_mv"]), chain_noise_mv=float(raw["chain_noise_mv"]),
                       tia_noise_mv=float(raw["tia_noise_mv"]), threshold_noise_mv=float(raw["threshold_noise_mv"]),
-                      attack_tau_ns=float(raw["attack_tau_ns"]))
+                      attack_tau_ns=float(raw["attack_tau_ns"]), dac_transfer_mv=dac_transfer,
+                      trim_transfer_mv=trim_transfer)
 
 
 def save_parameters(parameters, path, offsets=None):
@@ -114,6 +151,11 @@ def save_parameters(parameters, path, offsets=None):
     raw["pulse"] = {"time_ps": [float(t) for t in parameters.pulse_time_ps],
                     "slicer_mv": [float(v) for v in parameters.pulse_mv],
                     "height_mv": parameters.pulse_height_mv}
+    if parameters.dac_transfer_mv:
+        raw["dac_transfer_mv"] = {str(code): shift for code, shift in sorted(parameters.dac_transfer_mv.items())}
+    if parameters.trim_transfer_mv:
+        raw["trim_transfer_mv"] = {side: {str(code): shift for code, shift in sorted(transfer.items())}
+                                   for side, transfer in parameters.trim_transfer_mv.items()}
     if offsets is not None:
         raw["offsets"] = dataclasses.asdict(offsets)
     Path(path).write_text(json.dumps(raw, indent=1))
@@ -212,10 +254,17 @@ def photoelectrons_per_noise_charge(swing_mv, noise_mv):
     return swing_mv / noise_mv
 
 
-def beta_of_offset(offset_mv, signal_mv):
+def beta_of_offset(offset_mv, signal_mv, mean=BETA_MEAN):
     """The level beta of equation (5) for an offset that moves the decision input up by offset_mv, where
-    the 1 and the 0 lie signal_mv apart. Moving the input up is the same as moving V_dc down."""
-    return BETA_MEAN - np.asarray(offset_mv) / signal_mv
+    the 1 and the 0 lie signal_mv apart, about a mean level set by the detectors. Moving the input up is the
+    same as moving V_dc down."""
+    return mean - np.asarray(offset_mv) / signal_mv
+
+
+def beta_mean(channel, threshold_error):
+    """Mean of beta with the detectors' threshold threshold_error of the swing above the mid-level. The
+    error is taken on the settled swing at the pad, and beta on the cursor that the slicer samples."""
+    return BETA_MEAN + threshold_error / channel.main
 
 
 @functools.lru_cache(maxsize=8)
@@ -382,14 +431,60 @@ def sensitivity_at_yield(sensitivities, target):
 
 # ---- offsets and calibration range --------------------------------------------------------------
 
-def full_scale(step_mv, zero_code):
-    """Largest offset either way that an offset-binary code reaches to within half a step."""
-    return (zero_code - 0.5) * step_mv
+def transfer_steps(transfer):
+    """Steps between adjacent measured codes, keyed by the higher code."""
+    codes = sorted(transfer)
+    return {high: transfer[high] - transfer[low] for low, high in zip(codes, codes[1:]) if high == low + 1}
+
+
+def largest_step(transfer, name):
+    """Largest code-to-code step of a transfer either way, since a step back leaves a gap as wide."""
+    steps = transfer_steps(transfer)
+    if not steps:
+        raise ModelError(f"{name} holds no two adjacent codes")
+    return max(abs(step) for step in steps.values())
+
+
+def reach(transfer, zero, name):
+    """The smaller of the farthest shifts below and above the zero code."""
+    if zero not in transfer:
+        raise ModelError(f"{name} has no value at its zero code {zero}")
+    below = [abs(shift - transfer[zero]) for code, shift in transfer.items() if code < zero]
+    above = [abs(shift - transfer[zero]) for code, shift in transfer.items() if code > zero]
+    if not below or not above:
+        raise ModelError(f"{name} needs a code on each side of its zero code")
+    return min(max(below), max(above))
+
+
+def dac_step_max(parameters):
+    """Largest measured step of the DAC at the pad."""
+    return largest_step(parameters.dac_transfer_mv, f"the DAC transfer of corner {parameters.corner}")
+
+
+def trim_step_max(parameters):
+    """Largest measured step of either trim at its slicer input."""
+    if set(parameters.trim_transfer_mv) != set(TRIMS):
+        raise ModelError(f"the trim transfers of corner {parameters.corner} need {' and '.join(TRIMS)}")
+    return max(largest_step(parameters.trim_transfer_mv[side], f"the {side} trim transfer") for side in TRIMS)
+
+
+def dac_reach(parameters):
+    """Reach of the DAC at the pad by the codes that null."""
+    return reach(parameters.dac_transfer_mv, parameters.dac_zero, f"the DAC transfer of corner {parameters.corner}")
+
+
+def trim_reach(parameters):
+    """Reach of the shorter trim at its slicer input."""
+    if set(parameters.trim_transfer_mv) != set(TRIMS):
+        raise ModelError(f"the trim transfers of corner {parameters.corner} need {' and '.join(TRIMS)}")
+    return min(reach(parameters.trim_transfer_mv[side], parameters.trim_zero, f"the {side} trim transfer")
+               for side in TRIMS)
 
 
 def residual_lsb(parameters):
-    """The 1 LSB left after trim at the pad, the larger of the DAC step and the trim step referred there."""
-    return max(parameters.dac_step_mv, parameters.trim_step_mv / parameters.gain)
+    """The 1 LSB left after trim at the pad, the larger of the largest DAC step and the largest trim step
+    referred there."""
+    return max(dac_step_max(parameters), trim_step_max(parameters) / parameters.gain)
 
 
 def residual_sigma(parameters):
@@ -398,15 +493,39 @@ def residual_sigma(parameters):
     return residual_lsb(parameters) / math.sqrt(3)
 
 
+def trim_sigma(parameters):
+    """Each trim takes half the difference of the two slicers' offsets, whose sigma this is."""
+    return parameters.slicer_sigma_mv / math.sqrt(2)
+
+
 def coverage(parameters):
-    """Share of chips whose offsets both the DAC and the slicer trims can reach. Each trim takes half the
-    difference of the two slicers' offsets, which has a sigma of slicer_sigma_mv / sqrt(2)."""
+    """Share of chips whose offsets both the DAC and the slicer trims can reach, each by its measured reach."""
     def inside(limit, sigma):
         return 1.0 if sigma == 0 else math.erf(limit / (sigma * math.sqrt(2)))
 
-    dac = inside(full_scale(parameters.dac_step_mv, parameters.dac_zero), parameters.sigma_mv)
-    trim = inside(full_scale(parameters.trim_step_mv, parameters.trim_zero), parameters.slicer_sigma_mv / math.sqrt(2))
-    return dac * trim
+    return inside(dac_reach(parameters), parameters.sigma_mv) * inside(trim_reach(parameters), trim_sigma(parameters))
+
+
+def within(half_width, mean, sigma):
+    """Probability that a Gaussian beta of sigma, centred mean away from 1/2, lies within half_width of 1/2."""
+    if sigma == 0:
+        return float(abs(mean) <= half_width)
+    scale = sigma * math.sqrt(2)
+    return 0.5 * (math.erf((half_width - mean) / scale) + math.erf((half_width + mean) / scale))
+
+
+def beta_half_width(target, mean, sigma):
+    """Half-width about beta = 1/2 that both slicers of a chip stay within with probability target, each
+    slicer drawn on its own. With mean 0 it is sigma sqrt(2) erfinv(sqrt(target)), 3.1745 sigma at 99.7 %."""
+    if target > 1:
+        return math.inf
+    share = math.sqrt(target)
+    if sigma == 0:
+        return abs(mean)
+    high = abs(mean) + sigma
+    while within(high, mean, sigma) < share:
+        high *= 2
+    return brentq(lambda width: within(width, mean, sigma) - share, 0.0, high, xtol=1e-12, rtol=1e-12)
 
 
 # ---- sensitivity, penalty and yield -------------------------------------------------------------
@@ -416,7 +535,9 @@ class Rate:
     name: str
     channel: Link
     offset_free_mv: float
+    beta_mean: float
     sigma_beta: float
+    beta_half_width: float
     specification_mv: float
     yield_: float
     sensitivity_mv: float
@@ -448,23 +569,51 @@ def needed_height(parameters, swing_mv=BURST_MVPP):
     return 2 * side * parameters.gain
 
 
+def worse_sensitivity(half_width, channel, sigma_t, threshold_sigma):
+    """Sensitivity of a slicer at beta = 1/2 - half_width or 1/2 + half_width, the worse of the two."""
+    if not half_width < BETA_MEAN:
+        return math.inf
+    return max(sensitivity(BETA_MEAN + sign * half_width, channel, sigma_t, threshold_sigma) for sign in (-1, 1))
+
+
+def half_width_at(specification_mv, channel, sigma_t, threshold_sigma):
+    """Largest half-width about beta = 1/2 within which a slicer still meets the specification."""
+    def excess(half_width):
+        return min(worse_sensitivity(half_width, channel, sigma_t, threshold_sigma), 1e9) - specification_mv
+
+    if excess(0.0) > 0:
+        return 0.0
+    return brentq(excess, 0.0, BETA_MEAN, xtol=1e-12)
+
+
 def analyse_rate(parameters, name, symbol_bits, residuals, swing_mv=BURST_MVPP):
+    """Penalty and yield of one rate in closed form, each slicer's beta Gaussian about the mean that the
+    threshold error sets. The Monte Carlo chips drawn from residuals serve the yield plot alone."""
     channel = link(parameters, symbol_bits)
     sigma_t, threshold_sigma = noise_sigmas(parameters)
     offset_free = sensitivity(BETA_MEAN, channel, sigma_t, threshold_sigma)
     signal = channel.main * offset_free
-    chips = sensitivities(beta_of_offset(residuals, signal), channel, sigma_t, threshold_sigma).max(axis=1)
+    sigma_beta = residual_sigma(parameters) / signal
+    specification = offset_free * 10 ** (PENALTY_LIMIT_DB / 10)
+    width_at_specification = half_width_at(specification, channel, sigma_t, threshold_sigma)
 
     # chips out of the calibration's reach fail whatever their residual
     reach = coverage(parameters)
-    specification = offset_free * 10 ** (PENALTY_LIMIT_DB / 10)
-    at_yield = sensitivity_at_yield(chips, YIELD_TARGET / reach)
+    worst = None
+    for error in (THRESHOLD_ERROR, -THRESHOLD_ERROR):
+        mean = beta_mean(channel, error)
+        half_width = beta_half_width(YIELD_TARGET / reach, mean - BETA_MEAN, sigma_beta)
+        at_yield = worse_sensitivity(half_width, channel, sigma_t, threshold_sigma)
+        share = within(width_at_specification, mean - BETA_MEAN, sigma_beta) ** 2 * reach
+        if worst is None or (at_yield, -share) > (worst[2], -worst[3]):
+            worst = (mean, half_width, at_yield, share)
+    mean, half_width, at_yield, share = worst
+    chips = sensitivities(beta_of_offset(residuals, signal, mean), channel, sigma_t, threshold_sigma).max(axis=1)
 
     phases, eyes = eye_scan(channel.time_ps, channel.pulse_mv, channel.ui_ps)
     scale = swing_mv / parameters.pulse_height_mv
-    return Rate(name=name, channel=channel, offset_free_mv=offset_free,
-                sigma_beta=residual_sigma(parameters) / signal, specification_mv=specification,
-                yield_=yield_estimate(chips, specification) * reach, sensitivity_mv=at_yield,
+    return Rate(name=name, channel=channel, offset_free_mv=offset_free, beta_mean=mean, sigma_beta=sigma_beta,
+                beta_half_width=half_width, specification_mv=specification, yield_=share, sensitivity_mv=at_yield,
                 penalty_db=10 * math.log10(at_yield / offset_free), eye_mv=scale * float(eyes.max()),
                 eye_width_ps=eye_width(phases, scale * eyes, needed_height(parameters, swing_mv)),
                 open_width_ps=eye_width(phases, eyes, 0.0), chips=chips, coverage=reach)
@@ -487,6 +636,7 @@ def check_parameters(parameters):
         if value < 0 or (positive and value == 0):
             raise ModelError(f"{name} of corner {parameters.corner} must be {'positive' if positive else 'at least 0'}")
     check_pulse(parameters.pulse_time_ps, parameters.pulse_mv)
+    dac_step_max(parameters), trim_step_max(parameters), dac_reach(parameters), trim_reach(parameters)
 
 
 def analyse(parameters, seed=1, samples=MONTE_CARLO):
@@ -502,9 +652,15 @@ def summary(parameters, seed=1):
     return figures(parameters, analyse(parameters, seed))
 
 
+def monte_carlo_penalty(rate):
+    """The penalty at the yield target from the drawn chips, beside the closed form."""
+    at_yield = sensitivity_at_yield(rate.chips, YIELD_TARGET / rate.coverage)
+    return 10 * math.log10(at_yield / rate.offset_free_mv)
+
+
 def figures(parameters, rates):
     fast, slow = rates["10g"], rates["5g"]
-    dac = full_scale(parameters.dac_step_mv, parameters.dac_zero)
+    dac, trim = dac_reach(parameters), trim_reach(parameters)
     return {
         "noise_mv":             total_noise(parameters),
         "penalty_10g_db":       fast.penalty_db,
@@ -518,14 +674,22 @@ def figures(parameters, rates):
         "offset_free_5g_mv":    slow.offset_free_mv,
         "sigma_beta_10g":       fast.sigma_beta,
         "sigma_beta_5g":        slow.sigma_beta,
+        "beta_mean_10g":        fast.beta_mean,
+        "beta_mean_5g":         slow.beta_mean,
         "eye_mv":               fast.eye_mv,
         "eye_5g_mv":            slow.eye_mv,
         "eye_width_ps":         fast.eye_width_ps,
         "eye_width_5g_ps":      slow.eye_width_ps,
         "dac_full_scale_mv":    dac,
-        "dac_full_scale_sigma": dac / parameters.sigma_mv if parameters.sigma_mv > 0 else math.inf,
+        "dac_reach_sigma":      dac / parameters.sigma_mv if parameters.sigma_mv > 0 else math.inf,
+        "trim_reach_mv":        trim,
+        "trim_reach_sigma":     trim / trim_sigma(parameters) if parameters.slicer_sigma_mv > 0 else math.inf,
+        "dac_step_max_mv":      dac_step_max(parameters),
+        "trim_step_max_mv":     trim_step_max(parameters) / parameters.gain,
         "residual_lsb_mv":      residual_lsb(parameters),
         "coverage":             coverage(parameters),
+        "penalty_mc_10g_db":    monte_carlo_penalty(fast),
+        "penalty_mc_5g_db":     monte_carlo_penalty(slow),
         "samples":              len(fast.chips),
     }
 
@@ -577,19 +741,21 @@ def print_budget(parameters, path, seed=1):
     row("margin", f"{fast.eye_width_ps - EYE_WIDTH_PS:.1f}", f"{slow.eye_width_ps - EYE_WIDTH_PS:.1f}",
         verdict(min(fast.eye_width_ps, slow.eye_width_ps) >= EYE_WIDTH_PS))
 
-    dac = full_scale(parameters.dac_step_mv, parameters.dac_zero)
-    trim = full_scale(parameters.trim_step_mv, parameters.trim_zero)
+    dac, trim = dac_reach(parameters), trim_reach(parameters)
     needed = DAC_SIGMAS * parameters.sigma_mv
-    print(f"\nOffsets and calibration range")
+    print(f"\nOffsets and calibration range, as measured code by code")
     row("input-referred offset sigma at the pad (mV)", f"{parameters.sigma_mv:.2f}")
-    row("DAC full scale at the pad (+- mV)", f"{dac:.2f}", "", f"plan {DAC_PLAN_MV:g} mV")
-    row("DAC full scale in sigma", f"{dac / parameters.sigma_mv:.2f}", "", verdict(dac >= needed))
+    row("DAC reach at the pad (+- mV)", f"{dac:.2f}", "", f"plan {DAC_PLAN_MV:g} mV")
+    row("DAC reach in sigma", f"{dac / parameters.sigma_mv:.2f}", "", verdict(dac >= needed))
     row(f"{DAC_SIGMAS:g} sigma at the pad (mV)", f"{needed:.2f}", "",
         f"against the plan's {DAC_PLAN_MV:g} mV, {verdict(needed <= DAC_PLAN_MV)}")
-    row("trim full scale at the slicer (+- mV)", f"{trim:.2f}", "",
-        f"{trim / (parameters.slicer_sigma_mv / math.sqrt(2)):.2f} sigma of half the slicers' difference")
+    row("shorter trim's reach at the slicer (+- mV)", f"{trim:.2f}", "",
+        f"{trim / trim_sigma(parameters):.2f} sigma of half the slicers' difference")
+    row("DAC step at the pad, mean and largest (mV)", f"{parameters.dac_step_mv:.3f}", f"{dac_step_max(parameters):.3f}")
+    row("trim step at the slicer, mean and largest (mV)", f"{parameters.trim_step_mv:.3f}",
+        f"{trim_step_max(parameters):.3f}")
     row("residual after trim, 1 LSB at the pad (mV)", f"{residual_lsb(parameters):.3f}", "",
-        f"DAC {parameters.dac_step_mv:g} mV, trim {parameters.trim_step_mv:g} mV / {gain:g}")
+        f"the larger of the DAC's and the trim's / {gain:g}")
     row("share of chips within both ranges", f"{coverage(parameters):.6f}")
 
     print(f"\nDetector attack (ns)")
@@ -600,7 +766,7 @@ def print_budget(parameters, path, seed=1):
     print()
     for name, value in (("eye_mv", fast.eye_mv), ("eye_5g_mv", slow.eye_mv), ("eye_width_ps", fast.eye_width_ps),
                         ("eye_width_5g_ps", slow.eye_width_ps), ("voltage_margin_mv", min(margins)),
-                        ("dac_full_scale_sigma", dac / parameters.sigma_mv)):
+                        ("dac_reach_sigma", dac / parameters.sigma_mv)):
         print(f"{name} = {value:.4g}")
 
 
@@ -609,9 +775,10 @@ def print_yield(parameters, path, seed=1):
     fast, slow = rates["10g"], rates["5g"]
     sigma_t, threshold_sigma = noise_sigmas(parameters)
     noise = total_noise(parameters)
-    header(parameters, path, "Offset Monte Carlo")
-    print(f"{MONTE_CARLO} chips drawn with seed {seed}, each with an even and an odd slicer; a chip's "
-          f"sensitivity is the worse of the two at an estimated BER of {TARGET_BER:g}")
+    header(parameters, path, "Offset penalty and yield")
+    print(f"each chip has an even and an odd slicer, and its sensitivity is the worse of the two at an estimated "
+          f"BER of {TARGET_BER:g}; the penalty and yield are in closed form, and {MONTE_CARLO} chips drawn with "
+          f"seed {seed} give the yield plot")
     print(f"noise at the decision, referred to the pad: {noise:.3f} mV rms (TIA {parameters.tia_noise_mv:g}, "
           f"chain {parameters.chain_noise_mv:g}, threshold {threshold_sigma:g} mV rms, summed in power)\n")
     row("", "10 Gb/s", "5 Gb/s")
@@ -619,7 +786,10 @@ def print_yield(parameters, path, seed=1):
     row("the same as N / N_n of (7) and (8)", f"{photoelectrons_per_noise_charge(fast.offset_free_mv, noise):.2f}",
         f"{photoelectrons_per_noise_charge(slow.offset_free_mv, noise):.2f}")
     row("residual sigma at the pad (mV)", f"{residual_sigma(parameters):.3f}", f"{residual_sigma(parameters):.3f}")
+    row(f"mean of beta, threshold error {100 * THRESHOLD_ERROR:g} %", f"{fast.beta_mean:.4f}", f"{slow.beta_mean:.4f}")
     row("sigma of beta", f"{fast.sigma_beta:.4f}", f"{slow.sigma_beta:.4f}")
+    row(f"half-width of beta at {100 * YIELD_TARGET:g} % yield", f"{fast.beta_half_width:.4f}",
+        f"{slow.beta_half_width:.4f}")
     row(f"sensitivity specification, +{PENALTY_LIMIT_DB:g} dB (mVpp)", f"{fast.specification_mv:.2f}",
         f"{slow.specification_mv:.2f}")
     row("yield at the specification", f"{100 * fast.yield_:.3f} %", f"{100 * slow.yield_:.3f} %")

@@ -2,7 +2,6 @@
 # modelplots.py  bathtub and yield plots from the model
 # ---------------------------------------------------------------------------
 import argparse
-import math
 from pathlib import Path
 
 import matplotlib
@@ -10,7 +9,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from scipy.special import erfcinv
 
 from . import model
 
@@ -34,11 +32,10 @@ def bathtub(parameters, rates, path, output):
     """Estimated BER against sampling phase for the 80 mVpp burst and for a burst at the 99.7 % yield
     sensitivity, with beta at the 99.7 % point of the worse slicer."""
     sigma_t, threshold_sigma = model.noise_sigmas(parameters)
-    point = math.sqrt(2) * erfcinv(1 - math.sqrt(model.YIELD_TARGET))
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for name, bits in model.RATES:
         rate = rates[name]
-        beta = model.BETA_MEAN - point * rate.sigma_beta
+        beta = model.BETA_MEAN - rate.beta_half_width
         offsets = np.arange(-rate.channel.ui_ps / 2, rate.channel.ui_ps / 2 + 0.1, 1.0)
         for swing, style in ((model.BURST_MVPP, "-"), (rate.sensitivity_mv, "--")):
             found = [model.swing_ber(swing, beta, model.link(parameters, bits, rate.channel.phase_ps + offset),

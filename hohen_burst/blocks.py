@@ -24,16 +24,33 @@ PREAMBLE_BITS      = (1, 1, 0, 0) * 8
 ATTACK_DELTA       = 0.01
 NOISE_BAND         = (1e6, 20e9)
 MISMATCH_SEEDS     = tuple(range(1, 21))
-TRIP_RANGE         = 0.1
-TRIM_END_RANGE     = 0.3
-TRIP_PLAN          = ((8, 15), (8, 6), (8, 6))
-MISMATCH_PLAN      = ((8, 15), (8, 6))
-MISMATCH_SPAN      = 0.15
+TRIP_RANGE         = 0.032
+MISMATCH_SPAN      = 0.128
 SLICER_SEEDS       = tuple(range(1, 11))
 THRESHOLD_NET      = "vavg"
 TIA_NOISE_MV       = 3.0
 TRIM_ZERO          = deck.TRIM_ZERO
 TRIM_CODES         = (8, 24)
+DAC_CODES          = (0, 63, 64, 127, DAC_ZERO, 191, 192, 255)
+DAC_STEP_CODES     = (0, 64, DAC_ZERO, 192, 255)
+DAC_SWEEP_STEP     = 1e-3
+TRIM_PLAN          = (TRIM_ZERO, 15, 8, 7, 0, 23, 24, 31)
+PERIOD             = 2 * UI
+READ_DELAY         = 150e-12
+TRIP_STEP          = 2e-12
+TRIP_LIMIT         = 0.3
+ZERO_WIDTH         = 0.125e-3
+CODE_WIDTH         = 0.5e-3
+MISMATCH_WIDTH     = 4e-3
+TRIM_AHEAD         = 0.032
+TRIM_BACK          = 0.008
+START_SETTLE       = 4
+MISMATCH_SETTLE    = 4
+CODE_SETTLE        = 0
+SESSION_PERIODS    = 400
+MISMATCH_DAC_STEP  = 4e-3
+NOMINAL            = "nom"
+SIDES              = (("e", "even"), ("o", "odd"))
 
 
 class BlocksError(deck.DeckError):
@@ -91,23 +108,6 @@ def slope_at(sweep, output, centre, half_width):
     return float(np.polyfit(sweep[chosen], output[chosen], 1)[0])
 
 
-def narrow(levels, decisions, low, high):
-    """The new bracket of a trip point from decisions at increasing levels inside (low, high), from the level
-    below the first 1 to the level above the last 0. A decision is 1 when the slicer reads its input as above
-    the trip point. Where the decisions near the trip point depend on the ones before, the bracket keeps the
-    whole span in which they disagree."""
-    levels, decisions = np.asarray(levels, dtype=float), np.asarray(decisions)
-    if len(levels) == 0 or len(levels) != len(decisions) or np.any(np.diff(levels) <= 0):
-        raise measure.MeasureError("trip search needs increasing levels, one decision each")
-    if not set(decisions.tolist()) <= {0, 1}:
-        raise measure.MeasureError("a decision is neither 0 nor 1")
-    edges = np.concatenate([[low], levels, [high]])
-    ones, zeros = np.nonzero(decisions == 1)[0], np.nonzero(decisions == 0)[0]
-    first_one = int(ones[0]) if len(ones) else len(decisions)
-    last_zero = int(zeros[-1]) if len(zeros) else -1
-    return float(edges[min(first_one, last_zero + 1)]), float(edges[max(first_one, last_zero + 1) + 1])
-
-
 def attack_tau(time, detector, start, level, pattern=PREAMBLE_BITS, delta=ATTACK_DELTA):
     """Attack time constant -t / ln(delta), where t is the charging time (the time spent in the bits of pattern
     equal to level) until the detector's residual first falls to delta. The residual is taken against the mean of
@@ -151,22 +151,87 @@ def band_rms(frequency, density, band=NOISE_BAND):
     return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid))))
 
 
-# ---- netlist helpers ----------------------------------------------------------------------------
+# ---- trip searches ------------------------------------------------------------------------------
+
+def trip_search(low, high, width, limit):
+    """A slicer's trip point as a generator over levels. It yields a level and receives the decision there, 1 when
+    the slicer reads its input as above the trip point, and returns (low, high) once the two lie within width, low
+    read low and high read high. The starting bracket is a guess. An end that no decision has confirmed is tested,
+    and where the trip lies beyond it the bracket steps past that end by twice its span until the far end reads
+    the other way, never beyond +-limit."""
+    if not (0 < width < high - low) or max(abs(low), abs(high)) > limit:
+        raise measure.MeasureError("a trip search needs a bracket within its limit and wider than its resolution")
+    span, low_read, high_read, moving = high - low, False, False, 0
+    while not (high - low <= width and low_read and high_read):
+        if moving:
+            level = high if moving > 0 else low
+        elif high - low > width:
+            level = (low + high) / 2
+        else:
+            level = low if high_read else high
+        decision = yield level
+        if decision not in (0, 1):
+            raise measure.MeasureError(f"a decision is neither 0 nor 1 ({decision!r})")
+        if level in (low, high) and decision == (level == low):
+            # the end read as the wrong side, so the trip point lies beyond it
+            moving = 1 if level == high else -1
+            if abs(level) >= limit:
+                raise measure.MeasureError(f"the trip point lies beyond {1e3 * limit:g} mV")
+            low, high = (level, min(level + span, limit)) if moving > 0 else (max(level - span, -limit), level)
+            low_read, high_read, span = moving > 0, moving < 0, 2 * span
+        elif decision:
+            high, high_read, moving = level, True, 0
+        else:
+            low, low_read, moving = level, True, 0
+    return low, high
 
 
+def at_code(code, search):
+    """The levels of a search, each tagged with the trim code that it runs at."""
+    level = next(search)
+    while True:
+        decision = yield code, level
+        try:
+            level = search.send(decision)
+        except StopIteration as finished:
+            return finished.value
 
 
+def trim_plan(codes=TRIM_PLAN, zero=TRIM_ZERO):
+    """One slicer's trip point at each code of codes, the zero code first. Each later code starts from the nearest
+    code already measured, with a bracket that leans the way a monotonic trim moves and leaves room for a step
+    back. Returns the centre of each code's final bracket by code."""
+    if codes[0] != zero:
+        raise measure.MeasureError("the trim plan starts at the zero code")
+    found = {}
+    for code in codes:
+        if not found:
+            low, high, width = -TRIP_RANGE, TRIP_RANGE, ZERO_WIDTH
+        else:
+            anchor = min(found, key=lambda known: (abs(known - code), known))
+            ahead, back = (TRIM_AHEAD / 2 if abs(anchor - code) == 1 else TRIM_AHEAD), TRIM_BACK
+            if code < anchor:
+                low, high = found[anchor] - back, found[anchor] + ahead
+            else:
+                low, high = found[anchor] - ahead, found[anchor] + back
+            width = CODE_WIDTH
+        low, high = yield from at_code(code, trip_search(low, high, width, TRIP_LIMIT))
+        found[code] = (low + high) / 2
+    return found
 
 
+def single_trip(code, span, width):
+    """One trip point at one code, searched over +-span."""
+    low, high = yield from at_code(code, trip_search(-span, span, width, TRIP_LIMIT))
+    return {code: (low + high) / 2}
 
 
-
-
-
-
-
-
-
+def transfer(trips, zero):
+    """Shift of the slicer input against the zero code, from the trip points: a code that lowers the trip point
+    moves the input up."""
+    if zero not in trips:
+        raise measure.MeasureError(f"no trip point at the zero code {zero}")
+    return {code: trips[zero] - trip for code, trip in sorted(trips.items())}
 
 
 # ---- decks of the model bench ---------------------------------------------------------------
@@ -298,69 +363,99 @@ class ModelBench(deck.Bench):
 
     # ---- slicers ----
 
-    def trip_points(self, name, groups, held, figure, plan, spans):
-        """Each slicer's trip point at its input, narrowed run by run over a staircase of levels. plan gives each
-        run's level count and settling periods. groups maps a tag to (trim code, draws or None, trim filter start
-        by side or None), and every group holds one clock buffer with both slicers on their own phases. spans
-        gives each group's search range either side of zero. Returns the trip points and each trim filter's value
-        at the clock phase of time zero."""
-        period, middle = 2 * UI, held["lim_cm"]
+    def trip_session(self, name, groups, held, figure, plans, settle):
+        """Trip points of every slicer in one resumed transient, one decision a slicer a clock period. groups maps a
+        tag to (draws or None, trim filter start by side or None), each group one clock buffer with both slicers on
+        their own phases. plans maps (tag, side) to a generator that yields (trim code, level) and receives the
+        slicer's decision there. Returns each plan's result and each trim filter's value at the clock phase of time
+        zero."""
+        vdd, middle = self.setting["vdd"], held["lim_cm"]
         source = load_ohms(self.cells["limamp"], "outp")
-        slicers = [(tag, side) for tag in groups for side in "eo"]
-        bracket = {(tag, side): (-spans[tag], spans[tag]) for tag, side in slicers}
-        filters = {(tag, side): (groups[tag][2] or {}).get(side) for tag, side in slicers}
-        for run, (count, settle) in enumerate(plan):
-            extra = []
-            levels = {key: low + (high - low) * np.arange(1, count + 1) / (count + 1)
-                      for key, (low, high) in bracket.items()}
-            rising = [TRIP_EDGE + 10e-12 + (settle + index) * period for index in range(count)]
-            body = [*self.drivers({"IDLE": 0}), instance(self.cells, "xbias", "bias", {"ibias": "ibias"})]
-            start = self.bias_start(held)
-            for tag, (code, draws, _) in groups.items():
-                body += [f"Vckp{tag} ckp{tag}_src 0 PULSE(0 {{vdd}} {TRIP_EDGE:.4e} 20p 20p {UI - 20e-12:.4e} {period:.4e})",
-                         f"Vckn{tag} ckn{tag}_src 0 PULSE({{vdd}} 0 {TRIP_EDGE:.4e} 20p 20p {UI - 20e-12:.4e} {period:.4e})",
-                         f"Rckp{tag} ckp{tag}_src ckp{tag} 50", f"Rckn{tag} ckn{tag}_src ckn{tag} 50"]
-                pair = self.slicer_pair(f"ip{tag}e", f"in{tag}e", f"ckp{tag}", f"ckn{tag}", tag, code,
-                                        f"ip{tag}o", f"in{tag}o", demux=False)
-                body += [self.slicer_copy(line, draws, extra) for line in pair]
-                for side in "eo":
-                    # each level starts 50 ps before the source edge that leads to its evaluation
-                    steps = [edge + (UI if side == "o" else 0.0) - 50e-12 for edge in rising]
-                    plus = self.staircase(steps, middle + levels[(tag, side)] / 2)
-                    minus = self.staircase(steps, middle - levels[(tag, side)] / 2)
-                    body += [f"Vip{tag}{side} ip{tag}{side}_src 0 {plus}", f"Vin{tag}{side} in{tag}{side}_src 0 {minus}",
-                             f"Rip{tag}{side} ip{tag}{side}_src ip{tag}{side} {{{source:.4g}*rfac}}",
-                             f"Rin{tag}{side} in{tag}{side}_src in{tag}{side} {{{source:.4g}*rfac}}"]
-                    if filters[(tag, side)] is not None:
-                        start[f"xs{side}{tag}.{TRIM_FILTER}"] = filters[(tag, side)]
+        slicers = list(plans)
+        pending = {key: next(plans[key]) for key in slicers}
+        codes = {key: pending[key][0] for key in slicers}
+        extra = []
+        body = [*self.drivers({"IDLE": 0}), instance(self.cells, "xbias", "bias", {"ibias": "ibias"})]
+        start = self.bias_start(held)
+        for tag, (draws, filters) in groups.items():
+            body += [f"Vckp{tag} ckp{tag}_src 0 PULSE(0 {{vdd}} {TRIP_EDGE:.4e} 20p 20p {UI - 20e-12:.4e} {PERIOD:.4e})",
+                     f"Vckn{tag} ckn{tag}_src 0 PULSE({{vdd}} 0 {TRIP_EDGE:.4e} 20p 20p {UI - 20e-12:.4e} {PERIOD:.4e})",
+                     f"Rckp{tag} ckp{tag}_src ckp{tag} 50", f"Rckn{tag} ckn{tag}_src ckn{tag} 50"]
+            pair = self.slicer_pair(f"ip{tag}e", f"in{tag}e", f"ckp{tag}", f"ckn{tag}", tag,
+                                    (codes[(tag, "e")], codes[(tag, "o")]), f"ip{tag}o", f"in{tag}o", demux=False)
+            body += [self.slicer_copy(line, draws, extra) for line in pair]
+            for side in "eo":
+                level = pending[(tag, side)][1]
+                body += [f"Vip{tag}{side} ip{tag}{side}_src 0 dc {middle + level / 2:.6f}",
+                         f"Vin{tag}{side} in{tag}{side}_src 0 dc {middle - level / 2:.6f}",
+                         f"Rip{tag}{side} ip{tag}{side}_src ip{tag}{side} {{{source:.4g}*rfac}}",
+                         f"Rin{tag}{side} in{tag}{side}_src in{tag}{side} {{{source:.4g}*rfac}}"]
+                # a trim filter with no value from an earlier session starts at VBN, where its resistor holds it
+                start[f"xs{side}{tag}.{TRIM_FILTER}"] = (filters or {}).get(side, start["vbn"])
 
-            # The slicers' output latches stall the operating point, so each run starts from rest with the bias
-            # at its value on the chain's operating point. The trim filters start where the last run left them at
-            # the same clock phase, and the settling periods let them find the clock's kick-back again.
-            body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
-            saved = " ".join(f"v({tag}ck{side}) v({tag}q{side}) v(xs{side}{tag}.{TRIM_FILTER})" for tag, side in slicers)
-            step_name = f"{name}_{run}"
-            body += [f".tran 2p {rising[-1] + UI + period:.4e} 0 2p uic", ".control", "run",
-                     "set wr_singlescale", "set wr_vecnames", f"wrdata {step_name}.txt {saved}", ".endc"]
-            try:
-                self.run(step_name, "slicer trip search", body, extra, figure)
-            except spice.SpiceError as error:
-                raise BlocksError(f"{step_name}: the slicer run failed ({error})") from None
-            table = self.table(step_name)
-            for tag, side in slicers:
-                instants = [edge + (UI if side == "o" else 0.0) + 150e-12 for edge in rising]
-                decisions = self.decisions(table, tag, side, step_name, instants)
-                low, high = bracket[(tag, side)]
-                try:
-                    bracket[(tag, side)] = narrow(levels[(tag, side)], decisions, low, high)
-                except measure.MeasureError as error:
-                    raise BlocksError(f"{step_name}: slicer {tag}{side}: {error}") from None
-                phase = (settle + count) * period
-                filters[(tag, side)] = float(measure.sample(table["time"], table[f"v(xs{side}{tag}.{TRIM_FILTER})"], [phase])[0])
-        for (tag, side), (low, high) in bracket.items():
-            if low <= -spans[tag] or high >= spans[tag]:
-                raise BlocksError(f"{name}: slicer {tag}{side} trips outside ±{1e3 * spans[tag]:g} mV")
-        return {key: sum(bracket[key]) / 2 for key in slicers}, filters
+        # The slicers' output latches stall the operating point, so the run starts from rest with the bias at its
+        # value on the chain's operating point, and every slicer's first decisions are left to settle.
+        body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
+        filter_nodes = [f"v(xs{side}{tag}.{TRIM_FILTER})" for tag, side in slicers]
+        body.append(".save " + " ".join([f"v({tag}q{side})" for tag, side in slicers] + filter_nodes))
+        session = spice.Session(self.folder, name, self.deck("slicer trip search", body, extra))
+        self.decks.setdefault(figure, []).append(f"{name}.sp")
+
+        skip = {key: settle for key in slicers}
+        results, period = {}, 0
+        try:
+            session.start(TRIP_EDGE + (SESSION_PERIODS + 1) * PERIOD, TRIP_STEP, TRIP_EDGE + 10e-12 + READ_DELAY)
+            while len(results) < len(slicers):
+                if period >= SESSION_PERIODS:
+                    raise BlocksError(f"{name}: the trip searches did not end within {SESSION_PERIODS} periods")
+                for side in "eo":
+                    now = TRIP_EDGE + 10e-12 + period * PERIOD + (UI if side == "o" else 0.0) + READ_DELAY
+                    reading = [key for key in slicers if key[1] == side and key not in results]
+                    if not reading:
+                        continue
+                    if now > TRIP_EDGE + 10e-12 + READ_DELAY:
+                        session.advance(now)
+                    outputs = session.latest([f"v({tag}q{side})" for tag, side in reading])
+                    changes = {}
+                    for key, output in zip(reading, outputs):
+                        if skip[key]:
+                            skip[key] -= 1
+                            continue
+                        if 0.2 * vdd < output < 0.8 * vdd:
+                            raise BlocksError(f"{name}: slicer {key[0]}{key[1]} is mid-rail when read at "
+                                              f"{1e9 * now:.3f} ns")
+                        try:
+                            pending[key] = plans[key].send(int(output > vdd / 2))
+                        except StopIteration as finished:
+                            results[key] = finished.value
+                            continue
+                        except measure.MeasureError as error:
+                            raise BlocksError(f"{name}: slicer {key[0]}{key[1]}: {error}") from None
+                        changes |= self.trip_changes(key, pending[key], codes[key], middle)
+                        if pending[key][0] != codes[key]:
+                            codes[key], skip[key] = pending[key][0], CODE_SETTLE
+                    session.alter(changes)
+                period += 1
+
+            # filters read at the clock phase of time zero, for the next session's start
+            session.advance(TRIP_EDGE + (period + 1) * PERIOD)
+            filters = dict(zip(slicers, session.latest(filter_nodes)))
+        except spice.SpiceError as error:
+            raise BlocksError(f"{name}: the slicer session failed ({error})") from None
+        finally:
+            session.close()
+        return results, filters
+
+    def trip_changes(self, key, request, code, middle):
+        """Source values for a slicer's next level and, where it moves, its trim code."""
+        tag, side = key
+        new_code, level = request
+        vdd = self.setting["vdd"]
+        changes = {f"vip{tag}{side}": middle + level / 2, f"vin{tag}{side}": middle - level / 2}
+        trim = "te" if side == "e" else "to"
+        changes |= {f"v{tag}{trim}{index}_src": vdd * ((new_code >> index) & 1) for index in range(5)
+                    if (new_code >> index) & 1 != (code >> index) & 1}
+        return changes
 
 
 # ---- the whole measurement ----------------------------------------------------------------------
@@ -379,10 +474,10 @@ def measure_all(setting, text, folder, mismatch=True):
 
     # pad-referred DC figures
     held = bench.dark_point("dark_point", figure="offset_pad_mv")
-    # At ff the chain compresses before the pad reaches the null of the lowest codes, so the step and full scale
-    # come from the codes that null, and the full scale says how far the chain can follow the ladder.
-    codes = (0, 64, DAC_ZERO, 192, 255)
-    sweeps = bench.pad_sweep("pad_sweep", held, codes, figure="dac_step_mv")
+    # Where the chain compresses before the pad reaches the null of the lowest codes, the step and full scale come
+    # from the codes that null, and the full scale says how far the chain can follow the ladder.
+    codes = DAC_CODES
+    sweeps = bench.pad_sweep("pad_sweep", held, codes, figure="dac_step_mv", step=DAC_SWEEP_STEP)
     found_nulls = {}
     for code in codes:
         try:
@@ -393,26 +488,30 @@ def measure_all(setting, text, folder, mismatch=True):
     codes = tuple(found_nulls)
     nulls = [found_nulls[code] for code in codes]
     null = found_nulls[DAC_ZERO]
+    fitted = [code for code in codes if code in DAC_STEP_CODES]
     figures["gain"] = slope_at(*sweeps[DAC_ZERO], null, 2e-3)
-    figures["dac_step_mv"] = 1e3 * step_per_code(codes, nulls)
+    figures["dac_step_mv"] = 1e3 * step_per_code(fitted, [found_nulls[code] for code in fitted])
     figures["dac_full_scale_mv"] = 1e3 * full_scale(codes, nulls)
     figures["offset_pad_mv"] = 1e3 * (held["pad_dark"] - null)
-    bench.decks["gain"] = ["pad_sweep.sp"]
-    bench.decks["dac_full_scale_mv"] = ["pad_sweep.sp"]
+    dac_transfer = {code: 1e3 * (null - found) for code, found in found_nulls.items()}
+    for name in ("gain", "dac_full_scale_mv", "dac_step_max_mv"):
+        bench.decks[name] = ["pad_sweep.sp"]
     bench.decks["offset_pad_mv"].append("pad_sweep.sp")
 
-    # slicers at trim zero, and each at one end of its trim
+    # both slicers at every code of the trim plan
+    plans = {(NOMINAL, side): trim_plan() for side in "eo"}
+    trips, filters = bench.trip_session("slicer_trim", {NOMINAL: (None, None)}, held, "trim_step_mv", plans,
+                                        START_SETTLE)
+    trim_transfer = {label: {code: 1e3 * shift for code, shift in transfer(trips[(NOMINAL, side)], TRIM_ZERO).items()}
+                     for side, label in SIDES}
+    figures["offset_even_mv"] = -1e3 * trips[(NOMINAL, "e")][TRIM_ZERO]
+    figures["offset_odd_mv"] = -1e3 * trips[(NOMINAL, "o")][TRIM_ZERO]
     low, high = TRIM_CODES
-    groups = {"mid": (TRIM_ZERO, None, None), "end": ((low, high), None, None)}
-    trips, filters = bench.trip_points("slicer_trim", groups, held, "trim_step_mv", TRIP_PLAN,
-                                       {"mid": TRIP_RANGE, "end": TRIM_END_RANGE})
-    figures["offset_even_mv"] = -1e3 * trips[("mid", "e")]
-    figures["offset_odd_mv"] = -1e3 * trips[("mid", "o")]
-    even = trips[("end", "e")] - trips[("mid", "e")]
-    odd = trips[("mid", "o")] - trips[("end", "o")]
-    figures["trim_step_mv"] = 1e3 * (even + odd) / (high - low)
-    bench.decks["offset_even_mv"] = bench.decks["offset_odd_mv"] = bench.decks["trim_step_mv"]
-    held["trim_filter"] = {side: filters[("mid", side)] for side in "eo"}
+    figures["trim_step_mv"] = float(np.mean([(shifts[high] - shifts[low]) / (high - low)
+                                             for shifts in trim_transfer.values()]))
+    for name in ("offset_even_mv", "offset_odd_mv", "trim_step_max_mv"):
+        bench.decks[name] = bench.decks["trim_step_mv"]
+    held["trim_filter"] = {side: filters[(NOMINAL, side)] for side in "eo"}
 
     # detectors, pulse and noise
     top, bottom = bench.attack()
@@ -440,7 +539,7 @@ def measure_all(setting, text, folder, mismatch=True):
         dac_step_mv=figures["dac_step_mv"], dac_zero=DAC_ZERO, trim_step_mv=figures["trim_step_mv"],
         trim_zero=TRIM_ZERO, sigma_mv=sigma, slicer_sigma_mv=slicer_sigma, chain_noise_mv=figures["chain_noise_mv"],
         tia_noise_mv=TIA_NOISE_MV, threshold_noise_mv=figures["threshold_noise_mv"],
-        attack_tau_ns=figures["attack_tau_ns"])
+        attack_tau_ns=figures["attack_tau_ns"], dac_transfer_mv=dac_transfer, trim_transfer_mv=trim_transfer)
     model.check_pulse(parameters.pulse_time_ps, parameters.pulse_mv)
     offsets = model.Offsets(pad_mv=figures["offset_pad_mv"], even_mv=figures["offset_even_mv"],
                             odd_mv=figures["offset_odd_mv"])
@@ -484,20 +583,26 @@ def mismatch_sigmas(bench, nominal, gain):
         rng = np.random.default_rng([seed, 0])
         draws = draw(cells, [("xfe", "frontend"), ("xctle", "ctle"), ("xlim", "limamp")], rng)
         name = f"mismatch_{seed:02d}"
-        held = bench.dark_settle(f"{name}_dark", draws, nominal, gain, "sigma_mv")
-        sweeps = bench.pad_sweep(f"{name}_sweep", held, (DAC_ZERO,), draws, "sigma_mv", 0.25, 1e-3)
+
+        # A sample whose DC point fails settles in time from the nominal point instead.
+        try:
+            held = bench.dark_point(f"{name}_dark", draws, "sigma_mv", nominal["nodes"])
+        except deck.DeckError:
+            held = bench.dark_settle(f"{name}_settle", draws, nominal, gain, "sigma_mv")
+        sweeps = bench.pad_sweep(f"{name}_sweep", held, (DAC_ZERO,), draws, "sigma_mv", 0.25, MISMATCH_DAC_STEP)
         pads.append(held["pad_dark"] - null_of(sweeps, DAC_ZERO, f"{name}_sweep"))
 
-    groups = {}
+    groups, plans = {}, {}
     for first, second in zip(SLICER_SEEDS[0::2], SLICER_SEEDS[1::2]):
         draws = {}
         for seed, side in ((first, "e"), (second, "o")):
             rng = np.random.default_rng([seed, 1])
             draws |= draw(cells, [(f"xs{side}s{first}", "slicer")], rng)
-        groups[f"s{first}"] = (TRIM_ZERO, draws, nominal["trim_filter"])
-    trips, _ = bench.trip_points("slicer_mismatch", groups, nominal, "slicer_sigma_mv", MISMATCH_PLAN,
-                                 {tag: MISMATCH_SPAN for tag in groups})
-    return 1e3 * float(np.std(pads, ddof=1)), 1e3 * float(np.std(list(trips.values()), ddof=1))
+            plans[(f"s{first}", side)] = single_trip(TRIM_ZERO, MISMATCH_SPAN, MISMATCH_WIDTH)
+        groups[f"s{first}"] = (draws, nominal["trim_filter"])
+    trips, _ = bench.trip_session("slicer_mismatch", groups, nominal, "slicer_sigma_mv", plans, MISMATCH_SETTLE)
+    offsets = [found[TRIM_ZERO] for found in trips.values()]
+    return 1e3 * float(np.std(pads, ddof=1)), 1e3 * float(np.std(offsets, ddof=1))
 
 
 def measure_blocks(setting, text, folder, mismatch=True):
@@ -509,8 +614,9 @@ def measure_blocks(setting, text, folder, mismatch=True):
 # ---- command ------------------------------------------------------------------------------------
 
 ORDER = ["noise_mv", "penalty_10g_db", "penalty_5g_db", "yield", "eye_mv", "eye_5g_mv", "sigma_mv", "slicer_sigma_mv",
-         "dac_step_mv", "dac_full_scale_mv", "trim_step_mv", "gain", "attack_tau_ns", "chain_noise_mv",
-         "threshold_noise_mv", "offset_pad_mv", "offset_even_mv", "offset_odd_mv", "cpu_s"]
+         "dac_step_mv", "dac_step_max_mv", "dac_full_scale_mv", "dac_reach_sigma", "trim_step_mv", "trim_step_max_mv",
+         "trim_reach_sigma", "coverage", "gain", "attack_tau_ns", "chain_noise_mv", "threshold_noise_mv", "offset_pad_mv",
+         "offset_even_mv", "offset_odd_mv", "cpu_s"]
 
 
 

@@ -393,11 +393,15 @@ class Bench:
 
     # ---- pad-referred DC figures ----
 
-    def dark_point(self, name, draws=None, figure=None):
-        """Held values, pad and limiter output at dark with the detectors in reset, on one DC point."""
+    def dark_point(self, name, draws=None, figure=None, start=None):
+        """Held values, pad and limiter output at dark with the detectors in reset, on one DC point. start, the
+        node voltages of another dark point, replaces the nodeset on the hold nodes."""
         extra, body = [], ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel",
                            *static_inputs({"PDRST": 1, "PDHOLD": 0})]
         body += self.held_chain(draws, extra, keep_detectors=True)
+        if start:
+            body = [line for line in body if not line.startswith(".nodeset")]
+            body.append(".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
         body += [".control", "op", "let pad_dark = v(pad)", f"let top_held = v({self.held_nets['top']})",
                  f"let bottom_held = v({self.held_nets['bottom']})", "let lim_diff = v(limp) - v(limn)",
                  "let lim_cm = (v(limp) + v(limn))/2", "print pad_dark top_held bottom_held lim_diff lim_cm", "print all", ".endc"]

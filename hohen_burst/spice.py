@@ -125,3 +125,68 @@ def values(log):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+# ---- resumed session --------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode whose transient is stopped, altered and resumed from Python."""
+
+    def __init__(self, folder, name, deck):
+        self.folder, self.name = Path(folder), name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                        env=environment(self.folder), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def send(self, lines):
+        self.count += 1
+        marker = f"@@done{self.count}"
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}", ""]))
+        self.process.stdin.flush()
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(answer))
+                raise SpiceError(f"{self.folder / self.name}.sp: ngspice stopped ({''.join(answer)[-300:]})")
+            if line.strip() == marker:
+                break
+            answer.append(line)
+        text = "".join(answer)
+        self.log.write(text)
+        check_log(text, str(self.folder / f"{self.name}.log"))
+        return text
+
+    def start(self, stop, step, first):
+        self.send([f"stop when time > {first:.6e}", f"tran {step:.2e} {stop:.6e} 0 {step:.2e} uic", "delete all"])
+
+    def advance(self, until):
+        self.send([f"stop when time > {until:.6e}", "resume", "delete all"])
+
+    def latest(self, vectors):
+        """Each vector's value at the last time point."""
+        keys = [f"probe{index}" for index in range(len(vectors))]
+        lines = ["let last = length(time) - 1"] + [f"let {key} = {vector}[last]" for key, vector in zip(keys, vectors)]
+        found = values(self.send([*lines, f"print {' '.join(keys)}"]))
+        missing = [vector for key, vector in zip(keys, vectors) if key not in found]
+        if missing:
+            raise SpiceError(f"{self.name}: ngspice printed no {', '.join(missing)}")
+        return [found[key] for key in keys]
+
+    def alter(self, settings):
+        if settings:
+            self.send([f"alter {source} dc = {value:.6g}" for source, value in settings.items()])
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait(timeout=60)
+        self.log.close()

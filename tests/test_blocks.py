@@ -95,32 +95,82 @@ def test_slope_around_the_null_ignores_the_limited_ends():
 
 # ---- trip point ---------------------------------------------------------------------------------
 
-def test_narrow_keeps_the_bracket_around_the_first_one():
-    levels = [-0.1, 0.0, 0.1]
-    assert blocks.narrow(levels, [0, 0, 1], -0.2, 0.2) == (0.0, 0.1)
-    assert blocks.narrow(levels, [0, 1, 1], -0.2, 0.2) == (-0.1, 0.0)
-    assert blocks.narrow(levels, [0, 0, 0], -0.2, 0.2) == (0.1, 0.2)
-    assert blocks.narrow(levels, [1, 1, 1], -0.2, 0.2) == (-0.2, -0.1)
+def run_search(search, decide):
+    """Drive a search generator with decide(request) until it returns."""
+    request = next(search)
+    count = 0
+    while True:
+        count += 1
+        try:
+            request = search.send(decide(request))
+        except StopIteration as finished:
+            return finished.value, count
 
 
-def test_narrow_converges_on_a_known_trip_point():
-    trip, low, high = -0.0123, -0.15, 0.15
-    for _ in range(4):
-        levels = low + (high - low) * np.arange(1, 9) / 9
-        low, high = blocks.narrow(levels, (levels > trip).astype(int), low, high)
-    assert low < trip < high and high - low < 0.1e-3
+@pytest.mark.parametrize("trip", [-0.0123, 0.0, 0.0309, -0.0319, 0.045, -0.11, 0.25])
+def test_trip_search_brackets_a_known_trip_point(trip):
+    (low, high), count = run_search(blocks.trip_search(-0.032, 0.032, 0.125e-3, 0.3), lambda level: int(level > trip))
+    assert low <= trip <= high and high - low <= 0.125e-3
+    assert count <= 11 if abs(trip) < 0.032 else count <= 24
 
 
-def test_narrow_keeps_the_whole_span_where_decisions_disagree():
-    assert blocks.narrow([-0.1, 0.0, 0.1], [1, 0, 1], -0.2, 0.2) == (-0.2, 0.1)
-    assert blocks.narrow([-0.1, 0.0, 0.1], [0, 1, 0], -0.2, 0.2) == (-0.1, 0.2)
-    assert blocks.narrow([-0.1, 0.0, 0.1, 0.15], [0, 1, 0, 1], -0.2, 0.2) == (-0.1, 0.15)
+def test_trip_search_stops_at_its_limit():
+    with pytest.raises(measure.MeasureError, match="beyond 300 mV"):
+        run_search(blocks.trip_search(-0.032, 0.032, 0.125e-3, 0.3), lambda level: int(level > 0.31))
 
 
-@pytest.mark.parametrize("decisions", [[0, 2, 1], [0, 1], [0.5, 1, 1]])
-def test_narrow_rejects_garbled_decisions(decisions):
+def test_trip_search_with_swapped_decisions_runs_out_of_range():
+    with pytest.raises(measure.MeasureError, match="beyond 300 mV"):
+        run_search(blocks.trip_search(-0.032, 0.032, 0.125e-3, 0.3), lambda level: int(level < 0.01))
+
+
+@pytest.mark.parametrize("decision", [2, None, 0.5])
+def test_trip_search_rejects_garbled_decisions(decision):
+    with pytest.raises(measure.MeasureError, match="neither 0 nor 1"):
+        run_search(blocks.trip_search(-0.032, 0.032, 0.125e-3, 0.3), lambda level: decision)
+
+
+def test_trip_search_needs_a_bracket_wider_than_its_resolution():
     with pytest.raises(measure.MeasureError):
-        blocks.narrow([-0.1, 0.0, 0.1], decisions, -0.2, 0.2)
+        next(blocks.trip_search(0.01, 0.01, 0.125e-3, 0.3))
+
+
+def slicer(gap=0.011, step=0.0012, offset=-0.0048, carry=0.008):
+    """Trip point against trim code of a slicer whose trim steps by step, with a gap at 15 to 16 and a smaller one at
+    7 to 8 and 23 to 24. A higher code lowers the trip point."""
+    trips, level = {16: offset}, offset
+    for code in range(15, -1, -1):
+        level += gap if code == 15 else carry if code == 7 else step
+        trips[code] = level
+    level = offset
+    for code in range(17, 32):
+        level -= carry if code == 24 else step
+        trips[code] = level
+    return trips
+
+
+@pytest.mark.parametrize("gap", [0.011, 0.0012, 0.022, -0.004])
+def test_trim_plan_finds_every_code_and_the_gap(gap):
+    curve = slicer(gap=gap)
+    found, _ = run_search(blocks.trim_plan(), lambda request: int(request[1] > curve[request[0]]))
+    assert list(found) == list(blocks.TRIM_PLAN)
+    for code, trip in found.items():
+        assert trip == pytest.approx(curve[code], abs=0.125e-3 if code == blocks.TRIM_ZERO else 0.5e-3)
+    shifts = blocks.transfer(found, blocks.TRIM_ZERO)
+    assert shifts[15] == pytest.approx(-gap, abs=0.7e-3)
+    assert shifts[24] - shifts[23] == pytest.approx(0.008, abs=1e-3)
+    assert shifts[31] > 0 > shifts[0]
+
+
+def test_trim_plan_must_start_at_the_zero_code():
+    with pytest.raises(measure.MeasureError):
+        next(blocks.trim_plan(codes=(15, 16)))
+
+
+def test_transfer_needs_the_zero_code():
+    assert blocks.transfer({16: -0.005, 15: 0.006}, 16) == pytest.approx({15: -0.011, 16: 0.0})
+    with pytest.raises(measure.MeasureError):
+        blocks.transfer({15: 0.006, 17: -0.006}, 16)
 
 
 # ---- attack -------------------------------------------------------------------------------------

@@ -636,3 +636,62 @@ The following failure was met on ``make wireload``.
      - The study ran at low priority beside a clean-clone check that kept all eight cores busy, and the
        runner's limit is in seconds of wall time.
      - Not fixed. The study must run on an idle machine until the runner's limit is a count.
+
+1.13 Model and model bench after the review of the trained lane
+---------------------------------------------------------------
+
+The following failures were met on the model's tests and on the model bench at tt, in
+``signoff sim signoff/hohen-burst.toml model --corner tt`` and in runs of the bench's steps outside CI
+that logged each ngspice run's CPU time. All ran beside other jobs with a load average of 7 to 8 on 8
+cores, so their CPU times are high by an unknown share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The penalty rows passed on an ideal quantiser (review finding R7).
+     - The residual after trim was taken as 1 LSB of the mean trim step from code 8 to 24, which hides the
+       step from code 15 to 16 at the trim's zero.
+     - The model bench measures both trims at codes 0, 7, 8, 15, 16, 23, 24 and 31 and the DAC at its major
+       carries, and the residual takes the largest step. At tt the step from 15 to 16 is 10.56 mV at the
+       slicer (2.66 mV at the pad), and the penalty is 1.41 dB at 10 Gb/s against 1 dB. Both penalty rows
+       are listed as pending until the trim is repaired.
+   * - The planted swap of beta's sign gave the same penalty to five digits (R8).
+     - The sensitivity is even about beta = 1/2, and beta's mean was held at 1/2.
+     - Beta's mean moves by the 2 % threshold error, the worse sign taken, and the model's tests check the
+       sensitivity of a slicer whose offset cancels the threshold error. The swap fails that figure.
+   * - The DAC's four sigma were judged on 127.5 mean steps, not on the reach measured by the codes that
+       null (R9).
+     - The measured full scale was printed and dropped.
+     - The coverage takes the measured reach of the DAC and of the shorter trim, and the bench prints
+       dac_reach_sigma (4.71 at tt).
+   * - The 99.7 % point moved by 0.0034 dB from seed to seed (R10).
+     - It came from 20,000 Monte Carlo chips.
+     - The penalty and yield come from the closed form at the half-width of beta that both slicers keep
+       with a probability of 99.7 %, 3.1745 sigma with the mean at 1/2. The chips remain for the yield
+       plot, and the model prints their penalty beside the closed form's (1.38 against 1.41 dB at tt).
+   * - The model bench used 370 CPU s at tt in the review's clean-clone check, 247 s of it in the trip
+       searches, and 477 CPU s in a run of ``python -m hohen_burst.blocks`` at tt beside the runs below
+       (R11).
+     - Each trip search ran a staircase of levels over two or three runs, each from rest, and each chain
+       sample settled for 25 ns and swept 501 points.
+     - The trip points come from one resumed transient in which every slicer bisects one level a period on
+       its own decisions, and each chain sample takes a DC point started from the nominal one and a 4 mV
+       sweep. The bench used 241 CPU s at tt with the new trim codes, 68 s of them in the trim session and
+       57 to 62 s in the slicer samples.
+   * - One run that held both pad pulses, the negative one 800 ps after the positive one, moved the eye
+       from 226 to 187 mV at tt.
+     - The chain's output still drifts by about 10 mV a ns after the 1 ns of settling, which cancels only
+       between two runs with the same timing.
+     - Taken back. The pulses keep a run each.
+   * - A 4 ps largest step in the trip session cut its CPU time from 80 to 47 s, but the trim's transfer
+       shrank by about 2 % and the trip point at code 16 moved by 0.19 mV against 2 ps.
+     - The step is too coarse for the latch's regeneration.
+     - The session keeps a 2 ps step.
+   * - With the carry codes in the fit, the mean DAC step fell from 0.888 to 0.864 mV at tt.
+     - The ladder's steps are not uniform, so a least-squares slope depends on the codes fitted.
+     - The mean step is fitted on codes 0, 64, 128, 192 and 255 as before, and the carries enter only
+       the largest step.

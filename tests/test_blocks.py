@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from hohen_burst import blocks, deck, measure, netlist
+from hohen_burst import blocks, deck, measure, netlist, spice
 from hohen_burst.stimulus import UI
 
 
@@ -165,6 +165,25 @@ def test_trim_plan_finds_every_code_and_the_gap(gap):
 def test_trim_plan_must_start_at_the_zero_code():
     with pytest.raises(measure.MeasureError):
         next(blocks.trim_plan(codes=(15, 16)))
+
+
+def test_session_reads_the_latest_values_and_fails_on_a_missing_one():
+    session = object.__new__(spice.Session)
+    session.name = "test"
+    session.send = lambda lines: "ngspice 12 -> print probe0 probe1\nprobe0 = 7.000624e-01\nprobe1 = -3.5e-03\n"
+    assert session.latest(["v(nomqe)", "v(nomqo)"]) == [pytest.approx(0.7000624), pytest.approx(-3.5e-3)]
+    with pytest.raises(spice.SpiceError, match="printed no v"):
+        session.latest(["v(nomqe)", "v(nomqo)", "v(s1qe)"])
+
+
+def test_trip_changes_move_only_the_bits_that_differ():
+    bench = object.__new__(blocks.ModelBench)
+    bench.setting = {"vdd": 0.7}
+    changes = bench.trip_changes(("nom", "o"), (15, 0.004), 16, 0.25)
+    assert changes["vipnomo"] == pytest.approx(0.252) and changes["vinnomo"] == pytest.approx(0.248)
+    assert {key: value for key, value in changes.items() if key.endswith("_src")} == {
+        "vnomto0_src": 0.7, "vnomto1_src": 0.7, "vnomto2_src": 0.7, "vnomto3_src": 0.7, "vnomto4_src": 0.0}
+    assert set(bench.trip_changes(("nom", "e"), (16, -0.004), 16, 0.25)) == {"vipnome", "vinnome"}
 
 
 def test_transfer_needs_the_zero_code():

@@ -659,6 +659,10 @@ cores, so their CPU times are high by an unknown share.
        carries, and the residual takes the largest step. At tt the step from 15 to 16 is 10.56 mV at the
        slicer (2.66 mV at the pad), and the penalty is 1.41 dB at 10 Gb/s against 1 dB. Both penalty rows
        are listed as pending until the trim is repaired.
+   * - At ff the penalty has no finite value, and sign-off reports both penalty rows as not measured.
+     - The trim's measured reach is 30.6 mV above code 16 and 38.3 mV below it, 2.82 sigma of half the
+       slicers' difference, so 0.48 % of chips saturate a trim and the yield never reaches 99.7 % (99.2 %).
+     - Not fixed. The trim gets a new design, and both rows are listed as pending.
    * - The planted swap of beta's sign gave the same penalty to five digits (R8).
      - The sensitivity is even about beta = 1/2, and beta's mean was held at 1/2.
      - Beta's mean moves by the 2 % threshold error, the worse sign taken, and the model's tests check the
@@ -680,8 +684,10 @@ cores, so their CPU times are high by an unknown share.
        sample settled for 25 ns and swept 501 points.
      - The trip points come from one resumed transient in which every slicer bisects one level a period on
        its own decisions, and each chain sample takes a DC point started from the nominal one and a 4 mV
-       sweep. The bench used 241 CPU s at tt with the new trim codes, 68 s of them in the trim session and
-       57 to 62 s in the slicer samples.
+       sweep. The bench used 241 CPU s at tt with the new trim codes, 54 to 62 s of them in the trim session
+       and 60 s in the slicer samples. The nominal part that every lane's training repeats used 138 CPU s at
+       tt, against 196 s for the previous code in the same conditions. Both stay above the 150 and 60 CPU s
+       aimed at, because each slicer is now searched at eight trim codes instead of one or two.
    * - One run that held both pad pulses, the negative one 800 ps after the positive one, moved the eye
        from 226 to 187 mV at tt.
      - The chain's output still drifts by about 10 mV a ns after the 1 ns of settling, which cancels only

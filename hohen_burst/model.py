@@ -516,7 +516,8 @@ def within(half_width, mean, sigma):
 
 def beta_half_width(target, mean, sigma):
     """Half-width about beta = 1/2 that both slicers of a chip stay within with probability target, each
-    slicer drawn on its own. With mean 0 it is sigma sqrt(2) erfinv(sqrt(target)), 3.1745 sigma at 99.7 %."""
+    slicer drawn on its own, which puts the yield of (6) in section III-A in closed form. With mean 0 it is
+    sigma sqrt(2) erfinv(sqrt(target)), 3.1745 sigma at 99.7 %."""
     if target > 1:
         return math.inf
     share = math.sqrt(target)

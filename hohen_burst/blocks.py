@@ -438,7 +438,7 @@ class ModelBench(deck.Bench):
                 period += 1
 
             # filters read at the clock phase of time zero, for the next session's start
-            session.advance(TRIP_EDGE + (period + 1) * PERIOD)
+            session.advance((period + 1) * PERIOD)
             filters = dict(zip(slicers, session.latest(filter_nodes)))
         except spice.SpiceError as error:
             raise BlocksError(f"{name}: the slicer session failed ({error})") from None

@@ -691,6 +691,8 @@ def figures(parameters, rates):
         "coverage":             coverage(parameters),
         "penalty_mc_10g_db":    monte_carlo_penalty(fast),
         "penalty_mc_5g_db":     monte_carlo_penalty(slow),
+        "yield_mc":             min(yield_estimate(rate.chips, rate.specification_mv) * rate.coverage
+                                    for rate in (fast, slow)),
         "samples":              len(fast.chips),
     }
 

@@ -165,6 +165,14 @@ def test_closed_form_does_not_depend_on_the_seed():
     assert first["penalty_10g_db"] == second["penalty_10g_db"]
     assert first["penalty_mc_10g_db"] != second["penalty_mc_10g_db"]
     assert first["penalty_mc_10g_db"] == pytest.approx(first["penalty_10g_db"], abs=0.02)
+    assert first["yield_mc"] == pytest.approx(first["yield"], abs=1e-3)
+
+
+def test_closed_form_matches_the_monte_carlo_where_many_chips_fail():
+    found = model.summary(with_trim_step(typical(), "odd", 16, 25.0))
+    assert found["yield"] == pytest.approx(0.529, abs=0.01)
+    assert found["yield_mc"] == pytest.approx(found["yield"], abs=0.01)
+    assert found["penalty_mc_10g_db"] == pytest.approx(found["penalty_10g_db"], abs=0.15)
 
 
 def test_threshold_error_raises_the_penalty(monkeypatch):

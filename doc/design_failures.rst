@@ -693,10 +693,11 @@ cores, so their CPU times are high by an unknown share.
      - The chain's output still drifts by about 10 mV a ns after the 1 ns of settling, which cancels only
        between two runs with the same timing.
      - Taken back. The pulses keep a run each.
-   * - A 4 ps largest step in the trip session cut its CPU time from 80 to 47 s, but the trim's transfer
-       shrank by about 2 % and the trip point at code 16 moved by 0.19 mV against 2 ps.
-     - The step is too coarse for the latch's regeneration.
-     - The session keeps a 2 ps step.
+   * - A 4 ps largest step in the trip session cut its CPU time from 80 to 47 s at tt, but the trim's
+       transfer shrank by about 2 % and the trip point at code 16 moved by 0.19 mV against 2 ps. The slicer
+       samples' session with it stopped at ff with "timestep too small" at IBIAS after 158 ps.
+     - The step is too coarse for the latch's regeneration. The stop at IBIAS was not traced.
+     - Both sessions keep a 2 ps step.
    * - With the carry codes in the fit, the mean DAC step fell from 0.888 to 0.864 mV at tt.
      - The ladder's steps are not uniform, so a least-squares slope depends on the codes fitted.
      - The mean step is fitted on codes 0, 64, 128, 192 and 255 as before, and the carries enter only

@@ -678,16 +678,16 @@ cores, so their CPU times are high by an unknown share.
        with a probability of 99.7 %, 3.1745 sigma with the mean at 1/2. The chips remain for the yield
        plot, and the model prints their penalty beside the closed form's (1.38 against 1.41 dB at tt).
    * - The model bench used 370 CPU s at tt in the review's clean-clone check, 247 s of it in the trip
-       searches, and 477 CPU s in a run of ``python -m hohen_burst.blocks`` at tt beside the runs below
-       (R11).
+       searches (R11).
      - Each trip search ran a staircase of levels over two or three runs, each from rest, and each chain
        sample settled for 25 ns and swept 501 points.
      - The trip points come from one resumed transient in which every slicer bisects one level a period on
        its own decisions, and each chain sample takes a DC point started from the nominal one and a 4 mV
-       sweep. The bench used 241 CPU s at tt with the new trim codes, 54 to 62 s of them in the trim session
-       and 60 s in the slicer samples. The nominal part that every lane's training repeats used 138 CPU s at
-       tt, against 196 s for the previous code in the same conditions. Both stay above the 150 and 60 CPU s
-       aimed at, because each slicer is now searched at eight trim codes instead of one or two.
+       sweep. Run side by side at tt, the bench took 194 CPU s against 434 s for the previous code (181 and
+       241 s in two runs of signoff sim), 54 to 62 s of it in the trim session and 60 s in the slicer
+       samples. The nominal part that every lane's training repeats took 138 CPU s at tt, against 196 s for
+       the previous code in the same conditions. Both stay above the 150 and 60 CPU s aimed at, because each
+       slicer is now searched at eight trim codes instead of one or two.
    * - One run that held both pad pulses, the negative one 800 ps after the positive one, moved the eye
        from 226 to 187 mV at tt.
      - The chain's output still drifts by about 10 mV a ns after the 1 ns of settling, which cancels only

@@ -659,6 +659,11 @@ cores, so their CPU times are high by an unknown share.
        carries, and the residual takes the largest step. At tt the step from 15 to 16 is 10.56 mV at the
        slicer (2.66 mV at the pad), and the penalty is 1.41 dB at 10 Gb/s against 1 dB. Both penalty rows
        are listed as pending until the trim is repaired.
+   * - The DAC's largest step at its major carries, 0.82 mV at the pad at tt, came out below its mean step of
+       0.89 mV.
+     - The ladder's largest steps lie elsewhere than at the carries 63/64, 127/128 and 191/192.
+     - The residual takes each largest step as at least its mean step. The trim's step still sets it at every
+       corner.
    * - At ff the penalty has no finite value, and sign-off reports both penalty rows as not measured.
      - The trim's measured reach is 30.6 mV above code 16 and 38.3 mV below it, 2.82 sigma of half the
        slicers' difference, so 0.48 % of chips saturate a trim and the yield never reaches 99.7 % (99.2 %).

@@ -483,8 +483,11 @@ def trim_reach(parameters):
 
 def residual_lsb(parameters):
     """The 1 LSB left after trim at the pad, the larger of the largest DAC step and the largest trim step
-    referred there."""
-    return max(dac_step_max(parameters), trim_step_max(parameters) / parameters.gain)
+    referred there. Each is taken as at least its mean step, because only some codes are measured and some
+    step of the whole range is as large as the mean."""
+    dac = max(dac_step_max(parameters), parameters.dac_step_mv)
+    trim = max(trim_step_max(parameters), parameters.trim_step_mv)
+    return max(dac, trim / parameters.gain)
 
 
 def residual_sigma(parameters):

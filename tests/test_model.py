@@ -110,7 +110,7 @@ def test_threshold_level_and_ber_terms():
 # ---- Monte Carlo and yield ----------------------------------------------------------------------
 
 def test_zero_sigma_leaves_the_threshold_error_alone(monkeypatch):
-    parameters = flat(single_cursor(sigma_mv=0.0, slicer_sigma_mv=0.0))
+    parameters = flat(single_cursor(dac_step_mv=0.0, trim_step_mv=0.0, sigma_mv=0.0, slicer_sigma_mv=0.0))
     sigma_t, threshold_sigma = model.noise_sigmas(parameters)
     for name, bits in model.RATES:
         rate = model.analyse_rate(parameters, name, bits, model.draw_residuals(parameters, 1, 2000))
@@ -258,6 +258,13 @@ def test_worse_trim_is_found_in_both_orders(sides):
     short = typical()
     short.trim_transfer_mv = short.trim_transfer_mv | {sides[0]: short.trim_transfer_mv[sides[0]] | {23: 10.0, 24: 11.0, 31: 20.0}}
     assert model.trim_reach(short) == pytest.approx(20.0)
+
+
+def test_residual_is_never_below_the_mean_step():
+    parameters = flat(typical(trim_step_mv=1.0))
+    assert model.dac_step_max(parameters) == 0.0
+    assert model.residual_lsb(parameters) == pytest.approx(0.78)
+    assert model.residual_lsb(dataclasses.replace(parameters, trim_step_mv=3.7 * 2)) == pytest.approx(2.0)
 
 
 def test_a_step_back_counts_as_a_gap():

@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from .model import DAC_CODES, TRIM_CODES
 from .stimulus import DARK, WORD_BITS
 
 CODE_LATENCY = 4
@@ -51,6 +52,37 @@ def cursors(parameters, rate=10):
     return pulse(main + ui * np.arange(-1, post + 1)) / parameters.pulse_height_mv
 
 
+def shift_table(transfer, codes, zero, step):
+    """Shift at every code, linear between the measured codes of a transfer, or the mean step where none was
+    measured."""
+    every = np.arange(codes)
+    if not transfer:
+        return step * (every - zero)
+    measured = sorted(transfer)
+    return np.interp(every, measured, [transfer[code] for code in measured])
+
+
+def dac_shifts(parameters):
+    """Pad mV that each DAC code adds to the chain."""
+    return shift_table(parameters.dac_transfer_mv, DAC_CODES, parameters.dac_zero, parameters.dac_step_mv)
+
+
+def trim_shifts(parameters, slicer):
+    """Slicer-input mV that each trim code of one slicer adds."""
+    return shift_table(parameters.trim_transfer_mv.get(slicer, {}), TRIM_CODES, parameters.trim_zero,
+                       parameters.trim_step_mv)
+
+
+def inverse_code(shifts, wanted):
+    """Continuous code at which a rising shift table reaches wanted, extrapolated by the end steps."""
+    codes = np.arange(len(shifts), dtype=float)
+    if wanted < shifts[0]:
+        return float((wanted - shifts[0]) / (shifts[1] - shifts[0]))
+    if wanted > shifts[-1]:
+        return float(codes[-1] + (wanted - shifts[-1]) / (shifts[-1] - shifts[-2]))
+    return float(np.interp(wanted, shifts, codes))
+
+
 class LaneModel:
     """The lane from pad to demultiplexer words, one bit at a time.
 
@@ -65,6 +97,8 @@ class LaneModel:
             raise LaneModelError("POR can only be released on a bench clock edge (an even bit)")
         self.parameters, self.offsets = parameters, offsets
         self.cursors = {rate: cursors(parameters, rate) for rate in (10, 5)}
+        self.dac_shift_mv = dac_shifts(parameters)
+        self.trim_shift_mv = {slicer: trim_shifts(parameters, slicer) for slicer in ("even", "odd")}
         self.noise_mv = math.hypot(parameters.tia_noise_mv, parameters.chain_noise_mv) * parameters.gain
         self.rng = np.random.default_rng(seed)
 
@@ -208,9 +242,9 @@ class LaneModel:
                 source = bit + 1 - index
                 if source >= 0:
                     signal += weight * (self.pad_mv[source] - self.threshold_mv[min(source, bit)])
-            own = (offsets.even_mv + parameters.trim_step_mv * (codes.trime - parameters.trim_zero) if bit % 2 == 0
-                   else offsets.odd_mv + parameters.trim_step_mv * (codes.trimo - parameters.trim_zero))
-            chain = parameters.gain * (offsets.pad_mv + parameters.dac_step_mv * (codes.dac - parameters.dac_zero))
+            own = (offsets.even_mv + self.trim_shift_mv["even"][codes.trime] if bit % 2 == 0
+                   else offsets.odd_mv + self.trim_shift_mv["odd"][codes.trimo])
+            chain = parameters.gain * (offsets.pad_mv + self.dac_shift_mv[codes.dac])
             value = signal + chain + own + self.noise_mv * self.rng.standard_normal()
             self.slicer_mv[bit] = value
 
@@ -227,14 +261,14 @@ class LaneModel:
 def needed_codes(parameters, offsets):
     """Continuous DAC code of each slicer and the trims left by their rounded mean, as the calibration should find
     them with no noise."""
-    even = parameters.dac_zero - (offsets.pad_mv + offsets.even_mv / parameters.gain) / parameters.dac_step_mv
-    odd = parameters.dac_zero - (offsets.pad_mv + offsets.odd_mv / parameters.gain) / parameters.dac_step_mv
-    return even, odd
+    shifts = dac_shifts(parameters)
+    return tuple(inverse_code(shifts, -(offsets.pad_mv + own / parameters.gain))
+                 for own in (offsets.even_mv, offsets.odd_mv))
 
 
 def residual_lsb(parameters, offsets, dac, trim, slicer):
     """Pad-referred offset left at the given codes for one slicer, in DAC steps."""
     own = offsets.even_mv if slicer == "even" else offsets.odd_mv
-    left = (offsets.pad_mv + parameters.dac_step_mv * (dac - parameters.dac_zero)
-            + (own + parameters.trim_step_mv * (trim - parameters.trim_zero)) / parameters.gain)
+    left = (offsets.pad_mv + dac_shifts(parameters)[dac]
+            + (own + trim_shifts(parameters, slicer)[trim]) / parameters.gain)
     return abs(left) / parameters.dac_step_mv

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .lanemodel import residual_lsb
+from .lanemodel import dac_shifts, inverse_code, needed_codes, residual_lsb, trim_shifts
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -139,8 +139,17 @@ def expected_flags(parameters, case):
 
 
 def within_full_scale(parameters, case):
-    """True when the DAC and both trims can reach the case's offsets."""
-    return not expected_flags(parameters, case)[1]
+    """True when the DAC at the rounded mean of both slicers' ideal codes, clamped to its range, leaves each slicer a
+    trim within its range to half a step, on the measured transfers where the parameters hold them."""
+    offsets = model.Offsets(case["pad_mv"], case["even_mv"], case["odd_mv"])
+    dac = min(max(round(sum(needed_codes(parameters, offsets)) / 2), 0), 255)
+    chain = dac_shifts(parameters)[dac]
+    for own, slicer in ((case["even_mv"], "even"), (case["odd_mv"], "odd")):
+        left = parameters.gain * (case["pad_mv"] + chain) + own
+        trim = inverse_code(trim_shifts(parameters, slicer), -left)
+        if not -0.5 <= trim <= 31.5:
+            return False
+    return True
 
 
 # ---- simulation -------------------------------------------------------------------------------------

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from hohen_burst import model
-from hohen_burst.lanemodel import VSS_MV, LaneModel, LaneModelError, Requests, cursors, residual_lsb
+from hohen_burst.lanemodel import (VSS_MV, LaneModel, LaneModelError, Requests, cursors, dac_shifts, inverse_code,
+                                  needed_codes, residual_lsb, trim_shifts)
 from hohen_burst.stimulus import WORD_BITS
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_tt.json"
@@ -159,3 +160,57 @@ def test_residual_of_each_slicer(quiet):
     assert residual_lsb(quiet, offsets, 126, 17, "odd") == pytest.approx(0.0, abs=1e-9)
     odd_left = residual_lsb(quiet, offsets, 126, 15, "odd")
     assert odd_left == pytest.approx(2 * quiet.trim_step_mv / quiet.gain / quiet.dac_step_mv)
+
+
+# ---- measured transfers -----------------------------------------------------------------------------
+
+def gapped(parameters, gap_mv=11.0):
+    """Both trims with an extra gap from code 15 to 16, and a DAC half again as steep above its zero."""
+    step = parameters.trim_step_mv
+    trim = {0: -16 * step, 15: -step - gap_mv, 16: 0.0, 31: 15 * step}
+    dac = {0: -128 * parameters.dac_step_mv, 128: 0.0, 255: 1.5 * 127 * parameters.dac_step_mv}
+    return dataclasses.replace(parameters, dac_transfer_mv=dac, trim_transfer_mv={"even": trim, "odd": dict(trim)})
+
+
+def test_shift_tables_follow_the_measured_codes(quiet):
+    shifted = gapped(quiet)
+    trims = trim_shifts(shifted, "even")
+    assert trims[16] - trims[15] == pytest.approx(quiet.trim_step_mv + 11.0)
+    assert trims[31] - trims[30] == pytest.approx(quiet.trim_step_mv)
+    dac = dac_shifts(shifted)
+    assert dac[129] - dac[128] == pytest.approx(1.5 * quiet.dac_step_mv)
+    assert dac[128] - dac[127] == pytest.approx(quiet.dac_step_mv)
+
+
+def test_without_transfers_the_mean_step_stands(quiet):
+    plain = dataclasses.replace(quiet, dac_transfer_mv={}, trim_transfer_mv={})
+    assert trim_shifts(plain, "odd")[20] == pytest.approx(4 * quiet.trim_step_mv)
+    assert dac_shifts(plain)[100] == pytest.approx(-28 * quiet.dac_step_mv)
+
+
+def test_inverse_code_in_range_and_beyond_either_end():
+    shifts = [-4.0, -2.0, 0.0, 3.0]
+    assert inverse_code(shifts, 1.5) == pytest.approx(2.5)
+    assert inverse_code(shifts, -6.0) == pytest.approx(-1.0)
+    assert inverse_code(shifts, 6.0) == pytest.approx(4.0)
+
+
+def test_needed_codes_on_a_steeper_upper_dac(quiet):
+    shifted = gapped(quiet)
+    offsets = model.Offsets(-3 * quiet.dac_step_mv, 0.0, 0.0)
+    even, odd = needed_codes(shifted, offsets)
+    assert even == pytest.approx(130.0) and odd == pytest.approx(130.0)
+    offsets = model.Offsets(3 * quiet.dac_step_mv, 0.0, 0.0)
+    assert needed_codes(shifted, offsets)[0] == pytest.approx(125.0)
+
+
+def test_the_trim_gap_reaches_the_slicer_and_the_residual(quiet):
+    shifted = gapped(quiet)
+    offsets = model.Offsets(0.0, 0.0, 0.0)
+    at_16 = residual_lsb(shifted, offsets, 128, 16, "even")
+    at_15 = residual_lsb(shifted, offsets, 128, 15, "even")
+    assert at_16 == pytest.approx(0.0, abs=1e-9)
+    assert at_15 == pytest.approx((quiet.trim_step_mv + 11.0) / quiet.gain / quiet.dac_step_mv)
+    lane = LaneModel(shifted, offsets)
+    assert lane.trim_shift_mv["odd"][15] == pytest.approx(-quiet.trim_step_mv - 11.0)
+

@@ -11,7 +11,7 @@ xfe      PAD VTT pdrst pdhold HALF D7 D6 D5 D4 D3 D2 D1 D0 subp subn VBN VBP VDD
 
 * gain
 xctle    subp subn ctlp ctln VBN VBP VDD VSS                  ctle
-xlim     ctlp ctln limp limn VBN VBP VDD VSS                  limamp
+xlim     ctlp ctln limp limn IDLE VBN VBP VDD VSS             limamp
 
 * clocks
 xclk     CKP CKN IDLE cke cko ckd VDD VSS                     clkbuf

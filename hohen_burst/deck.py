@@ -161,8 +161,26 @@ def cpu_seconds():
 
 # ---- netlist helpers ----------------------------------------------------------------------------
 
+def headers(cell, rails=("vdd", "vss")):
+    """Inner nets that a PMOS gated by IDLE joins to a rail and that return resistors, each with that rail. Such a
+    header is on while the lane is awake."""
+    loaded = {node for element in cell.elements if element.name.startswith("r") for node in element.nodes}
+    found = {}
+    for element in cell.elements:
+        if element.name.startswith("n") and element.nodes[1] == "idle" and element.model.startswith("pmos"):
+            drain, source = element.nodes[0], element.nodes[2]
+            if source in rails and drain not in rails:
+                found[drain] = source
+            elif drain in rails and source not in rails:
+                found[source] = drain
+    return {net: rail for net, rail in found.items() if net in loaded}
+
+
 def load_ohms(cell, port, rails=("vdd", "vss")):
-    """Resistance seen into a port through the cell's resistors to its rails, before rfac."""
+    """Resistance seen into a port through the cell's resistors to its rails, before rfac. A resistor returned to
+    a rail through an IDLE header counts as returned to that rail, since the header carries only common-mode
+    current."""
+    rails = (*rails, *headers(cell, rails))
     conductance = 0.0
     for element in cell.elements:
         if element.name.startswith("r") and port in element.nodes:

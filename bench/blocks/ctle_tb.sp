@@ -34,7 +34,7 @@ Rdriven  driven inn  {280*rfac}
 Xctle    inp    inn    outp   outn   vbn  vbp  vddc  0    ctle
 
 * limamp load with its two slicers
-Xlimamp  outp   outn   limp   limn   vbn  vbp  vdd   0    limamp
+Xlimamp  outp   outn   limp   limn   0    vbn  vbp  vdd   0    limamp
 Vckeven  ckeven 0      pulse(0 {vdd} 50p 20p 20p 80p 200p)
 Vckodd   ckodd  0      pulse({vdd} 0 50p 20p 20p 80p 200p)
 Xeven    limp   limn   ckeven vdd 0 0 0 0 qeven qbeven vbn vbp vdd 0 slicer

@@ -6,7 +6,7 @@ limamp block testbench
 .include ../../cells/limamp.sp
 .include ../../cells/slicer.sp
 
-.param vdd=0.7 rfac=1 cfac=1 vcm=0.25
+.param vdd=0.7 rfac=1 cfac=1 vcm=0.25 asleep=0
 .temp 25
 
 * supplies
@@ -17,7 +17,12 @@ Vlimamp  vdd    vddl 0
 I1       vdd    vbn  20u
 Nd       vbn    vbn  0    0    nmos_lvt  l=20n  nfin=4
 Np       vbp    vbp  vdd  vdd  pmos_lvt  l=20n  nfin=4
-I2       vbp    0    20u
+I2       vbp    0    {20u*(1-asleep)}
+
+* idle control and VBP clamp, as in the bias block
+Vidle    idle   0    {vdd*asleep}
+Vawake   awake  0    {vdd*(1-asleep)}
+Nclampp  vbp    awake vdd  vdd  pmos_lvt  l=20n  nfin=4
 
 * differential stimulus
 * The pulse on Vdiff is a 200 mVppd square at 5 GHz, the 1010 pattern at 10 Gb/s.
@@ -31,7 +36,7 @@ Rdrivep  drivep inp  {234*rfac}
 Rdriven  driven inn  {234*rfac}
 
 * device under test
-Xlimamp  inp    inn    outp   outn   vbn  vbp  vddl  0    limamp
+Xlimamp  inp    inn    outp   outn   idle vbn  vbp  vddl  0    limamp
 
 * even and odd slicers
 Vckeven  ckeven 0      pulse(0 {vdd} 50p 20p 20p 80p 200p)
@@ -81,6 +86,13 @@ meas tran t_rise   when vod=0 rise=5
 meas tran t_in     when v(diff)=0 rise=5
 let delay_ps = (t_rise-t_in)*1e12
 print delay_ps
+
+* idle: tail clamped off, pull-ups cut
+alterparam asleep=1
+reset
+op
+let idle_power_uw = abs(i(Vlimamp))*vdd*1e6
+print idle_power_uw
 .endc
 
 .end

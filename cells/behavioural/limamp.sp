@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * limamp.sp  behavioural limiting amplifier
 * ---------------------------------------------------------------------------
-.subckt limamp INP INN OUTP OUTN VBN VBP VDD VSS
+.subckt limamp INP INN OUTP OUTN IDLE VBN VBP VDD VSS
 
 * tail enable
 * The stage is held off while VBP sits within 0.15 V of VDD, as the

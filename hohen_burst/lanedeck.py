@@ -195,3 +195,31 @@ def transient(setting, text, replay, start, edges, delay, folder):
                 raise
             print(f"lane: the transient stopped at a {1e12 * step:g} ps step (timestep too small) and runs again "
                   f"at {1e12 * FINE_STEP:g} ps", file=sys.stderr)
+
+
+# ---- threshold null -----------------------------------------------------------------------------
+
+def frontend_deck(setting, text, body):
+    return "\n".join(["* hohen-burst frontend operating point", deck.header(setting), text, deck.bench_includes(),
+                      f".param wirefac={setting['wirefac']}", *deck.supplies(), *body, ".end", ""])
+
+
+def pad_null(setting, text, folder, name, top, bottom, code):
+    """Pad voltage that nulls the subtractor with the detectors' held values, on a DC sweep."""
+    low, high = min(top, bottom) - 0.06, max(top, bottom) + 0.06
+    body = [*deck.static_inputs(deck.code_bits(code, deck.TRIM_ZERO, deck.TRIM_ZERO)), *deck.static_inputs({"IDLE": 0}),
+            "Vpad pad 0 0.35", f"Vtop top 0 {top:.6f}", f"Vbottom bottom 0 {bottom:.6f}",
+            "xterm pad vtt 0 term",
+            "xsignal pad sig vbn vdd 0 follower",
+            "xtopbuf top topb vbn vdd 0 follower",
+            "xbotbuf bottom botb vbn vdd 0 follower",
+            "xsub sig topb botb outp outn vbn vbp vdd 0 subtractor",
+            "xdac d7 d6 d5 d4 d3 d2 d1 d0 outp outn vbn vbp vdd 0 idac8",
+            "xbias ibias idle vbn vbp vdd 0 bias",
+            "xctle outp outn ctlp ctln vbn vbp vdd 0 ctle",
+            ".control", f"dc Vpad {low:.6f} {high:.6f} 0.05m", "let offset = v(outp) - v(outn)",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt offset", ".endc"]
+    spice.run(frontend_deck(setting, text, body), folder, name)
+    table = spice.read_table(Path(folder) / f"{name}.txt")
+    sweep = table.get("v-sweep", next(iter(table.values())))
+    return measure.zero_crossing(sweep, table["offset"])

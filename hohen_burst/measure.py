@@ -198,3 +198,57 @@ def energy_per_bit(time, supply_current, vdd, windows, bits):
     if total <= 0:
         raise MeasureError("the supply delivered no energy")
     return vdd * total / bits
+
+
+def mean_power(time, supply_current, vdd, begin, end):
+    """Mean supply power over one window, in watts, with the current signed as ngspice gives it."""
+    return energy_per_bit(time, supply_current, vdd, [(begin, end)], 1) / (end - begin)
+
+
+# ---- settling -----------------------------------------------------------------------------------
+
+def trailing_mean(time, value, begin, end, window):
+    """The mean of value over the window before each instant of a grid from begin to end, 50 points a window."""
+    time, value = _checked(time, value)
+    if window <= 0 or not time[0] <= begin - window < end <= time[-1]:
+        raise MeasureError("the averaging window lies outside the simulated time or is empty")
+    step = window / 50
+    grid = np.arange(begin - window, end + step / 2, step)
+    samples = np.interp(grid, time, value)
+    area = np.concatenate([[0.0], np.cumsum((samples[1:] + samples[:-1]) / 2)]) * step
+    return grid[50:], (area[50:] - area[:-50]) / window
+
+
+def final_value(last, middle, first):
+    """The limit of a first-order settling from three means spaced equally in time, latest first (Aitken's
+    extrapolation). None when the steps do not shrink."""
+    later, earlier = last - middle, middle - first
+    if earlier == 0 or later == 0:
+        return last
+    ratio = later / earlier
+    if not abs(ratio) < 0.9:
+        return None
+    return last + later * ratio / (1 - ratio)
+
+
+def settle_time(time, value, tolerance, begin, end, window, reference=None):
+    """Time after begin from which the trailing mean of value stays within tolerance of its final value up to end,
+    the mean's distance from that value at end, and the value. The final value is reference when given, and
+    otherwise extrapolated from the means at end and two and four windows before it. The time is None when the
+    mean is still outside at end, or when it does not converge, and then the distance is its last step."""
+    if tolerance <= 0:
+        raise MeasureError("the settling tolerance must be positive")
+    instants, mean = trailing_mean(time, value, begin, end, window)
+    if reference is None:
+        points = np.interp([end, end - 2 * window, end - 4 * window], instants, mean)
+        if end - 4 * window < begin:
+            raise MeasureError("the settling window is too short to extrapolate its final value")
+        reference = final_value(*points)
+        if reference is None:
+            return None, float(points[0] - points[1]), float(points[0])
+    distance = np.abs(mean - reference)
+    outside = np.nonzero(distance > tolerance)[0]
+    if len(outside) and outside[-1] == len(distance) - 1:
+        return None, float(mean[-1] - reference), float(reference)
+    settled = instants[outside[-1] + 1] if len(outside) else instants[0]
+    return float(settled - begin), float(mean[-1] - reference), float(reference)

@@ -230,10 +230,17 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
     found["data_bits"] = int(np.count_nonzero(sent[2 * WORD_BITS:] != DARK))
 
     # threshold settling after IDLE falls, as the limiter's output at dark referred to the pad
+    # The window ends where the guard's reset window opens, because the reset moves the threshold on purpose.
+    resets = measure.crossings(time, table["v(xlane.pdrst)"], vdd / 2)
+    resets = resets[resets > idle_fall]
+    if len(resets) == 0:
+        raise IdleError("the detectors are never reset after IDLE falls")
+    end = min(guard_start, float(resets[0]))
+    found["wake_window_ns"] = 1e9 * (end - idle_fall)
     limiter = (table["v(xlane.limp)"] - table["v(xlane.limn)"]) / parameters.gain
-    settle, residual, _ = measure.settle_time(time, limiter, WAKE_TOLERANCE, idle_fall, guard_start, WAKE_WINDOW)
+    settle, residual, _ = measure.settle_time(time, limiter, WAKE_TOLERANCE, idle_fall, end, WAKE_WINDOW)
     found["wake_settled"] = int(settle is not None)
-    found["wake_settle_ns"] = 1e9 * (settle if settle is not None else guard_start - idle_fall)
+    found["wake_settle_ns"] = 1e9 * (settle if settle is not None else end - idle_fall)
     found["wake_guard_offset_mv"] = 1e3 * residual
 
     # threshold of the burst after idle against the dark reference
@@ -267,7 +274,7 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
 
 
 ORDER = ["idle_pct", "wake_errors", "active_power_mw", "idle_power_mw", "wake_vth_error_pct", "wake_settle_ns",
-         "wake_settled", "wake_guard_offset_mv", "wake_lead_ns", "wake_lead_words", "data_bits", "first_word_even",
+         "wake_settled", "wake_guard_offset_mv", "wake_window_ns", "wake_lead_ns", "wake_lead_words", "data_bits", "first_word_even",
          "first_word_odd", "first_word_valid", "first_word_after_ns", "idle_words", "idle_invalid_bits",
          "wake_swing_mv", "dac_code", "trim_even_code", "trim_odd_code", "step_ps", "cpu_s"]
 

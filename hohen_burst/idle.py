@@ -149,8 +149,13 @@ def transient(setting, text, replay, start, edges, folder):
 # ---- figures ------------------------------------------------------------------------------------
 
 def powers(time, current, vdd, edges, replay, start):
-    """Active power over the burst's data words and idle power over the last idle word, in watts."""
-    data = (start + (replay.guard + 2 * WORD_BITS) * UI, start + (replay.guard + 4 * WORD_BITS) * UI)
+    """Active power over the burst's data words and idle power over the last idle word, in watts. Where IDLE rises
+    again before the data ends, the active window stops at that edge."""
+    data = [start + (replay.guard + 2 * WORD_BITS) * UI, start + (replay.guard + 4 * WORD_BITS) * UI]
+    if replay.sleep is not None:
+        data[1] = min(data[1], edges[replay.sleep])
+    if data[1] - data[0] < WORD:
+        raise IdleError("IDLE rises again within the burst's first data word, which leaves no active window")
     active = measure.mean_power(time, current, vdd, *data)
     if replay.idle_fall - replay.idle_rise < 2:
         raise IdleError("the idle state lasts less than two words, too short to show that its current has settled")

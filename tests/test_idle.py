@@ -191,7 +191,7 @@ def test_replay_notes_idle_rising_after_the_guard():
 # ---- powers -------------------------------------------------------------------------------------
 
 class Timeline:
-    idle_rise, idle_fall, guard = 3, 6, 152
+    idle_rise, idle_fall, guard, sleep = 3, 6, 152, None
 
 
 def test_powers_of_a_known_supply():
@@ -203,6 +203,21 @@ def test_powers_of_a_known_supply():
     assert active == pytest.approx(4.2e-3, rel=1e-6)
     assert idle_power == pytest.approx(0.21e-3, rel=0.02)
     assert 100 * idle_power / active == pytest.approx(5.0, rel=0.02)
+
+
+def test_active_power_stops_where_idle_rises_again():
+    start = 0.0
+    edges = UI * (8 + WORD_BITS * np.arange(20))
+    time = np.linspace(0, 40e-9, 40001)
+    timeline = Timeline()
+    timeline.sleep = 12
+    asleep = ((time > edges[3]) & (time < edges[6])) | (time > edges[12] + 50e-12)
+    current = np.where(asleep, -0.3e-3, -6e-3)
+    active, _ = idle.powers(time, current, VDD, edges, timeline, start)
+    assert active == pytest.approx(4.2e-3, rel=0.02)
+    timeline.sleep = 11
+    with pytest.raises(idle.IdleError, match="no active window"):
+        idle.powers(time, current, VDD, edges, timeline, start)
 
 
 def test_powers_refuse_an_idle_current_still_falling():

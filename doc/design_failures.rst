@@ -636,3 +636,42 @@ The following failure was met on ``make wireload``.
      - The study ran at low priority beside a clean-clone check that kept all eight cores busy, and the
        runner's limit is in seconds of wall time.
      - Not fixed. The study must run on an idle machine until the runner's limit is a count.
+
+1.13 Idle bench
+---------------
+
+The following failures were met on the idle bench (``python -m hohen_burst.idle``) and, for the limiter, on
+``bench/blocks/limamp_tb.sp``. Figures are at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Idle power was planned at about 20 % of active against 10 % (review finding R12). In idle the limiter
+       alone drew 825 uW on its testbench.
+     - IDLE turns off every tail, but the limiter's split loads (955 ohm up and 233 ohm down on each side)
+       still carry 1.18 mA from VDD to VSS.
+     - Both pull-ups return to VDD through one 384-fin PMOS header gated by IDLE. The header carries only
+       their common-mode current, so the gain (1.812 before, 1.815 after) and the limited swing (0.458 and
+       0.459 Vppd) are unchanged. The output common mode falls 3.4 mV and the limiter's idle power is
+       0.075 uW. The idle bench gives 0.88 % of active power.
+   * - The burst after idle lost its last data word, so the run showed 2 word errors, and the active power over
+       its data came out 15 % low (3.94 against 4.61 mW).
+     - hb_ctrl raises IDLE on the first word whose kind is idle (review finding R2). With POR released 8 bits
+       late and no SLIP yet, that word clock edge comes 8 bits before the last data bit reaches the pad. The
+       slicer clocks stop before those bits are decided, and the demultiplexers deliver their previous word
+       again.
+     - Not fixed here. The fix is in hb_ctrl, which must raise IDLE only after a whole dark word has followed
+       the data. With a record from an hb_ctrl that does so, the same deck gave no word error at tt. The
+       bench stops its active window at the edge where IDLE rises again and keeps the word errors as
+       delivered.
+   * - The wake looked unsettled at the guard, 2.4 mV off the threshold before idle.
+     - The lane had not settled before idle. It powers up from zero 5 ns before the dark hold, and its
+       threshold at dark still moved 0.6 mV in 0.4 ns when IDLE rose. The window also ran past the opening
+       of the guard's reset window, which clkdiv opens at bit 2 of its own guard word, 6 bits ahead of the
+       pad's guard on a grid 8 bits off.
+     - The settling is taken against a final value extrapolated from the last 0.8 ns of the wake, and the
+       window ends where the reset window opens.

@@ -23,9 +23,9 @@ WAKE_TOLERANCE     = 0.25e-3
 WAKE_WINDOW        = 2 * UI
 SLICER_LATENCY_BITS = 2
 
-# The idle current is taken over the last idle word and must agree with the word before it within this share,
-# so a supply still settling is never reported as idle power.
-IDLE_SETTLE_SHARE  = 0.05
+# The idle power is taken over the last idle word, and it must agree with the word before it within this share of
+# the active power (half a point of idle_pct), so a supply still settling is never reported as idle power.
+IDLE_SETTLE_SHARE  = 0.005
 
 
 class IdleError(LaneError):
@@ -163,7 +163,7 @@ def powers(time, current, vdd, edges, replay, start):
     before = (edges[replay.idle_fall - 2], edges[replay.idle_fall - 1])
     idle = measure.mean_power(time, current, vdd, *last)
     earlier = measure.mean_power(time, current, vdd, *before)
-    if abs(idle - earlier) > IDLE_SETTLE_SHARE * idle:
+    if abs(idle - earlier) > IDLE_SETTLE_SHARE * active:
         raise IdleError(f"the idle power still moves from {1e3 * earlier:.4g} to {1e3 * idle:.4g} mW between the "
                         f"last two idle words")
     return active, idle

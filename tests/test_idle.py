@@ -220,13 +220,23 @@ def test_active_power_stops_where_idle_rises_again():
         idle.powers(time, current, VDD, edges, timeline, start)
 
 
-def test_powers_refuse_an_idle_current_still_falling():
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_powers_refuse_an_idle_current_still_moving(sign):
     edges = 1e-9 + WORD * np.arange(20)
     time = np.linspace(0, 40e-9, 40001)
     asleep = (time > edges[3]) & (time < edges[6])
-    current = np.where(asleep, -0.3e-3 - 3e-3 * np.exp(-(time - edges[3]) / 2e-9), -6e-3)
+    current = np.where(asleep, -0.3e-3 - sign * 0.25e-3 * np.exp(-(time - edges[3]) / 2e-9), -6e-3)
     with pytest.raises(idle.IdleError, match="still moves"):
         idle.powers(time, current, VDD, edges, Timeline(), 0.0)
+
+
+def test_powers_take_an_idle_current_settled_within_half_a_point():
+    edges = 1e-9 + WORD * np.arange(20)
+    time = np.linspace(0, 40e-9, 40001)
+    asleep = (time > edges[3]) & (time < edges[6])
+    current = np.where(asleep, -0.3e-3 - 0.05e-3 * np.exp(-(time - edges[3]) / 2e-9), -6e-3)
+    active, idle_power = idle.powers(time, current, VDD, edges, Timeline(), 0.0)
+    assert 100 * idle_power / active == pytest.approx(5.1, abs=0.1)
 
 
 # ---- words around idle --------------------------------------------------------------------------

@@ -74,8 +74,6 @@ class WakeReplay:
         self.idle_fall = falls[0]
         if any(idle[self.idle_fall:]):
             raise IdleError("IDLE rises again between the wake and the guard")
-        later = self.requests["idle"][self.guard_edge:]
-        self.sleep = self.guard_edge + later.index(1) if 1 in later else None
         self.lead_words = self.guard_edge - self.idle_fall
 
         # The demultiplexers deliver a word at the edge after the one that closes its capture, and the pad's grid
@@ -86,6 +84,8 @@ class WakeReplay:
             raise IdleError("the record is shorter than the idle run")
         self.words = closing + 1
         self.bits = self.edge_bits[self.words]
+        later = self.requests["idle"][self.guard_edge:self.words + 1]
+        self.sleep = self.guard_edge + later.index(1) if 1 in later else None
         if any(bit < self.guard + burst_bits for bit in self.dropped()):
             raise IdleError("a SLIP drops bits before the end of the burst")
 

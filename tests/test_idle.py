@@ -186,6 +186,8 @@ def test_replay_refuses_a_slip_inside_the_burst():
 def test_replay_notes_idle_rising_after_the_guard():
     levels = {edge: 1 for edge in range(24, 26)} | {33: 1}
     assert idle.WakeReplay(record(levels)).sleep == 33 - 21
+    levels = {edge: 1 for edge in range(24, 26)} | {36: 1}
+    assert idle.WakeReplay(record(levels)).sleep is None
 
 
 # ---- powers -------------------------------------------------------------------------------------

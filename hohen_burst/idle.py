@@ -16,16 +16,18 @@ from .stimulus import DARK, UI, WORD, WORD_BITS, burst, prbs7, source_pwl
 
 # ---- constants ----------------------------------------------------------------------------------
 
-REQUESTS           = ("pdrstreq", "pdholdreq", "slip", "idle")
-SAVED              = (*lanedeck.SAVED, "v(idle)")
-BURST_BITS         = 4 * WORD_BITS
-WAKE_TOLERANCE     = 0.25e-3
-WAKE_WINDOW        = 2 * UI
+REQUESTS            = ("pdrstreq", "pdholdreq", "slip", "idle")
+SAVED               = (*lanedeck.SAVED, "v(idle)")
+BURST_BITS          = 4 * WORD_BITS
+WAKE_TOLERANCE      = 0.25e-3
+WAKE_WINDOW         = 2 * UI
+
+# Bits allowed from the pad to the slicers' decision (channel and chain delay) before a capture counts as closed.
 SLICER_LATENCY_BITS = 2
 
 # The idle power is taken over the last idle word, and it must agree with the word before it within this share of
 # the active power (half a point of idle_pct), so a supply still settling is never reported as idle power.
-IDLE_SETTLE_SHARE  = 0.005
+IDLE_SETTLE_SHARE   = 0.005
 
 
 class IdleError(LaneError):

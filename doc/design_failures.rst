@@ -675,3 +675,9 @@ The following failures were met on the idle bench (``python -m hohen_burst.idle`
        pad's guard on a grid 8 bits off.
      - The settling is taken against a final value extrapolated from the last 0.8 ns of the wake, and the
        window ends where the reset window opens.
+   * - At ss the threshold at dark was still 1.05 mV off its final value when the guard's reset window opened,
+       4.83 ns after IDLE fell, against 0.25 mV (review finding R15). At tt it was 0.10 mV off.
+     - With the strobe three words ahead of the guard the wake has 4.8 ns before the reset window. The
+       threshold's last settling runs with a time constant of about 0.8 ns at ss, near the 0.72 ns of VAVG.
+     - Not fixed here. hb_ctrl's default lead must grow to four words. On a record with a four-word lead the
+       threshold settled within 0.25 mV 5.90 ns after IDLE fell at ss, 0.5 ns before the reset window opened.

@@ -665,7 +665,7 @@ The following failures were met on the idle bench (``python -m hohen_burst.idle`
        slicer clocks stop before those bits are decided, and the demultiplexers deliver their previous word
        again.
      - Not fixed here. The fix is in hb_ctrl, which must raise IDLE only after a whole dark word has followed
-       the data. With a record from an hb_ctrl that does so, the same deck gave no word error at tt. The
+       the data. With a record from an hb_ctrl that does so, the same deck gave no word error at tt and ss. The
        bench stops its active window at the edge where IDLE rises again and keeps the word errors as
        delivered.
    * - The wake looked unsettled at the guard, 2.4 mV off the threshold before idle.

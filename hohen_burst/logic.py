@@ -22,7 +22,7 @@ SOURCES = ("hb_pkg.sv", "hb_prbs7.sv", "hb_checker.sv", "hb_calibration.sv", "hb
 TOPLEVEL = "hb_ctrl"
 SAMPLES = 20
 SAMPLE_SEED = 2718
-LEAD_IDLE = 3
+LEAD_IDLE = 4
 BURST_WORDS = 4
 
 REG_DECISIONS, REG_FINAL_SHIFT = 2, 3

@@ -34,7 +34,7 @@ package hb_pkg;
   localparam logic [4:0]  PreambleErrors = 5'd1;
 
   // shortest strobe-to-guard lead in words
-  localparam logic [3:0]  LeadIdle       = 4'd3;
-  localparam logic [3:0]  LeadRefresh    = 4'd4;
+  localparam logic [3:0]  LeadIdle       = 4'd4;
+  localparam logic [3:0]  LeadRefresh    = 4'd5;
 
 endpackage

@@ -130,7 +130,7 @@ module hb_registers
       idle_enable_q     <= 1'b1;
       control_q         <= 2'b10;
       control_pending_q <= 1'b0;
-      lead_q            <= 4'd3;
+      lead_q            <= 4'd4;
       decisions_q       <= 8'd8;
       final_shift_q     <= 4'd10;
       data_words_q      <= 8'd2;

@@ -141,8 +141,8 @@ def supplies():
             "Ibias vddb ibias 20u"]
 
 
-def clocks():
-    period, edge = 2 * UI, 20e-12
+def clocks(period=2 * UI):
+    edge = 20e-12
     high = period / 2 - edge
     return [f"Vckp ckp_src 0 PULSE(0 {{vdd}} {CLOCK_START:.4e} {edge:.1e} {edge:.1e} {high:.4e} {period:.4e})",
             f"Vckn ckn_src 0 PULSE({{vdd}} 0 {CLOCK_START:.4e} {edge:.1e} {edge:.1e} {high:.4e} {period:.4e})",

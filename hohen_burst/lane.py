@@ -12,7 +12,7 @@ import numpy as np
 from . import blocks, deck, lanedeck, logic, measure, model, netlist, spice
 from .deck import DeckError
 from .lanedeck import LaneError
-from .stimulus import DARK, UI, WORD, WORD_BITS
+from .stimulus import DARK, UI, WORD_BITS
 
 
 # ---- threshold null -----------------------------------------------------------------------------
@@ -56,41 +56,53 @@ def train(setting, text, folder):
 
 # ---- figures ------------------------------------------------------------------------------------
 
-def lane_phase_eye(parameters, instants, time, pad, swing_mv, start, replay):
+def half_rate_pulse(time_ps, pulse_mv, ui_ps, bit_ps):
+    """The model's pulse for a bit of bit_ps, as full-rate pulses back to back."""
+    total = np.array(pulse_mv, dtype=float)
+    for shift in np.arange(ui_ps, bit_ps - 1e-9, ui_ps):
+        total = total + np.interp(time_ps - shift, time_ps, pulse_mv, left=0.0, right=0.0)
+    return total
+
+
+def lane_phase_eye(parameters, instants, time, pad, swing_mv, start, replay, bit=UI):
     """The model's peak-distortion eye at the phase where the lane's slicers sample, for a burst of swing_mv.
 
     The model's pulse time is counted from PULSE_LEAD before the pad's half-height crossing, so the phase is taken
     against the pad's own bit boundaries in the second burst's data."""
-    first = start + (replay.guards[1] + 2 * WORD_BITS) * UI
-    last = start + (replay.guards[1] + 4 * WORD_BITS) * UI
+    first = start + (replay.guards[1] + 2 * WORD_BITS) * bit
+    last = start + (replay.guards[1] + 4 * WORD_BITS) * bit
     inside = (time >= first) & (time <= last)
     level = 0.5 * (pad[inside].max() + pad[inside].min())
     boundaries = np.concatenate([measure.crossings(time[inside], pad[inside], level, rising=edge) for edge in (True, False)])
     if len(boundaries) < 4:
         raise LaneError("the second burst's data has too few pad transitions to place the sampling phase")
     reference = boundaries[0]
-    spread = ((boundaries - reference + UI / 2) % UI) - UI / 2
+    spread = ((boundaries - reference + bit / 2) % bit) - bit / 2
     reference += float(np.median(spread))
-    offsets = ((instants[(instants > first) & (instants < last)] - reference) % UI)
+    offsets = ((instants[(instants > first) & (instants < last)] - reference) % bit)
     phase_in_bit = float(np.median(offsets))
-    time_ps, pulse_mv = parameters.pulse_time_ps, parameters.pulse_mv
+    bit_ps = 1e12 * bit
+    time_ps = parameters.pulse_time_ps
+    pulse_mv = half_rate_pulse(time_ps, parameters.pulse_mv, parameters.ui_ps, bit_ps)
     peak = float(time_ps[np.argmax(pulse_mv)])
     lead = 1e12 * blocks.PULSE_LEAD
-    candidates = lead + 1e12 * phase_in_bit + parameters.ui_ps * np.arange(-2, 8)
+    candidates = lead + 1e12 * phase_in_bit + bit_ps * np.arange(-2, 8)
     phase = float(candidates[np.argmin(np.abs(candidates - peak))])
     scale = swing_mv / parameters.pulse_height_mv
-    return scale * model.inner_eye(time_ps, pulse_mv, parameters.ui_ps, phase), phase
+    return scale * model.inner_eye(time_ps, pulse_mv, bit_ps, phase), phase
 
 
 def figures(setting, table, start, text, folder, replay, parameters, predicted):
     vdd, time = setting["vdd"], table["time"]
+    bit = lanedeck.bit_time(setting)
+    word = WORD_BITS * bit
     bits, _ = lanedeck.sent_bits(setting, replay)
     burst_bits = [bits[guard:guard + 4 * WORD_BITS] for guard in replay.guards]
     found = {}
 
     # word clock as predicted from the SLIP requests
     edges = measure.crossings(time, table["v(wclk)"], vdd / 2)
-    edges = edges[edges > predicted[0] - WORD / 2]
+    edges = edges[edges > predicted[0] - word / 2]
     count = min(len(edges), replay.words)
     if count < replay.words or np.max(np.abs(edges[:count] - predicted[:count])) > 30e-12:
         raise LaneError(f"the word clock left the edges that the SLIP requests predict: {1e12 * edges[:count]} ps "
@@ -116,17 +128,20 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
     instants = instants[(instants > start) & (instants < time[-1])]
     eye_input = table["v(xlane.limp)"] - table["v(xlane.limn)"]
     values = measure.sample(time, eye_input, instants)
-    latency = measure.bit_latency(instants, values, bits, start)
-    index = np.floor((instants - start) / UI).astype(int) - latency
+    latency = measure.bit_latency(instants, values, bits, start, bit=bit)
+    index = np.floor((instants - start) / bit).astype(int) - latency
     for number, guard in enumerate(replay.guards, 1):
         first, last = guard + WORD_BITS, guard + 4 * WORD_BITS
         chosen = (index >= first) & (index < last)
         found[f"burst{number}_eye_mv"] = 1e3 * measure.inner_eye(values[chosen], bits[index[chosen]])
+        if number == 2:
+            offset, width = measure.sampling_offset(time, eye_input, instants[chosen], bits[index[chosen]], bit)
+            found["sampling_offset_ps"], found["eye_open_ps"] = 1e12 * offset, 1e12 * width
     found["eye_mv"] = found["burst2_eye_mv"]
 
     # the model's eye at the same swing and phase
     found["eye_model_mv"], found["eye_model_phase_ps"] = lane_phase_eye(
-        parameters, instants, time, table["v(pad)"], setting["weak_mvpp"], start, replay)
+        parameters, instants, time, table["v(pad)"], setting["weak_mvpp"], start, replay, bit)
     found["eye_model_error_pct"] = 100.0 * abs(found["eye_model_mv"] - found["eye_mv"]) / found["eye_mv"]
 
     # threshold against the dark reference
@@ -141,18 +156,18 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
         return [float(measure.sample(time, table[f"v(xlane.xfe.{node})"], [instant])[0]) for node in ("top", "bot")]
 
     dark_top, dark_bottom = held(start)
-    if hold_edges[0] > start + replay.guards[0] * UI:
+    if hold_edges[0] > start + replay.guards[0] * bit:
         raise LaneError("the dark reference hold comes after the first guard")
-    dark_window = np.linspace(hold_edges[0] + 50e-12, start + replay.guards[0] * UI, 50)
+    dark_window = np.linspace(hold_edges[0] + 50e-12, start + replay.guards[0] * bit, 50)
     dark_level = float(np.mean(measure.sample(time, pad, dark_window)))
     dark_null = pad_null(setting, text, folder, "null_dark", dark_top, dark_bottom, replay.codes[0])
     for number, guard in enumerate(replay.guards, 1):
-        preamble_start = start + (guard + WORD_BITS) * UI
-        data_start = preamble_start + WORD
+        preamble_start = start + (guard + WORD_BITS) * bit
+        data_start = preamble_start + word
         top, bottom = held(preamble_start)
-        preamble = np.linspace(preamble_start + 4 * UI, data_start, 120, endpoint=False) + 60e-12
+        preamble = np.linspace(preamble_start + 4 * bit, data_start, 120, endpoint=False) + 60e-12
         mid = float(np.mean(measure.sample(time, pad, preamble)))
-        data = measure.sample(time, pad, np.linspace(data_start, data_start + 2 * WORD, 640, endpoint=False))
+        data = measure.sample(time, pad, np.linspace(data_start, data_start + 2 * word, 640, endpoint=False))
         swing = float(data.max() - data.min())
         null = pad_null(setting, text, folder, f"null_burst{number}", top, bottom, replay.codes[0])
         found[f"burst{number}_vth_error_pct"] = measure.threshold_error_pct(null, mid, dark_null, dark_level, swing)
@@ -160,7 +175,7 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
     found["vth_error_pct"] = found["burst2_vth_error_pct"]
 
     # energy over both bursts' data
-    windows = [(start + (guard + 2 * WORD_BITS) * UI, start + (guard + 4 * WORD_BITS) * UI) for guard in replay.guards]
+    windows = [(start + (guard + 2 * WORD_BITS) * bit, start + (guard + 4 * WORD_BITS) * bit) for guard in replay.guards]
     found["energy_pj_bit"] = 1e12 * measure.energy_per_bit(time, table["i(vlane)"], vdd, windows, found["data_bits"])
     return found
 
@@ -168,7 +183,8 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
 ORDER = ["word_errors", "data_bits", "eye_mv", "vth_error_pct", "energy_pj_bit", "eye_model_error_pct", "eye_model_mv",
          "eye_model_phase_ps", "dac_code", "trim_even_code", "trim_odd_code", "offset_flag", "slip_found", "slip_requests",
          "model_word_errors", "burst1_word_errors", "burst2_word_errors", "burst1_eye_mv", "burst2_eye_mv",
-         "burst1_vth_error_pct", "burst2_vth_error_pct", "burst1_swing_mv", "burst2_swing_mv", "step_ps", "cpu_s"]
+         "burst1_vth_error_pct", "burst2_vth_error_pct", "burst1_swing_mv", "burst2_swing_mv", "step_ps", "cpu_s",
+         "sampling_offset_ps", "eye_open_ps"]
 
 
 def main(argv=None):
@@ -184,14 +200,16 @@ def main(argv=None):
                         help="extra clock-to-output of the request flops in seconds, never for sign-off")
     arguments = parser.parse_args(argv)
     setting = deck.settings(arguments)
-    if setting["rate"] != 10:
-        print(f"lane: the {setting['rate']:g} Gb/s mode is not built yet", file=sys.stderr)
+    if setting["rate"] not in lanedeck.RATES:
+        print(f"lane: the lane has no {setting['rate']:g} Gb/s mode", file=sys.stderr)
         return 2
+    bit = lanedeck.bit_time(setting)
     if (arguments.behavioural or arguments.cells or arguments.request_delay) and os.environ.get("SIGNOFF_NETLIST"):
         print("lane: trial views and request delays never run under signoff", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or
-                  deck.ROOT / "build" / "lane" / f"{setting['corner']}-wire{setting['wirefac']:g}-weak{setting['weak_mvpp']:g}")
+                  deck.ROOT / "build" / "lane" / (f"{setting['corner']}-wire{setting['wirefac']:g}-weak{setting['weak_mvpp']:g}"
+                                                   + ("" if setting["rate"] == 10 else f"-rate{setting['rate']:g}")))
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
@@ -199,8 +217,8 @@ def main(argv=None):
         parameters, offsets, decks, record = train(setting, text, folder)
         replay = lanedeck.Replay(record)
         first = lanedeck.timing_run(setting, text, folder)
-        edges = lanedeck.predicted_edges(first, replay)
-        start = lanedeck.grid_start(first)
+        edges = lanedeck.predicted_edges(first, replay, bit)
+        start = lanedeck.grid_start(first, bit)
         step = lanedeck.transient(setting, text, replay, start, edges, arguments.request_delay, folder)
         found = figures(setting, spice.read_table(folder / "lane.txt"), start, text, folder, replay, parameters, edges)
     except Exception as error:

@@ -23,6 +23,10 @@ STRONG_MVPP        = 400.0
 # the centre of the 80 mVpp eye and kept at every corner, because the slice has no CDR.
 DATA_PHASE         = -10e-12
 
+# The same at 5 Gb/s, where the bench clock's period is 400 ps: set on the 80 mVpp eye at typical by a short deck of
+# alternating bits and kept at every corner. Placeholder until measured.
+DATA_PHASE_HALF    = -10e-12
+
 # The pad's word grid lies this far off the word clock's at POR, as after a POR released 8 bits late, so the logic's
 # SLIP requests must align every run.
 LATE_POR_BITS      = 8
@@ -39,6 +43,23 @@ FLUSH_BITS         = 6
 
 class LaneError(deck.DeckError):
     pass
+
+
+# ---- rate ---------------------------------------------------------------------------------------
+
+RATES              = (10, 5)
+
+
+def bit_time(setting):
+    """Bit time of the setting's rate; HALF doubles it and nothing else."""
+    rate = int(setting.get("rate", 10))
+    if rate not in RATES:
+        raise LaneError(f"the lane has no {setting['rate']:g} Gb/s mode")
+    return UI * 10 / rate
+
+
+def half(setting):
+    return int(bit_time(setting) > UI)
 
 
 REQUESTS = ("pdrstreq", "pdholdreq", "slip")
@@ -94,33 +115,36 @@ class Replay:
         return [int(self.edge_bits[index]) for index, length in enumerate(self.periods()) if length > WORD_BITS]
 
 
-def grid_start(edge):
+def grid_start(edge, bit=UI):
     """Pad time of the word that opens at a word clock edge, on the bench clock's grid."""
-    period = 2 * UI
-    return deck.CLOCK_START + np.floor((edge - deck.CLOCK_START) / period) * period + DATA_PHASE
+    period = 2 * bit
+    phase = DATA_PHASE if bit == UI else DATA_PHASE_HALF
+    return deck.CLOCK_START + np.floor((edge - deck.CLOCK_START) / period) * period + phase
 
 
 def timing_run(setting, text, folder):
     """The first word clock edge after POR. The clock buffer and divider alone give it, and the later edges follow
     on the bench clock's exact period and the SLIP requests."""
-    body = [*deck.supplies(), *deck.clocks(), *deck.power_on_reset(), *deck.static_inputs({"IDLE": 0, "PDRSTREQ": 0, "PDHOLDREQ": 0, "SLIP": 0}),
+    bit = bit_time(setting)
+    word = WORD_BITS * bit
+    body = [*deck.supplies(), *deck.clocks(2 * bit), *deck.power_on_reset(), *deck.static_inputs({"IDLE": 0, "PDRSTREQ": 0, "PDHOLDREQ": 0, "SLIP": 0}),
             "xclk ckp ckn idle cke cko ckd vdd 0 clkbuf",
             "xdiv ckd por pdrstreq pdholdreq slip wclk ldck pdrst pdhold vdd 0 clkdiv",
             "Cwclk wclk 0 2f",
-            f".tran 1p {deck.POR_RELEASE + 2.5 * WORD:.4e} 0 1p uic",
+            f".tran 1p {deck.POR_RELEASE + 2.5 * word:.4e} 0 1p uic",
             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata timing.txt v(wclk)", ".endc"]
     source = "\n".join(["* hohen-burst word clock timing", deck.header(setting), text, deck.bench_includes(), ".param wirefac=1", *body, ".end", ""])
     spice.run(source, folder, "timing")
     table = spice.read_table(Path(folder) / "timing.txt")
     edges = measure.crossings(table["time"], table["v(wclk)"], setting["vdd"] / 2)
     edges = edges[edges > deck.POR_RELEASE]
-    if len(edges) < 2 or abs(edges[1] - edges[0] - WORD) > 2e-12:
+    if len(edges) < 2 or abs(edges[1] - edges[0] - word) > 2e-12:
         raise LaneError(f"the word clock does not run at one word a period after POR: edges {edges[:3]}")
     return float(edges[0])
 
 
-def predicted_edges(first, replay):
-    return first + UI * np.array(replay.edge_bits[:replay.words + 1], dtype=float)
+def predicted_edges(first, replay, bit=UI):
+    return first + bit * np.array(replay.edge_bits[:replay.words + 1], dtype=float)
 
 
 def sent_bits(setting, replay):
@@ -135,12 +159,12 @@ def sent_bits(setting, replay):
     return bits, swing
 
 
-def request_pwl(edges, levels):
+def request_pwl(edges, levels, word=WORD):
     """D input of a request flop: each level set half a word before the edge that registers it."""
     times, values, level = [0.0], [0.0], 0
     for edge, wanted in zip(edges, levels):
         if wanted != level:
-            change = edge - WORD / 2
+            change = edge - word / 2
             times += [change, change + 20e-12]
             values += [level, wanted]
             level = wanted
@@ -156,12 +180,15 @@ PINS = ("pad vtt ckp ckn ibias por pdrstreq pdholdreq slip idle half d7 d6 d5 d4
 
 def lane_deck(setting, text, replay, start, edges, delay=0.0, step=FINE_STEP):
     bits, swing = sent_bits(setting, replay)
-    times, values = source_pwl(bits, swing, start)
-    body = [*deck.supplies(), *deck.clocks(), *deck.power_on_reset(),
+    bit = bit_time(setting)
+    # a half-rate bit is sent as two full-rate symbols, so its edges stay those of the TIA at full rate
+    symbols = int(round(bit / UI))
+    times, values = source_pwl(np.repeat(bits, symbols), np.repeat(swing, symbols), start)
+    body = [*deck.supplies(), *deck.clocks(2 * bit), *deck.power_on_reset(),
             f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
-            *deck.static_inputs({"IDLE": 0, "HALF": 0} | deck.code_bits(*replay.codes))]
+            *deck.static_inputs({"IDLE": 0, "HALF": half(setting)} | deck.code_bits(*replay.codes))]
     for name in REQUESTS:
-        request_times, request_values = request_pwl(edges, replay.requests[name])
+        request_times, request_values = request_pwl(edges, replay.requests[name], WORD_BITS * bit)
         body.append(f"V{name}_d {name}_d 0 {deck.pwl(request_times, [level * setting['vdd'] for level in request_values])}")
         # extra clock-to-output of a placed request flop, as an RC on the bench side of the lane pin
         if delay > 0:
@@ -173,7 +200,7 @@ def lane_deck(setting, text, replay, start, edges, delay=0.0, step=FINE_STEP):
             body.append(f"x{name}_ff {name}_d wclk {name} vddb 0 bench_dff")
     body.append("xlane " + " ".join(PINS) + " lane")
     body += netlist.wire_lines([pin for pin in PINS if pin not in netlist.GROUND], prefix="top")
-    stop = start + (replay.bits + FLUSH_BITS) * UI
+    stop = start + (replay.bits + FLUSH_BITS) * bit
     # The lane's latches and hold loops stall ngspice's operating point, so the run powers up from zero instead.
     body += [f".tran 1p {stop:.4e} 0 {step:.0e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata lane.txt " + " ".join(SAVED), ".endc"]

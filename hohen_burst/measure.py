@@ -122,13 +122,13 @@ def word_errors(stream, offset, sent):
 
 # ---- eye ----------------------------------------------------------------------------------------
 
-def bit_latency(instants, values, sent, start, most=20):
+def bit_latency(instants, values, sent, start, most=20, bit=UI):
     """Whole bits from the pad grid to the sampling instants, found by correlating decisions with the bits sent.
 
-    Instant t samples pad bit floor((t - start) / UI) - latency.
+    Instant t samples pad bit floor((t - start) / bit) - latency.
     """
     sent = np.asarray(sent)
-    slots = np.floor((np.asarray(instants) - start) / UI).astype(int)
+    slots = np.floor((np.asarray(instants) - start) / bit).astype(int)
     best = None
     for latency in range(most + 1):
         index = slots - latency
@@ -152,6 +152,49 @@ def inner_eye(values, bits):
     if len(ones) == 0 or len(zeros) == 0:
         raise MeasureError("an eye needs both ones and zeros")
     return float(ones.min() - zeros.max())
+
+
+def eye_opening(time, value, instants, bits, bit, step=1e-12):
+    """The span of shifts of every sampling instant over which the inner eye stays open, as (earliest, latest).
+
+    bits[i] is the bit that instants[i] decides. Shifts run up to a bit either way, and the span is the run of open
+    shifts with the tallest eye.
+    """
+    time, value = _checked(time, value)
+    instants, bits = np.asarray(instants, dtype=float), np.asarray(bits)
+    if len(instants) != len(bits) or len(instants) == 0:
+        raise MeasureError("the eye needs one known bit for every sampling instant")
+    if bit <= 0 or step <= 0:
+        raise MeasureError("the bit time and step must be positive")
+    shifts = np.arange(-bit, bit + step / 2, step)
+    if instants.min() + shifts[0] < time[0] or instants.max() + shifts[-1] > time[-1]:
+        raise MeasureError("a shifted sampling instant lies outside the simulated time")
+    heights = np.array([inner_eye(np.interp(instants + shift, time, value), bits) for shift in shifts])
+    if heights.max() <= 0:
+        raise MeasureError("the eye is closed at every shift")
+    best = int(np.argmax(heights))
+    low = high = best
+    while low > 0 and heights[low - 1] > 0:
+        low -= 1
+    while high < len(heights) - 1 and heights[high + 1] > 0:
+        high += 1
+    if low == 0 or high == len(heights) - 1:
+        raise MeasureError("the eye stays open a whole bit from the sampling instants")
+
+    # each end where the height passes through zero, between grid points
+    def edge(inside, outside):
+        return shifts[inside] + (shifts[outside] - shifts[inside]) * heights[inside] / (heights[inside] - heights[outside])
+
+    return float(edge(low, low - 1)), float(edge(high, high + 1))
+
+
+def sampling_offset(time, value, instants, bits, bit, step=1e-12):
+    """Sampling instants less the centre of the eye's widest opening, and that opening's width, in seconds.
+
+    Positive when the slicers sample late in the eye.
+    """
+    earliest, latest = eye_opening(time, value, instants, bits, bit, step)
+    return -(earliest + latest) / 2, latest - earliest
 
 
 # ---- threshold null -----------------------------------------------------------------------------

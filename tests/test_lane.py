@@ -126,3 +126,53 @@ def test_model_eye_needs_pad_transitions():
     pad = np.full_like(time, 0.35)
     with pytest.raises(lanedeck.LaneError, match="transitions"):
         lane.lane_phase_eye(pulse_parameters(), UI * np.arange(40, 100), time, pad, 80.0, 0.0, Guards())
+
+
+def test_half_rate_model_eye_takes_two_pulses_back_to_back():
+    from hohen_burst.stimulus import UI
+    time = np.arange(0.0, 24e-9, 1e-12)
+    bits = np.floor((time - 30e-12) / (2 * UI)).astype(int)
+    pad = 0.35 + 0.04 * np.where(bits % 2 == 0, 1.0, -1.0)
+    for sample_ps, expected_phase, expected_eye in ((100.0, 200.0, 80.0), (60.0, 160.0, 16.0)):
+        instants = 30e-12 + 1e-12 * sample_ps + 2 * UI * np.arange(40, 100)
+        eye, phase = lane.lane_phase_eye(pulse_parameters(), instants, time, pad, 80.0, 0.0, Guards(), 2 * UI)
+        assert phase == pytest.approx(expected_phase, abs=2.0)
+        assert eye == pytest.approx(expected_eye, abs=2.0)
+
+
+# ---- half speed ---------------------------------------------------------------------------------
+
+SETTING = {"process": "tt", "vdd": 0.7, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wirefac": 1.0, "weak_mvpp": 80.0,
+           "corner": "tt"}
+
+
+def test_bit_time_of_each_rate():
+    from hohen_burst.stimulus import UI
+    assert lanedeck.bit_time(SETTING | {"rate": 10.0}) == pytest.approx(UI)
+    assert lanedeck.bit_time(SETTING | {"rate": 5.0}) == pytest.approx(2 * UI)
+    assert lanedeck.half(SETTING | {"rate": 5.0}) == 1 and lanedeck.half(SETTING | {"rate": 10.0}) == 0
+    with pytest.raises(lanedeck.LaneError, match="2.5 Gb/s"):
+        lanedeck.bit_time(SETTING | {"rate": 2.5})
+
+
+def lane_text(rate, monkeypatch):
+    monkeypatch.setattr(deck, "header", lambda setting: "* header")
+    replay = lanedeck.Replay(record())
+    bit = lanedeck.bit_time(SETTING | {"rate": rate})
+    edges = lanedeck.predicted_edges(3e-9, replay, bit)
+    start = lanedeck.grid_start(3e-9, bit)
+    return lanedeck.lane_deck(SETTING | {"rate": rate}, "* cells", replay, start, edges), replay, start, edges
+
+
+@pytest.mark.parametrize("rate, period, half", [(10.0, 200e-12, "{0}"), (5.0, 400e-12, "{vdd}")])
+def test_lane_deck_clock_half_and_length_follow_the_rate(rate, period, half, monkeypatch):
+    text, replay, start, edges = lane_text(rate, monkeypatch)
+    clock = next(line for line in text.splitlines() if line.startswith("Vckp"))
+    assert float(clock.split()[-1].rstrip(")")) == pytest.approx(period)
+    assert f"VHALF_src half_src 0 {half}" in text
+    stop = next(line for line in text.splitlines() if line.startswith(".tran")).split()[2]
+    bit = period / 2
+    assert float(stop) == pytest.approx(start + (replay.bits + lanedeck.FLUSH_BITS) * bit, rel=1e-4)
+    # every request changes half a word before the edge that registers it
+    times, _ = lanedeck.request_pwl(edges, replay.requests["pdrstreq"], 16 * bit)
+    assert times[1] == pytest.approx(edges[replay.requests["pdrstreq"].index(1)] - 8 * bit)

@@ -125,6 +125,48 @@ def test_bit_latency_of_a_delayed_pattern():
     assert measure.bit_latency(instants + UI, values, sent, start) == latency + 1
 
 
+def jittered_nrz(bits, bit, start, late=20e-12, ramp=20e-12, level=0.1):
+    """Waveform whose crossings come late after the bit boundary where a run of two or more bits ends, and on the
+    boundary after a single bit."""
+    times, values = [0.0], [level if bits[0] else -level]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        crossing = start + index * bit + (late if index > 1 and bits[index - 1] == bits[index - 2] else 0.0)
+        high = level if bits[index] else -level
+        times += [crossing - ramp / 2, crossing + ramp / 2]
+        values += [-high, high]
+    time = np.arange(0, start + (len(bits) + 2) * bit, 0.5e-12)
+    return np.interp(time, times, values), time
+
+
+@pytest.mark.parametrize("bit", [UI, 2 * UI])
+@pytest.mark.parametrize("late", [25e-12, -25e-12])
+def test_sampling_offset_against_a_jittered_eye(bit, late):
+    bits = np.array(prbs7(60))
+    start = 1e-9
+    value, time = jittered_nrz(bits, bit, start)
+    chosen = np.arange(4, 56)
+    instants = start + (chosen + 0.5) * bit + late
+    offset, width = measure.sampling_offset(time, value, instants, bits[chosen], bit)
+    # the opening runs from 20 ps after one boundary to the next, so its centre lies 10 ps past mid-bit
+    assert offset == pytest.approx(late - 10e-12, abs=0.5e-12)
+    assert width == pytest.approx(bit - 20e-12, abs=0.5e-12)
+
+
+def test_sampling_offset_fails_on_a_closed_eye_or_a_missing_bit():
+    bits = np.array(prbs7(60))
+    value, time = jittered_nrz(bits, UI, 1e-9)
+    chosen = np.arange(4, 56)
+    instants = 1e-9 + (chosen + 0.5) * UI
+    with pytest.raises(measure.MeasureError, match="closed"):
+        measure.sampling_offset(time, value, instants, 1 - bits[chosen], UI)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_offset(time, value, instants, bits[chosen][:-1], UI)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_offset(time[:2000], value[:2000], instants, bits[chosen], UI)
+
+
 # ---- threshold ----------------------------------------------------------------------------------
 
 def test_zero_crossing_of_a_line_and_its_mirror():

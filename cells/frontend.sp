@@ -6,8 +6,8 @@ xterm    PAD VTT VSS                                          term
 
 * signal and detector taps
 xsignal  PAD sig VBN VDD VSS                                  follower
-xtop     PAD top PDRST PDHOLD HALF VBN VBP VDD VSS            pkdet_top
-xbottom  PAD bot PDRST PDHOLD HALF VBN VBP VDD VSS            pkdet_bot
+xtop     PAD top PDRST PDHOLD HALF VTT VBN VBP VDD VSS        pkdet_top
+xbottom  PAD bot PDRST PDHOLD HALF VTT VBN VBP VDD VSS        pkdet_bot
 xtopbuf  top topb VBN VDD VSS                                 follower
 xbotbuf  bot botb VBN VDD VSS                                 follower
 

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * pkdet_bot.sp  closed-loop bottom peak detector with reset and hold
 * ---------------------------------------------------------------------------
-.subckt pkdet_bot IN OUT PDRST PDHOLD HALF VBN VBP VDD VSS
+.subckt pkdet_bot IN OUT PDRST PDHOLD HALF VTT VBN VBP VDD VSS
 
 * control inverters
 Nrp     resetb  PDRST   VDD    VDD   pmos_lvt  l=20n nfin=1   $ local inverter, light load
@@ -55,6 +55,11 @@ Nlbn    lated   lateb   VSS    VSS   nmos_lvt  l=20n nfin=1   $ restores polarit
 Nfwin   OUT     lated   window VDD   pmos_lvt  l=20n nfin=4   $ gates the early window
 Nfsrc   window  VBP     fast   VDD   pmos_lvt  l=20n nfin=4   $ 20 uA fast bleed
 Nfsw    fast    resetb  VDD    VDD   pmos_rvt  l=20n nfin=4   $ rvt for hold leakage
+* HALF adds a second 20 uA bleed to the window, so the early window clears the
+* doubled hold capacitance as fast as the single one at full rate. It shares
+* Nfsw, because a switch of its own to VDD doubled the hold leakage.
+Nhsrc   window  VBP     hfast  VDD   pmos_lvt  l=20n nfin=4   $ 20 uA, equal to Nfsrc
+Nhsel   hfast   halfb   fast   VDD   pmos_rvt  l=20n nfin=4   $ rvt, leaks little at HALF = 0
 
 * hold clamp on charger gate
 Nclamp  drive   PDHOLD  VSS    VSS   nmos_lvt  l=20n nfin=4   $ overrides the 20 uA tail
@@ -64,7 +69,11 @@ Chold   OUT     VSS     {20f*cfac}
 Nhalfn  OUT     HALF    extra  VSS   nmos_rvt  l=20n nfin=2   $ pass gate, low leakage
 Nhalfp  OUT     halfb   extra  VDD   pmos_rvt  l=20n nfin=2   $ pass gate, upper range
 Cextra  extra   VSS     {20f*cfac}
-* The spare capacitor is parked at VSS while HALF is low. Left floating, its
+* The spare capacitor is parked at VTT while HALF is low, near the dark level,
+* so HALF rising shares little charge onto a held node and one reset window
+* can take it back. Parked at VSS it pulled a bottom held at 0.15 V below an
+* 80 mVpp trough, which one window at ss could not undo. Left floating, its
 * node had only leakage to set it, which stalled the DC point at -40 C.
-Npark   extra   halfb   VSS    VSS   nmos_rvt  l=20n nfin=1   $ rvt, leaks little in half-rate hold
+Nparkn  extra   halfb   VTT    VSS   nmos_rvt  l=20n nfin=1   $ rvt, leaks little in half-rate hold
+Nparkp  extra   HALF    VTT    VDD   pmos_rvt  l=20n nfin=1   $ passes VTT where the nmos alone is weak
 .ends pkdet_bot

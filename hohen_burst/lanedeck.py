@@ -23,9 +23,9 @@ STRONG_MVPP        = 400.0
 # the centre of the 80 mVpp eye and kept at every corner, because the slice has no CDR.
 DATA_PHASE         = -10e-12
 
-# The same at 5 Gb/s, where the bench clock's period is 400 ps: set on the 80 mVpp eye at typical by a short deck of
-# alternating bits and kept at every corner. Placeholder until measured.
-DATA_PHASE_HALF    = -10e-12
+# The same at 5 Gb/s. At -10 ps the slicers sampled 50.8 ps ahead of the eye's centre at tt (python -m
+# hohen_burst.phasedeck --rate 5), so the half-rate grid opens 50 ps earlier.
+DATA_PHASE_HALF    = -60e-12
 
 # The pad's word grid lies this far off the word clock's at POR, as after a POR released 8 bits late, so the logic's
 # SLIP requests must align every run.

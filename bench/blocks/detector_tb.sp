@@ -92,8 +92,8 @@ xhalfdrv halfsrc halfsel vddb    0      bench_buffer
 * Detectors and their loads
 * ===========================================================================
 xterm    pad     vtt     0       term
-xtop     pad     top     pdrst   pdhold halfsel vbn vbp vdddet 0  pkdet_top
-xbot     pad     bot     pdrst   pdhold halfsel vbn vbp vdddet 0  pkdet_bot
+xtop     pad     top     pdrst   pdhold halfsel vtt vbn vbp vdddet 0  pkdet_top
+xbot     pad     bot     pdrst   pdhold halfsel vtt vbn vbp vdddet 0  pkdet_bot
 xfsig    pad     sig     vbn     vddfol 0  follower
 xftop    top     topb    vbn     vddfol 0  follower
 xfbot    bot     botb    vbn     vddfol 0  follower

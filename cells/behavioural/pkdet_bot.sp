@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * pkdet_bot.sp  behavioural closed-loop bottom peak detector
 * ---------------------------------------------------------------------------
-.subckt pkdet_bot IN OUT PDRST PDHOLD HALF VBN VBP VDD VSS
+.subckt pkdet_bot IN OUT PDRST PDHOLD HALF VTT VBN VBP VDD VSS
 .param gloop = 60u  chold = 6f
 
 * control decode

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * pkdet_top.sp  behavioural closed-loop top peak detector
 * ---------------------------------------------------------------------------
-.subckt pkdet_top IN OUT PDRST PDHOLD HALF VBN VBP VDD VSS
+.subckt pkdet_top IN OUT PDRST PDHOLD HALF VTT VBN VBP VDD VSS
 .param gloop = 60u  chold = 6f
 
 * control decode

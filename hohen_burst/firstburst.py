@@ -110,7 +110,9 @@ class FirstBurst(deck.Bench):
         return self.table(name), start, bit, bits, hold
 
     def figures(self, name, words, lag, weak, half=False, switch=None):
-        table, start, bit, bits, hold = self.simulate(name, words, lag, weak, half, switch)
+        # At 5 Gb/s a 2 ps step stopped with "timestep too small" at the final point at tt and at the HALF edge at ss.
+        step = detector.ATTACK_STEP if half or switch is not None else detector.HOLD_STEP
+        table, start, bit, bits, hold = self.simulate(name, words, lag, weak, half, switch, step)
         time, pad = table["time"], table["v(pad)"]
         kinds = [word[0] if isinstance(word, tuple) else word for word in words]
         word = WORD_BITS * bit

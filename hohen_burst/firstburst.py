@@ -52,10 +52,10 @@ def expand(words, weak, strong, lag=0):
         kind, level = word if isinstance(word, tuple) else (word, 0)
         amplitude = (strong, weak)[level]
         for index in range(WORD_BITS):
-            in_reset = kind == "reset" and 2 <= index < 14
+            in_reset = kind == "reset" and detector.RESET_BITS[0] <= index < detector.RESET_BITS[1]
             if in_reset:
                 held = 0
-            if kind == "hold" and index == 0 or kind == "data" and index == 0:
+            if kind in ("hold", "data") and index == 0:
                 held = 1
             reset.append(int(in_reset))
             hold.append(held)
@@ -107,12 +107,12 @@ class FirstBurst(deck.Bench):
             self.run(name, "detectors over a word sequence", lines)
         except spice.SpiceError as error:
             raise FirstBurstError(f"{name}: the run failed ({error})") from None
-        return self.table(name), start, bit, bits, hold
+        return self.table(name), start, bit
 
     def figures(self, name, words, lag, weak, half=False, switch=None):
         # At 5 Gb/s a 2 ps step stopped with "timestep too small" at the final point at tt and at the HALF edge at ss.
         step = detector.ATTACK_STEP if half or switch is not None else detector.HOLD_STEP
-        table, start, bit, bits, hold = self.simulate(name, words, lag, weak, half, switch, step)
+        table, start, bit = self.simulate(name, words, lag, weak, half, switch, step)
         time, pad = table["time"], table["v(pad)"]
         kinds = [word[0] if isinstance(word, tuple) else word for word in words]
         word = WORD_BITS * bit
@@ -160,9 +160,9 @@ def main(argv=None):
     setting = deck.settings(arguments)
     folder = Path(arguments.folder or deck.ROOT / "build" / "firstburst" / f"{setting['corner']}-rate{setting['rate']:g}")
     folder.mkdir(parents=True, exist_ok=True)
-    bench = FirstBurst(setting, deck.lane_netlist(folder=arguments.cells), folder)
     results = {}
     try:
+        bench = FirstBurst(setting, deck.lane_netlist(folder=arguments.cells), folder)
         for case in arguments.case or sorted(CASES):
             words, lag, switch = CASES[case]
             results[case] = bench.figures(case, words, lag, setting["weak_mvpp"] / 1e3, setting["rate"] == 5, switch)

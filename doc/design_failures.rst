@@ -636,3 +636,67 @@ The following failure was met on ``make wireload``.
      - The study ran at low priority beside a clean-clone check that kept all eight cores busy, and the
        runner's limit is in seconds of wall time.
      - Not fixed. The study must run on an idle machine until the runner's limit is a count.
+
+1.13 Half speed and the first burst
+-----------------------------------
+
+The following failures were met on the half-speed lane (``make lane RATE=5``), the detector bench, the
+sampling-phase deck (``python -m hohen_burst.phasedeck``) and the first-burst decks (``python -m
+hohen_burst.firstburst``), which run the detectors, followers and subtractor through the channel over the
+lane's word sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With HALF written between a 400 mVpp burst and an 80 mVpp burst at 5 Gb/s, the 80 mVpp burst was
+       -41.8 % off at ss (first-burst deck, case half_written, review finding R24).
+     - The spare hold capacitor was parked at VSS, so HALF rising pulled the held top from 0.514 to 0.310 V
+       and the bottom from 0.169 to 0.104 V. One guard window then lifted the bottom only to 0.245 V, below
+       the burst's trough (0.316 V).
+     - The spare capacitor is parked at VTT, and HALF adds a second 20 uA bleed to the early window. HALF
+       now leaves the bottom at 0.240 V, the window brings it to 0.345 V, and the burst is -1.25 % off.
+   * - With HALF's second 20 uA window bleed on a switch of its own, the detector bench at ss gave a hold
+       time constant of 821 ns against 1565 ns before (1588 against 3155 ns with HALF = 1), and the long
+       burst's drift rose from 0.154 to 0.225 % of swing a 100 bits.
+     - The new switch's off current added to that of the first bleed's switch, which sets most of the hold
+       leakage.
+     - The second bleed's source reaches VSS (VDD in the bottom detector) through a HALF select device and
+       the first bleed's switch. The bench then gave 1301 and 2645 ns, a droop of 0.18 and 0.28 % and a
+       drift of 0.182 % a 100 bits, every row met.
+   * - With the 10 Gb/s data phase the slicers sampled 50.8 ps ahead of the eye's centre at 5 Gb/s (phase
+       deck of alternating bits at tt).
+     - The data path's delay against the clock's is fixed in time, and at 5 Gb/s a 10 Gb/s centre falls a
+       quarter bit off the half-rate centre.
+     - The half-rate grid opens 60 ps after a bench clock edge instead of 10 ps. The phase deck then gave
+       -0.8 ps, and the lane's 80 mVpp burst +3.8 ps.
+   * - The half-speed lane at tt gave a threshold error of +29.9 % for the 80 mVpp burst and +6.3 % for the
+       400 mVpp burst, with no word error.
+     - The lane's dark reference follows one reset window from its start at zero, and with the second hold
+       capacitor the bottom detector was held at 0.309 V against about 0.345 V after a settled reset, so
+       the dark null lay 20 mV low. hb_ctrl's calibration resets the detectors in every one of its words,
+       so this is a fault of the bench.
+     - Not fixed. The lane must replay more of the calibration's reset words before its threshold is
+       judged at half speed. Listed.
+   * - In the lane the 80 mVpp burst that comes first after calibration was 4.10 % off at ss, against 1.54 %
+       after the 400 mVpp burst (review finding R17).
+     - The first burst comes before the SLIP requests align the word clock, so its reset window and hold
+       fall 8 bits early against its own words and it is held after 8 preamble bits. In the first-burst
+       deck at ss the 80 mVpp burst is +5.56 % off with the windows 8 bits early, against +2.12 % with
+       them on its words and +2.58 % after a 400 mVpp burst. The detectors reach the same reset point
+       after a dark hold as after a burst (top within 1.0 mV, bottom within 2.1 mV) and hold the weak
+       preamble within 0.4 mV of each other.
+     - Not fixed in the detectors. The hold of a burst that comes before the alignment must be requested
+       a word later by hb_ctrl. Listed.
+   * - The same deck's dark reference is held with the top 3.4 mV low and the bottom 2.0 mV high against a
+       settled reset, which adds about 1 % to every burst's threshold error at ss (+2.12 % against +1.06 %
+       after six dark reset windows).
+     - As at half speed, the lane's dark reference follows one reset window from zero.
+     - Not fixed, because the 10 Gb/s lane deck is kept as it was checked. Listed.
+   * - The first-burst decks at 5 Gb/s stopped with "timestep too small", at the final point at tt and at
+       the HALF edge at ss, with a 2 ps largest step.
+     - Not traced.
+     - A 1 ps largest step at 5 Gb/s and wherever HALF is switched, as in the detector bench's attack decks.

@@ -14,9 +14,6 @@ from .stimulus import UI, source_pwl
 
 SWING              = 0.4
 BITS               = 72
-# The detectors track without reset or hold here, so the bottom stays near its start at zero and the threshold sits
-# low. With alternating bits that moves the rising and falling crossings by equal amounts in opposite directions,
-# which leaves the eye's centre where it is.
 SETTLE_BITS        = 24
 SAVED              = ["v(xlane.limp)", "v(xlane.limn)", "v(xlane.cke)", "v(xlane.cko)", "v(pad)"]
 
@@ -27,6 +24,8 @@ class PhaseError(deck.DeckError):
 
 def alternating_deck(setting, text, phase):
     """The whole lane on alternating bits at 400 mVpp, the pad grid placed phase after a bench clock edge."""
+    # The detectors track without reset or hold, so the threshold need not sit at mid-level. With alternating bits
+    # that moves the rising and falling crossings by equal amounts in opposite directions, and the centre stays.
     bit = lanedeck.bit_time(setting)
     symbols = int(round(bit / UI))
     start = deck.CLOCK_START + 4 * bit + phase

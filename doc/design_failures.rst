@@ -686,7 +686,8 @@ lane's word sequence.
      - The first burst comes before the SLIP requests align the word clock, so its reset window and hold
        fall 8 bits early against its own words and it is held after 8 preamble bits. In the first-burst
        deck at ss the 80 mVpp burst is +5.56 % off with the windows 8 bits early, against +2.12 % with
-       them on its words and +2.58 % after a 400 mVpp burst. The detectors reach the same reset point
+       them on its words and +2.58 % after a 400 mVpp burst, and at tt the 400 mVpp burst is +3.07 % off
+       so against +0.28 % (2.82 % in the lane). The detectors reach the same reset point
        after a dark hold as after a burst (top within 1.0 mV, bottom within 2.1 mV) and hold the weak
        preamble within 0.4 mV of each other.
      - Not fixed in the detectors. The hold of a burst that comes before the alignment must be requested

@@ -13,8 +13,10 @@ CODE_LATENCY = 4
 RESET_WINDOW = (2, 14)
 SLIP_BITS = 2
 
-# Hold nodes start at VSS, and the spare hold capacitor that HALF joins is parked there, 0.35 V below dark.
+# Hold nodes start at VSS, 0.35 V below dark. The spare hold capacitor that HALF joins is parked at VTT, the
+# dark level.
 VSS_MV = -350.0
+SPARE_MV = 0.0
 
 
 class LaneModelError(ValueError):
@@ -217,8 +219,8 @@ class LaneModel:
 
             # HALF rising joins the spare capacitor to each hold node and shares their charge.
             if codes.half and not self.half:
-                self.top = (self.top + VSS_MV) / 2
-                self.bottom = (self.bottom + VSS_MV) / 2
+                self.top = (self.top + SPARE_MV) / 2
+                self.bottom = (self.bottom + SPARE_MV) / 2
             self.half = codes.half
             rate = 5 if codes.half else 10
 

@@ -303,8 +303,9 @@ def sequence_errors(case, result):
     elif result["calibration_ends"][0] - result["calibration_start"] < shortest_calibration(case):
         errors.append(f"calibration of {result['calibration_ends'][0] - result['calibration_start']} words, "
                       f"under the {shortest_calibration(case)} that its settings need")
-    if case.get("idle_enable") and any(lead < LEAD_IDLE for lead in result["leads"]):
-        errors.append(f"lead {min(result['leads'])} with idle enabled")
+    # the lead is held only while idle is enabled, which a case may change between strobes
+    if any(lead < LEAD_IDLE for lead in result["idle_leads"]):
+        errors.append(f"lead {min(result['idle_leads'])} with idle enabled")
     return errors
 
 

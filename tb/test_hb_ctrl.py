@@ -13,6 +13,7 @@ from hohen_burst.lanemodel import LaneModel, Requests
 from hohen_burst.stimulus import DARK, PREAMBLE, WORD_BITS, prbs7
 
 REG_CONTROL, REG_LEAD, REG_DECISIONS, REG_FINAL_SHIFT = 0, 1, 2, 3
+CONTROL_IDLE = 2
 REG_STATUS, REG_ERROR_WORDS, REG_SAR_CODES, REG_COUNTS = 11, 12, 14, 15
 
 LANE_OUTPUTS = ("pdrstreq", "pdholdreq", "slip", "idle", "half", "dac", "trime", "trimo")
@@ -72,7 +73,7 @@ async def run_case(dut, parameters, case):
     calibrations = 2 if "recalibrate" in case else 1
     record = {name: [] for name in LANE_OUTPUTS}
     found = {"name": case["name"], "words": [], "guard_cycles": [], "guard_bits": [], "strobe_cycles": [],
-             "leads": [], "calibration_ends": [], "slot_kinds": [slot.get("kind", "burst") for slot in slots]}
+             "leads": [], "idle_leads": [], "calibration_ends": [], "slot_kinds": [slot.get("kind", "burst") for slot in slots]}
 
     # POR with WCLK parked high
     for name in ("burst_start", "cal_start", "reg_write", "reg_address", "reg_write_data", "de", "dodd"):
@@ -121,6 +122,8 @@ async def run_case(dut, parameters, case):
             dut.burst_start.value = 1
             found["strobe_cycles"].append(cycle)
             found["leads"].append(lead)
+            if await read_register(dut, REG_CONTROL) & CONTROL_IDLE:
+                found["idle_leads"].append(lead)
             anchors[f"strobe{index}"] = cycle
             if slots[index].get("kind", "burst") != "refused":
                 placing[cycle + lead] = index

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from hohen_burst import model
-from hohen_burst.lanemodel import (VSS_MV, LaneModel, LaneModelError, Requests, cursors, dac_shifts, inverse_code,
+from hohen_burst.lanemodel import (SPARE_MV, VSS_MV, LaneModel, LaneModelError, Requests, cursors, dac_shifts, inverse_code,
                                   needed_codes, residual_lsb, trim_shifts)
 from hohen_burst.stimulus import WORD_BITS
 
@@ -99,15 +99,16 @@ def test_hold_nodes_start_at_vss(quiet):
     assert lane.threshold_mv[lane.edges[1] + 5] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_half_rising_shares_charge_with_vss(quiet):
+def test_half_rising_shares_charge_with_the_spare_at_vtt(quiet):
     lane = started(quiet, model.Offsets(0.0, 0.0, 0.0))
     lane.edge(Requests(pdholdreq=1))
+    lane.top, lane.bottom = 40.0, -40.0
     lane.edge(Requests(half=1))
     lane.edge(Requests(half=1))
-    assert lane.top == pytest.approx(VSS_MV / 2) and lane.bottom == pytest.approx(VSS_MV / 2)
+    assert lane.top == pytest.approx((40.0 + SPARE_MV) / 2) and lane.bottom == pytest.approx((-40.0 + SPARE_MV) / 2)
     lane.edge(Requests(half=0))
     lane.edge(Requests(half=0))
-    assert lane.bottom == pytest.approx(VSS_MV / 2)
+    assert lane.bottom == pytest.approx((-40.0 + SPARE_MV) / 2)
 
 
 def test_reset_needs_the_lane_awake(quiet):

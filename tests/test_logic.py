@@ -44,7 +44,7 @@ def test_model_file_without_offsets_fails(tmp_path, capsys):
 def result(dac, trime, trimo, flag=0, saturated=0, **extra):
     return {"dac": dac, "trime": trime, "trimo": trimo, "dac_even": dac, "dac_odd": dac, "offset_flag": flag,
             "trim_saturated": saturated, "cycles": 1, "timeouts": 0, "calibration_ends": [400],
-            "calibration_start": 6, "leads": [],
+            "calibration_start": 6, "leads": [], "idle_leads": [],
             "strobe_cycles": [], "guard_cycles": [], "record": {"half": [0] * 4, "idle": [0] * 4, "pdrstreq": [0] * 4},
             **extra}
 
@@ -165,7 +165,7 @@ def test_sequence_errors():
     assert logic.sequence_errors(case("plain", 0.0), clean | {"timeouts": 1})
     assert logic.sequence_errors(case("again", 0.0) | {"recalibrate": 8}, clean)
     assert logic.sequence_errors(case("again", 0.0) | {"recalibrate": 8}, clean | {"calibration_ends": [400, 900]}) == []
-    assert logic.sequence_errors(case("idle", 0.0) | {"idle_enable": 1}, clean | {"leads": [3, 2]})
+    assert logic.sequence_errors(case("idle", 0.0) | {"idle_enable": 1}, clean | {"idle_leads": [4, 3]})
     assert logic.sequence_errors(case("awake", 0.0), clean | {"leads": [1, 1]}) == []
 
 
@@ -206,3 +206,14 @@ def test_synchronous_reset_leaves_unknown_outputs(tmp_path):
         path.write_text(text.replace("@(posedge wclk or posedge por)", "@(posedge wclk)"))
     assert changed >= 5
     assert logic.reset_test(tmp_path / "reset", rtl=copy)["unknown_bits"] > 0
+
+
+def test_a_burst_before_alignment_is_held_a_word_later(tmp_path):
+    parameters = model.load_parameters(CASE)
+    offsets = model.load_offsets(CASE)
+    record = logic.lane_record(parameters, offsets, tmp_path, por_late_bits=8, burst_gap=4)
+    holds = [edge for edge, level in enumerate(record["cycles"]["pdholdreq"])
+             if level and edge > record["calibration_end"] + 1]
+    first, second = record["guard_cycles"]
+    assert holds == [first + 2, second + 1]
+    assert record["word_errors"] == 0

@@ -187,7 +187,7 @@ def main(argv=None):
     try:
         text = deck.lane_netlist(arguments.behavioural, arguments.cells)
         parameters, offsets, decks, record = train(setting, text, folder)
-        replay = lanedeck.Replay(record)
+        replay = lanedeck.Replay(record, prelude=lanedeck.DARK_PRELUDE_WORDS[int(setting["rate"])])
         first = lanedeck.timing_run(setting, text, folder)
         edges = lanedeck.predicted_edges(first, replay, bit)
         start = lanedeck.grid_start(first, bit)

@@ -47,6 +47,12 @@ class LaneError(deck.DeckError):
 
 # ---- rate ---------------------------------------------------------------------------------------
 
+# Dark reset words replayed ahead of calibration's last one. The lane starts from zero, and with HALF's second
+# hold capacitor one window leaves the bottom detector some 36 mV short of dark (threshold +30 % at tt), while the
+# calibration resets the detectors in every one of its words, so the half-rate lane first settles through six. At
+# 10 Gb/s one window leaves about 1 % of threshold error, which is listed rather than paid for in every lane run.
+DARK_PRELUDE_WORDS = {10: 0, 5: 6}
+
 RATES              = (10, 5)
 
 
@@ -74,7 +80,7 @@ class Replay:
     model's grid, so the bits keep their places against the word clock edges.
     """
 
-    def __init__(self, record, burst_bits=4 * WORD_BITS):
+    def __init__(self, record, burst_bits=4 * WORD_BITS, prelude=0):
         cycles = record["cycles"]
         first = record["calibration_end"] - 1
         if first < 0:
@@ -88,6 +94,10 @@ class Replay:
         self.kept = [first, first + 1, *range(resets[0], len(cycles["pdrstreq"]))]
         skipped = WORD_BITS * len(waiting)
         bits = [record["edge_bits"][edge] - (skipped if edge >= resets[0] else 0) for edge in self.kept]
+
+        # calibration's last reset word again ahead of it, for the reset windows of the words before it
+        bits = [bits[0] - WORD_BITS * (prelude - index) for index in range(prelude)] + bits
+        self.kept = [first] * prelude + self.kept
         self.origin = bits[0]
         self.edge_bits = [bit - self.origin for bit in bits]
         self.requests = {name: [int(cycles[name][edge]) for edge in self.kept] for name in REQUESTS}

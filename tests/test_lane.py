@@ -38,6 +38,16 @@ def test_waiting_words_are_left_out_but_one():
     assert replay.codes == (131, 15, 17)
 
 
+def test_a_prelude_repeats_the_last_reset_word_ahead_of_it():
+    plain = lanedeck.Replay(record(slips=()))
+    replay = lanedeck.Replay(record(slips=()), prelude=2)
+    assert replay.kept[:5] == [4, 4, 4, 5, 9]
+    assert replay.requests["pdrstreq"][:4] == [1, 1, 1, 0]
+    assert replay.edge_bits[:5] == [0, 16, 32, 48, 64]
+    assert replay.guards == [guard + 32 for guard in plain.guards]
+    assert replay.bits == plain.bits + 32
+
+
 def test_slips_lengthen_their_own_words_and_drop_bits_where_they_start():
     replay = lanedeck.Replay(record())
     periods = replay.periods()

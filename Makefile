@@ -1,14 +1,15 @@
 # ---------------------------------------------------------------------------
 # Makefile  lane runs, tests and sign-off
 # ---------------------------------------------------------------------------
-PYTHON   := .venv/bin/python
-CORNER   ?= tt
-WIRE     ?= 1
-RATE     ?= 10
-WEAK     ?= 80
-SEED     ?= 1
+PYTHON     := .venv/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+CORNER     ?= tt
+WIRE       ?= 1
+RATE       ?= 10
+WEAK       ?= 80
+SEED       ?= 1
 
-.PHONY: lane check plots offset budget yield wireload logic check-model
+.PHONY: lane check plots offset budget yield wireload logic check-model flow layout-plot
 
 .venv/ready: 
 	python3 -m venv .venv
@@ -34,6 +35,14 @@ plots: .venv/ready
 # hb_ctrl around the lane model, and the reset test
 logic: .venv/ready
 	$(PYTHON) -m hohen_burst.logic
+
+# hb_ctrl through the stock ORFS flow into build/flow, and its figures
+flow: .venv/ready
+	$(PYTHON) -m hohen_burst.flow
+
+# routed layout of the last flow run, with KLayout's own Python
+layout-plot:
+	$(PYTHON_EXE) hohen_burst/layoutplot.py --folder build/flow --output doc/plots/layout.png
 
 # model of a corner, parameters from its blocks
 MODEL_FILE = build/blocks/$(CORNER)-wire$(WIRE)/model_$(CORNER).json

@@ -636,3 +636,46 @@ The following failure was met on ``make wireload``.
      - The study ran at low priority beside a clean-clone check that kept all eight cores busy, and the
        runner's limit is in seconds of wall time.
      - Not fixed. The study must run on an idle machine until the runner's limit is a count.
+
+1.13 Logic flow
+---------------
+
+The following failures were met on the flow bench (``python -m hohen_burst.flow``), which runs hb_ctrl
+through the stock ORFS flow for ASAP7 on one core and times the routed layout at the slow and fast
+corners. Figures are from its run in ``build/flow`` unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Timing repair at the floorplan made over 1000 moves without moving the worst slack from
+       -1387 ps, on a path from DO to the calibration's DAC register at the slow corner.
+     - The platform maps every adder onto its half and full adder cells (HAxp5, FAx1), which come in
+       one size each, so the resizer could neither upsize nor rebuild the decision count's 16-bit
+       carry chain.
+     - ``ADDER_MAP_FILE`` is left empty and ABC builds the adders from gates. The worst synthesized path
+       from DO into the calibration's registers fell from 1995 to 1262 ps at the slow corner.
+   * - Setup slack is -460 ps at the slow corner (+102 ps at the fast corner), on paths from DE and DO
+       into the calibration's registers, so the row flow_setup is not met.
+     - DE and DO change 3.5 and 4 bit clocks after WCLK (701 and 800 ps in a copy of the demultiplexer
+       testbench run to 6.6 ns at tt), so a path from them has less than half a word. hb_ctrl counts
+       the word's decisions, adds them to its 16-bit count, compares the sum with the SAR threshold and
+       forms the next code in that same cycle: 1249 ps from DE to a trim register at the slow corner after
+       repair, against 797 ps from DE's latest change, as constrained, to the register's set-up time.
+     - Not fixed, because the cause is in the RTL: hb_ctrl must register DE and DO at its inputs (or
+       compare the registered count a word later), and the calibration's word discard must allow for
+       the extra word. Listed in ``signoff/pending``.
+   * - Timing repair after the clock tree ran for over 800 moves and several CPU minutes without
+       closing.
+     - Repair of the total negative slack worked through all 149 failing endpoints of the paths above.
+     - ``TNS_END_PERCENT = 0``: repair works on the worst path until it closes or stalls (171 moves,
+       39 s).
+   * - One run of the flow used 37.7 CPU minutes (2261 s, 41 minutes of wall time on a loaded machine)
+       against the 6 planned.
+     - Detailed routing took 1742 CPU s of it: pin access alone took 134 s in global routing and 155 s
+       again in detailed routing, and each of the first two full routing passes about 7 minutes, the
+       first leaving 856 violations (most of them end-of-line keep-out and spacing on M2).
+     - Not fixed. The flow bench stays outside CI's budget, as listed in ``signoff/pending``.

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 # Runs under the kit's Python ($PYTHON_EXE), which has KLayout's module but not the project's packages.
 import argparse
-import os
 import struct
 import sys
 import zlib
@@ -14,8 +13,18 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = Path("results") / "asap7" / "hb_ctrl" / "base" / "6_final.gds"
-LAYER_PROPERTIES = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
-PIXELS = 900
+PIXELS = 800
+
+# ---- layers, GDS numbers of the ORFS map for ASAP7 -----------------------------------------------
+LAYERS = [
+    ("cells", "100/0", "#b0b0b0", 1),
+    ("M1",    "19/0",  "#c8c8c8", 0),
+    ("M2",    "20/0",  "#1f77b4", 0),
+    ("M3",    "30/0",  "#d62728", 0),
+    ("M4",    "40/0",  "#2ca02c", 0),
+    ("M5",    "50/0",  "#ff7f0e", 0),
+    ("M6",    "60/0",  "#9467bd", 0),
+]
 
 
 def note(png, text):
@@ -30,14 +39,20 @@ def note(png, text):
 def plot(gds, png):
     if not gds.is_file():
         raise FileNotFoundError(f"no routed layout at {gds}; run flow/run first")
-    if not LAYER_PROPERTIES.is_file():
-        raise FileNotFoundError(f"missing layer properties {LAYER_PROPERTIES}")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(LAYER_PROPERTIES))
+    view.load_layout(str(gds), False)
+    view.clear_layers()
+    for name, source, color, outline in LAYERS:
+        layer = lay.LayerProperties()
+        layer.name = name
+        layer.source = source
+        layer.fill_color = layer.frame_color = int(color[1:], 16)
+        layer.dither_pattern = 1 if outline else 0
+        layer.transparent = not outline
+        view.insert_layer(view.end_layers(), layer)
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)

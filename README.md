@@ -213,6 +213,8 @@ Every target creates the Python environment (numpy, scipy, matplotlib, pytest an
 | `make offset [CORNER=...] [SEED=n]` | 20 fixed-seed mismatch samples trimmed as hb_ctrl trims, one line a sample, and the worst residual |
 | `make wireload [CORNER=...]` | the lane, the model bench, the detector bench and the subtractor's gain and bandwidth with single and doubled wire loads, side by side |
 | `make plots` | the channel loss, the typical eye, the model's bathtub and its yield against sensitivity in `doc/plots/` |
+| `make flow` | hb_ctrl through the stock ORFS flow for ASAP7 in `build/flow` (`flow/run`), then its slack at the slow and fast corners, routing violations and request timing |
+| `make layout-plot` | `doc/plots/layout.png` from the last flow run's GDS, with KLayout's Python (`$PYTHON_EXE`) |
 
 `make lane RATE=5` is not built yet; it says so and exits non-zero.
 
@@ -232,8 +234,9 @@ The following table lists the folders.
 |---|---|
 | `cells/` | one leaf block a file, `frontend.sp` and `lane.sp` above them, `behavioural/` views of the first lane for fast runs (their divider still applies requests in the word that raises them) |
 | `rtl/`, `tb/` | hb_ctrl in SystemVerilog, its cocotb bench and reset test |
+| `flow/` | hb_ctrl's ORFS configuration and SDC, the post-CTS step, the run script and its timing script |
 | `bench/` | TIA model, channel, bench drivers, `blocks/` testbenches of each block |
-| `hohen_burst/` | lane bench, model bench (`blocks.py`), detector bench, offset bench, wire-load study, slicer trim sweep, the model, the lane model and logic bench, measurements, channel analysis, ngspice runner, plots |
+| `hohen_burst/` | lane bench, model bench (`blocks.py`), detector bench, offset bench, wire-load study, slicer trim sweep, the model, the lane model and logic bench, flow bench, measurements, channel analysis, ngspice runner, plots and the layout plot |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | design review, design failures, plots |
 | `tests/` | pytest, `cases/` inputs written here, `faults/` planted bugs |

@@ -660,7 +660,7 @@ corners. Figures are from its run in ``build/flow`` unless stated.
        from DO into the calibration's registers fell from 1995 to 1262 ps at the slow corner.
    * - Setup slack is -460 ps at the slow corner (+102 ps at the fast corner), on paths from DE and DO
        into the calibration's registers, so the row flow_setup is not met.
-     - DE and DO change 3.5 and 4 bit clocks after WCLK (701 and 800 ps in a copy of the demultiplexer
+     - DE and DO change 3.5 and 4 CK periods after WCLK (701 and 800 ps in a copy of the demultiplexer
        testbench run to 6.6 ns at tt), so a path from them has less than half a word. hb_ctrl counts
        the word's decisions, adds them to its 16-bit count, compares the sum with the SAR threshold and
        forms the next code in that same cycle: 1249 ps from DE to a trim register at the slow corner after
@@ -674,7 +674,7 @@ corners. Figures are from its run in ``build/flow`` unless stated.
      - ``TNS_END_PERCENT = 0``: repair works on the worst path until it closes or stalls (171 moves,
        39 s).
    * - One run of the flow used 37.7 CPU minutes (2261 s, 41 minutes of wall time on a loaded machine)
-       against the 6 planned.
+       against the 6 planned, and 33.8 under ``signoff sim``.
      - Detailed routing took 1742 CPU s of it: pin access alone took 134 s in global routing and 155 s
        again in detailed routing, and each of the first two full routing passes about 7 minutes, the
        first leaving 856 violations (most of them end-of-line keep-out and spacing on M2).

@@ -7,7 +7,7 @@ source /opt/signoff/sdc.tcl
 # ---- clock ---------------------------------------------------------------------------------------
 # WCLK at 10 Gb/s. Every budget below is a fraction of it, so half speed (3.2 ns) is covered by this run.
 set clk_period 1600
-set bit_clock  [expr {$clk_period / 8.0}]
+set ck_period  [expr {$clk_period / 8.0}]
 
 create_clock -name wclk -period $clk_period [get_ports wclk]
 
@@ -31,26 +31,26 @@ set_load 4 $mac_outputs
 # The lane's ports count from WCLK at the pin, where clkdiv and the demultiplexers see it, so these
 # budgets take no reference pin and every path carries the clock tree's latency.
 
-# The demultiplexers' output latches open in their phase 0, which follows LDCK (j2, high from 3 bit
-# clocks after WCLK) by one falling CK edge of each demultiplexer's own clock. In the demultiplexer
-# testbench at tt, DE changed 701 ps and DO 800 ps after WCLK (3.5 and 4 bit clocks), so half a bit
-# clock is added for the slow corner, and the earliest change is taken a half bit clock early.
-set_input_delay -max [expr {4.5 * $bit_clock}] -clock wclk $demux_inputs
-set_input_delay -min [expr {3 * $bit_clock}]   -clock wclk $demux_inputs
+# The demultiplexers' output latches open in their phase 0, which follows LDCK (j2, high from 3 CK
+# periods after WCLK) by one falling CK edge of each demultiplexer's own clock. In the demultiplexer
+# testbench at tt, DE changed 701 ps and DO 800 ps after WCLK (3.5 and 4 CK periods), so half a CK
+# period is added for the slow corner, and the earliest change is taken half a CK period early.
+set_input_delay -max [expr {4.5 * $ck_period}] -clock wclk $demux_inputs
+set_input_delay -min [expr {3 * $ck_period}]   -clock wclk $demux_inputs
 
-# clkdiv registers PDRSTREQ and PDHOLDREQ as j2 falls, 7 bit clocks after WCLK, and SLIP in the swallow
-# flop at the end of phase 3, 4 bit clocks after WCLK. Each request must settle one bit clock ahead of
+# clkdiv registers PDRSTREQ and PDHOLDREQ as j2 falls, 7 CK periods after WCLK, and SLIP in the swallow
+# flop at the end of phase 3, 4 CK periods after WCLK. Each request must settle one CK period ahead of
 # its sampling edge, which covers WCLK's lag behind CK, the divider's own clock buffers and the
 # set-up of its master. The output delay is the rest of the word, and its minimum is the distance by
 # which the previous word's sample precedes the edge.
-set request_sample [expr {7 * $bit_clock}]
-set slip_sample    [expr {4 * $bit_clock}]
-set_output_delay -max [expr {$clk_period - $request_sample + $bit_clock}] -clock wclk $requests
+set request_sample [expr {7 * $ck_period}]
+set slip_sample    [expr {4 * $ck_period}]
+set_output_delay -max [expr {$clk_period - $request_sample + $ck_period}] -clock wclk $requests
 set_output_delay -min [expr {$clk_period - $request_sample}]              -clock wclk $requests
-set_output_delay -max [expr {$clk_period - $slip_sample + $bit_clock}]    -clock wclk [get_ports slip]
+set_output_delay -max [expr {$clk_period - $slip_sample + $ck_period}]    -clock wclk [get_ports slip]
 set_output_delay -min [expr {$clk_period - $slip_sample}]                 -clock wclk [get_ports slip]
 
-# Codes and modes are static once written, and the first word after a write is discarded, so each
+# Codes and modes are static once written, and the words right after a change are discarded, so each
 # has the whole word to settle.
 set_output_delay -max 0 -clock wclk $codes
 set_output_delay -min 0 -clock wclk $codes

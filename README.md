@@ -175,13 +175,36 @@ following table gives these rows of the project's own from the same check.
 Every gain is gm R with gm from a fixed bias current, so the eye follows the passives (review finding
 L3, two recorded attempts taken back).
 
-### 2.5 Faults and the check
+### 2.5 Logic layout
+
+hb_ctrl is laid out by the kit's stock ORFS flow for ASAP7 (`flow/run`, one core), synthesized at the
+slow corner and repaired at the slow and fast corners with a 20 ps hold margin. The flow bench then times
+the routed layout at both corners with a 5 % derate on the SDC in `flow/`, which derives every port
+budget from WCLK's period. DE and DO change 3.5 and 4 CK periods after WCLK, and clkdiv samples PDRSTREQ
+and PDHOLDREQ 7 CK periods and SLIP 4 CK periods after WCLK, each with one CK period of set-up allowed.
+The following table lists the figures of the flow bench's run under
+`signoff sim signoff/hohen-burst.toml flow --corner tt`, which equal those of a run of `flow/run` alone.
+
+| Figure | Value | Row |
+|---|---|---|
+| worst setup slack, slow and fast corners | -0.460 ns | flow_setup, at least 0 (not met) |
+| worst hold slack, slow and fast corners | 0.019 ns | flow_hold, at least 0 |
+| routing violations | 0 | flow_drc, 0 |
+| SLIP's clock-to-output at the slow corner, from WCLK at the pin | 0.314 ns against 0.600 ns | flow_request, budget left at least 0 |
+
+Setup fails on the calibration's paths from DE and DO, because hb_ctrl counts and compares a word's
+decisions in the cycle in which they arrive (design failures, section 1.13). The routed layout is
+plotted in `doc/plots/layout.png` (`make layout-plot`, from the run of `flow/run` alone). The run under
+`signoff sim` used 33.8 CPU minutes and 37 minutes of wall time on one core, most of them in detailed
+routing, which is more than CI's budget holds.
+
+### 2.6 Faults and the check
 
 All figures come from the transistor schematic with 0.15 fF of wire load on every net; the penalty,
 noise and sigma come from the model on parameters that the model bench measured on the schematic. The
 channel's loss at 5 GHz is 6.03 dB (`python -m hohen_burst.channel`, ngspice ac of `bench/channel.sp`).
 
-Five planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy of the
+Six planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy of the
 project, show that the checks catch a designer's slip. The following table lists them.
 
 | Fault | Slip | Caught by |
@@ -191,6 +214,7 @@ project, show that the checks catch a designer's slip. The following table lists
 | `logic_no_discard` | the SAR reads the word after a code write | the logic bench's row logic_cal |
 | `model_beta_sign` | the sign of the threshold level swapped | the model's tests |
 | `model_pulse_reader` | the pulse-response reader garbled | the model's tests |
+| `flow_route_cut_short` | detailed routing stopped after its second pass | the flow bench's row flow_drc (93 violations in a run of the patched copy) |
 
 The clean-clone check of commit 5c582af (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) ended SIGNOFF OPEN, with 24 of 34 specification items passed and 5 of 5 faults caught. It took 2379 s, of which the rows took 2045 s and the faults 260 s. `make check` used 205.0 CPU minutes, 197.7 of them in the bench runs, against a budget of 60 minutes on 8 cores and 200 CPU minutes, so the check ran 5.0 CPU minutes over its budget. The detector bench (25 CPU minutes at three corners) is what this issue added to it, and each lane run took 1 to 2 CPU minutes more than in the previous check, which was not traced. This is listed in `signoff/pending`.
 

@@ -27,7 +27,7 @@ def test_timing_report_reads_each_corner_and_request():
     assert requests["pdrstreq"] == (180.5, 1200.0)
 
 
-def test_figures_take_the_worst_corner_in_both_orders(tmp_path):
+def test_figures_take_the_worst_corner_in_both_orders():
     for text, setup, hold in ((timing_text(), 0.1124, 0.0127),
                               (swap_corners(timing_text()), 0.1124, 0.0127),
                               ("\n".join(reversed(timing_text().splitlines())), 0.1124, 0.0127)):

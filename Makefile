@@ -7,8 +7,9 @@ WIRE     ?= 1
 RATE     ?= 10
 WEAK     ?= 80
 SEED     ?= 1
+BENCH    ?= clkbuf
 
-.PHONY: lane check plots offset budget yield wireload logic check-model
+.PHONY: lane check plots offset budget yield wireload logic check-model testbench
 
 .venv/ready: 
 	python3 -m venv .venv
@@ -18,6 +19,10 @@ SEED     ?= 1
 # transistor lane, two bursts
 lane: .venv/ready
 	$(PYTHON) -m hohen_burst.lane --corner $(CORNER) --wire $(WIRE) --weak $(WEAK) --rate $(RATE)
+
+# one block testbench at a corner, for example make testbench BENCH=slicer CORNER=ss
+testbench: .venv/ready
+	$(PYTHON) -m hohen_burst.testbench $(BENCH) --corner $(CORNER)
 
 # unit tests, then the whole sign-off. The faults check runs tests/test_phases.py itself, on the clean
 # copy and on the planted one, so the test run here leaves out that 2.5 CPU minute deck.

@@ -82,14 +82,21 @@ def settings(arguments):
 OPTIONS = ".options rshunt=1e12"
 
 
-def header(setting):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return Path(os.environ["SIGNOFF_HEADER"]).read_text() + OPTIONS + "\n"
+def corner_header(setting):
+    """Device models, temperature, supply and passive factors of a setting, from the kit under $PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise DeckError("PDK_ROOT is not set")
     models = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{setting['process'].upper()}.pm"
     if not models.is_file():
         raise DeckError(f"missing device models {models}")
     return "\n".join([f".include {models}", f".temp {setting['temp']}", f".param vdd={setting['vdd']}",
-                      f".param rfac={setting['rfac']}", f".param cfac={setting['cfac']}", OPTIONS, ""])
+                      f".param rfac={setting['rfac']}", f".param cfac={setting['cfac']}", ""])
+
+
+def header(setting):
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text() + OPTIONS + "\n"
+    return corner_header(setting) + OPTIONS + "\n"
 
 
 def cell_text(behavioural=False, folder=None):

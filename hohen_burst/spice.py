@@ -30,8 +30,10 @@ class SpiceError(RuntimeError):
 
 # ---- environment ------------------------------------------------------------
 
-def environment(folder):
-    if os.environ.get("SPICE_USERINIT_DIR"):
+def environment(folder, search=()):
+    """Environment of a run in folder. search lists folders where ngspice looks for an .include that the run
+    folder does not hold."""
+    if os.environ.get("SPICE_USERINIT_DIR") and not search:
         return os.environ
 
     pdk_root = os.environ.get("PDK_ROOT")
@@ -43,7 +45,10 @@ def environment(folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    lines = ["set num_threads=1", f"osdi {osdi}"]
+    if search:
+        lines.append(f"set sourcepath = ( {' '.join(str(Path(place).resolve()) for place in search)} )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     env = dict(os.environ)
     env["SPICE_USERINIT_DIR"] = str(folder.resolve())
@@ -59,10 +64,10 @@ def check_log(text, source="log"):
     return text
 
 
-def run(deck, folder, name, timeout=600):
+def run(deck, folder, name, timeout=600, search=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    env = environment(folder)
+    env = environment(folder, search)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     if log.exists():

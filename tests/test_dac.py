@@ -1,15 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_dac.py  offset DAC steps at its major carries
 # ---------------------------------------------------------------------------
-import os
-from pathlib import Path
-
 import pytest
 
-from hohen_burst import spice
-
-ROOT = Path(__file__).resolve().parent.parent
-TESTBENCH = ROOT / "bench" / "blocks" / "idac8_tb.sp"
+from hohen_burst import spice, testbench
 
 # Both sides of every carry of the upper four bits, and the ends for the mean step
 CARRIES = (7, 15, 31, 63, 127, 191, 223, 239, 247)
@@ -17,16 +11,14 @@ CODES = sorted({0, 255} | {code for carry in CARRIES for code in (carry, carry +
 DNL_LIMIT = 0.5
 
 
-def deck():
+def deck(setting):
     """The DAC testbench with its 256-code loop replaced by operating points at the carries only."""
-    text = TESTBENCH.read_text()
-    text = text.replace("../../cells", str(ROOT / "cells"))
-    text = text.replace("/opt/pdk", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    text = testbench.testbench("idac8").read_text()
     head = text[:text.index(".control")]
     lines = [head, ".control"]
     for code in CODES:
         for bit in range(8):
-            lines.append(f"alter vd{bit} dc = {0.7 * ((code >> bit) & 1):.1f}")
+            lines.append(f"alter vd{bit} dc = {setting['vdd'] * ((code >> bit) & 1):.4f}")
         lines += ["op", f"let current_{code} = i(vnullp) - i(vnulln)", f"print current_{code}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -34,7 +26,8 @@ def deck():
 
 @pytest.fixture(scope="module")
 def currents(tmp_path_factory):
-    log = spice.run(deck(), tmp_path_factory.mktemp("idac8"), "idac8_carries")
+    setting = testbench.setting("tt")
+    log = testbench.run(deck(setting), setting, tmp_path_factory.mktemp("idac8"), "idac8_carries")
     found = spice.values(log)
     missing = [code for code in CODES if f"current_{code}" not in found]
     assert not missing, f"the run printed no current at codes {missing}"

@@ -2,11 +2,9 @@ bias block testbench
 * ---------------------------------------------------------------------------
 * bias_tb.sp  bias levels, mirror current, idle and wake
 * ---------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
 .include ../../cells/bias.sp
-
-.param vdd=0.7 rfac=1 cfac=1
-.temp 25
 
 * supplies
 Vsupply  vdd            0       {vdd}

@@ -2,11 +2,11 @@ clkbuf block testbench
 * ---------------------------------------------------------------------------
 * clkbuf_tb.sp  delay, duty, skew, gating and power of clkbuf
 * ---------------------------------------------------------------------------
-.param vdd=0.7 rfac=1 cfac=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
+.csparam supply={vdd}
 .include ../../cells/clkbuf.sp
 .include ../../cells/slicer.sp
-.temp 25
 
 * ===========================================================================
 * Supplies and bias
@@ -50,20 +50,21 @@ Cprobe3 ckd     0       {0.15f*cfac}
 .control
 set noaskquit
 run
+let mid = supply/2
 
 * delay from input crossing to output crossing
-meas tran delay_e_rise trig v(ckp) val=0.35 rise=3 targ v(cke) val=0.35 rise=3
-meas tran delay_e_fall trig v(ckp) val=0.35 fall=3 targ v(cke) val=0.35 fall=3
-meas tran delay_o_rise trig v(ckn) val=0.35 rise=3 targ v(cko) val=0.35 rise=3
-meas tran delay_o_fall trig v(ckn) val=0.35 fall=3 targ v(cko) val=0.35 fall=3
-meas tran delay_d_rise trig v(ckp) val=0.35 rise=3 targ v(ckd) val=0.35 rise=3
-meas tran delay_d_fall trig v(ckp) val=0.35 fall=3 targ v(ckd) val=0.35 fall=3
+meas tran delay_e_rise trig v(ckp) val=$&mid rise=3 targ v(cke) val=$&mid rise=3
+meas tran delay_e_fall trig v(ckp) val=$&mid fall=3 targ v(cke) val=$&mid fall=3
+meas tran delay_o_rise trig v(ckn) val=$&mid rise=3 targ v(cko) val=$&mid rise=3
+meas tran delay_o_fall trig v(ckn) val=$&mid fall=3 targ v(cko) val=$&mid fall=3
+meas tran delay_d_rise trig v(ckp) val=$&mid rise=3 targ v(ckd) val=$&mid rise=3
+meas tran delay_d_fall trig v(ckp) val=$&mid fall=3 targ v(ckd) val=$&mid fall=3
 
 * duty and phase
-meas tran high_e trig v(cke) val=0.35 rise=3 targ v(cke) val=0.35 fall=3
-meas tran high_o trig v(cko) val=0.35 rise=3 targ v(cko) val=0.35 fall=4
-meas tran high_d trig v(ckd) val=0.35 rise=3 targ v(ckd) val=0.35 fall=3
-meas tran e_to_o trig v(cke) val=0.35 rise=3 targ v(cko) val=0.35 rise=3
+meas tran high_e trig v(cke) val=$&mid rise=3 targ v(cke) val=$&mid fall=3
+meas tran high_o trig v(cko) val=$&mid rise=3 targ v(cko) val=$&mid fall=4
+meas tran high_d trig v(ckd) val=$&mid rise=3 targ v(ckd) val=$&mid fall=3
+meas tran e_to_o trig v(cke) val=$&mid rise=3 targ v(cko) val=$&mid rise=3
 let duty_e_ps = 1e12*(high_e - 100p)
 let duty_o_ps = 1e12*(high_o - 100p)
 let duty_d_ps = 1e12*(high_d - 100p)
@@ -79,7 +80,7 @@ meas tran wake_o_max max v(cko) from=2.2n to=2.6n
 
 * power over five clock periods
 meas tran iclock avg i(vdd) from=0.2n to=1.2n
-let power_uw = -1e6*0.7*iclock
+let power_uw = -1e6*supply*iclock
 
 let delay_e_ps = 1e12*delay_e_rise
 let delay_o_ps = 1e12*delay_o_rise

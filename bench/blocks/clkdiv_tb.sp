@@ -2,12 +2,12 @@
 * ---------------------------------------------------------------------------
 * clkdiv_tb.sp  divide-by-8, request timing, slip and POR
 * ---------------------------------------------------------------------------
-.param vdd=0.7 rfac=1 cfac=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
+.csparam supply={vdd}
 .include ../../cells/clkdiv.sp
 .include ../../cells/demux8.sp
 .include ../drivers.sp
-.temp 25
 
 * ===========================================================================
 * supplies
@@ -77,6 +77,7 @@ Cph    pdhold 0  {0.15f*cfac}
 
 .control
 run
+let mid = supply/2
 set wr_singlescale
 wrdata clkdiv_tb.txt v(ck) v(wclk) v(ldck) v(pdrst) v(pdhold) v(slip) v(rstreq) v(holdreq)
 
@@ -86,7 +87,7 @@ meas tran wclk_por_min min v(wclk) from=0.3n to=1.05n
 * word clock edges after POR, word n at edge n+1
 let n = 1
 repeat 14
-  meas tran tw when v(wclk)=0.35 rise=$&n td=1.1n
+  meas tran tw when v(wclk)=$&mid rise=$&n td=1.1n
   let tw{$&n} = tw
   let n = n + 1
 end
@@ -95,11 +96,11 @@ let slipped_ps = ((tw7 - tw6) - period)*1e12
 print period slipped_ps
 
 * request arrival after the word's WCLK edge (ps)
-meas tran ta_r1 when v(rstreq)=0.35 rise=1 td=1.1n
-meas tran ta_r2 when v(rstreq)=0.35 rise=2 td=1.1n
-meas tran ta_r3 when v(rstreq)=0.35 rise=3 td=1.1n
-meas tran ta_h1 when v(holdreq)=0.35 rise=1 td=1.1n
-meas tran ta_h2 when v(holdreq)=0.35 rise=2 td=1.1n
+meas tran ta_r1 when v(rstreq)=$&mid rise=1 td=1.1n
+meas tran ta_r2 when v(rstreq)=$&mid rise=2 td=1.1n
+meas tran ta_r3 when v(rstreq)=$&mid rise=3 td=1.1n
+meas tran ta_h1 when v(holdreq)=$&mid rise=1 td=1.1n
+meas tran ta_h2 when v(holdreq)=$&mid rise=2 td=1.1n
 let arrive_r1 = (ta_r1 - tw2)*1e12
 let arrive_r2 = (ta_r2 - tw8)*1e12
 let arrive_r3 = (ta_r3 - tw12)*1e12
@@ -108,12 +109,12 @@ let arrive_h2 = (ta_h2 - tw10)*1e12
 print arrive_r1 arrive_r2 arrive_r3 arrive_h1 arrive_h2
 
 * reset windows in bits after the next word's WCLK edge, 2 to 14 expected
-meas tran tr_rst1 when v(pdrst)=0.35 rise=1 td=1.1n
-meas tran tf_rst1 when v(pdrst)=0.35 fall=1 td=1.1n
-meas tran tr_rst2 when v(pdrst)=0.35 rise=2 td=1.1n
-meas tran tf_rst2 when v(pdrst)=0.35 fall=2 td=1.1n
-meas tran tr_rst3 when v(pdrst)=0.35 rise=3 td=1.1n
-meas tran tf_rst3 when v(pdrst)=0.35 fall=3 td=1.1n
+meas tran tr_rst1 when v(pdrst)=$&mid rise=1 td=1.1n
+meas tran tf_rst1 when v(pdrst)=$&mid fall=1 td=1.1n
+meas tran tr_rst2 when v(pdrst)=$&mid rise=2 td=1.1n
+meas tran tf_rst2 when v(pdrst)=$&mid fall=2 td=1.1n
+meas tran tr_rst3 when v(pdrst)=$&mid rise=3 td=1.1n
+meas tran tf_rst3 when v(pdrst)=$&mid fall=3 td=1.1n
 let rst1_from = (tr_rst1 - tw3)/100p
 let rst1_to = (tf_rst1 - tw3)/100p
 let rst2_from = (tr_rst2 - tw9)/100p
@@ -123,10 +124,10 @@ let rst3_to = (tf_rst3 - tw13)/100p
 print rst1_from rst1_to rst2_from rst2_to rst3_from rst3_to
 
 * hold from the next word's WCLK edge to the next reset window
-meas tran tr_hold1 when v(pdhold)=0.35 rise=1 td=1.1n
-meas tran tf_hold1 when v(pdhold)=0.35 fall=1 td=1.1n
-meas tran tr_hold2 when v(pdhold)=0.35 rise=2 td=1.1n
-meas tran tf_hold2 when v(pdhold)=0.35 fall=2 td=1.1n
+meas tran tr_hold1 when v(pdhold)=$&mid rise=1 td=1.1n
+meas tran tf_hold1 when v(pdhold)=$&mid fall=1 td=1.1n
+meas tran tr_hold2 when v(pdhold)=$&mid rise=2 td=1.1n
+meas tran tf_hold2 when v(pdhold)=$&mid fall=2 td=1.1n
 let hold1_start_ps = (tr_hold1 - tw5)*1e12
 let hold1_end_ps = (tf_hold1 - tr_rst2)*1e12
 let hold2_start_ps = (tr_hold2 - tw11)*1e12
@@ -166,15 +167,15 @@ let hold_quiet_max = vecmax(still)
 print rst_quiet_max hold_quiet_max
 
 * LDCK and WCLK after the CK edge that starts the word (ps)
-meas tran tck when v(ck)=0.35 rise=1 td=2.6n
+meas tran tck when v(ck)=$&mid rise=1 td=2.6n
 let wclk_delay_ps = (tw1 - tck)*1e12
-meas tran tl when v(ldck)=0.35 rise=1 td=3.2n
-meas tran tck3 when v(ck)=0.35 rise=1 td=3.2n
+meas tran tl when v(ldck)=$&mid rise=1 td=3.2n
+meas tran tck3 when v(ck)=$&mid rise=1 td=3.2n
 let ldck_delay_ps = (tl - tck3)*1e12
 print wclk_delay_ps ldck_delay_ps
 
 meas tran idd avg i(vdut) from=3n to=24n
-let pwr = -idd*0.7
+let pwr = -idd*supply
 print pwr
 .endc
 

@@ -2,11 +2,11 @@
 * ---------------------------------------------------------------------------
 * demux8_tb.sp  even and odd deserializers on PRBS7, with an idle gap
 * ---------------------------------------------------------------------------
-.param vdd=0.7 rfac=1 cfac=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
+.csparam supply={vdd}
 .include ../../cells/demux8.sp
 .include ../../cells/clkdiv.sp
-.temp 25
 
 * ===========================================================================
 * supplies
@@ -125,6 +125,7 @@ Cwclk  wclk  0  {1.15f*cfac}
 
 .control
 run
+let mid = supply/2
 set wr_singlescale
 wrdata demux8_tb.txt v(cke) v(cko) v(wclk) v(ldck) v(d_even) v(d_odd) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
 
@@ -133,15 +134,15 @@ echo
 echo "edge  t_wclk  even  odd"
 let n = 1
 repeat 9
-  meas tran tw when v(wclk)=0.35 rise=$&n td=1.1n
+  meas tran tw when v(wclk)=$&mid rise=$&n td=1.1n
   let we = 0
   let wo = 0
   let k = 0
   repeat 8
     meas tran ve find v(e$&k) at=$&tw
     meas tran vo find v(o$&k) at=$&tw
-    let we = we + (ve gt 0.35)*2^k
-    let wo = wo + (vo gt 0.35)*2^k
+    let we = we + (ve gt mid)*2^k
+    let wo = wo + (vo gt mid)*2^k
     let k = k + 1
   end
   echo "$&n  $&tw  $&we  $&wo"
@@ -162,8 +163,8 @@ end
 * supply power per demux8, running words only
 meas tran ie avg i(vdute) from=3n to=8n
 meas tran io avg i(vduto) from=3n to=8n
-let pe = -ie*0.7
-let po = -io*0.7
+let pe = -ie*supply
+let po = -io*supply
 print pe po
 .endc
 

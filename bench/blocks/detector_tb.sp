@@ -1,9 +1,11 @@
+detector block testbench
 * ---------------------------------------------------------------------------
 * detector_tb.sp  peak detectors through the channel, two bursts
 * ---------------------------------------------------------------------------
-.param vdd=0.7 rfac=1 cfac=1 half=0
+.param half=0
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
 .csparam supply={vdd}
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../../cells/term.sp
 .include ../../cells/pkdet_top.sp
 .include ../../cells/pkdet_bot.sp
@@ -15,7 +17,6 @@
 .include ../channel.sp
 .include ../tia.sp
 .include ../drivers.sp
-.temp 25
 
 * The hold nodes have no DC path in hold, so every node gets a 1 Tohm shunt.
 .options rshunt=1e12

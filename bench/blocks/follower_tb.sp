@@ -1,11 +1,12 @@
+follower block testbench
 * ---------------------------------------------------------------------------
 * follower_tb.sp  source follower transfer, bandwidth and power
 * ---------------------------------------------------------------------------
-.param vdd=0.7 rfac=1 cfac=1 vin=0.35
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.param vin=0.35
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
 .include ../../cells/follower.sp
 .include ../../cells/subtractor.sp
-.temp 25
 
 * ---------------------------------------------------------------------------
 * supplies and bias

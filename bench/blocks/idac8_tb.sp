@@ -2,11 +2,11 @@ idac8 block testbench
 * ---------------------------------------------------------------------------
 * idac8_tb.sp  Code sweep of idac8 on the subtractor loads
 * ---------------------------------------------------------------------------
-.param vdd=0.7 rfac=1 cfac=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
+.csparam supply={vdd}
 .include ../../cells/subtractor.sp
 .include ../../cells/idac8.sp
-.temp 25
 
 * ===========================================================================
 * Supplies and bias
@@ -68,21 +68,21 @@ let pdac  = vector(256)
 let codes = vector(256)
 let k = 0
 while k < 256
-  let level = 0.7*floor(k/128)
+  let level = supply*floor(k/128)
   alter vd7 dc = $&level
-  let level = 0.7*(floor(k/64) - 2*floor(k/128))
+  let level = supply*(floor(k/64) - 2*floor(k/128))
   alter vd6 dc = $&level
-  let level = 0.7*(floor(k/32) - 2*floor(k/64))
+  let level = supply*(floor(k/32) - 2*floor(k/64))
   alter vd5 dc = $&level
-  let level = 0.7*(floor(k/16) - 2*floor(k/32))
+  let level = supply*(floor(k/16) - 2*floor(k/32))
   alter vd4 dc = $&level
-  let level = 0.7*(floor(k/8) - 2*floor(k/16))
+  let level = supply*(floor(k/8) - 2*floor(k/16))
   alter vd3 dc = $&level
-  let level = 0.7*(floor(k/4) - 2*floor(k/8))
+  let level = supply*(floor(k/4) - 2*floor(k/8))
   alter vd2 dc = $&level
-  let level = 0.7*(floor(k/2) - 2*floor(k/4))
+  let level = supply*(floor(k/2) - 2*floor(k/4))
   alter vd1 dc = $&level
-  let level = 0.7*(k - 2*floor(k/2))
+  let level = supply*(k - 2*floor(k/2))
   alter vd0 dc = $&level
   op
   let pointdiff  = v(outp) - v(outn)

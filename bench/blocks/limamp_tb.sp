@@ -2,12 +2,12 @@ limamp block testbench
 * ---------------------------------------------------------------------------
 * limamp_tb.sp  limamp gain, limit, CM, bandwidth and power
 * ---------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
 .include ../../cells/limamp.sp
 .include ../../cells/slicer.sp
 
-.param vdd=0.7 rfac=1 cfac=1 vcm=0.25
-.temp 25
+.param vcm=0.25
 
 * supplies
 Vsupply  vdd    0    {vdd}

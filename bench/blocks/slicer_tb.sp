@@ -2,11 +2,11 @@ slicer block testbench
 * ---------------------------------------------------------------------------
 * slicer_tb.sp  offset, trim, resolution, clk-to-Q and power of slicer
 * ---------------------------------------------------------------------------
-.param vdd=0.7 rfac=1 cfac=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
+.csparam supply={vdd}
 .include ../../cells/clkbuf.sp
 .include ../../cells/slicer.sp
-.temp 25
 
 * ===========================================================================
 * Supplies and bias
@@ -62,7 +62,7 @@ Cprobe3 inn     0       {0.15f*cfac}
 
 .control
 set noaskquit
-set supply = 0.7
+let mid = supply/2
 
 * ---------------------------------------------------------------------------
 * Offset search and trim
@@ -75,11 +75,11 @@ foreach code 16 0 8 24 31
   let bit2 = floor($code/4) % 2
   let bit1 = floor($code/2) % 2
   let bit0 = $code % 2
-  alter vt4 dc = $supply*bit4
-  alter vt3 dc = $supply*bit3
-  alter vt2 dc = $supply*bit2
-  alter vt1 dc = $supply*bit1
-  alter vt0 dc = $supply*bit0
+  alter vt4 dc = supply*bit4
+  alter vt3 dc = supply*bit3
+  alter vt2 dc = supply*bit2
+  alter vt1 dc = supply*bit1
+  alter vt0 dc = supply*bit0
   if $code = 16
     set low = -0.032
     set high = 0.032
@@ -95,7 +95,7 @@ foreach code 16 0 8 24 31
     alter vndc dc = 0.25 - $mid/2
     run
     meas tran qend find v(q) at=0.843n
-    if qend > 0.35
+    if qend > mid
       set high = "$mid"
     else
       set low = "$mid"
@@ -125,7 +125,7 @@ set trim_step_mv = "$&trim_step_mv"
 * ---------------------------------------------------------------------------
 * The input steps between plus and minus 5 mV around the trip point found above, half a
 * period after each sampling edge, for ten cycles at code 16.
-alter vt4 dc = $supply
+alter vt4 dc = supply
 alter vt3 dc = 0
 alter vt2 dc = 0
 alter vt1 dc = 0
@@ -141,17 +141,17 @@ while cycle < 10
   let tsample = 0.243n + cycle*0.2n
   meas tran qsample find v(q) at=$&tsample
   let expected = (cycle + 1) % 2
-  if (qsample > 0.35) ne expected
+  if (qsample > mid) ne expected
     let errors = errors + 1
   end
   let cycle = cycle + 1
 end
-meas tran clk_to_q_rise trig v(cke) val=0.35 rise=3 targ v(q) val=0.35 rise=2
-meas tran clk_to_q_fall trig v(cke) val=0.35 rise=4 targ v(q) val=0.35 fall=2
+meas tran clk_to_q_rise trig v(cke) val=$&mid rise=3 targ v(q) val=$&mid rise=2
+meas tran clk_to_q_fall trig v(cke) val=$&mid rise=4 targ v(q) val=$&mid fall=2
 meas tran islice avg i(vslice) from=0.4n to=2.0n
 let clk_to_q_rise_ps = 1e12*clk_to_q_rise
 let clk_to_q_fall_ps = 1e12*clk_to_q_fall
-let power_uw = -1e6*$supply*islice
+let power_uw = -1e6*supply*islice
 
 echo "offset_mv         = $offset_mv"
 echo "trim_code0_mv     = $trim_code0_mv"

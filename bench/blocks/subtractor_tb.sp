@@ -2,12 +2,11 @@ subtractor block testbench
 * ---------------------------------------------------------------------------
 * subtractor_tb.sp  Transfer, gain, CM, bandwidth and power
 * ---------------------------------------------------------------------------
-.param vdd=0.7 rfac=1 cfac=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* corner header, written into the run folder by hohen_burst.testbench
+.include header.sp
 .include ../../cells/subtractor.sp
 .include ../../cells/idac8.sp
 .include ../../cells/ctle.sp
-.temp 25
 
 * ===========================================================================
 * Supplies and bias

@@ -636,3 +636,49 @@ The following failure was met on ``make wireload``.
      - The study ran at low priority beside a clean-clone check that kept all eight cores busy, and the
        runner's limit is in seconds of wall time.
      - Not fixed. The study must run on an idle machine until the runner's limit is a count.
+
+1.13 Time step at ff and block testbench corners
+------------------------------------------------
+
+The following failures were met on the short lane deck for the time step (``python -m hohen_burst.stepdeck``,
+the lane from zero through a dark start, one 400 mVpp burst and a request change at each of four word clock
+edges, 8 ns), on one lane run at ff, and on the block testbenches run at a corner through
+``python -m hohen_burst.testbench``. All runs were outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ff a 4 ps largest step stopped with "timestep too small" about 17 ps after a word clock edge
+       (section 1.6). The short deck stopped at 4.386 ns, 16.5 ps after the second edge.
+     - The bench's request flops. Their inner nets held only their devices' own 0.1 to 0.2 fF, so a flop
+       that changed state swung them rail to rail inside one step at ff and -40 C. From the next step on every
+       node of the deck was NaN, which is why ngspice named a different node each time. The stop followed
+       the hold request's flop alone and stayed with that flop's output left unconnected from the lane.
+       With the lane's 0.15 fF wire load on each bench net the deck still stopped (4.39 ns), with 0.45 fF it
+       ran.
+     - Every inner net of the bench drivers carries 0.6 fF times cfac of wire. The short deck at ff runs at
+       4 ps in 115.0 CPU s against 202.8 CPU s at 2 ps with the former drivers, which stop at 4 ps.
+   * - With the request flops mended, a 4 ps step still stopped at ff about 42 ps after a CKN edge while
+       the pad was dark: at 5.642 ns in the lane run, and at 10.642 ns in a 12 ns short deck, 0.25 ns after
+       its burst ended.
+     - Not traced. In the last step before the stop the clock nets and the odd slicer's integrating nodes
+       moved 0.3 to 0.4 V each, while the limiter's output differed by 45 mV, so the slicer was not near
+       its metastable point. The same 12 ns deck with the burst's data running to its end ran at 4 ps.
+     - Not fixed. ff keeps its 2 ps step.
+   * - Short decks built from the cell files alone (two inverters, or the clock buffer and divider) stopped
+       at 2 and 4 ps at every corner, at the first clock edge or during power-up.
+     - Those decks carried none of the lane's wire loads, so every net held only its devices' capacitance.
+     - A short deck stands for the lane only when it is built from ``deck.lane_netlist``, with its wire loads.
+   * - The DAC testbench's operating point failed at one code at ss and -40 C (crossing_idac8_cold).
+     - The testbench drove the code inputs at 0.7 V whatever the corner, 35 mV above the 0.665 V supply at
+       ss. With those levels the point at code 44 failed (timestep too small at VBN).
+     - The code inputs follow the supply of the corner header. All 256 points converge at ss and -40 C,
+       four of them after a singular-matrix warning.
+   * - The clock buffer testbench at ff with the passives at 1.2 (crossing_clkbuf_ff_high) still fails its
+       operating point (timestep too small at VBN).
+     - Not traced.
+     - Listed in signoff/pending.

@@ -11,9 +11,9 @@ from .stimulus import DARK, UI, WORD, WORD_BITS, burst, prbs7, source_pwl
 
 # ---- constants ----------------------------------------------------------------------------------
 
-# Largest time steps of the lane's transient, coarse first. At ff a 3 or 4 ps step stops with "timestep too small"
-# some 17 ps after a word clock edge, whatever node ngspice names, so ff starts at 2 ps, and a run that stops so
-# at 4 ps runs again at 2 ps.
+# Largest time steps of the lane's transient, coarse first. At ff a 4 ps step still stops with "timestep too small"
+# about 42 ps after a CKN edge while the pad is dark (5.6 ns into the lane), so ff starts at 2 ps, and a run that
+# stops so at 4 ps runs again at 2 ps.
 STEPS              = (4e-12, 2e-12)
 FINE_PROCESSES     = {"ff"}
 FINE_STEP          = STEPS[-1]

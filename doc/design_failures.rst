@@ -669,9 +669,9 @@ edges, 8 ns), on one lane run at ff, and on the block testbenches run at a corne
        moved 0.3 to 0.4 V each, while the limiter's output differed by 45 mV, so the slicer was not near
        its metastable point. The same 12 ns deck with the burst's data running to its end ran at 4 ps.
        With 0.3 fF more on both slicers' drains, tail and clock inverter output together the 12 ns deck
-       ran at 4 ps, but each of those nets alone, or the decision nodes, moved the stop elsewhere (0.44,
-       6.05 and 10.64 ns), and 1 fF more on CKE, CKO and CKD moved it to 4.57 ns, so no single net was
-       found.
+       ran at 4 ps, but with any one of those nets alone, or with the decision nodes, it still stopped (at
+       0.44, 6.05 or 10.64 ns), and with 1 fF more on CKE, CKO and CKD it stopped at 4.57 ns, so no single
+       net was found.
      - Not fixed. ff keeps its 2 ps step.
    * - Short decks built from the cell files alone (two inverters, or the clock buffer and divider) stopped
        at 2 and 4 ps at every corner, at the first clock edge or during power-up.

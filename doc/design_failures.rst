@@ -656,7 +656,7 @@ edges, 8 ns), on one lane run at ff, and on the block testbenches run at a corne
        (section 1.6). The short deck stopped at 4.386 ns, 16.5 ps after the second edge.
      - The bench's request flops. Their inner nets held only their devices' own 0.1 to 0.2 fF, so a flop
        that changed state swung them rail to rail inside one step at ff and -40 C. From the next step on every
-       node of the deck was NaN, which is why ngspice named a different node each time. The stop followed
+       node of the deck was NaN (ngspice's debug output), which is why ngspice named a different node each time. The stop followed
        the hold request's flop alone and stayed with that flop's output left unconnected from the lane.
        With the lane's 0.15 fF wire load on each bench net the deck still stopped (4.39 ns), with 0.45 fF it
        ran.
@@ -674,7 +674,8 @@ edges, 8 ns), on one lane run at ff, and on the block testbenches run at a corne
        net was found.
      - Not fixed. ff keeps its 2 ps step.
    * - Short decks built from the cell files alone (two inverters, or the clock buffer and divider) stopped
-       at 2 and 4 ps at every corner, at the first clock edge or during power-up.
+       at 2 ps at ff, and the clock buffer and divider at 4 ps at tt as well, at the first clock edge or
+       during power-up.
      - Those decks carried none of the lane's wire loads, so every net held only its devices' capacitance.
      - A short deck stands for the lane only when it is built from ``deck.lane_netlist``, with its wire loads.
    * - The DAC testbench's operating point failed at one code at ss and -40 C (crossing_idac8_cold).

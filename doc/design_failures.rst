@@ -656,8 +656,9 @@ edges, 8 ns), on one lane run at ff, and on the block testbenches run at a corne
        (section 1.6). The short deck stopped at 4.386 ns, 16.5 ps after the second edge.
      - The bench's request flops. Their inner nets held only their devices' own 0.1 to 0.2 fF, so a flop
        that changed state swung them rail to rail inside one step at ff and -40 C. From the next step on every
-       node of the deck was NaN (ngspice's debug output), which is why ngspice named a different node each time. The stop followed
-       the hold request's flop alone and stayed with that flop's output left unconnected from the lane.
+       node of the deck was NaN (ngspice's debug output), which is why ngspice named a different node each
+       time. The stop followed the hold request's flop alone and stayed with that flop's output left
+       unconnected from the lane.
        With the lane's 0.15 fF wire load on each bench net the deck still stopped (4.39 ns), with 0.45 fF it
        ran.
      - Every inner net of the bench drivers carries 0.6 fF times cfac of wire. The short deck at ff runs at

@@ -715,7 +715,29 @@ repair, through ``python -m hohen_burst.logic``.
      - The model's hold nodes start at VSS, HALF rising shares their charge with a spare capacitor at VSS,
        the detectors are unpowered while the slicers sleep, and the bench clock follows HALF. Without the
        calibration's PDRSTREQ the residual is 225 steps; with HALF tied low 10 words are wrong and 4 cases
-       miss their time-out count.
+       miss their time-out count. The spare capacitor has since been parked at VTT (section 1.16), and
+       the model follows it.
+   * - The routed hb_ctrl missed setup by 460 ps at the slow corner on paths from DE and DO into the
+       calibration's codes (flow bench).
+     - DE and DO settle 3.5 to 4.5 CK periods after WCLK, and the calibration counted, accumulated and
+       compared the word's decisions and formed the next code in the same cycle (1249 ps at the slow corner
+       against 797 ps).
+     - Only the counts of ones are taken at the edge that reads DE and DO, and the search uses them an
+       edge later, so the calibration throws away two counts after each trial code instead of one. The
+       planted fault logic_no_discard was regenerated against it and gives 60.7 LSB.
+   * - With the counts registered, the case slicers_opposite_low_high (±50 mV) ended at DAC 127 and the odd
+       trim at 31, reported saturated, where the bench expected no saturation (logic_flag missed by one).
+     - The case lies at the edge of the trims: the odd slicer needs trim 31.3 at the ideal DAC 128 and 31.6
+       at 127, and with 3 mV of noise the searches end within a code of their ideal ones, so either answer
+       is right. The bench's rule demanded one answer from the ideal codes alone.
+     - The bench expects saturation only when every DAC code next to the rounded mean leaves a slicer more
+       than a code beyond the trim's range, no saturation only when every one leaves both within it, and
+       accepts either in between (printed as at the edge). The ±60 mV cases still expect saturation.
+   * - The first burst after POR was held after 8 preamble bits at 10 Gb/s (review finding R17).
+     - The word clock is aligned by SLIP only after the first burst, so its reset and hold windows fell
+       8 bits early against its words.
+     - A burst that comes before the word clock is aligned is held a word later, so its detectors acquire
+       over the whole preamble (``test_a_burst_before_alignment_is_held_a_word_later``).
 
 1.14 Model and model bench after the review of the trained lane
 ---------------------------------------------------------------

@@ -118,24 +118,34 @@ def cases(parameters, offsets):
     return found
 
 
-def expected_flags(parameters, case):
-    """offset_flag and trim_saturated that the case must end with.
+def trims_needed(parameters, case, dac):
+    """The continuous trim code that each slicer needs with the DAC at the given code."""
+    chain = dac_shifts(parameters)[dac]
+    return [inverse_code(trim_shifts(parameters, slicer), -(parameters.gain * (case["pad_mv"] + chain) + own))
+            for own, slicer in ((case["even_mv"], "even"), (case["odd_mv"], "odd"))]
 
-    The DAC goes to the rounded mean of both slicers' ideal codes, clamped to its range. A trim saturates when its
-    slicer then needs a code beyond 0 to 31 by more than half a step, and the offset is flagged only when the DAC
-    is clamped as well.
+
+def expected_flags(parameters, case):
+    """offset_flag and trim_saturated that the case must end with, None where either is right.
+
+    The DAC goes to the mean of both slicers' codes, clamped to its range. Under the model's noise each search
+    ends within a code of its ideal one, and a trim within a code of its end may be decided saturated or not. So
+    a trim saturates for certain when every DAC code next to the rounded mean leaves a slicer needing a trim
+    more than a code beyond 0 to 31, and never when every one leaves both within 0 to 31. The offset is flagged
+    only when the DAC is clamped as well.
     """
-    codes = []
-    for own in (case["even_mv"], case["odd_mv"]):
-        codes.append(parameters.dac_zero - (case["pad_mv"] + own / parameters.gain) / parameters.dac_step_mv)
-    mean = sum(codes) / 2
+    mean = sum(needed_codes(parameters, model.Offsets(case["pad_mv"], case["even_mv"], case["odd_mv"]))) / 2
     dac = min(max(round(mean), 0), 255)
-    saturated = False
-    for own in (case["even_mv"], case["odd_mv"]):
-        left = parameters.gain * (case["pad_mv"] + parameters.dac_step_mv * (dac - parameters.dac_zero)) + own
-        trim = parameters.trim_zero - left / parameters.trim_step_mv
-        saturated = saturated or not -0.5 <= trim <= 31.5
-    return int(saturated and not -0.5 <= mean <= 255.5), int(saturated)
+    nearby = [trims_needed(parameters, case, code) for code in range(max(dac - 1, 0), min(dac + 1, 255) + 1)]
+    if all(any(not -1 <= trim <= 32 for trim in trims) for trims in nearby):
+        saturated = 1
+    elif all(all(0 <= trim <= 31 for trim in trims) for trims in nearby):
+        saturated = 0
+    else:
+        saturated = None
+    clamped = not -0.5 <= mean <= 255.5
+    flag = None if saturated is None and clamped else int(bool(saturated) and clamped)
+    return flag, saturated
 
 
 def within_full_scale(parameters, case):
@@ -321,17 +331,17 @@ def figures(parameters, chosen, results):
         flag, saturated = expected_flags(parameters, case)
         left = max(residual_lsb(parameters, offsets, result["dac"], result["trime"], "even"),
                    residual_lsb(parameters, offsets, result["dac"], result["trimo"], "odd"))
-        if not saturated:
+        if not (saturated or (saturated is None and result["trim_saturated"])):
             residual = max(residual, left)
-        wrong_flag = int(result["offset_flag"] != flag)
-        wrong_saturated = int(result["trim_saturated"] != saturated)
+        wrong_flag = int(flag is not None and result["offset_flag"] != flag)
+        wrong_saturated = int(saturated is not None and result["trim_saturated"] != saturated)
         flag_errors += wrong_flag
         saturated_errors += wrong_saturated
         text = (f"{case['name']:30s} pad {case['pad_mv']:7.2f} mV  even {case['even_mv']:6.1f}  odd {case['odd_mv']:6.1f}"
                 f"  dac {result['dac_even']:3d}/{result['dac_odd']:3d}->{result['dac']:3d}"
                 f"  trims {result['trime']:2d} {result['trimo']:2d}  flag {result['offset_flag']}"
                 f"  sat {result['trim_saturated']}  residual {left:5.2f} LSB"
-                f"  {'beyond' if saturated else 'within'}{'  FLAG WRONG' if wrong_flag else ''}"
+                f"  {'at the edge' if saturated is None else 'beyond' if saturated else 'within'}{'  FLAG WRONG' if wrong_flag else ''}"
                 f"{'  SATURATION WRONG' if wrong_saturated else ''}  {result['cycles']} words")
         if result.get("strobe_cycles"):
             errors = word_errors(result)

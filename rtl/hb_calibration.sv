@@ -47,7 +47,7 @@ module hb_calibration (
   logic [7:0]  dac_d, dac_q;
   logic [4:0]  trime_d, trime_q, trimo_d, trimo_q;
   logic [7:0]  dac_even_d, dac_even_q, dac_odd_d, dac_odd_q;
-  logic        discard_d, discard_q;
+  logic [1:0]  discard_d, discard_q;
   logic [12:0] words_left_d, words_left_q;
   logic [15:0] count_e_d, count_e_q, count_o_d, count_o_q;
   logic [15:0] low_e_d, low_e_q, low_o_d, low_o_q;
@@ -74,25 +74,27 @@ module hb_calibration (
   assign final_half  = 16'd1 << (shift - 4'd1);
   assign final_total = 17'd1 << shift;
 
-  // decisions of this word
-  logic [3:0]  ones_e, ones_o;
+  // decisions of the word read at the last edge
+  // DE and DO settle late in the word, so only their counts are taken at the edge that reads them, and a
+  // word's decisions reach the search one edge later.
+  logic [3:0]  ones_e_d, ones_o_d, ones_e_q, ones_o_q;
   logic [15:0] sum_e, sum_o;
   logic        measuring, measured;
 
   always_comb begin
-    ones_e = '0;
-    ones_o = '0;
+    ones_e_d = '0;
+    ones_o_d = '0;
     for (int i = 0; i < 8; i++) begin
-      ones_e = ones_e + 4'(de_i[i]);
-      ones_o = ones_o + 4'(dodd_i[i]);
+      ones_e_d = ones_e_d + 4'(de_i[i]);
+      ones_o_d = ones_o_d + 4'(dodd_i[i]);
     end
   end
 
-  assign sum_e     = count_e_q + 16'(ones_e);
-  assign sum_o     = count_o_q + 16'(ones_o);
+  assign sum_e     = count_e_q + 16'(ones_e_q);
+  assign sum_o     = count_o_q + 16'(ones_o_q);
   assign measuring = (state_q == CalDacEven) || (state_q == CalDacOdd) || (state_q == CalTrim) ||
                      (state_q == CalRefineLow) || (state_q == CalRefineHigh);
-  assign measured  = measuring && !discard_q && (words_left_q == 13'd1);
+  assign measured  = measuring && (discard_q == 2'd0) && (words_left_q == 13'd1);
 
   // Of c (deciding low) and c + 1 (deciding high), c + 1 is nearer the trip point when their midpoint still
   // decides low, that is when fewer than half of all their decisions are high.
@@ -158,8 +160,8 @@ module hb_calibration (
 
     // counting words
     if (measuring && !measured) begin
-      if (discard_q) begin
-        discard_d = 1'b0;
+      if (discard_q != 2'd0) begin
+        discard_d = discard_q - 2'd1;
       end else begin
         words_left_d = words_left_q - 13'd1;
         count_e_d    = sum_e;
@@ -311,9 +313,10 @@ module hb_calibration (
       end
     endcase
 
-    // A new trial code was written at this edge, so the next word still holds old decisions and is thrown away.
+    // A new trial code was written at this edge. The count that reaches the search at the next edge is of the
+    // word before it, and the one after of a word that still holds old decisions, so both are thrown away.
     if (measuring ? (measured && state_d != CalLoad) : (state_d == CalDacEven)) begin
-      discard_d    = 1'b1;
+      discard_d    = 2'd2;
       count_e_d    = '0;
       count_o_d    = '0;
       words_left_d = (state_d == CalRefineLow || state_d == CalRefineHigh) ? final_words : 13'(sar_words);
@@ -335,7 +338,9 @@ module hb_calibration (
       trimo_q          <= 5'h10;
       dac_even_q       <= 8'h80;
       dac_odd_q        <= 8'h80;
-      discard_q        <= 1'b0;
+      discard_q        <= 2'd0;
+      ones_e_q         <= '0;
+      ones_o_q         <= '0;
       words_left_q     <= '0;
       count_e_q        <= '0;
       count_o_q        <= '0;
@@ -368,6 +373,8 @@ module hb_calibration (
       dac_even_q       <= dac_even_d;
       dac_odd_q        <= dac_odd_d;
       discard_q        <= discard_d;
+      ones_e_q         <= ones_e_d;
+      ones_o_q         <= ones_o_d;
       words_left_q     <= words_left_d;
       count_e_q        <= count_e_d;
       count_o_q        <= count_o_d;

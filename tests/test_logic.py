@@ -79,6 +79,11 @@ def test_expected_flags(parameters):
     assert logic.expected_flags(parameters, case("apart", 0.0, 60.0, -60.0)) == (0, 1)
     assert logic.expected_flags(parameters, case("apart", 0.0, -60.0, 60.0)) == (0, 1)
     assert logic.expected_flags(parameters, case("inside", 0.0, 40.0, -40.0)) == (0, 0)
+    # a case whose trims saturate next to the ideal DAC code on one side and not on the other may end either way
+    edge = next(offset for offset in range(40, 70)
+                if logic.expected_flags(parameters, case("edge", 0.0, offset, -offset))[1] is None)
+    assert 45 <= edge <= 60
+    assert logic.expected_flags(parameters, case("edge", 0.0, -edge, edge)) == (0, None)
 
 
 def test_flag_errors_count_both_ways(parameters):

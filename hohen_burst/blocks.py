@@ -618,8 +618,6 @@ ORDER = ["noise_mv", "penalty_10g_db", "penalty_5g_db", "yield", "eye_mv", "eye_
          "trim_reach_sigma", "coverage", "gain", "attack_tau_ns", "chain_noise_mv", "threshold_noise_mv", "offset_pad_mv",
          "offset_even_mv", "offset_odd_mv", "cpu_s"]
 
-
-
 CROSSING_ORDER = ["eye_mv", "eye_5g_mv", "gain", "offset_pad_mv", "cpu_s"]
 
 

@@ -31,10 +31,14 @@ check: .venv/ready
 	.venv/bin/pytest -q tests --ignore=tests/test_phases.py
 	signoff run signoff/hohen-burst.toml
 
-# committed plots
+# committed plots; the eyes come from two lane runs, by default those of make lane at tt and ss
+LANE_TT ?= build/lane/tt-wire1-weak80
+LANE_SS ?= build/lane/ss-wire1-weak80
+
 plots: .venv/ready
 	$(PYTHON) -m hohen_burst.channel --plot doc/plots/channel_loss.png --folder build/channel
-	$(PYTHON) -m hohen_burst.plots --eye doc/plots/eye_tt.png
+	$(PYTHON) -m hohen_burst.plots --eye doc/plots/eye_tt.png --folder $(LANE_TT)
+	$(PYTHON) -m hohen_burst.plots --eye doc/plots/eye_ss.png --folder $(LANE_SS)
 	$(PYTHON) -m hohen_burst.modelplots --parameters tests/cases/model_tt.json
 	$(PYTHON) -m hohen_burst.traceplot --output doc/plots/training_trace.png
 

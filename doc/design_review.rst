@@ -279,3 +279,198 @@ table holds the findings of that reading.
        repeats hb_ctrl's steps on each slicer's own decisions through the limiter and prints both DAC codes,
        the mean and both trims a sample. The offset bench runs outside CI (rows residual_offset and
        offset_samples in ``signoff/pending``).
+
+5 Review of the trained lane
+============================
+
+The trained lane was read again as a designer reads it: hb_ctrl cycle by cycle with a synthesis check,
+the model against the paper's equations, every cell's sizes and bias currents, the clean-clone check's
+figures and its CPU time a bench, and lane runs on stimuli of their own. A further reading by arithmetic
+amended the fixes of R4, R13, R14 and R21 (rows R22 to R26). The following table holds the findings. Rows
+that the mismatch and wire-load work takes are open, and their rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A calibration start was taken while the lane was idle or a burst was on. From idle the even MSB was
+       decided on a word with 2 of its 8 decisions awake, so a +46 mV pad offset ended at DAC 98 with both
+       trims at 0, and a start during a burst sliced it on trial codes.
+     - serious
+     - A start is taken only while the sequencer is quiet, and the first trial code waits until IDLE has
+       been low for two edges. A strobe during calibration is counted as a time-out.
+     - Logic bench cases recalibrate_from_idle (+46 mV) and cal_start_in_burst; rows logic_cal and
+       logic_sequence.
+   * - R2
+     - IDLE rose on the first idle word, so a burst not yet aligned by SLIP lost the bits of its last word
+       that lie in the next one.
+     - serious
+     - IDLE rises only after a whole dark word has followed the data.
+     - Logic bench cases burst_10g_data_late_14_idle and burst_10g_por_late_14_idle (row logic_words);
+       idle bench, row idle_wake.
+   * - R3
+     - The reset and preamble limits were only compared with zero and the guard limit only refused a long
+       lead, so an empty burst slot delivered two valid words of dark-level noise and no time-out.
+     - serious
+     - Each time-out counts words against its register. The preamble is compared with 1100 with one bit
+       error allowed, and on a miss the burst's words are not valid.
+     - Logic bench cases empty_slot, preamble_cut_short, guard_limit_1, data_limit_1,
+       reset_and_preamble_limits_1 and limits_255; row logic_sequence.
+   * - R4
+     - HALF could be written at any time, and its spare hold capacitor parked at VSS pulled a held dark
+       level from 0.35 V to about 0.18 V. No bench switched HALF and the lane model never read it.
+     - serious
+     - HALF and idle enable apply only while the sequencer is quiet, followed at once by a reset window and
+       a dark hold, or in idle by a window owed to the next strobe. The lane model reads HALF.
+     - Logic bench cases half_written_mid_burst and half_written_awake; ``make lane RATE=5``.
+   * - R5
+     - A decision count or final shift written during calibration acted mid-step, and a lead of 1 was
+       accepted with idle enabled.
+     - moderate
+     - Decision count and shift are latched at the start. The lead is held at its floor while idle is
+       enabled.
+     - Logic bench cases decisions_written_mid_sar, shift_written_in_refinement and lead_1_idle.
+   * - R6
+     - The logic bench counted a saturated trim as a flag error, its opposite-slicer cases sat just inside
+       the trims, and removing the calibration's PDRSTREQ or tying HALF low changed no figure.
+     - moderate
+     - trim_saturated is counted on its own, with slicer cases at ±60 mV. The lane model's detectors and
+       rate follow PDRSTREQ and HALF.
+     - Rows logic_flag and logic_cal; the lane model's tests.
+   * - R7
+     - The penalty rows passed on an ideal quantiser. The trim step was the mean slope from code 8 to 24,
+       which hides the 11 mV step from code 15 to 16 at the trim's zero.
+     - serious
+     - The model bench measures the DAC at its major carries and both trims at codes 0, 7, 8, 15, 16, 23,
+       24 and 31, and the residual after trim takes the largest measured step. The lane model that the logic
+       bench closes its loops around takes the measured transfers code by code.
+     - Rows penalty_10g and penalty_5g on the measured steps, which now miss and stand in
+       ``signoff/pending``; the model's and lane model's tests.
+   * - R8
+     - β's mean was fixed at ½, so the planted swap of β's sign gave the same penalty and was caught only
+       by a convention assertion.
+     - serious
+     - β's mean moves by 2 % of swing with the worse sign.
+     - The planted fault model_beta_sign, caught by a figure of ``test_sign_of_beta``.
+   * - R9
+     - The four-σ check used 127.5 mean DAC steps, not the reach by the codes that null.
+     - serious
+     - The measured reaches of the DAC and of the shorter trim enter the coverage, and the model bench
+       prints dac_reach_sigma.
+     - Row dac_reach at every corner; ``test_a_short_dac_reach_moves_the_figures``.
+   * - R10
+     - The 99.7 % point came from 20,000 Monte Carlo chips, too coarse for the 0.3 dB stretch row.
+     - minor
+     - The penalty comes from the closed form at β = ½ − 3.1745 σβ, and the Monte Carlo is kept for the
+       yield plot.
+     - The model's tests (closed form against the Monte Carlo, seed independence).
+   * - R11
+     - The check could not take the offset, idle and flow benches within its CPU budget.
+     - serious
+     - The model bench's trip points come from one resumed ngspice session and its chain samples from DC
+       points, which halved its CPU time. The first cause of the lane's stop at ff with a 4 ps step, the
+       bench's request flops with no wire on their inner nets, is mended, but a second stop keeps ff at
+       2 ps. The weak-burst stretch row is judged at ss alone.
+     - ``.ci/run``'s CPU table. The offset bench stays outside CI (``signoff/pending``).
+   * - R12
+     - The limiter's pull-ups drew 1.18 mA in idle, so idle power was about 20 % of active.
+     - serious
+     - Both pull-ups return to VDD through one PMOS header that IDLE switches off. It carries only
+       common-mode current, so the gain is unchanged (1.815 against 1.812 at tt on the limiter's
+       testbench).
+     - Row idle_power at tt (idle bench).
+   * - R13
+     - Each trim group's stack node carries one wire load whatever its size, so the trim steps 11 mV from
+       code 15 to 16 against 1.2 mV elsewhere.
+     - serious
+     - Open. A trim with no clocked node is the next design of the slicer's trim.
+     - Rows residual_offset and the penalty rows (``signoff/pending``).
+   * - R14
+     - Every stage's gain follows the passives, and the limiter's common mode moves with its tail.
+     - serious
+     - Open, with R22's amendment.
+     - Rows eye_ff_hot_low and eye_ss_passives_low (``signoff/pending``).
+   * - R15
+     - The wake was not shown. After IDLE falls the bias, the trim filters and VAVG must settle within the
+       lead.
+     - moderate
+     - The idle bench measures the wake at every corner with the lane's loads. At ss the threshold was
+       still 1.05 mV off when the guard's reset opened with a three-word lead, so the lead held in idle is
+       now four words (five where an extra window is owed).
+     - Idle bench wake_settle_ns; row idle_wake at every corner; the logic bench's idle_to_guard_words.
+   * - R16
+     - blocks.py and lane.py imported each other, and every new bench would tangle further.
+     - moderate
+     - The corner set-up, netlist copies and the block deck base are in ``hohen_burst/deck.py``, the
+       whole-lane transient in ``hohen_burst/lanedeck.py``, and no bench imports another bench's decks.
+     - The tests; the model bench at tt gave the figures of the clean-clone check before the move.
+   * - R17
+     - The first burst after calibration or idle was 4.10 % off at ss against 1.54 % after a 400 mVpp
+       burst.
+     - serious
+     - The first burst after POR comes before the SLIP requests align the word clock, so its windows fell
+       8 bits early and it was held after 8 preamble bits. hb_ctrl now requests the hold of a burst that
+       comes before alignment a word later.
+     - Logic test ``test_a_burst_before_alignment_is_held_a_word_later``; the lane's
+       burst1_vth_error_pct (row threshold_strong) and the idle bench's wake_vth_error_pct (row
+       wake_threshold at ss).
+   * - R18
+     - At ss and −40 °C the 80 mVpp threshold was −8.51 % off.
+     - serious
+     - Open.
+     - Taken by the mismatch and wire-load work.
+   * - R19
+     - ``make budget`` gave a timing margin of −4.5 ps at tt against the 60 ps kept for spread, duty
+       error and aperture.
+     - moderate
+     - The lane prints sampling_offset_ps, its slicers' sampling instant against the centre of its own
+       eye's widest opening, and eye_open_ps.
+     - Lane bench at every corner; the datasheet's timing section.
+   * - R20
+     - Every block testbench named this machine's kit path and fixed the typical corner.
+     - moderate
+     - Every testbench includes one corner header (models, temperature, supply, rfac and cfac) that
+       ``hohen_burst/testbench.py`` writes from ``$PDK_ROOT`` and the locked corners, and its levels follow
+       the corner's supply. ``tests/test_dac.py`` takes the same route.
+     - ``tests/test_testbench.py`` (no committed file names the kit's path) and ``tests/test_dac.py`` at
+       tt; ``make testbench BENCH=clkbuf CORNER=ss``.
+   * - R21
+     - With every wire load doubled the 80 mVpp threshold was −3.62 % off at ss.
+     - serious
+     - Open. The lock now holds it to ±2 % at ss (row wire_threshold).
+     - Row wire_threshold (``signoff/pending``).
+   * - R22
+     - R14's fix cannot hold every stage's common mode, because I·R grows with absolute temperature.
+     - serious
+     - Open, amends R14.
+     - Rows eye_ss_passives_low and eye_ff_hot_low.
+   * - R23
+     - A small auxiliary trim pair cannot reach ±48 mV at ss and −40 °C.
+     - serious
+     - Open, amends R13.
+     - Row residual_offset; the trim sweep at ss and −40 °C.
+   * - R24
+     - R4's fresh window cannot undo the charge that HALF shares with a spare capacitor parked at VSS.
+     - serious
+     - The spare capacitor is parked at VTT through a transmission gate, and HALF adds a second 20 µA
+       window bleed. hb_ctrl owes a HALF change written in idle an extra window after the wake and holds the
+       lead at five words for it. On a short deck at ss and 5 Gb/s the 80 mVpp burst after a HALF write is
+       −1.25 % off, against −41.8 % with the old cells.
+     - Logic bench cases half_written_in_idle and half_in_idle_then_awake; detector bench rows at HALF = 1;
+       ``python -m hohen_burst.firstburst --case half_written``.
+   * - R25
+     - The wire load that moves the threshold can only be inside the detectors.
+     - serious
+     - Open.
+     - Row wire_threshold.
+   * - R26
+     - The offset bench's 10 CPU s a sample is out of reach.
+     - moderate
+     - Open. The model bench's resumed trip session is the method.
+     - Row offset_samples (``signoff/pending``).

@@ -79,8 +79,9 @@ The following table holds the findings of the first review.
    * - 7
      - IDLE falling at guard bit 0 leaves no time to wake before the reset window.
      - serious
-     - The burst-start strobe comes two words ahead of the guard.
-     - Not built yet (``idle_bench``).
+     - The burst-start strobe comes ahead of the guard by a lead that hb_ctrl holds at four words while idle
+       is enabled (L9, R15).
+     - The idle bench at every corner (row idle_wake, and the wake's settling time that it prints).
    * - 8
      - With the DAC trained on the even slicer, the odd trim must cover the slicers' whole
        difference and saturates on 9 % of 20-sample runs.
@@ -98,8 +99,8 @@ The following table holds the findings of the first review.
      - At half speed, halving only the attack current gives 7.2 % of droop over 72 bits.
      - moderate
      - HALF switches in a second, equal hold capacitor in each detector.
-     - The detector bench at HALF = 1 (rows attack_tau_half, hold_tau_half and droop_half).
-       ``make lane RATE=5`` is not built yet (``half_speed``).
+     - The detector bench at HALF = 1 (rows attack_tau_half, hold_tau_half and droop_half), and
+       ``make lane RATE=5``, a recorded run outside CI.
    * - 11
      - A code that ends at 255 for an offset of +127.5 steps was flagged though in range.
      - moderate
@@ -266,9 +267,10 @@ table holds the findings of that reading.
    * - L9
      - A strobe two words ahead of the guard leaves one word or none for a 16-bit wake.
      - moderate
-     - The burst-start lead is a register, three words by default.
-     - The logic bench prints how many words before the guard IDLE falls (3). The idle bench is not built
-       yet (``idle_bench``).
+     - The burst-start lead is a register, three words by default, held at four while idle is enabled
+       because the threshold's wake at ss needs it (R15).
+     - The logic bench prints how many words before the guard IDLE falls (4), and the idle bench drops
+       IDLE at that edge (row idle_wake).
    * - L10
      - An offset bench that nulls the subtractor at dark does not calibrate as hb_ctrl does, and with the
        CTLE's offsets the input-referred sigma is near 30 mV.

@@ -736,8 +736,11 @@ repair, through ``python -m hohen_burst.logic``.
    * - The first burst after POR was held after 8 preamble bits at 10 Gb/s (review finding R17).
      - The word clock is aligned by SLIP only after the first burst, so its reset and hold windows fell
        8 bits early against its words.
-     - A burst that comes before the word clock is aligned is held a word later, so its detectors acquire
-       over the whole preamble (``test_a_burst_before_alignment_is_held_a_word_later``).
+     - Not fixed. hb_ctrl was made to request the hold of a burst before alignment a word later, so its
+       detectors acquired over the whole preamble and the first data word. In a check of that change
+       outside CI the 400 mVpp first burst's threshold error rose from 2.82, 1.92 and 1.66 % to 6.26, 7.12
+       and 4.23 % at tt, ss and ff, because the detectors then took the peaks of the data word's runs of 7
+       ones and 6 zeros, and the burst after idle stayed 4.06 % off at ss. The change was taken back.
 
 1.14 Model and model bench after the review of the trained lane
 ---------------------------------------------------------------

@@ -42,7 +42,7 @@ module hb_ctrl
   word_kind_e kind;
   logic [7:0] timeouts;
 
-  logic       locked, aligned;
+  logic       locked;
   logic [3:0] slip_found;
 
   logic [15:0] error_words, error_bits;
@@ -128,7 +128,6 @@ module hb_ctrl
     .data_limit_i     (data_limit),
     .half_toggled_i   (half_toggled),
     .preamble_miss_i  (preamble_miss),
-    .aligned_i        (aligned),
     .pdrstreq_o       (seq_pdrstreq),
     .pdholdreq_o      (seq_pdholdreq),
     .idle_o           (idle),
@@ -154,8 +153,7 @@ module hb_ctrl
     .slip_o          (slip),
     .locked_o        (locked),
     .slip_found_o    (slip_found),
-    .preamble_miss_o (preamble_miss),
-    .aligned_o       (aligned)
+    .preamble_miss_o (preamble_miss)
   );
 
   hb_checker u_checker (

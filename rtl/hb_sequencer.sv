@@ -18,7 +18,6 @@ module hb_sequencer
   input  logic [7:0] data_limit_i,
   input  logic       half_toggled_i,
   input  logic       preamble_miss_i,
-  input  logic       aligned_i,
   output logic       pdrstreq_o,
   output logic       pdholdreq_o,
   output logic       idle_o,
@@ -123,10 +122,7 @@ module hb_sequencer
 
     pdrstreq_d   = (counting && (count_next == 4'd1)) || (counting && extra_d && (count_next == 4'd2)) ||
                    awake_toggle;
-    // Before the word clock is aligned the windows fall up to 15 bits early against the burst's words, so the
-    // hold is requested a word later and the detectors acquire over the whole preamble.
-    pdholdreq_d  = ((kind_d == WordPreamble) && aligned_i) ||
-                   ((kind_q == WordPreamble) && (kind_d == WordData) && !aligned_i) || fresh_q;
+    pdholdreq_d  = (kind_d == WordPreamble) || fresh_q;
     first_data_d = (kind_q == WordPreamble) && (kind_d == WordData);
     settled_d    = (kind_q == WordIdle) && (kind_d == WordIdle);
 

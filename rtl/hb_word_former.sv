@@ -17,8 +17,7 @@ module hb_word_former
   output logic        slip_o,
   output logic        locked_o,
   output logic [3:0]  slip_found_o,
-  output logic        preamble_miss_o,
-  output logic        aligned_o
+  output logic        preamble_miss_o
 );
 
   logic [15:0] prev_d, prev_q, older_d, older_q;
@@ -77,9 +76,6 @@ module hb_word_former
   assign late_miss       = first_data_i && locked_q && (preamble_errors > PreambleErrors);
   assign early_miss      = first_q && !locked_q && !match;
   assign preamble_miss_o = late_miss || early_miss;
-
-  // the word clock is on the data's grid once the slip is found and every SLIP has gone out
-  assign aligned_o = locked_q && (pending_q == 3'd0);
 
   always_comb begin
     logic        found;

@@ -212,13 +212,3 @@ def test_synchronous_reset_leaves_unknown_outputs(tmp_path):
     assert changed >= 5
     assert logic.reset_test(tmp_path / "reset", rtl=copy)["unknown_bits"] > 0
 
-
-def test_a_burst_before_alignment_is_held_a_word_later(tmp_path):
-    parameters = model.load_parameters(CASE)
-    offsets = model.load_offsets(CASE)
-    record = logic.lane_record(parameters, offsets, tmp_path, por_late_bits=8, burst_gap=4)
-    holds = [edge for edge, level in enumerate(record["cycles"]["pdholdreq"])
-             if level and edge > record["calibration_end"] + 1]
-    first, second = record["guard_cycles"]
-    assert holds == [first + 2, second + 1]
-    assert record["word_errors"] == 0

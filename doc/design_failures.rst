@@ -1002,7 +1002,9 @@ edges, 8 ns), on one lane run at ff, and on the block testbenches run at a corne
        ran at 4 ps, but with any one of those nets alone, or with the decision nodes, it still stopped (at
        0.44, 6.05 or 10.64 ns), and with 1 fF more on CKE, CKO and CKD it stopped at 4.57 ns, so no single
        net was found.
-     - Not fixed. ff keeps its 2 ps step.
+     - Not traced. ff starts at 3 ps instead, at which a whole lane at ff ran through (9.2 CPU minutes against
+       16.9 at 2 ps, 0 word errors, eye 197 mV, the model's eye within 0.1 %, run outside CI beside a
+       check); a run that stops at 3 ps runs again at 2 ps.
    * - Short decks built from the cell files alone (two inverters, or the clock buffer and divider) stopped
        at 2 ps at ff, and the clock buffer and divider at 4 ps at tt as well, at the first clock edge or
        during power-up.

@@ -134,18 +134,7 @@ def idle_deck(setting, text, replay, start, edges, step):
 
 def transient(setting, text, replay, start, edges, folder):
     """The run at the coarsest step that goes through, and that step."""
-    steps = [lanedeck.FINE_STEP] if setting["process"] in lanedeck.FINE_PROCESSES else list(lanedeck.STEPS)
-    for step in steps:
-        try:
-            spice.run(idle_deck(setting, text, replay, start, edges, step), folder, "idle", timeout=None)
-            return step
-        except spice.SpiceError:
-            log = Path(folder) / "idle.log"
-            stalled = log.is_file() and "Timestep too small" in log.read_text(errors="replace")
-            if not stalled or step == steps[-1]:
-                raise
-            print(f"idle: the transient stopped at a {1e12 * step:g} ps step (timestep too small) and runs again "
-                  f"at {1e12 * lanedeck.FINE_STEP:g} ps", file=sys.stderr)
+    return lanedeck.stepped(setting, folder, "idle", lambda step: idle_deck(setting, text, replay, start, edges, step))
 
 
 # ---- figures ------------------------------------------------------------------------------------

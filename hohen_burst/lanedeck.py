@@ -12,11 +12,16 @@ from .stimulus import DARK, UI, WORD, WORD_BITS, burst, prbs7, source_pwl
 # ---- constants ----------------------------------------------------------------------------------
 
 # Largest time steps of the lane's transient, coarse first. At ff a 4 ps step still stops with "timestep too small"
-# about 42 ps after a CKN edge while the pad is dark (5.6 ns into the lane), so ff starts at 2 ps, and a run that
-# stops so at 4 ps runs again at 2 ps.
-STEPS              = (4e-12, 2e-12)
+# about 42 ps after a CKN edge while the pad is dark (5.6 ns into the lane), so ff starts at 3 ps, which ran the
+# whole lane at ff in 9.2 CPU minutes against 16.9 at 2 ps. A run that stops so runs again at the next finer step.
+STEPS              = (4e-12, 3e-12, 2e-12)
 FINE_PROCESSES     = {"ff"}
 FINE_STEP          = STEPS[-1]
+
+
+def transient_steps(setting):
+    """The largest steps to try for a corner, coarse first."""
+    return list(STEPS[1:]) if setting["process"] in FINE_PROCESSES else list(STEPS)
 STRONG_MVPP        = 400.0
 
 # Data grid against the bench clock: a pad word starts this long after a CKP source edge. Set once at typical on
@@ -218,20 +223,26 @@ def lane_deck(setting, text, replay, start, edges, delay=0.0, step=FINE_STEP):
                       f".param wirefac={setting['wirefac']}", f".save {' '.join(SAVED)}", *body, ".end", ""])
 
 
-def transient(setting, text, replay, start, edges, delay, folder):
-    """The lane's transient at the coarsest step that runs through, and that step."""
-    steps = [FINE_STEP] if setting["process"] in FINE_PROCESSES else list(STEPS)
-    for step in steps:
+def stepped(setting, folder, name, deck_for):
+    """Runs the deck that deck_for builds for a largest step at the coarsest step that runs through, and returns
+    that step."""
+    steps = transient_steps(setting)
+    for step, finer in zip(steps, steps[1:] + [None]):
         try:
-            spice.run(lane_deck(setting, text, replay, start, edges, delay, step), folder, "lane", timeout=None)
+            spice.run(deck_for(step), folder, name, timeout=None)
             return step
         except spice.SpiceError:
-            log = Path(folder) / "lane.log"
+            log = Path(folder) / f"{name}.log"
             stalled = log.is_file() and "Timestep too small" in log.read_text(errors="replace")
-            if not stalled or step == steps[-1]:
+            if not stalled or finer is None:
                 raise
-            print(f"lane: the transient stopped at a {1e12 * step:g} ps step (timestep too small) and runs again "
-                  f"at {1e12 * FINE_STEP:g} ps", file=sys.stderr)
+            print(f"{name}: the transient stopped at a {1e12 * step:g} ps step (timestep too small) and runs again "
+                  f"at {1e12 * finer:g} ps", file=sys.stderr)
+
+
+def transient(setting, text, replay, start, edges, delay, folder):
+    """The lane's transient at the coarsest step that runs through, and that step."""
+    return stepped(setting, folder, "lane", lambda step: lane_deck(setting, text, replay, start, edges, delay, step))
 
 
 # ---- threshold null -----------------------------------------------------------------------------

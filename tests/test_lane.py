@@ -186,3 +186,41 @@ def test_lane_deck_clock_half_and_length_follow_the_rate(rate, period, half, mon
     # every request changes half a word before the edge that registers it
     times, _ = lanedeck.request_pwl(edges, replay.requests["pdrstreq"], 16 * bit)
     assert times[1] == pytest.approx(edges[replay.requests["pdrstreq"].index(1)] - 8 * bit)
+
+
+def test_ff_starts_one_step_finer_than_the_other_corners():
+    assert lanedeck.transient_steps({"process": "tt"}) == list(lanedeck.STEPS)
+    assert lanedeck.transient_steps({"process": "ff"}) == list(lanedeck.STEPS[1:])
+
+
+def run_stopping_at(coarse, message):
+    """A stand-in for spice.run that stops every step coarser than the given one with the given log text."""
+    tried = []
+
+    def run(text, folder, name, timeout=None):
+        step = float(text)
+        tried.append(step)
+        if step > coarse:
+            (folder / f"{name}.log").write_text(message)
+            raise lanedeck.spice.SpiceError("stopped")
+    return run, tried
+
+
+def test_a_stalled_step_runs_again_at_the_next_finer_one(tmp_path, monkeypatch):
+    run, tried = run_stopping_at(2.5e-12, "Error: Timestep too small")
+    monkeypatch.setattr(lanedeck.spice, "run", run)
+    step = lanedeck.stepped({"process": "tt"}, tmp_path, "lane", lambda step: repr(step))
+    assert step == 2e-12 and tried == [4e-12, 3e-12, 2e-12]
+
+
+def test_a_stall_at_the_finest_step_or_another_error_fails(tmp_path, monkeypatch):
+    run, tried = run_stopping_at(1e-12, "Error: Timestep too small")
+    monkeypatch.setattr(lanedeck.spice, "run", run)
+    with pytest.raises(lanedeck.spice.SpiceError):
+        lanedeck.stepped({"process": "ff"}, tmp_path, "lane", lambda step: repr(step))
+    assert tried == [3e-12, 2e-12]
+    run, tried = run_stopping_at(3.5e-12, "Error: singular matrix")
+    monkeypatch.setattr(lanedeck.spice, "run", run)
+    with pytest.raises(lanedeck.spice.SpiceError):
+        lanedeck.stepped({"process": "tt"}, tmp_path, "lane", lambda step: repr(step))
+    assert tried == [4e-12]

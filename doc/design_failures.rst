@@ -965,6 +965,29 @@ corners. Figures are from its run in ``build/flow`` unless stated.
        again in detailed routing, and each of the first two full routing passes about 7 minutes, the
        first leaving 856 violations (most of them end-of-line keep-out and spacing on M2).
      - Not fixed. The flow bench stays outside CI's budget, as listed in ``signoff/pending``.
+   * - With a core utilisation of 15 % and a placement density of 0.25, detailed routing's first pass
+       still took 5.5 CPU minutes (8.5 on a loaded machine) and left 575 to 602 violations, against 7.6
+       minutes and 856 violations at 40 %.
+     - The pass time did not follow the density. The sparse core is 2.7 times larger, with 332,000 V1 cuts in the M1 to M2 rail stitching against 124,000. Pin access takes
+       about 80 s in global routing and again in detailed routing at any density.
+     - The sparse core is kept, because the second pass then leaves 24 violations (93 at 40 %) and the
+       later passes are short. Rail stitching with one V1 cut every 0.54 um (28,500 cuts) ran the first
+       pass no faster through 80 % of it, so the platform's grid is kept.
+   * - The flow bench's run on commit 07b0cd3 used 18.5 CPU minutes under ``signoff sim`` (1109.8 s) and
+       its planted fault 12.0 (721.7 s), against about 6 each.
+     - Ahead of detailed routing the run takes 4.0 CPU minutes: twelve ORFS steps of 2 to 13 s each, 33 s
+       of clock tree and repair, and 104 s of global routing. Detailed routing then takes 81 s of pin access and two full passes of about 5.5 minutes each
+       (602 and 24 violations), after which two short passes reach 0.
+     - Partly fixed: CORE_UTILIZATION = 15, PLACE_DENSITY = 0.25, MAX_ROUTING_LAYER = M5, ABC_AREA = 1
+       (3948 cells), SKIP_REPORT_METRICS = 1 and no drop analysis. The fault now stops detailed routing
+       after its first pass (602 violations), so its run skips the later passes. The remaining cost is
+       listed in ``signoff/pending``.
+   * - Setup slack is -144 ps at the slow corner (+112 ps at the fast corner) with the calibration's
+       counts registered (commit 07b0cd3), on paths from DE and DO into the sequencer's time-out count.
+     - The word former decodes a preamble miss from DE and DO, and the sequencer adds it to its time-out
+       count in the same cycle: 952 ps of logic from the latest change of DO at 900 ps, against 808 ps
+       to the register's set-up.
+     - Not fixed, because the cause is in the RTL. Listed in ``signoff/pending``.
 
 1.18 Time step at ff and block testbench corners
 ------------------------------------------------

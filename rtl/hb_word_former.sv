@@ -30,6 +30,7 @@ module hb_word_former
   logic        slip_d, slip_q, slipped_d, slipped_q;
   logic [15:0] word_d, word_q;
   logic        valid_d, valid_q;
+  logic        miss_d, miss_q;
 
   // stream bit 2i from the even slicer, 2i + 1 from the odd one
   logic [15:0] incoming;
@@ -72,10 +73,11 @@ module hb_word_former
     end
   end
 
-  // Before the slip is known the lock search stands for the preamble check.
+  // Before the slip is known the lock search stands for the preamble check. The miss is registered: the
+  // sequencer counts it a word later, because DE and DO settle late in the word (flow at the slow corner).
   assign late_miss       = first_data_i && locked_q && (preamble_errors > PreambleErrors);
   assign early_miss      = first_q && !locked_q && !match;
-  assign preamble_miss_o = late_miss || early_miss;
+  assign miss_d          = late_miss || early_miss;
 
   always_comb begin
     logic        found;
@@ -120,6 +122,7 @@ module hb_word_former
       slipped_q  <= 1'b0;
       word_q     <= '0;
       valid_q    <= 1'b0;
+      miss_q     <= 1'b0;
     end else begin
       prev_q     <= prev_d;
       older_q    <= older_d;
@@ -134,6 +137,7 @@ module hb_word_former
       slipped_q  <= slipped_d;
       word_q     <= word_d;
       valid_q    <= valid_d;
+      miss_q     <= miss_d;
     end
   end
 
@@ -142,5 +146,6 @@ module hb_word_former
   assign slip_o       = slip_q;
   assign locked_o     = locked_q;
   assign slip_found_o = found_q;
+  assign preamble_miss_o = miss_q;
 
 endmodule

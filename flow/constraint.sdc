@@ -67,3 +67,8 @@ set_input_delay  {*}$outside -max [expr {0.4 * $clk_period}] $mac_inputs
 set_input_delay  {*}$outside -min 0 $mac_inputs
 set_output_delay {*}$outside -max [expr {0.4 * $clk_period}] $mac_outputs
 set_output_delay {*}$outside -min 0 $mac_outputs
+
+# The register read port is combinational on reg_address, and the MAC samples reg_read_data at the second
+# WCLK edge after it sets the address, so that path has two words.
+set_multicycle_path -setup 2 -from [get_ports {reg_address[*]}] -to [get_ports {reg_read_data[*]}]
+set_multicycle_path -hold 1  -from [get_ports {reg_address[*]}] -to [get_ports {reg_read_data[*]}]

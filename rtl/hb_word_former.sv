@@ -32,6 +32,10 @@ module hb_word_former
   logic        valid_d, valid_q;
   logic        miss_d, miss_q;
 
+  // the word stage's copy of the lock stage, one word behind
+  logic        data_w, first_w, locked_w, found_w, early_w;
+  logic [3:0]  check_offset_w, word_offset_w;
+
   // stream bit 2i from the even slicer, 2i + 1 from the odd one
   logic [15:0] incoming;
   always_comb begin
@@ -58,13 +62,14 @@ module hb_word_former
     end
   end
 
-  // preamble at the kept slip, read with the first data word
-  logic [31:0] latest;
+  // The word stage works a word behind the lock search, on {prev_q, older_q}, which hold the words that the search
+  // saw as {incoming, prev_q}. DE and DO settle late in the word, so only the search itself runs from them.
+  logic [31:0] behind;
   logic [15:0] preamble_wrong;
   logic [4:0]  preamble_errors;
   logic        late_miss, early_miss;
-  assign latest         = {incoming, prev_q};
-  assign preamble_wrong = latest[offset_q +: 16] ^ PreambleWord;
+  assign behind         = {prev_q, older_q};
+  assign preamble_wrong = behind[check_offset_w +: 16] ^ PreambleWord;
 
   always_comb begin
     preamble_errors = '0;
@@ -73,28 +78,25 @@ module hb_word_former
     end
   end
 
-  // Before the slip is known the lock search stands for the preamble check. The miss is registered: the
-  // sequencer counts it a word later, because DE and DO settle late in the word (flow at the slow corner).
-  assign late_miss       = first_data_i && locked_q && (preamble_errors > PreambleErrors);
-  assign early_miss      = first_q && !locked_q && !match;
-  assign miss_d          = late_miss || early_miss;
+  // Before the slip is known the lock search stands for the preamble check.
+  assign late_miss  = first_w && locked_w && (preamble_errors > PreambleErrors);
+  assign early_miss = first_q && !locked_q && !match;
+  assign miss_d     = late_miss || early_w;
+
+  // slip found on this word, and the offset at which it is read
+  logic        found;
+  logic [3:0]  offset;
+  assign found  = first_q && !locked_q && match;
+  assign offset = found ? match_slip : offset_q;
 
   always_comb begin
-    logic        found;
-    logic [3:0]  offset;
-    logic [31:0] pair;
-
-    found  = first_q && !locked_q && match;
-    offset = found ? match_slip : offset_q;
-    pair   = {incoming, prev_q};
-
     older_d    = prev_q;
     prev_d     = incoming;
     data_d     = (kind_i == WordData);
     first_d    = first_data_i;
-    word_d     = pair[offset +: 16];
-    rejected_d = first_data_i ? late_miss : rejected_q;
-    valid_d    = data_q && (locked_q || found) && !rejected_q;
+    word_d     = behind[word_offset_w +: 16];
+    rejected_d = first_w ? late_miss : rejected_q;
+    valid_d    = data_w && (locked_w || found_w) && !rejected_q;
     locked_d   = relock_i ? 1'b0 : (locked_q || found);
     found_d    = found ? match_slip : found_q;
     slipped_d  = slip_q;
@@ -109,43 +111,57 @@ module hb_word_former
 
   always_ff @(posedge wclk or posedge por) begin
     if (por) begin
-      prev_q     <= '0;
-      older_q    <= '0;
-      data_q     <= 1'b0;
-      first_q    <= 1'b0;
-      rejected_q <= 1'b0;
-      locked_q   <= 1'b0;
-      found_q    <= '0;
-      offset_q   <= '0;
-      pending_q  <= '0;
-      slip_q     <= 1'b0;
-      slipped_q  <= 1'b0;
-      word_q     <= '0;
-      valid_q    <= 1'b0;
-      miss_q     <= 1'b0;
+      prev_q         <= '0;
+      older_q        <= '0;
+      data_q         <= 1'b0;
+      first_q        <= 1'b0;
+      rejected_q     <= 1'b0;
+      locked_q       <= 1'b0;
+      found_q        <= '0;
+      offset_q       <= '0;
+      pending_q      <= '0;
+      slip_q         <= 1'b0;
+      slipped_q      <= 1'b0;
+      word_q         <= '0;
+      valid_q        <= 1'b0;
+      miss_q         <= 1'b0;
+      data_w         <= 1'b0;
+      first_w        <= 1'b0;
+      locked_w       <= 1'b0;
+      found_w        <= 1'b0;
+      early_w        <= 1'b0;
+      check_offset_w <= '0;
+      word_offset_w  <= '0;
     end else begin
-      prev_q     <= prev_d;
-      older_q    <= older_d;
-      data_q     <= data_d;
-      first_q    <= first_d;
-      rejected_q <= rejected_d;
-      locked_q   <= locked_d;
-      found_q    <= found_d;
-      offset_q   <= offset_d;
-      pending_q  <= pending_d;
-      slip_q     <= slip_d;
-      slipped_q  <= slipped_d;
-      word_q     <= word_d;
-      valid_q    <= valid_d;
-      miss_q     <= miss_d;
+      prev_q         <= prev_d;
+      older_q        <= older_d;
+      data_q         <= data_d;
+      first_q        <= first_d;
+      rejected_q     <= rejected_d;
+      locked_q       <= locked_d;
+      found_q        <= found_d;
+      offset_q       <= offset_d;
+      pending_q      <= pending_d;
+      slip_q         <= slip_d;
+      slipped_q      <= slipped_d;
+      word_q         <= word_d;
+      valid_q        <= valid_d;
+      miss_q         <= miss_d;
+      data_w         <= data_q;
+      first_w        <= first_data_i;
+      locked_w       <= locked_q;
+      found_w        <= found;
+      early_w        <= early_miss;
+      check_offset_w <= offset_q;
+      word_offset_w  <= offset;
     end
   end
 
-  assign word_o       = word_q;
-  assign valid_o      = valid_q;
-  assign slip_o       = slip_q;
-  assign locked_o     = locked_q;
-  assign slip_found_o = found_q;
+  assign word_o          = word_q;
+  assign valid_o         = valid_q;
+  assign slip_o          = slip_q;
+  assign locked_o        = locked_q;
+  assign slip_found_o    = found_q;
   assign preamble_miss_o = miss_q;
 
 endmodule

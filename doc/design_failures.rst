@@ -987,7 +987,22 @@ corners. Figures are from its run in ``build/flow`` unless stated.
      - The word former decodes a preamble miss from DE and DO, and the sequencer adds it to its time-out
        count in the same cycle: 952 ps of logic from the latest change of DO at 900 ps, against 808 ps
        to the register's set-up.
-     - Not fixed, because the cause is in the RTL. Listed in ``signoff/pending``.
+     - Fixed in the next row: the word former registers the miss, and the sequencer counts it a word
+       later.
+   * - With the miss registered, setup slack was -61 ps at the slow corner (flow bench under ``signoff
+       sim`` on commit eefa161), on the register read path from reg_address to reg_read_data. The
+       paths from DE into the word former's word register, its preamble miss and its rejection flag
+       were then 18 to 40 ps short when the routed layout was timed again with that path exempted.
+     - The read port is a mux on reg_address, and the SDC gave it 20 % of the word between the MAC's
+       two 40 % budgets. The word former searched the three latest words for the lock pattern, selected
+       the word at the slip found and counted the preamble's bit errors in the cycle in which DE and DO
+       arrive, 700 to 900 ps after WCLK.
+     - The MAC samples reg_read_data at the second WCLK edge after it sets the address, which the SDC
+       now states as a two-cycle path. The word former is split into a lock stage, which alone works
+       from DE and DO, and a word stage a word behind it, which selects the word and checks the
+       preamble on registered words. Words reach ``word`` one WCLK period later. The next run on
+       commit 81b56e5 gave +92 ps of setup and +22 ps of hold slack, no routing violation and
+       316 ps of SLIP's budget left.
 
 1.18 Time step at ff and block testbench corners
 ------------------------------------------------

@@ -12,7 +12,7 @@ import numpy as np
 from . import blocks, deck, lanedeck, logic, measure, model, netlist, spice
 from .deck import DeckError
 from .lanedeck import LaneError, pad_null
-from .stimulus import DARK, UI, WORD, WORD_BITS, burst, prbs7, source_pwl
+from .stimulus import DARK, UI, WORD_BITS, burst, prbs7
 
 # ---- constants ----------------------------------------------------------------------------------
 
@@ -20,7 +20,7 @@ REQUESTS            = ("pdrstreq", "pdholdreq", "slip", "idle")
 SAVED               = (*lanedeck.SAVED, "v(idle)")
 BURST_BITS          = 4 * WORD_BITS
 WAKE_TOLERANCE      = 0.25e-3
-WAKE_WINDOW         = 2 * UI
+WAKE_WINDOW_BITS    = 2
 
 # Bits allowed from the pad to the slicers' decision (channel and chain delay) before a capture counts as closed.
 SLICER_LATENCY_BITS = 2
@@ -40,24 +40,25 @@ class WakeReplay:
     """hb_ctrl's record with idle enabled, from its last calibration word to the end of the first burst, mapped
     one for one onto the lane's word clock.
 
-    Lane edge 0 registers the last reset request and edge 1 the dark hold request, as in the lane bench. The words
-    in which hb_ctrl waits for the first strobe are all kept, because IDLE is high in them, and the strobe drops
-    IDLE the record's lead ahead of the guard.
+    Lane edge 0 registers the last reset request and edge 1 the dark hold request, as in the lane bench, after the
+    prelude's repeats of the reset word. The words in which hb_ctrl waits for the first strobe are all kept, because
+    IDLE is high in them, and the strobe drops IDLE the record's lead ahead of the guard.
     """
 
-    def __init__(self, record, burst_bits=BURST_BITS):
+    def __init__(self, record, burst_bits=BURST_BITS, prelude=0):
         cycles = record["cycles"]
         first = record["calibration_end"] - 1
         if first < 0:
             raise IdleError("the logic's record ends calibration before its first edge")
         if not record["guard_cycles"] or not record["guard_bits"]:
             raise IdleError("the record holds no burst after calibration")
-        self.kept = list(range(first, len(cycles["idle"])))
-        self.origin = record["edge_bits"][first]
-        self.edge_bits = [record["edge_bits"][edge] - self.origin for edge in self.kept]
+        kept = list(range(first, len(cycles["idle"])))
+        self.kept, bits = lanedeck.with_prelude(kept, [record["edge_bits"][edge] for edge in kept], prelude)
+        self.origin = bits[0]
+        self.edge_bits = [bit - self.origin for bit in bits]
         self.requests = {name: [int(cycles[name][edge]) for edge in self.kept] for name in REQUESTS}
         self.guard = int(record["guard_bits"][0]) - self.origin
-        self.guard_edge = record["guard_cycles"][0] - first
+        self.guard_edge = record["guard_cycles"][0] - first + prelude
         for name in ("dac", "trime", "trimo"):
             settled = {cycles[name][edge] for edge in self.kept}
             if settled != {record[name]}:
@@ -111,20 +112,17 @@ def wake_bits(setting, replay):
 
 def idle_deck(setting, text, replay, start, edges, step):
     bits, swing = wake_bits(setting, replay)
-    times, values = source_pwl(bits, swing, start)
-    body = [*deck.supplies(), *deck.clocks(), *deck.power_on_reset(),
-            f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
-            *deck.static_inputs({"HALF": 0} | deck.code_bits(*replay.codes))]
+    body = [*lanedeck.source_lines(setting, bits, swing, start),
+            *deck.static_inputs({"HALF": lanedeck.half(setting)} | deck.code_bits(*replay.codes))]
 
     # IDLE is registered like hb_ctrl's requests
     for name in REQUESTS:
-        request_times, request_values = lanedeck.request_pwl(edges, replay.requests[name])
-        body.append(f"V{name}_d {name}_d 0 {deck.pwl(request_times, [level * setting['vdd'] for level in request_values])}")
+        body.append(lanedeck.request_line(setting, name, edges, replay.requests[name]))
         body.append(f"x{name}_ff {name}_d wclk {name} vddb 0 bench_dff")
 
     body.append("xlane " + " ".join(lanedeck.PINS) + " lane")
     body += netlist.wire_lines([pin for pin in lanedeck.PINS if pin not in netlist.GROUND], prefix="top")
-    stop = start + (replay.bits + lanedeck.FLUSH_BITS) * UI
+    stop = start + (replay.bits + lanedeck.FLUSH_BITS) * lanedeck.bit_time(setting)
     body += [f".tran 1p {stop:.4e} 0 {step:.0e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata idle.txt " + " ".join(SAVED), ".endc"]
     return "\n".join(["* hohen-burst lane, idle and the burst after it", deck.header(setting), text,
@@ -139,13 +137,13 @@ def transient(setting, text, replay, start, edges, folder):
 
 # ---- figures ------------------------------------------------------------------------------------
 
-def powers(time, current, vdd, edges, replay, start):
+def powers(time, current, vdd, edges, replay, start, bit=UI):
     """Active power over the burst's data words and idle power over the last idle word, in watts. Where IDLE rises
     again before the data ends, the active window stops at that edge."""
-    data = [start + (replay.guard + 2 * WORD_BITS) * UI, start + (replay.guard + 4 * WORD_BITS) * UI]
+    data = [start + (replay.guard + 2 * WORD_BITS) * bit, start + (replay.guard + 4 * WORD_BITS) * bit]
     if replay.sleep is not None:
         data[1] = min(data[1], edges[replay.sleep])
-    if data[1] - data[0] < WORD:
+    if data[1] - data[0] < WORD_BITS * bit:
         raise IdleError("IDLE rises again within the burst's first data word, which leaves no active window")
     active = measure.mean_power(time, current, vdd, *data)
     if replay.idle_fall - replay.idle_rise < 2:
@@ -189,13 +187,15 @@ def first_word(time, table, vdd, idle_fall):
 
 def figures(setting, table, start, text, folder, replay, parameters, predicted):
     vdd, time = setting["vdd"], table["time"]
+    bit = lanedeck.bit_time(setting)
+    word = WORD_BITS * bit
     bits, _ = wake_bits(setting, replay)
     sent = bits[replay.guard:replay.guard + BURST_BITS]
     found = {"wake_lead_words": replay.lead_words}
 
     # word clock as the record predicts
     edges = measure.crossings(time, table["v(wclk)"], vdd / 2)
-    edges = edges[edges > predicted[0] - WORD / 2]
+    edges = edges[edges > predicted[0] - word / 2]
     count = min(len(edges), replay.words)
     if count < replay.words or np.max(np.abs(edges[:count] - predicted[:count])) > 30e-12:
         raise IdleError(f"the word clock left the edges that the record predicts: {1e12 * edges[:count]} ps "
@@ -203,15 +203,15 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
 
     # IDLE as the lane saw it
     idle_edges = measure.crossings(time, table["v(idle)"], vdd / 2, rising=False)
-    idle_edges = idle_edges[idle_edges > predicted[replay.idle_fall] - WORD / 2]
+    idle_edges = idle_edges[idle_edges > predicted[replay.idle_fall] - word / 2]
     if len(idle_edges) == 0:
         raise IdleError("IDLE never falls at the lane pin")
     idle_fall = float(idle_edges[0])
-    guard_start = start + replay.guard * UI
+    guard_start = start + replay.guard * bit
     found["wake_lead_ns"] = 1e9 * (guard_start - idle_fall)
 
     # power
-    active, idle = powers(time, table["i(vlane)"], vdd, predicted, replay, start)
+    active, idle = powers(time, table["i(vlane)"], vdd, predicted, replay, start, bit)
     found["active_power_mw"], found["idle_power_mw"] = 1e3 * active, 1e3 * idle
     found["idle_pct"] = 100.0 * idle / active
 
@@ -234,7 +234,7 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
     end = min(guard_start, float(resets[0]))
     found["wake_window_ns"] = 1e9 * (end - idle_fall)
     limiter = (table["v(xlane.limp)"] - table["v(xlane.limn)"]) / parameters.gain
-    settle, residual, _ = measure.settle_time(time, limiter, WAKE_TOLERANCE, idle_fall, end, WAKE_WINDOW)
+    settle, residual, _ = measure.settle_time(time, limiter, WAKE_TOLERANCE, idle_fall, end, WAKE_WINDOW_BITS * bit)
     found["wake_settled"] = int(settle is not None)
     found["wake_settle_ns"] = 1e9 * (settle if settle is not None else end - idle_fall)
     found["wake_guard_offset_mv"] = 1e3 * residual
@@ -251,17 +251,17 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
         return [float(measure.sample(time, table[f"v(xlane.xfe.{node})"], [instant])[0]) for node in ("top", "bot")]
 
     dark_top, dark_bottom = held(start)
-    if hold_edges[0] > start + replay.idle_rise * WORD_BITS * UI:
+    if hold_edges[0] > start + replay.idle_rise * WORD_BITS * bit:
         raise IdleError("the dark reference hold comes after IDLE rises")
     dark_window = np.linspace(hold_edges[0] + 50e-12, guard_start, 50)
     dark_level = float(np.mean(measure.sample(time, pad, dark_window)))
     dark_null = pad_null(setting, text, folder, "null_dark", dark_top, dark_bottom, replay.codes[0])
-    preamble_start = guard_start + WORD
-    data_start = preamble_start + WORD
+    preamble_start = guard_start + word
+    data_start = preamble_start + word
     top, bottom = held(preamble_start)
-    preamble = np.linspace(preamble_start + 4 * UI, data_start, 120, endpoint=False) + 60e-12
+    preamble = np.linspace(preamble_start + 4 * bit, data_start, 120, endpoint=False) + 60e-12
     mid = float(np.mean(measure.sample(time, pad, preamble)))
-    data = measure.sample(time, pad, np.linspace(data_start, data_start + 2 * WORD, 640, endpoint=False))
+    data = measure.sample(time, pad, np.linspace(data_start, data_start + 2 * word, 640, endpoint=False))
     swing = float(data.max() - data.min())
     null = pad_null(setting, text, folder, "null_wake", top, bottom, replay.codes[0])
     found["wake_vth_error_pct"] = measure.threshold_error_pct(null, mid, dark_null, dark_level, swing)
@@ -284,11 +284,13 @@ def main(argv=None):
     parser.add_argument("--folder")
     arguments = parser.parse_args(argv)
     setting = deck.settings(arguments)
-    if setting["rate"] != 10:
-        print(f"idle: the {setting['rate']:g} Gb/s mode is not built yet", file=sys.stderr)
+    if setting["rate"] not in lanedeck.RATES:
+        print(f"idle: the lane has no {setting['rate']:g} Gb/s mode", file=sys.stderr)
         return 2
+    bit = lanedeck.bit_time(setting)
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or
-                  deck.ROOT / "build" / "idle" / f"{setting['corner']}-wire{setting['wirefac']:g}-weak{setting['weak_mvpp']:g}")
+                  deck.ROOT / "build" / "idle" / (f"{setting['corner']}-wire{setting['wirefac']:g}-weak{setting['weak_mvpp']:g}"
+                                                   + ("" if setting["rate"] == 10 else f"-rate{setting['rate']:g}")))
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
@@ -297,10 +299,10 @@ def main(argv=None):
         record = logic.lane_record(parameters, offsets, folder / "logic", por_late_bits=lanedeck.LATE_POR_BITS,
                                    rate=int(setting["rate"]), idle_enable=True, burst_gap=lanedeck.BURST_GAP_WORDS)
         (folder / "record.json").write_text(json.dumps(record))
-        replay = WakeReplay(record)
+        replay = WakeReplay(record, prelude=lanedeck.DARK_PRELUDE_WORDS[int(setting["rate"])])
         first = lanedeck.timing_run(setting, text, folder)
-        edges = lanedeck.predicted_edges(first, replay)
-        start = lanedeck.grid_start(first)
+        edges = lanedeck.predicted_edges(first, replay, bit)
+        start = lanedeck.grid_start(first, bit)
         step = transient(setting, text, replay, start, edges, folder)
         found = figures(setting, spice.read_table(folder / "idle.txt"), start, text, folder, replay, parameters, edges)
     except Exception as error:

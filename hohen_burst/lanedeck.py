@@ -73,6 +73,12 @@ def half(setting):
     return int(bit_time(setting) > UI)
 
 
+def with_prelude(kept, bits, prelude):
+    """The record's first kept edge repeated prelude times ahead of it, a word apart, as (kept, bits)."""
+    earlier = [bits[0] - WORD_BITS * (prelude - index) for index in range(prelude)]
+    return [kept[0]] * prelude + list(kept), earlier + list(bits)
+
+
 REQUESTS = ("pdrstreq", "pdholdreq", "slip")
 
 
@@ -101,8 +107,7 @@ class Replay:
         bits = [record["edge_bits"][edge] - (skipped if edge >= resets[0] else 0) for edge in self.kept]
 
         # calibration's last reset word again ahead of it, for the reset windows of the words before it
-        bits = [bits[0] - WORD_BITS * (prelude - index) for index in range(prelude)] + bits
-        self.kept = [first] * prelude + self.kept
+        self.kept, bits = with_prelude(self.kept, bits, prelude)
         self.origin = bits[0]
         self.edge_bits = [bit - self.origin for bit in bits]
         self.requests = {name: [int(cycles[name][edge]) for edge in self.kept] for name in REQUESTS}
@@ -186,6 +191,22 @@ def request_pwl(edges, levels, word=WORD):
     return times, values
 
 
+def source_lines(setting, bits, swing, start):
+    """Supplies, the bench clock of the setting's rate, POR, and the pad driven through the TIA and channel."""
+    bit = bit_time(setting)
+    # a half-rate bit is sent as two full-rate symbols, so its edges stay those of the TIA at full rate
+    symbols = int(round(bit / UI))
+    times, values = source_pwl(np.repeat(bits, symbols), np.repeat(swing, symbols), start)
+    return [*deck.supplies(), *deck.clocks(2 * bit), *deck.power_on_reset(),
+            f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel"]
+
+
+def request_line(setting, name, edges, levels):
+    """Source on the D input of a request flop, at the setting's word length."""
+    times, values = request_pwl(edges, levels, WORD_BITS * bit_time(setting))
+    return f"V{name}_d {name}_d 0 {deck.pwl(times, [level * setting['vdd'] for level in values])}"
+
+
 SAVED = (["v(pad)", "v(wclk)"] + [f"v(de{index})" for index in range(8)] + [f"v(do{index})" for index in range(8)]
          + ["v(xlane.limp)", "v(xlane.limn)", "v(xlane.cke)", "v(xlane.cko)", "v(xlane.xfe.top)", "v(xlane.xfe.bot)",
             "v(xlane.pdrst)", "v(xlane.pdhold)", "v(slip)", "i(vlane)"])
@@ -196,15 +217,10 @@ PINS = ("pad vtt ckp ckn ibias por pdrstreq pdholdreq slip idle half d7 d6 d5 d4
 def lane_deck(setting, text, replay, start, edges, delay=0.0, step=FINE_STEP):
     bits, swing = sent_bits(setting, replay)
     bit = bit_time(setting)
-    # a half-rate bit is sent as two full-rate symbols, so its edges stay those of the TIA at full rate
-    symbols = int(round(bit / UI))
-    times, values = source_pwl(np.repeat(bits, symbols), np.repeat(swing, symbols), start)
-    body = [*deck.supplies(), *deck.clocks(2 * bit), *deck.power_on_reset(),
-            f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
+    body = [*source_lines(setting, bits, swing, start),
             *deck.static_inputs({"IDLE": 0, "HALF": half(setting)} | deck.code_bits(*replay.codes))]
     for name in REQUESTS:
-        request_times, request_values = request_pwl(edges, replay.requests[name], WORD_BITS * bit)
-        body.append(f"V{name}_d {name}_d 0 {deck.pwl(request_times, [level * setting['vdd'] for level in request_values])}")
+        body.append(request_line(setting, name, edges, replay.requests[name]))
         # extra clock-to-output of a placed request flop, as an RC on the bench side of the lane pin
         if delay > 0:
             body += [f"x{name}_ff {name}_d wclk {name}_q vddb 0 bench_dff",

@@ -183,6 +183,18 @@ def test_replay_refuses_a_slip_inside_the_burst():
         idle.WakeReplay(record(slip_at=10))
 
 
+def test_a_prelude_shifts_every_edge_of_the_replay():
+    plain = idle.WakeReplay(record())
+    replay = idle.WakeReplay(record(), prelude=6)
+    assert replay.kept[:8] == [21] * 7 + [22]
+    assert replay.requests["pdrstreq"][:8] == [1] * 7 + [0]
+    assert replay.edge_bits[:8] == [16 * edge for edge in range(8)]
+    assert (replay.idle_rise, replay.idle_fall, replay.guard_edge) == (9, 11, 14)
+    assert replay.lead_words == plain.lead_words
+    assert replay.guard == plain.guard + 6 * 16
+    assert (replay.words, replay.bits) == (plain.words + 6, plain.bits + 6 * 16)
+
+
 def test_replay_notes_idle_rising_after_the_guard():
     levels = {edge: 1 for edge in range(24, 26)} | {33: 1}
     assert idle.WakeReplay(record(levels)).sleep == 33 - 21
@@ -312,6 +324,27 @@ def test_idle_deck_registers_idle_like_the_requests(monkeypatch):
     assert "xidle_ff idle_d wclk idle vddb 0 bench_dff" in text
     assert "VIDLE_src" not in text and "xIDLE_drv" not in text
     assert "v(idle)" in text and "i(vlane)" in text
+
+
+@pytest.mark.parametrize("rate, period, half", [(10.0, 200e-12, "{0}"), (5.0, 400e-12, "{vdd}")])
+def test_idle_deck_clock_half_and_length_follow_the_rate(rate, period, half, monkeypatch):
+    monkeypatch.setattr(deck, "header", lambda setting: "* header")
+    setting = {"vdd": VDD, "weak_mvpp": 80.0, "wirefac": 1.0, "rate": rate}
+    bit = period / 2
+    replay = idle.WakeReplay(record(), prelude=lanedeck.DARK_PRELUDE_WORDS[int(rate)])
+    edges = lanedeck.predicted_edges(3e-9, replay, bit)
+    start = lanedeck.grid_start(3e-9, bit)
+    lines = idle.idle_deck(setting, "* cells", replay, start, edges, 4e-12).splitlines()
+    clock = next(line for line in lines if line.startswith("Vckp"))
+    assert float(clock.split()[-1].rstrip(")")) == pytest.approx(period)
+    assert f"VHALF_src half_src 0 {half}" in lines
+    stop = next(line for line in lines if line.startswith(".tran")).split()[2]
+    assert float(stop) == pytest.approx(start + (replay.bits + lanedeck.FLUSH_BITS) * bit, rel=1e-4)
+
+    # IDLE changes half a word before the edge that registers it
+    source = next(line for line in lines if line.startswith("Vidle_d"))
+    points = [float(value) for value in source[source.index("(") + 1:-1].split()]
+    assert points[2] == pytest.approx(edges[replay.requests["idle"].index(1)] - 8 * bit)
 
 
 def test_limiter_load_through_an_idle_header():

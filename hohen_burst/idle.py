@@ -216,8 +216,8 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
     found["idle_pct"] = 100.0 * idle / active
 
     # first word after the clocks return, and words held through idle
-    word, (_, even, odd) = first_word(time, table, vdd, idle_fall)
-    found |= word
+    after_idle, (_, even, odd) = first_word(time, table, vdd, idle_fall)
+    found |= after_idle
 
     # word errors of the burst after idle
     pairing, offset, _ = measure.align(even, odd, sent)

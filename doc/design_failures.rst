@@ -951,9 +951,9 @@ corners. Figures are from its run in ``build/flow`` unless stated.
        the word's decisions, adds them to its 16-bit count, compares the sum with the SAR threshold and
        forms the next code in that same cycle: 1249 ps from DE to a trim register at the slow corner after
        repair, against 797 ps from DE's latest change, as constrained, to the register's set-up time.
-     - Not fixed, because the cause is in the RTL: hb_ctrl must register DE and DO at its inputs (or
-       compare the registered count a word later), and the calibration's word discard must allow for
-       the extra word. Listed in ``signoff/pending``.
+     - The cause is in the RTL. The calibration now registers each word's decision counts at the edge
+       that reads DE and DO and searches on them an edge later, with two words discarded after each
+       code write (commit 47fe976). The paths that then remained are in the last two rows.
    * - Timing repair after the clock tree ran for over 800 moves and several CPU minutes without
        closing.
      - Repair of the total negative slack worked through all 149 failing endpoints of the paths above.
@@ -964,7 +964,7 @@ corners. Figures are from its run in ``build/flow`` unless stated.
      - Detailed routing took 1742 CPU s of it: pin access alone took 134 s in global routing and 155 s
        again in detailed routing, and each of the first two full routing passes about 7 minutes, the
        first leaving 856 violations (most of them end-of-line keep-out and spacing on M2).
-     - Not fixed. The flow bench stays outside CI's budget, as listed in ``signoff/pending``.
+     - Not fixed at this step. The next row cuts the run.
    * - With a core utilisation of 15 % and a placement density of 0.25, detailed routing's first pass
        still took 5.5 CPU minutes (8.5 on a loaded machine) and left 575 to 602 violations, against 7.6
        minutes and 856 violations at 40 %.
@@ -980,8 +980,9 @@ corners. Figures are from its run in ``build/flow`` unless stated.
        (602 and 24 violations), after which two short passes reach 0.
      - Partly fixed: CORE_UTILIZATION = 15, PLACE_DENSITY = 0.25, MAX_ROUTING_LAYER = M5, ABC_AREA = 1
        (3948 cells), SKIP_REPORT_METRICS = 1 and no drop analysis. The fault now stops detailed routing
-       after its first pass (602 violations), so its run skips the later passes. The remaining cost is
-       listed in ``signoff/pending``.
+       after its first pass (602 violations), so its run skips the later passes. In the clean-clone
+       check of commit 43fec7a the flow bench used 15.0 CPU minutes and the whole check 132.4, within
+       CI's budget.
    * - Setup slack is -144 ps at the slow corner (+112 ps at the fast corner) with the calibration's
        counts registered (commit 07b0cd3), on paths from DE and DO into the sequencer's time-out count.
      - The word former decodes a preamble miss from DE and DO, and the sequencer adds it to its time-out

@@ -377,9 +377,13 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
      - serious
      - The model bench's trip points come from one resumed ngspice session and its chain samples from DC
        points, which halved its CPU time. The first cause of the lane's stop at ff with a 4 ps step, the
-       bench's request flops with no wire on their inner nets, is mended, but a second stop keeps ff at
-       2 ps. The weak-burst stretch row is judged at ss alone.
-     - ``.ci/run``'s CPU table. The offset bench stays outside CI (``signoff/pending``).
+       bench's request flops with no wire on their inner nets, is mended, and ff starts at 3 ps, while a
+       second stop keeps 4 ps out. The flow runs on a sparse core with signals up to M5, and its planted
+       fault stops detailed routing after its first pass. The weak-burst stretch row is judged at ss
+       alone.
+     - ``.ci/run``'s CPU table: the clean-clone check of commit 43fec7a used 132.4 CPU minutes and 33.8
+       minutes on 8 cores with the flow and idle benches in. The offset bench stays outside CI
+       (``signoff/pending``).
    * - R12
      - The limiter's pull-ups drew 1.18 mA in idle, so idle power was about 20 % of active.
      - serious

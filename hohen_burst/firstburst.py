@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, detector, lane, measure, netlist, spice
+from . import deck, detector, lanedeck, measure, netlist, spice
 from .stimulus import DARK, UI, WORD_BITS, prbs7, source_pwl
 
 # ---- sequences ----------------------------------------------------------------------------------
@@ -125,7 +125,7 @@ class FirstBurst(deck.Bench):
         dark_hold = start + dark_word * word
         dark = state(dark_hold + 300e-12)
         dark_level = float(np.mean(measure.sample(time, pad, np.linspace(dark_hold + 50e-12, dark_hold + word, 50))))
-        dark_null = lane.pad_null(self.setting, self.text, self.folder, f"{name}_null_dark", dark["top"], dark["bot"],
+        dark_null = lanedeck.pad_null(self.setting, self.text, self.folder, f"{name}_null_dark", dark["top"], dark["bot"],
                                   deck.DAC_ZERO)
         found = {"dark": dark, "bursts": []}
         for number, kind in enumerate(kinds):
@@ -139,7 +139,7 @@ class FirstBurst(deck.Bench):
             mid = float(np.mean(measure.sample(time, pad, window)))
             levels = measure.sample(time, pad, np.linspace(data_start, data_start + 2 * word, 640, endpoint=False))
             swing = float(levels.max() - levels.min())
-            null = lane.pad_null(self.setting, self.text, self.folder, f"{name}_null_{number}", held["top"], held["bot"],
+            null = lanedeck.pad_null(self.setting, self.text, self.folder, f"{name}_null_{number}", held["top"], held["bot"],
                                  deck.DAC_ZERO)
             found["bursts"].append({"word": number, "swing_mv": 1e3 * swing,
                                     "vth_error_pct": measure.threshold_error_pct(null, mid, dark_null, dark_level, swing),

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import blocks, deck, lanedeck, logic, measure, model, netlist, spice
 from .deck import DeckError
-from .lanedeck import LaneError, pad_null
+from .lanedeck import LaneError
 from .stimulus import DARK, UI, WORD_BITS, burst, prbs7
 
 # ---- constants ----------------------------------------------------------------------------------
@@ -240,32 +240,10 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
     found["wake_guard_offset_mv"] = 1e3 * residual
 
     # threshold of the burst after idle against the dark reference
-    pad = table["v(pad)"]
-    hold_edges = measure.crossings(time, table["v(xlane.pdhold)"], vdd / 2)
-
-    def held(after):
-        later = hold_edges[hold_edges > after]
-        if len(later) == 0:
-            raise IdleError("the detectors were never held")
-        instant = later[0] + 300e-12
-        return [float(measure.sample(time, table[f"v(xlane.xfe.{node})"], [instant])[0]) for node in ("top", "bot")]
-
-    dark_top, dark_bottom = held(start)
-    if hold_edges[0] > start + replay.idle_rise * WORD_BITS * bit:
-        raise IdleError("the dark reference hold comes after IDLE rises")
-    dark_window = np.linspace(hold_edges[0] + 50e-12, guard_start, 50)
-    dark_level = float(np.mean(measure.sample(time, pad, dark_window)))
-    dark_null = pad_null(setting, text, folder, "null_dark", dark_top, dark_bottom, replay.codes[0])
-    preamble_start = guard_start + word
-    data_start = preamble_start + word
-    top, bottom = held(preamble_start)
-    preamble = np.linspace(preamble_start + 4 * bit, data_start, 120, endpoint=False) + 60e-12
-    mid = float(np.mean(measure.sample(time, pad, preamble)))
-    data = measure.sample(time, pad, np.linspace(data_start, data_start + 2 * word, 640, endpoint=False))
-    swing = float(data.max() - data.min())
-    null = pad_null(setting, text, folder, "null_wake", top, bottom, replay.codes[0])
-    found["wake_vth_error_pct"] = measure.threshold_error_pct(null, mid, dark_null, dark_level, swing)
-    found["wake_swing_mv"] = 1e3 * swing
+    reference = lanedeck.DarkReference(setting, text, folder, table, replay.codes[0], IdleError)
+    reference.take(start, start + replay.idle_rise * WORD_BITS * bit, "IDLE rises", until=guard_start)
+    error, swing = reference.burst("null_wake", guard_start + word, bit)
+    found["wake_vth_error_pct"], found["wake_swing_mv"] = error, 1e3 * swing
     return found
 
 

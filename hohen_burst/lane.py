@@ -11,8 +11,8 @@ import numpy as np
 
 from . import blocks, deck, lanedeck, logic, measure, model, netlist, spice
 from .deck import DeckError
-from .lanedeck import LaneError, pad_null
-from .stimulus import DARK, UI, WORD, WORD_BITS
+from .lanedeck import LaneError
+from .stimulus import DARK, UI, WORD_BITS
 
 
 # ---- training on the model ----------------------------------------------------------------------
@@ -117,33 +117,11 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
     found["eye_model_error_pct"] = 100.0 * abs(found["eye_model_mv"] - found["eye_mv"]) / found["eye_mv"]
 
     # threshold against the dark reference
-    pad = table["v(pad)"]
-    hold_edges = measure.crossings(time, table["v(xlane.pdhold)"], vdd / 2)
-
-    def held(after):
-        later = hold_edges[hold_edges > after]
-        if len(later) == 0:
-            raise LaneError("the detectors were never held")
-        instant = later[0] + 300e-12
-        return [float(measure.sample(time, table[f"v(xlane.xfe.{node})"], [instant])[0]) for node in ("top", "bot")]
-
-    dark_top, dark_bottom = held(start)
-    if hold_edges[0] > start + replay.guards[0] * bit:
-        raise LaneError("the dark reference hold comes after the first guard")
-    dark_window = np.linspace(hold_edges[0] + 50e-12, start + replay.guards[0] * bit, 50)
-    dark_level = float(np.mean(measure.sample(time, pad, dark_window)))
-    dark_null = pad_null(setting, text, folder, "null_dark", dark_top, dark_bottom, replay.codes[0])
+    reference = lanedeck.DarkReference(setting, text, folder, table, replay.codes[0])
+    reference.take(start, start + replay.guards[0] * bit, "the first guard")
     for number, guard in enumerate(replay.guards, 1):
-        preamble_start = start + (guard + WORD_BITS) * bit
-        data_start = preamble_start + word
-        top, bottom = held(preamble_start)
-        preamble = np.linspace(preamble_start + 4 * bit, data_start, 120, endpoint=False) + 60e-12
-        mid = float(np.mean(measure.sample(time, pad, preamble)))
-        data = measure.sample(time, pad, np.linspace(data_start, data_start + 2 * word, 640, endpoint=False))
-        swing = float(data.max() - data.min())
-        null = pad_null(setting, text, folder, f"null_burst{number}", top, bottom, replay.codes[0])
-        found[f"burst{number}_vth_error_pct"] = measure.threshold_error_pct(null, mid, dark_null, dark_level, swing)
-        found[f"burst{number}_swing_mv"] = 1e3 * swing
+        error, swing = reference.burst(f"null_burst{number}", start + (guard + WORD_BITS) * bit, bit)
+        found[f"burst{number}_vth_error_pct"], found[f"burst{number}_swing_mv"] = error, 1e3 * swing
     found["vth_error_pct"] = found["burst2_vth_error_pct"]
 
     # energy over both bursts' data

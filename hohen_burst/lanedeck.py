@@ -287,3 +287,45 @@ def pad_null(setting, text, folder, name, top, bottom, code):
     table = spice.read_table(Path(folder) / f"{name}.txt")
     sweep = table.get("v-sweep", next(iter(table.values())))
     return measure.zero_crossing(sweep, table["offset"])
+
+
+class DarkReference:
+    """Threshold errors of bursts against the dark level that the detectors held at the start of a lane run."""
+
+    def __init__(self, setting, text, folder, table, code, error=LaneError):
+        self.setting, self.text, self.folder, self.code, self.error = setting, text, folder, code, error
+        self.time, self.pad = table["time"], table["v(pad)"]
+        self.nodes = [table[f"v(xlane.xfe.{node})"] for node in ("top", "bot")]
+        self.hold_edges = measure.crossings(self.time, table["v(xlane.pdhold)"], setting["vdd"] / 2)
+        self.level = self.null = None
+
+    def held(self, after):
+        """Both detectors' levels 300 ps into the first hold after a time."""
+        later = self.hold_edges[self.hold_edges > after]
+        if len(later) == 0:
+            raise self.error("the detectors were never held")
+        instant = later[0] + 300e-12
+        return [float(measure.sample(self.time, trace, [instant])[0]) for trace in self.nodes]
+
+    def take(self, start, latest, what, until=None):
+        """The dark hold after start, which must come before latest, and the pad's dark level from it to until
+        (latest by default)."""
+        top, bottom = self.held(start)
+        if self.hold_edges[0] > latest:
+            raise self.error(f"the dark reference hold comes after {what}")
+        window = np.linspace(self.hold_edges[0] + 50e-12, latest if until is None else until, 50)
+        self.level = float(np.mean(measure.sample(self.time, self.pad, window)))
+        self.null = pad_null(self.setting, self.text, self.folder, "null_dark", top, bottom, self.code)
+
+    def burst(self, name, preamble_start, bit):
+        """Threshold error in per cent, and swing in volts, of the burst whose preamble starts then."""
+        data_start = preamble_start + WORD_BITS * bit
+        top, bottom = self.held(preamble_start)
+        preamble = np.linspace(preamble_start + 4 * bit, data_start, 120, endpoint=False) + 60e-12
+        mid = float(np.mean(measure.sample(self.time, self.pad, preamble)))
+        data = measure.sample(self.time, self.pad, np.linspace(data_start, data_start + 2 * WORD_BITS * bit, 640,
+                                                               endpoint=False))
+        swing = float(data.max() - data.min())
+        null = pad_null(self.setting, self.text, self.folder, name, top, bottom, self.code)
+        return measure.threshold_error_pct(null, mid, self.null, self.level, swing), swing
+

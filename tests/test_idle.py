@@ -311,8 +311,10 @@ def test_first_word_needs_the_clock_back():
 
 # ---- decks and cells ----------------------------------------------------------------------------
 
-def test_lane_and_idle_benches_share_one_threshold_null():
-    assert lane.pad_null is lanedeck.pad_null is idle.pad_null
+def test_lane_and_idle_benches_share_one_threshold_measurement():
+    for bench in (lane, idle):
+        assert bench.lanedeck.DarkReference is lanedeck.DarkReference
+        assert not hasattr(bench, "pad_null")
 
 
 def test_idle_deck_registers_idle_like_the_requests(monkeypatch):

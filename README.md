@@ -58,7 +58,7 @@ silent in transient: the word errors count the bits simulated and nothing more.
 
 ### 2.1 Half speed
 
-`make lane RATE=5` runs both bursts at 5 Gb/s on the transistor lane at tt (bench clock 2.5 GHz, HALF
+`make lane RATE=5` runs both bursts at 5 Gb/s on the transistor lane (schematic) at tt (bench clock 2.5 GHz, HALF
 high, the detectors' second hold capacitors in, WCLK 312.5 MHz), with the codes that hb_ctrl found on the
 model at half speed. It is a recorded run outside CI, on commit 93886b8. The following table gives
 its figures.

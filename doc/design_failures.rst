@@ -857,6 +857,17 @@ The following failures were met on the idle bench (``python -m hohen_burst.idle`
        threshold's last settling runs with a time constant of about 0.8 ns at ss, near the 0.72 ns of VAVG.
      - Not fixed here. hb_ctrl's default lead must grow to four words. On a record with a four-word lead the
        threshold settled within 0.25 mV 5.90 ns after IDLE fell at ss, 0.5 ns before the reset window opened.
+   * - The 80 mVpp burst after idle was 4.20 % off at ss (+2.52 % at tt, -1.14 % at ff) in the clean-clone
+       check of commit 43fec7a, against the project's +-2 % (row wake_threshold), with no word error.
+     - The bench replayed hb_ctrl's first burst after calibration, with POR released 8 bits off the pad's
+       grid as in the lane bench. That burst comes before the SLIP requests, so its reset window and hold
+       fell 8 bits early against its own words, which is review finding R17 and not the wake. During idle
+       both hold nodes rise about 45 mV and return to within 0.5 mV after the wake.
+     - The idle bench takes the burst after idle on an aligned word clock (POR on the pad's grid, no SLIP to
+       make), as after the bursts that come before any idle state in service. The lane bench still runs
+       the unaligned first burst. The same bench at ss then gave +0.61 %, no word error and a threshold
+       settled within 0.25 mV 5.90 ns after IDLE fell, 0.19 ns before the guard's reset window (run outside
+       CI on commit 2e62cd3 with this change).
 
 1.16 Half speed and the first burst
 -----------------------------------

@@ -420,11 +420,13 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
      - The first burst after calibration or idle was 4.10 % off at ss against 1.54 % after a 400 mVpp
        burst.
      - serious
-     - Open. The first burst after POR comes before the SLIP requests align the word clock, so its
-       windows fall 8 bits early and it is held after 8 preamble bits. A hold requested a word later for
-       such a burst made the 400 mVpp burst worse and was taken back (design failures, section 1.13).
-     - The lane's burst1_vth_error_pct (row threshold_strong) and the idle bench's wake_vth_error_pct
-       (row wake_threshold at ss), both in ``signoff/pending``.
+     - Open for the first burst after POR, which comes before the SLIP requests align the word clock, so
+       its windows fall 8 bits early and it is held after 8 preamble bits. A hold requested a word later
+       for such a burst made the 400 mVpp burst worse and was taken back (design failures, section 1.13).
+       The burst after idle comes on an aligned word clock in service, and the idle bench now takes it so
+       (design failures, section 1.15).
+     - The lane's burst1_vth_error_pct (row threshold_strong, in ``signoff/pending``) and the idle bench's
+       wake_vth_error_pct (row wake_threshold at ss).
    * - R18
      - At ss and −40 °C the 80 mVpp threshold was −8.51 % off.
      - serious

@@ -25,6 +25,10 @@ WAKE_WINDOW_BITS    = 2
 # Bits allowed from the pad to the slicers' decision (channel and chain delay) before a capture counts as closed.
 SLICER_LATENCY_BITS = 2
 
+# The burst after idle is taken on a word clock that is already aligned, as it is after the bursts that come before
+# any idle state in service. POR on the pad's grid leaves no SLIP to make, and the lane bench covers the alignment.
+ALIGNED_POR_BITS    = 0
+
 # The idle power is taken over the last idle word, and it must agree with the word before it within this share of
 # the active power (half a point of idle_pct), so a supply still settling is never reported as idle power.
 IDLE_SETTLE_SHARE   = 0.005
@@ -79,8 +83,7 @@ class WakeReplay:
             raise IdleError("IDLE rises again between the wake and the guard")
         self.lead_words = self.guard_edge - self.idle_fall
 
-        # The demultiplexers deliver a word at the edge after the one that closes its capture, and the pad's grid
-        # lies off the word clock's until hb_ctrl's SLIP requests, which come after this burst.
+        # The demultiplexers deliver a word at the edge after the one that closes its capture.
         last = self.guard + burst_bits + SLICER_LATENCY_BITS
         closing = next((index for index, bit in enumerate(self.edge_bits) if bit >= last), None)
         if closing is None or closing + 1 >= len(self.edge_bits):
@@ -274,7 +277,7 @@ def main(argv=None):
     try:
         text = deck.lane_netlist()
         parameters, offsets, _ = blocks.measure_blocks(setting, text, folder / "blocks", mismatch=False)
-        record = logic.lane_record(parameters, offsets, folder / "logic", por_late_bits=lanedeck.LATE_POR_BITS,
+        record = logic.lane_record(parameters, offsets, folder / "logic", por_late_bits=ALIGNED_POR_BITS,
                                    rate=int(setting["rate"]), idle_enable=True, burst_gap=lanedeck.BURST_GAP_WORDS)
         (folder / "record.json").write_text(json.dumps(record))
         replay = WakeReplay(record, prelude=lanedeck.DARK_PRELUDE_WORDS[int(setting["rate"])])

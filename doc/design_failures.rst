@@ -868,6 +868,14 @@ The following failures were met on the idle bench (``python -m hohen_burst.idle`
        the unaligned first burst. The same bench at ss then gave +0.61 %, no word error and a threshold
        settled within 0.25 mV 5.90 ns after IDLE fell, 0.19 ns before the guard's reset window (run outside
        CI on commit 2e62cd3 with this change).
+   * - With the burst after idle aligned, the idle bench reported the threshold at ff as never settled
+       after the wake (clean-clone check of commit 537f26e), though its mean at the pad stayed within
+       0.01 mV of -3.53 mV from 2.9 ns after IDLE fell.
+     - The final value is extrapolated from three trailing means (Aitken's method), which gives none when
+       the steps do not shrink. On a plateau the steps are noise and the held nodes' slow drift, so their
+       ratio is near 1.
+     - Once both steps lie within a tenth of the tolerance the last mean is taken as the final value. The
+       same tables then give 4.32, 5.90 and 2.94 ns at tt, ss and ff.
 
 1.16 Half speed and the first burst
 -----------------------------------

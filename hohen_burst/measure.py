@@ -262,6 +262,10 @@ def trailing_mean(time, value, begin, end, window):
     return grid[50:], (area[50:] - area[:-50]) / window
 
 
+# Share of the settling tolerance below which two successive steps count as a plateau.
+PLATEAU_SHARE = 0.1
+
+
 def final_value(last, middle, first):
     """The limit of a first-order settling from three means spaced equally in time, latest first (Aitken's
     extrapolation). None when the steps do not shrink."""
@@ -286,7 +290,10 @@ def settle_time(time, value, tolerance, begin, end, window, reference=None):
         points = np.interp([end, end - 2 * window, end - 4 * window], instants, mean)
         if end - 4 * window < begin:
             raise MeasureError("the settling window is too short to extrapolate its final value")
-        reference = final_value(*points)
+        # On a plateau the steps are noise and a held node's slow drift, whose ratio says nothing, so the last
+        # mean is taken once both steps lie far inside the tolerance.
+        steps = np.abs(np.diff(points))
+        reference = points[0] if np.all(steps < PLATEAU_SHARE * tolerance) else final_value(*points)
         if reference is None:
             return None, float(points[0] - points[1]), float(points[0])
     distance = np.abs(mean - reference)

@@ -82,6 +82,14 @@ def test_settle_time_is_none_when_still_outside_at_the_end():
     assert residual == pytest.approx(5e-3 * math.exp(-4 / 3), rel=0.1)
 
 
+def test_settle_time_takes_a_plateau_with_a_slow_drift_as_settled():
+    time, value = decay(tau=0.2e-9)
+    drifting = value + 2e-6 * (time / 1e-9) + 1e-7 * np.sin(time / 37e-12)
+    settle, residual, _ = measure.settle_time(time, drifting, 0.25e-3, 2e-9, 9e-9, 200e-12)
+    assert settle == pytest.approx(expected_settle(0.2e-9, 5e-3, 0.25e-3, 200e-12), abs=30e-12)
+    assert abs(residual) < 1e-5
+
+
 def test_settle_time_counts_a_late_excursion():
     time, value = decay(tau=0.2e-9)
     value = value + np.where((time > 6e-9) & (time < 6.5e-9), 1e-3, 0.0)

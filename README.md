@@ -37,7 +37,7 @@ bench.
 ## 2 Results
 
 The following table gives the main figures from the `signoff run` of the clean-clone CI check of commit
-43fec7a, on the transistor schematic with 0.15 fF of wire load on every net. The lane runs two bursts of
+e089e18, on the transistor schematic with 0.15 fF of wire load on every net. The lane runs two bursts of
 64 data bits each (400 then 80 mVpp) on the codes that hb_ctrl found on the model of the same corner.
 The datasheet's section 7 gives the rest.
 
@@ -58,10 +58,10 @@ silent in transient: the word errors count the bits simulated and nothing more.
 
 ### 2.1 Half speed
 
-`make lane RATE=5` runs both bursts at 5 Gb/s on the transistor lane (schematic) at tt (bench clock 2.5 GHz, HALF
-high, the detectors' second hold capacitors in, WCLK 312.5 MHz), with the codes that hb_ctrl found on the
-model at half speed. It is a recorded run outside CI, on commit 93886b8. The following table gives
-its figures.
+`make lane RATE=5` runs both bursts at 5 Gb/s on the transistor lane (schematic) at tt (bench clock 2.5
+GHz, HALF high, the detectors' second hold capacitors in, WCLK 312.5 MHz), with the codes that hb_ctrl
+found on the model at half speed. It is a recorded run outside CI, on commit 93886b8. The following
+table gives its figures.
 
 | Figure | Value |
 |---|---|

@@ -10,7 +10,7 @@ WEAK       ?= 80
 SEED       ?= 1
 BENCH      ?= clkbuf
 
-.PHONY: lane check plots offset budget yield wireload logic check-model flow layout-plot testbench
+.PHONY: lane check plots offset budget yield wireload logic check-model flow layout-plot testbench datasheet
 
 .venv/ready: 
 	python3 -m venv .venv
@@ -41,6 +41,12 @@ plots: .venv/ready
 	$(PYTHON) -m hohen_burst.plots --eye doc/plots/eye_ss.png --folder $(LANE_SS)
 	$(PYTHON) -m hohen_burst.modelplots --parameters tests/cases/model_tt.json
 	$(PYTHON) -m hohen_burst.traceplot --output doc/plots/training_trace.png
+
+# datasheet figures from a check's logs, for example make datasheet COMMIT=e089e18 CPU_MIN=143.1 WALL_MIN=39.0
+SPEC ?= build/signoff/hohen-burst/spec
+
+datasheet: .venv/ready
+	$(PYTHON) -m hohen_burst.datasheet --spec $(SPEC) --commit $(COMMIT) --cpu-min $(CPU_MIN) --wall-min $(WALL_MIN)
 
 # hb_ctrl around the lane model, and the reset test
 logic: .venv/ready

@@ -99,6 +99,7 @@ Every target creates the Python environment (numpy, scipy, matplotlib, pytest an
 | `make flow` | hb_ctrl through the stock ORFS flow for ASAP7 in `build/flow` (`flow/run`), then its slack at the slow and fast corners, routing violations and request timing |
 | `make testbench BENCH=cell [CORNER=...]` | one block's own testbench |
 | `make plots` | the channel loss, both eyes, the model's bathtub and yield, and the training trace in `doc/plots/` |
+| `make datasheet COMMIT=... CPU_MIN=... WALL_MIN=...` | `doc/datasheet.rst` from `doc/datasheet.in.rst` and the command logs of a check's `build/signoff/hohen-burst/spec` (`SPEC=`) |
 | `make layout-plot` | `doc/plots/layout.png` from the last flow run's GDS, with KLayout's Python (`$PYTHON_EXE`) |
 | `make check` | the tests, then `signoff run signoff/hohen-burst.toml` |
 
@@ -125,5 +126,5 @@ The following table lists the folders.
 | `bench/` | TIA model, channel, bench drivers, `blocks/` testbenches of each block |
 | `hohen_burst/` | the lane, model, detector, idle, offset and flow benches, the wire-load study, the model, the lane model and logic bench, measurements, channel analysis, ngspice runner and plots |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `doc/` | datasheet, design review, design failures, plots |
+| `doc/` | datasheet and its template, design review, design failures, plots |
 | `tests/` | pytest, `cases/` inputs written here, `faults/` planted bugs |

@@ -652,9 +652,10 @@ that come before any idle state in service, so POR is released on the pad's grid
 first burst after POR, before the SLIP requests, is the lane's first burst (section 7.1). The energy
 per bit at 10 Gb/s is given in section 7.1.
 
-At 5 Gb/s and tt the idle bench, run outside CI, gave an active power of 4.55 mW and an idle power of
-0.027 mW (0.60 % against the 10 %), with 0 word errors and a threshold error of +0.39 % in the burst
-after idle. The lane run at 5 Gb/s outside CI gave 0.91 pJ/bit. Both are on the transistor schematic.
+At 5 Gb/s and tt the idle bench, run outside CI on commit 0d93b29, before the burst after idle was
+aligned, gave an active power of 4.55 mW and an idle power of 0.027 mW (0.60 % against the 10 %), with 0
+word errors and a threshold error of +0.39 % in the burst after idle. The lane run at 5 Gb/s outside CI
+gave 0.91 pJ/bit. Both are on the transistor schematic.
 
 9 Offset, penalty and yield
 ===========================

@@ -79,9 +79,9 @@ lane's, against the 20 % that the row model_agreement holds at 10 Gb/s, which is
 `signoff/pending`. The half-speed lane has not been run at ss or ff.
 
 The idle bench runs at half speed too (`python -m hohen_burst.idle --rate 5`). Its run at tt outside CI,
-on commit 0d93b29, gave an idle power of 0.027 mW against 4.55 mW active (0.60 %), no word error over
-the 32 data bits of the burst after idle and a threshold error of +0.39 % for that burst, in 14.2 CPU
-minutes.
+on commit 0d93b29, before the burst after idle was aligned (datasheet, section 8), gave an idle power of
+0.027 mW against 4.55 mW active (0.60 %), no word error over the 32 data bits of the burst after idle
+and a threshold error of +0.39 % for that burst, in 14.2 CPU minutes.
 
 ## 3 Use
 

@@ -381,9 +381,10 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
        second stop keeps 4 ps out. The flow runs on a sparse core with signals up to M5, and its planted
        fault stops detailed routing after its first pass. The weak-burst stretch row is judged at ss
        alone.
-     - ``.ci/run``'s CPU table: the clean-clone checks of commits 43fec7a and e089e18 used 132.4 and 143.1
-       CPU minutes and 33.8 and 39.0 minutes on 8 cores with the flow and idle benches in. The offset
-       bench stays outside CI (``signoff/pending``).
+     - ``.ci/run``'s CPU table: the clean-clone checks of commits 43fec7a, e089e18 and 0fe5beb used 132.4,
+       143.1 and 175.5 CPU minutes and 33.8, 39.0 and 43.9 minutes on 8 cores with the flow and idle
+       benches in, every bench run slower by a like share in the slower checks. The 150 CPU minutes hold
+       only on a quiet machine, and the offset bench stays outside CI (``signoff/pending``).
    * - R12
      - The limiter's pull-ups drew 1.18 mA in idle, so idle power was about 20 % of active.
      - serious

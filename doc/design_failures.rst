@@ -875,7 +875,9 @@ The following failures were met on the idle bench (``python -m hohen_burst.idle`
        the steps do not shrink. On a plateau the steps are noise and the held nodes' slow drift, so their
        ratio is near 1.
      - Once both steps lie within a tenth of the tolerance the last mean is taken as the final value. The
-       same tables then give 4.32, 5.90 and 2.94 ns at tt, ss and ff.
+       same tables then give 4.32, 5.90 and 2.94 ns at tt, ss and ff. The rule would also take a
+       first-order tail slower than about 4 ns as settled, which no row binds, because wake_settle_ns
+       has no limit.
 
 1.16 Half speed and the first burst
 -----------------------------------

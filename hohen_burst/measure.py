@@ -291,8 +291,8 @@ def settle_time(time, value, tolerance, begin, end, window, reference=None):
         if end - 4 * window < begin:
             raise MeasureError("the settling window is too short to extrapolate its final value")
         # On a plateau the steps are noise and a held node's slow drift, whose ratio says nothing, so the last
-        # mean is taken once both steps lie far inside the tolerance. A first-order tail slower than about ten
-        # windows' spacing over ln 10 (4 ns for the wake's 0.4 ns) would also pass as settled.
+        # mean is taken once both steps lie far inside the tolerance. A first-order tail whose time constant exceeds
+        # about ten times the means' spacing (4 ns for the wake's 0.4 ns) would also pass as settled.
         steps = np.abs(np.diff(points))
         reference = points[0] if np.all(steps < PLATEAU_SHARE * tolerance) else final_value(*points)
         if reference is None:

@@ -31,67 +31,78 @@ Nrsdn   decn       ckb        VSS        VSS   nmos_lvt  l=20n nfin=1   $ clears
 * ===========================================================================
 * Offset trim
 * ===========================================================================
-* Each unit is an rvt switch at the tail over an slvt device whose gate sits at VBN, about 90 mV
-* above the input common mode, so a unit carries a fixed fraction of a pair fin. The biased device
-* also keeps the kick from the integrating node off the weakly driven select lines.
-* Code c puts 32 - c units on the INP side and c on the INN side. The total stays at 32 units, so
-* the common mode does not move with the code and code 16 is balanced.
+* An auxiliary pair beside the input pair takes its gates from two static 5-bit R-2R ladders, so no
+* node of the trim is clocked and a wire load only adds to a filter. Code c sets the gate difference
+* to (2c - 32)/32 of the ladder span, so code 16 is balanced and a low code raises the trip point.
+Ntrp    drainp     trimp      tail       VDD   pmos_slvt l=20n nfin=7   $ 0.7 of the pair's gm, about +-55 mV in the lane
+Ntrn    drainn     trimn      tail       VDD   pmos_slvt l=20n nfin=7   $ matches Ntrp
 
-* filtered trim bias
-Rtrim   VBN        trimbias   {20k*rfac}                             $ isolates the lane bias from kickback
-Ctrim   trimbias   VSS        {10f*cfac}                             $ 200 ps filter
+* select drivers, one polarity for each ladder
+Ninv4n  trim4b     T4         VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Ninv4p  trim4b     T4         VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf4n  trim4      trim4b     VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf4p  trim4      trim4b     VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Ninv3n  trim3b     T3         VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Ninv3p  trim3b     T3         VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf3n  trim3      trim3b     VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf3p  trim3      trim3b     VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Ninv2n  trim2b     T2         VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Ninv2p  trim2b     T2         VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf2n  trim2      trim2b     VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf2p  trim2      trim2b     VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Ninv1n  trim1b     T1         VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Ninv1p  trim1b     T1         VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf1n  trim1      trim1b     VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf1p  trim1      trim1b     VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Ninv0n  trim0b     T0         VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Ninv0p  trim0b     T0         VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf0n  trim0      trim0b     VSS        VSS   nmos_lvt  l=20n nfin=1   $ drives a 200k leg
+Nbuf0p  trim0      trim0b     VDD        VDD   pmos_lvt  l=20n nfin=1   $ drives a 200k leg
 
-* select drivers
-* Both polarities are buffered by equal inverters. The switch gates are kicked by the tail at
-* every evaluation, and unequal drive on the two sides showed up as a 6 mV offset.
-Ninv4n  trim4b     T4         VSS        VSS   nmos_lvt  l=20n nfin=4   $ holds the INN switches on
-Ninv4p  trim4b     T4         VDD        VDD   pmos_lvt  l=20n nfin=4   $ static select
-Nbuf4n  trim4      trim4b     VSS        VSS   nmos_lvt  l=20n nfin=4   $ holds the INP switches on
-Nbuf4p  trim4      trim4b     VDD        VDD   pmos_lvt  l=20n nfin=4   $ static select
-Ninv3n  trim3b     T3         VSS        VSS   nmos_lvt  l=20n nfin=2   $ holds the INN switches on
-Ninv3p  trim3b     T3         VDD        VDD   pmos_lvt  l=20n nfin=2   $ static select
-Nbuf3n  trim3      trim3b     VSS        VSS   nmos_lvt  l=20n nfin=2   $ holds the INP switches on
-Nbuf3p  trim3      trim3b     VDD        VDD   pmos_lvt  l=20n nfin=2   $ static select
-Ninv2n  trim2b     T2         VSS        VSS   nmos_lvt  l=20n nfin=1   $ holds the INN switches on
-Ninv2p  trim2b     T2         VDD        VDD   pmos_lvt  l=20n nfin=1   $ static select
-Nbuf2n  trim2      trim2b     VSS        VSS   nmos_lvt  l=20n nfin=1   $ holds the INP switches on
-Nbuf2p  trim2      trim2b     VDD        VDD   pmos_lvt  l=20n nfin=1   $ static select
-Ninv1n  trim1b     T1         VSS        VSS   nmos_lvt  l=20n nfin=1   $ holds the INN switches on
-Ninv1p  trim1b     T1         VDD        VDD   pmos_lvt  l=20n nfin=1   $ static select
-Nbuf1n  trim1      trim1b     VSS        VSS   nmos_lvt  l=20n nfin=1   $ holds the INP switches on
-Nbuf1p  trim1      trim1b     VDD        VDD   pmos_lvt  l=20n nfin=1   $ static select
-Ninv0n  trim0b     T0         VSS        VSS   nmos_lvt  l=20n nfin=1   $ holds the INN switches on
-Ninv0p  trim0b     T0         VDD        VDD   pmos_lvt  l=20n nfin=1   $ static select
-Nbuf0n  trim0      trim0b     VSS        VSS   nmos_lvt  l=20n nfin=1   $ holds the INP switches on
-Nbuf0p  trim0      trim0b     VDD        VDD   pmos_lvt  l=20n nfin=1   $ static select
+* INP ladder, VDD*c/32
+* Leg resistance is about a thousand times a driver's, so the drivers' spread stays below a tenth of an LSB.
+Rlp4    trim4      ladp4      {200k*rfac}
+Rsp4    ladp4      ladp3      {100k*rfac}
+Rlp3    trim3      ladp3      {200k*rfac}
+Rsp3    ladp3      ladp2      {100k*rfac}
+Rlp2    trim2      ladp2      {200k*rfac}
+Rsp2    ladp2      ladp1      {100k*rfac}
+Rlp1    trim1      ladp1      {200k*rfac}
+Rsp1    ladp1      ladp0      {100k*rfac}
+Rlp0    trim0      ladp0      {200k*rfac}
+Rtp     ladp0      VSS        {200k*rfac}                            $ ends at VSS, c/32
 
-* INP side, on for zeros
-Ntp4a   stackp4    trim4      tail       VDD   pmos_rvt  l=20n nfin=16  $ switch for 16 units
-Ntp4b   drainp     trimbias   stackp4    VDD   pmos_slvt l=20n nfin=16  $ 16 units
-Ntp3a   stackp3    trim3      tail       VDD   pmos_rvt  l=20n nfin=8   $ switch for 8 units
-Ntp3b   drainp     trimbias   stackp3    VDD   pmos_slvt l=20n nfin=8   $ 8 units
-Ntp2a   stackp2    trim2      tail       VDD   pmos_rvt  l=20n nfin=4   $ switch for 4 units
-Ntp2b   drainp     trimbias   stackp2    VDD   pmos_slvt l=20n nfin=4   $ 4 units
-Ntp1a   stackp1    trim1      tail       VDD   pmos_rvt  l=20n nfin=2   $ switch for 2 units
-Ntp1b   drainp     trimbias   stackp1    VDD   pmos_slvt l=20n nfin=2   $ 2 units
-Ntp0a   stackp0    trim0      tail       VDD   pmos_rvt  l=20n nfin=1   $ switch for 1 unit
-Ntp0b   drainp     trimbias   stackp0    VDD   pmos_slvt l=20n nfin=1   $ 1 unit
-Ntpfa   stackpf    VSS        tail       VDD   pmos_rvt  l=20n nfin=1   $ fixed unit centres code 16
-Ntpfb   drainp     trimbias   stackpf    VDD   pmos_slvt l=20n nfin=1   $ fixed unit centres code 16
+* INN ladder, VDD*(32 - c)/32 from the inverted bits
+Rln4    trim4b     ladn4      {200k*rfac}
+Rsn4    ladn4      ladn3      {100k*rfac}
+Rln3    trim3b     ladn3      {200k*rfac}
+Rsn3    ladn3      ladn2      {100k*rfac}
+Rln2    trim2b     ladn2      {200k*rfac}
+Rsn2    ladn2      ladn1      {100k*rfac}
+Rln1    trim1b     ladn1      {200k*rfac}
+Rsn1    ladn1      ladn0      {100k*rfac}
+Rln0    trim0b     ladn0      {200k*rfac}
+Rtn     ladn0      VDD        {200k*rfac}                            $ ends at VDD, one LSB up
 
-* INN side, on for ones
-Ntn4a   stackn4    trim4b     tail       VDD   pmos_rvt  l=20n nfin=16  $ switch for 16 units
-Ntn4b   drainn     trimbias   stackn4    VDD   pmos_slvt l=20n nfin=16  $ 16 units
-Ntn3a   stackn3    trim3b     tail       VDD   pmos_rvt  l=20n nfin=8   $ switch for 8 units
-Ntn3b   drainn     trimbias   stackn3    VDD   pmos_slvt l=20n nfin=8   $ 8 units
-Ntn2a   stackn2    trim2b     tail       VDD   pmos_rvt  l=20n nfin=4   $ switch for 4 units
-Ntn2b   drainn     trimbias   stackn2    VDD   pmos_slvt l=20n nfin=4   $ 4 units
-Ntn1a   stackn1    trim1b     tail       VDD   pmos_rvt  l=20n nfin=2   $ switch for 2 units
-Ntn1b   drainn     trimbias   stackn1    VDD   pmos_slvt l=20n nfin=2   $ 2 units
-Ntn0a   stackn0    trim0b     tail       VDD   pmos_rvt  l=20n nfin=1   $ switch for 1 unit
-Ntn0b   drainn     trimbias   stackn0    VDD   pmos_slvt l=20n nfin=1   $ 1 unit
-Ntnfa   stacknf    VDD        tail       VDD   pmos_rvt  l=20n nfin=1   $ off, matches the fixed unit load
-Ntnfb   drainn     trimbias   stacknf    VDD   pmos_slvt l=20n nfin=1   $ off, matches the fixed unit load
+* input common mode
+* Light enough to leave the limiter's gain within 0.2 %.
+Rcmp    INP        trimcm     {100k*rfac}
+Rcmn    INN        trimcm     {100k*rfac}
+Ccm     trimcm     VSS        {20f*cfac}                             $ quiets the common mode during data
+
+* gate networks
+* Each gate averages its ladder (0.13), the input common mode (0.81) and VSS (0.06). The VSS share
+* brings the ladder's VDD/2 midpoint down to the limiter's 0.24 V common mode, so little current
+* flows into trimcm. The gate difference spans +-91 mV, and 40k on about 4.5 fF settles a code change
+* to 0.1 % within 1.2 ns.
+Rkp     ladp4      trimp      {208k*rfac}                            $ with the ladder's 100k, 0.13 of the gate
+Rcp     trimcm     trimp      {49.4k*rfac}
+Rgp     trimp      VSS        {671k*rfac}
+Ctp     trimp      VSS        {4f*cfac}                              $ tail kick a few mV, gone by the next edge
+Rkn     ladn4      trimn      {208k*rfac}                            $ matches Rkp
+Rcn     trimcm     trimn      {49.4k*rfac}
+Rgn     trimn      VSS        {671k*rfac}
+Ctn     trimn      VSS        {4f*cfac}                              $ matches Ctp
 
 * ===========================================================================
 * Output SR latch

@@ -290,7 +290,13 @@ The following failures were met on ``bench/blocks/slicer_tb.sp`` and ``clkbuf_tb
        current and the 1-unit group runs at about half strength. Without the stack nodes' wire loads the
        step from 15 to 16 was 3.0 mV, and without the select lines' it stayed at 11 mV. The slicer
        testbench carries no wire loads, so it showed a uniform step of 3.45 mV.
-     - Not fixed. Three attempts below.
+     - After the three attempts below, a new trim with no clocked node: a 7-fin auxiliary pair beside the
+       input pair, whose gates two static 5-bit R-2R ladders set through resistive networks that also take
+       the input common mode, so a wire load only adds to a static filter. At tt with wire loads
+       (``python -m hohen_burst.slicertrim``, 6 fins and a 0.096 ladder share) every step lay between
+       1.9 and 2.8 mV, monotonic, against a mean of 2.6 mV. The model bench with the final sizes gave a
+       largest trim step at the pad of 0.96, 1.27 and 0.82 mV at tt, ss and ff (2.56, 5.16 and 1.63 mV
+       before), and the penalty rows went from 1.38, 2.99 and no finite figure to 0.63, 0.80 and 0.66 dB.
    * - First attempt: an NMOS grounding each off group's stack node.
      - Codes 0 to 1, 7 to 8, 15 to 16 and 30 to 31 stepped 1.5, 7.25, 9.5 and 1.75 mV at tt. The floating
        off nodes were a small part of the problem, and the clamps' drains added a fixed load to every group.
@@ -311,6 +317,14 @@ The following failures were met on ``bench/blocks/slicer_tb.sp`` and ``clkbuf_tb
      - Taken back, because the offset bench's residual did not improve. A trim of identical units, each
        with its own switch and stack node so that the wire load scales with the weight, is the next
        candidate (about 100 more devices a slicer), untried.
+   * - With the new trim's first sizing (6-fin auxiliary pair, ladder share 0.096 of the gate) the model
+       bench at tt found the shorter trim's reach at 2.66 sigma of half the slicers' difference, 0.992 of
+       chips within reach and no finite penalty.
+     - The auxiliary pair's own mismatch raised the slicer's sigma from 15.3 to 21.1 mV, and in the lane's
+       setting (limiter source, clock buffer, wire loads) the trim reached -38.9 to +41.7 mV against about
+       +-50 mV in the slicer testbench.
+     - 7 fins and a ladder share of 0.13: reach 4.04, 3.76 and 4.40 sigma at tt, ss and ff, slicer sigma
+       22.8, 24.1 and 20.6 mV (model bench, outside CI).
 
 1.5 Demultiplexer and divider
 -----------------------------

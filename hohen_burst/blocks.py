@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deck, measure, model, netlist, spice
-from .deck import (CHAIN_SETTLE, DAC_ZERO, MISMATCH_SIGMA, TRIM_FILTER, TRIP_EDGE, cpu_seconds, draw, instance,
+from .deck import (CHAIN_SETTLE, DAC_ZERO, MISMATCH_SIGMA, TRIP_EDGE, cpu_seconds, draw, instance, trim_start,
                    load_ohms)
 from .stimulus import DARK, UI, source_pwl
 
@@ -46,7 +46,7 @@ TRIM_AHEAD         = 0.032
 TRIM_BACK          = 0.008
 START_SETTLE       = 4
 MISMATCH_SETTLE    = 4
-CODE_SETTLE        = 0
+CODE_SETTLE        = 6
 SESSION_PERIODS    = 400
 MISMATCH_DAC_STEP  = 4e-3
 NOMINAL            = "nom"
@@ -365,10 +365,9 @@ class ModelBench(deck.Bench):
 
     def trip_session(self, name, groups, held, figure, plans, settle):
         """Trip points of every slicer in one resumed transient, one decision a slicer a clock period. groups maps a
-        tag to (draws or None, trim filter start by side or None), each group one clock buffer with both slicers on
-        their own phases. plans maps (tag, side) to a generator that yields (trim code, level) and receives the
-        slicer's decision there. Returns each plan's result and each trim filter's value at the clock phase of time
-        zero."""
+        tag to its draws or None, each group one clock buffer with both slicers on their own phases. plans maps
+        (tag, side) to a generator that yields (trim code, level) and receives the slicer's decision there. Returns
+        each plan's result. A code change is left CODE_SETTLE periods for the trim gates to settle."""
         vdd, middle = self.setting["vdd"], held["lim_cm"]
         source = load_ohms(self.cells["limamp"], "outp")
         slicers = list(plans)
@@ -377,7 +376,7 @@ class ModelBench(deck.Bench):
         extra = []
         body = [*self.drivers({"IDLE": 0}), instance(self.cells, "xbias", "bias", {"ibias": "ibias"})]
         start = self.bias_start(held)
-        for tag, (draws, filters) in groups.items():
+        for tag, draws in groups.items():
             body += [f"Vckp{tag} ckp{tag}_src 0 PULSE(0 {{vdd}} {TRIP_EDGE:.4e} 20p 20p {UI - 20e-12:.4e} {PERIOD:.4e})",
                      f"Vckn{tag} ckn{tag}_src 0 PULSE({{vdd}} 0 {TRIP_EDGE:.4e} 20p 20p {UI - 20e-12:.4e} {PERIOD:.4e})",
                      f"Rckp{tag} ckp{tag}_src ckp{tag} 50", f"Rckn{tag} ckn{tag}_src ckn{tag} 50"]
@@ -390,14 +389,12 @@ class ModelBench(deck.Bench):
                          f"Vin{tag}{side} in{tag}{side}_src 0 dc {middle - level / 2:.6f}",
                          f"Rip{tag}{side} ip{tag}{side}_src ip{tag}{side} {{{source:.4g}*rfac}}",
                          f"Rin{tag}{side} in{tag}{side}_src in{tag}{side} {{{source:.4g}*rfac}}"]
-                # a trim filter with no value from an earlier session starts at VBN, where its resistor holds it
-                start[f"xs{side}{tag}.{TRIM_FILTER}"] = (filters or {}).get(side, start["vbn"])
+                start |= trim_start(self.cells["slicer"], f"xs{side}{tag}", codes[(tag, side)], middle, vdd)
 
         # The slicers' output latches stall the operating point, so the run starts from rest with the bias at its
         # value on the chain's operating point, and every slicer's first decisions are left to settle.
         body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
-        filter_nodes = [f"v(xs{side}{tag}.{TRIM_FILTER})" for tag, side in slicers]
-        body.append(".save " + " ".join([f"v({tag}q{side})" for tag, side in slicers] + filter_nodes))
+        body.append(".save " + " ".join(f"v({tag}q{side})" for tag, side in slicers))
         session = spice.Session(self.folder, name, self.deck("slicer trip search", body, extra))
         self.decks.setdefault(figure, []).append(f"{name}.sp")
 
@@ -437,14 +434,11 @@ class ModelBench(deck.Bench):
                     session.alter(changes)
                 period += 1
 
-            # filters read at the clock phase of time zero, for the next session's start
-            session.advance((period + 1) * PERIOD)
-            filters = dict(zip(slicers, session.latest(filter_nodes)))
         except spice.SpiceError as error:
             raise BlocksError(f"{name}: the slicer session failed ({error})") from None
         finally:
             session.close()
-        return results, filters
+        return results
 
     def trip_changes(self, key, request, code, middle):
         """Source values for a slicer's next level and, where it moves, its trim code."""
@@ -500,7 +494,7 @@ def measure_all(setting, text, folder, mismatch=True):
 
     # both slicers at every code of the trim plan
     plans = {(NOMINAL, side): trim_plan() for side in "eo"}
-    trips, filters = bench.trip_session("slicer_trim", {NOMINAL: (None, None)}, held, "trim_step_mv", plans,
+    trips = bench.trip_session("slicer_trim", {NOMINAL: None}, held, "trim_step_mv", plans,
                                         START_SETTLE)
     trim_transfer = {label: {code: 1e3 * shift for code, shift in transfer(trips[(NOMINAL, side)], TRIM_ZERO).items()}
                      for side, label in SIDES}
@@ -511,7 +505,6 @@ def measure_all(setting, text, folder, mismatch=True):
                                              for shifts in trim_transfer.values()]))
     for name in ("offset_even_mv", "offset_odd_mv", "trim_step_max_mv"):
         bench.decks[name] = bench.decks["trim_step_mv"]
-    held["trim_filter"] = {side: filters[(NOMINAL, side)] for side in "eo"}
 
     # detectors, pulse and noise
     top, bottom = bench.attack()
@@ -599,8 +592,8 @@ def mismatch_sigmas(bench, nominal, gain):
             rng = np.random.default_rng([seed, 1])
             draws |= draw(cells, [(f"xs{side}s{first}", "slicer")], rng)
             plans[(f"s{first}", side)] = single_trip(TRIM_ZERO, MISMATCH_SPAN, MISMATCH_WIDTH)
-        groups[f"s{first}"] = (draws, nominal["trim_filter"])
-    trips, _ = bench.trip_session("slicer_mismatch", groups, nominal, "slicer_sigma_mv", plans, MISMATCH_SETTLE)
+        groups[f"s{first}"] = draws
+    trips = bench.trip_session("slicer_mismatch", groups, nominal, "slicer_sigma_mv", plans, MISMATCH_SETTLE)
     offsets = [found[TRIM_ZERO] for found in trips.values()]
     return 1e3 * float(np.std(pads, ddof=1)), 1e3 * float(np.std(offsets, ddof=1))
 

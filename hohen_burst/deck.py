@@ -19,7 +19,6 @@ CLOCK_START        = 100e-12
 POR_RELEASE        = 1.0e-9
 TRIM_ZERO          = 16
 DAC_ZERO           = 128
-TRIM_FILTER        = "trimbias"
 MISMATCH_SIGMA     = 0.010
 DARK_LEVEL         = 0.35
 CLAMP_TIME         = 0.5e-9
@@ -183,6 +182,29 @@ def headers(cell, rails=("vdd", "vss")):
     return {net: rail for net, rail in found.items() if net in loaded}
 
 
+def ohms(element, cell_name):
+    """A resistor's value before rfac."""
+    match = re.fullmatch(r"\{\s*([0-9.]+(?:e-?[0-9]+)?)(meg|k|m)?\s*\*\s*rfac\s*\}", element.line.split()[3].lower())
+    if not match:
+        raise DeckError(f"{cell_name}: can't read {element.name} as a value times rfac")
+    return float(match.group(1)) * SCALES[match.group(2) or ""]
+
+
+def trim_start(cell, path, code, middle, vdd):
+    """Start values of one slicer's trim gates and common-mode node at a code, with its input common mode at middle.
+    The gates settle in about 1 ns, so a run from rest takes them from here rather than from zero."""
+    resistors = {element.name: ohms(element, cell.name) for element in cell.elements if element.name.startswith("r")}
+    try:
+        ladder = resistors["rkp"] + resistors["rsp4"]
+        common, ground = resistors["rcp"], resistors["rgp"]
+    except KeyError as missing:
+        raise DeckError(f"{cell.name}: no trim resistor {missing}") from None
+    total = 1 / ladder + 1 / common + 1 / ground
+    plus, minus = vdd * code / 32, vdd * (32 - code) / 32
+    return {f"{path}.trimp": (plus / ladder + middle / common) / total,
+            f"{path}.trimn": (minus / ladder + middle / common) / total, f"{path}.trimcm": middle}
+
+
 def load_ohms(cell, port, rails=("vdd", "vss")):
     """Resistance seen into a port through the cell's resistors to its rails, before rfac. A resistor returned to
     a rail through an IDLE header counts as returned to that rail, since the header carries only common-mode
@@ -194,10 +216,7 @@ def load_ohms(cell, port, rails=("vdd", "vss")):
             other = element.nodes[1] if element.nodes[0] == port else element.nodes[0]
             if other not in rails and other not in netlist.GROUND:
                 continue
-            match = re.fullmatch(r"\{\s*([0-9.]+(?:e-?[0-9]+)?)(meg|k|m)?\s*\*\s*rfac\s*\}", element.line.split()[3].lower())
-            if not match:
-                raise DeckError(f"{cell.name}: can't read {element.name} as a value times rfac")
-            conductance += 1.0 / (float(match.group(1)) * SCALES[match.group(2) or ""])
+            conductance += 1.0 / ohms(element, cell.name)
     if conductance == 0:
         raise DeckError(f"{cell.name}: no resistor from {port} to a rail")
     return 1.0 / conductance

@@ -426,10 +426,10 @@ class OffsetBench(deck.Bench):
                                                | {f"t{index}": f"t{side}{index}" for index in range(5)}), draws, extra)]
         start = self.bias_start(self.nominal_dark)
         for side in SIDES:
-            if trim_start:
-                start[f"xs{side}.{deck.TRIM_FILTER}"] = trim_start[side]
+            start |= deck.trim_start(cells["slicer"], f"xs{side}", start_trims[side], self.nominal_dark["lim_cm"],
+                                     self.setting["vdd"])
         body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
-        saved = ["v(qe)", "v(qo)", "v(cke)", "v(cko)"] + [f"v(xs{side}.{deck.TRIM_FILTER})" for side in SIDES]
+        saved = ["v(qe)", "v(qo)", "v(cke)", "v(cko)"]
         body.append(".save " + " ".join(saved))
         return self.deck("calibration session", body, extra)
 
@@ -528,11 +528,10 @@ class OffsetBench(deck.Bench):
                     raise BlocksError(f"{name}: one side's calibration ended before the other's")
                 for other in SIDES:
                     apply(other, now)
-            filters = session.values([f"v(xs{side}.{deck.TRIM_FILTER})" for side in SIDES])
         finally:
             session.close()
             chain.close()
-        return merged(results), trips, dict(zip(SIDES, filters)), found_levels
+        return merged(results), trips, {}, found_levels
 
     @staticmethod
     def differential(side, dark, difference):

@@ -99,10 +99,9 @@ def trip_curve(setting, text, folder, codes=CODES, span=SPAN, halvings=HALVINGS)
     middle = held["lim_cm"]
     source = deck.load_ohms(bench.cells["limamp"], "outp")
     start = bench.bias_start(held)
-    vbn = start["vbn"]
     for code in codes:
         for side in "eo":
-            start[f"xs{side}c{code}.{deck.TRIM_FILTER}"] = vbn
+            start |= deck.trim_start(bench.cells["slicer"], f"xs{side}c{code}", code, middle, setting["vdd"])
 
     brackets = {(code, side): (-span, span) for code in codes for side in "eo"}
     stop = CLOCK_EDGE + (SETTLE_PERIODS + READ_PERIODS + 1) * 2 * UI
@@ -142,8 +141,6 @@ SWEEP_STOP     = 0.95e-9
 SWEEP_READ     = {"e": 0.843e-9, "o": 0.943e-9}
 SWEEP_STEP     = 2e-12
 DEMUX_LOAD     = "3f"
-# Six codes a job keep each ngspice run well inside the runner's 600 s limit.
-SWEEP_CHUNK    = 6
 
 
 def sweep_body(codes, middle, source, start, span=SWEEP_SPAN, halvings=SWEEP_HALVINGS):
@@ -182,16 +179,17 @@ def sweep_body(codes, middle, source, start, span=SWEEP_SPAN, halvings=SWEEP_HAL
 
 
 def sweep(setting, text, folder, codes=CODES, span=SWEEP_SPAN, halvings=SWEEP_HALVINGS):
-    """Trip point of both slicers at every code, a few codes a job. Returns {(code, side): volts}."""
+    """Trip point of both slicers at every code, one job a code, since each run starts the trim gates from rest
+    at that code's values. Returns {(code, side): volts}."""
     bench = deck.Bench(setting, text, folder)
     held = bench.dark_point("sweep_dark")
-    start = bench.bias_start(held)
-    for side in "eo":
-        start[f"xs{side}.{deck.TRIM_FILTER}"] = start["vbn"]
     source = deck.load_ohms(bench.cells["limamp"], "outp")
     found = {}
-    for first in range(0, len(codes), SWEEP_CHUNK):
-        chunk = codes[first:first + SWEEP_CHUNK]
+    for code in codes:
+        chunk = [code]
+        start = bench.bias_start(held)
+        for side in "eo":
+            start |= deck.trim_start(bench.cells["slicer"], f"xs{side}", code, held["lim_cm"], setting["vdd"])
         body = [*bench.drivers({"IDLE": 0}), deck.instance(bench.cells, "xbias", "bias", {"ibias": "ibias"})]
         body += bench.slicer_pair("ipe", "ine", "ckp", "ckn", "", 0, "ipo", "ino", demux=False)
         body += sweep_body(chunk, held["lim_cm"], source, start, span, halvings)

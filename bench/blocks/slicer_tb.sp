@@ -68,7 +68,8 @@ let mid = supply/2
 * Offset search and trim
 * ---------------------------------------------------------------------------
 * Each point runs four cycles from rest at a fixed input and reads Q before the fifth edge.
-* Eight halvings of a 64 mV window (128 mV away from code 16) give 0.25 mV (0.5 mV).
+* Eight halvings of a 64 mV window at code 16, and nine of a 256 mV window at the other codes, give
+* 0.25 mV and 0.5 mV.
 foreach code 16 0 8 24 31
   let bit4 = floor($code/16) % 2
   let bit3 = floor($code/8) % 2
@@ -83,12 +84,14 @@ foreach code 16 0 8 24 31
   if $code = 16
     set low = -0.032
     set high = 0.032
+    set steps = 8
   else
-    set low = -0.064
-    set high = 0.064
+    set low = -0.128
+    set high = 0.128
+    set steps = 9
   end
   set step = 0
-  while $step < 8
+  while $step < $steps
     let middle = ($low + $high)/2
     set mid = "$&middle"
     alter vpdc dc = 0.25 + $mid/2

@@ -453,11 +453,11 @@ class OffsetBench(deck.Bench):
         pending = {side: next(machines[side]) for side in SIDES}
         trims = {side: pending[side][1] for side in SIDES}
         try:
-            deck = self.calibration_deck(draws, {side: level(pending[side][0]) for side in SIDES}, trims, trim_start)
+            text = self.calibration_deck(draws, {side: level(pending[side][0]) for side in SIDES}, trims, trim_start)
         except Exception:
             chain.close()
             raise
-        session = Session(self.folder, name, deck)
+        session = Session(self.folder, name, text)
         stop = deck.CLOCK_START + (settle + MAX_PERIODS) * PERIOD
         start = deck.CLOCK_START + settle * PERIOD - ALTER_LEAD
         reads = {side: next_edge(start, side) + READ_DELAY for side in SIDES}

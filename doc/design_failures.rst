@@ -618,6 +618,18 @@ The following failures were met on the offset bench (``python -m hohen_burst.off
      - The step moves decisions that sit near a trip point, and near the trim's gap from code 15 to 16 one
        decision moves the residual by the whole gap.
      - The bench keeps a 2 ps step.
+   * - Every run stopped at the first calibration transient with "'str' object has no attribute
+       'CLOCK_START'".
+     - When the deck helpers moved into ``deck.py``, the calibration's deck text was given the name
+       ``deck`` inside the method, which hid the module there.
+     - The text has a name of its own.
+   * - The DC point of the slicer deck (both slicers without the clock buffer and limiter copies) failed
+       gmin and source stepping and ended in ngspice's transient fallback, about 6 CPU s. With the clock
+       buffer, bias cell and limiter copies back in, the fallback stopped with "timestep too small".
+     - Not traced. The output latches and the trim's stack nodes, which only leakage holds, are the likely
+       cause.
+     - A 1 Gohm shunt on every node of these decks in place of 1 Tohm. The DC point then converges in
+       dynamic gmin stepping in about 0.5 CPU s, and ``--check-deck`` at tt moved no trip point with it.
 
 1.12 Wire-load study
 --------------------

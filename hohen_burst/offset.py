@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -31,7 +32,7 @@ PLANTED_DEVICE   = "xctle.ntail1"
 PLANTED_SHIFT    = 0.020
 
 PREAMBLE_MVPP    = 80.0
-PREAMBLE_RESET   = 1.0e-9
+PREAMBLE_RESET   = 0.1e-9
 PREAMBLE_LEAD    = 2
 PREAMBLE_TAIL    = 8
 HOLD_READ        = 0.3e-9
@@ -40,9 +41,11 @@ RESET_AGREEMENT  = 2e-3
 PERIOD           = 2 * UI
 READ_DELAY       = 150e-12
 ALTER_LEAD       = 40e-12
-SETTLE_PERIODS   = 5
-NOMINAL_SETTLE   = 6
+SETTLE_PERIODS   = 2
 MAX_PERIODS      = 80
+CLOCK_RUN        = 2.5 * PERIOD
+LOAD_FREQUENCY   = 5e9
+SLICER_SHUNT     = 1e9
 TRAN_STEP        = 2e-12
 BRACKET_START    = 2e-3
 BRACKET_DOUBLINGS = 6
@@ -53,6 +56,7 @@ BEFORE_STEP      = 2e-3
 HELD_SPAN        = 0.03
 HELD_STEP        = 0.25e-3
 FULL_SCALE_CODES = (0, 64, DAC_ZERO, 192, 255)
+CHECK_BISECTIONS = 8
 
 # Transistors of the blocks that carry a draw, by the instance paths that the decks use
 ROOTS = (("xfe", "frontend"), ("xctle", "ctle"), ("xlim", "limamp"), ("xclk", "clkbuf"), ("xse", "slicer"),
@@ -249,6 +253,48 @@ def read_probes(text, keys, name):
     return [found[key] for key in keys]
 
 
+def clock_edges(time, value, vdd, after):
+    """Delay, rise, fall and high time of a recorded clock phase, as a PULSE takes them, from its last rising edge
+    after the given time that a falling edge follows. The ramps are fitted to the 10 to 90 % times."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    kept = time >= after
+    time, value = time[kept], value[kept]
+    rising = measure.crossings(time, value, vdd / 2)
+    falling = measure.crossings(time, value, vdd / 2, rising=False)
+    starts = [edge for edge in rising if np.any(falling > edge)]
+    if not starts:
+        raise measure.MeasureError("the clock has no full high phase after the start")
+    start = starts[-1]
+    end = falling[falling > start][0]
+
+    def near(level, rising_edge, centre):
+        found = measure.crossings(time, value, level, rising=rising_edge)
+        return found[np.argmin(np.abs(found - centre))]
+
+    rise = (near(0.9 * vdd, True, start) - near(0.1 * vdd, True, start)) / 0.8
+    fall = (near(0.1 * vdd, False, end) - near(0.9 * vdd, False, end)) / 0.8
+    return {"delay": start - rise / 2, "rise": rise, "fall": fall, "high": end - start - (rise + fall) / 2}
+
+
+def clock_source(edges, vdd, first):
+    """A PULSE with the given edges whose first rising ramp starts at or after first."""
+    delay = first + (edges["delay"] - first) % PERIOD
+    return (f"PULSE(0 {vdd:g} {delay:.5e} {edges['rise']:.4e} {edges['fall']:.4e} {edges['high']:.5e} "
+            f"{PERIOD:.4e})")
+
+
+def load_of(admittance, frequency, wire):
+    """Shunt resistance and capacitance of a node from its admittance at one frequency, less one wire load."""
+    return 1.0 / admittance.real, admittance.imag / (2 * np.pi * frequency) - wire
+
+
+def farads(text):
+    number = re.fullmatch(r"([0-9.]+)(f|p)?", text.strip().lower())
+    if not number:
+        raise BlocksError(f"can't read {text!r} as a capacitance")
+    return float(number.group(1)) * {"f": 1e-15, "p": 1e-12, None: 1.0}[number.group(2)]
+
+
 # ---- ngspice session ----------------------------------------------------------------------------
 
 class Session:
@@ -284,7 +330,8 @@ class Session:
         return text
 
     def start(self, stop, step, first):
-        self.send([f"stop when time > {first:.6e}", f"tran {step:.2e} {stop:.6e} 0 {step:.2e} uic", "delete all"])
+        """A transient from the deck's DC point, stopped first at the given time."""
+        self.send([f"stop when time > {first:.6e}", f"tran {step:.2e} {stop:.6e} 0 {step:.2e}", "delete all"])
 
     def advance(self, until):
         self.send([f"stop when time > {until:.6e}", "resume", "delete all"])
@@ -312,49 +359,90 @@ class Session:
         self.log.close()
 
 
+class Chain:
+    """A sample's static chain in one session: the limiter outputs at each DAC code asked for, each from one DC
+    point, and pad sweeps with the detectors at given values."""
+
+    def __init__(self, bench, name, draws, top, bottom):
+        self.bench, self.name, self.vdd = bench, name, bench.setting["vdd"]
+        self.session = Session(bench.folder, name, bench.static_deck(draws, top, bottom))
+        self.session.send(["set wr_singlescale", "set wr_vecnames"])
+        self.found, self.bias = {}, None
+
+    def level(self, code, probe="lim"):
+        if (code, probe) not in self.found:
+            self.session.send([*dac_alters(self.vdd, code), "op"])
+            plus, minus, vbn, vbp = self.session.values([f"v({probe}p)", f"v({probe}n)", "v(vbn)", "v(vbp)"],
+                                                        latest=False)
+            self.found[(code, probe)] = (plus, minus)
+            self.bias = self.bias or {"vbn": vbn, "vbp": vbp}
+        return self.found[(code, probe)]
+
+    def sweep(self, label, codes, span, step, held=None):
+        """The pad and the limiter outputs at each code as the TIA's EMF sweeps about dark, the detectors' sources
+        first set to held (top, bottom) where given."""
+        if held:
+            self.session.alter({"vtop": held[0], "vbottom": held[1]})
+        tables = {}
+        for code in codes:
+            name = f"{self.name}_{label}_{code}"
+            self.session.send([*dac_alters(self.vdd, code),
+                               f"dc vemf {0.35 - 2 * span:.4f} {0.35 + 2 * span:.4f} {2 * step:g}",
+                               f"wrdata {name}.txt v(pad) v(ctlp) v(ctln) v(limp) v(limn)"])
+            tables[code] = self.bench.table(name)
+        return tables
+
+    def load(self, code):
+        """Shunt resistance and capacitance at the limiter's output, less its wire load."""
+        self.session.send([*dac_alters(self.vdd, code), f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
+                           "let yreal = real(1/v(limp))", "let yimag = imag(1/v(limp))"])
+        real, imaginary = self.session.values(["yreal", "yimag"], latest=False)
+        return load_of(complex(real, imaginary), LOAD_FREQUENCY, self.bench.wire_farads)
+
+    def close(self):
+        self.session.close()
+
+
 # ---- decks --------------------------------------------------------------------------------------
 
 class OffsetBench(deck.Bench):
     """The front end, CTLE, limiter and slicers of one corner, trimmed sample by sample."""
 
+    def __init__(self, setting, text, folder):
+        super().__init__(setting, text, folder)
+        self.wire_farads = farads(netlist.WIRE_FARADS) * setting["wirefac"]
+        self.gain = self.limiter_load = self.clock_farads = None
+
     def static_deck(self, draws, top, bottom):
         """The chain at dark with both detectors replaced by sources at the given values, for DC points."""
         # Every DC point of this chain fails the plain Newton start and ends in gmin stepping, so the start is skipped.
         extra = [".options noopiter"]
-        body = ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel",
-                *self.held_chain(draws, extra, False, top, bottom)]
+
+        # Code and mode bits come straight from their sources. A driver holds its rail at DC anyway, and without
+        # the drivers each DC point costs about a quarter less.
+        lines = [re.sub(r"^x(\w+)_drv (\S+) (\S+) vddb 0 bench_buffer$", r"R\1_drv \2 \3 1", line)
+                 for line in self.held_chain(draws, extra, False, top, bottom)]
+        body = ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel", *lines,
+                # probe for the limiter's output admittance, no current at DC
+                "Iload 0 limp dc 0 ac 1"]
         return self.deck("static chain, detectors as held sources", body, extra)
 
-    def chain_sweeps(self, name, draws, top, bottom, codes, span, step):
-        """CTLE and limiter outputs against the pad at each code, as the TIA's EMF sweeps, with both detectors
-        replaced by sources at the given values."""
-        body = [".control", "set wr_singlescale", "set wr_vecnames"]
-        for code in codes:
-            body += dac_alters(self.setting["vdd"], code)
-            body += [f"dc Vemf {0.35 - 2 * span:.4f} {0.35 + 2 * span:.4f} {2 * step:g}",
-                     f"wrdata {name}_{code}.txt v(pad) v(ctlp) v(ctln) v(limp) v(limn)"]
-        body += [".endc", ".end", ""]
-        deck = self.static_deck(draws, top, bottom).rsplit(".end", 1)[0] + "\n".join(body)
-        try:
-            spice.run(deck, self.folder, name)
-        except spice.SpiceError as error:
-            raise BlocksError(f"{name}: the pad sweeps failed ({error})") from None
-        return {code: self.table(f"{name}_{code}") for code in codes}
-
-    def preamble(self, name, draws, dark):
-        """Detectors reset at dark and then acquiring the 80 mVpp preamble through the TIA and channel, then held.
-        Returns the values in reset, the held values, and the highest and lowest pad values of the preamble."""
+    def preamble(self, name, draws):
+        """Detectors in reset at dark from the DC point, then acquiring the 80 mVpp preamble through the TIA and
+        channel, then held. Returns the pad and both detectors at the DC point, the detectors just before release
+        and once held, and the highest and lowest pad values of the preamble."""
         # The run carries the followers, detectors and termination alone: the held values do not depend on the
         # stages behind the tap followers, and the subtractor, DAC, CTLE and limiter would double its cost.
         cells, extra = self.cells, []
         nets = {"pad": "pad", "vtt": "vtt", "pdrst": "pdrst", "pdhold": "pdhold", "half": "half", "outp": "subp",
                 "outn": "subn", "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "0"} | {f"d{i}": f"d{i}" for i in range(8)}
         lines = deck.inline(cells, "frontend", "xfe", nets, draws, extra, skip=("subtractor", "idac8"))
-        holds = {}
+        holds, partners = {}, []
         for element in cells["frontend"].elements:
             if element.model in ("pkdet_top", "pkdet_bot"):
                 out = dict(zip(cells[element.model].ports, element.nodes))["out"]
                 holds["top" if element.model == "pkdet_top" else "bottom"] = nets.get(out, f"xfe_{out}")
+                partners += [f"{element.name}_xfe.{net}" for net in deck.hold_partners(cells[element.model])]
         self.held_nets = holds
 
         release = PREAMBLE_RESET
@@ -364,102 +452,135 @@ class OffsetBench(deck.Bench):
         stop = hold + HOLD_READ
         times, values = source_pwl([DARK] + bits + [DARK], [PREAMBLE_MVPP / 1e3] * (len(bits) + 2), release - UI)
         saved = f"v(pad) v({holds['top']}) v({holds['bottom']})"
-        starting = {node: value for node, value in dark["nodes"].items()
-                    if not node.startswith(("xsub_xfe", "xdac_xfe", "xctle", "xlim", "subp", "subn", "ctl", "lim",
-                                            "xd", "d", "xidle", "idle"))}
+
+        # The run starts from its DC point with the detectors in reset, where the detectors' loops stall unless
+        # their hold nodes start near the dark level.
         body = [f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
                 f"Vpdrst_src pdrst_src 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
                 f"Vpdhold_src pdhold_src 0 PWL(0 0 {hold - 20e-12:.4e} 0 {hold:.4e} {{vdd}})",
                 "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", "xpdhold_drv pdhold_src pdhold vddb 0 bench_buffer",
-                *lines, *deck.static_inputs({"IDLE": 0, "HALF": 0}), instance(cells, "xbias", "bias", {"ibias": "ibias"}),
-                *self.hold_clamps(dark),
-                ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in starting.items()),
-                f".save {saved}", f".tran 1p {stop:.4e} 0 {TRAN_STEP:.0e} uic", ".control", "run", "set wr_singlescale",
+                *lines, "Vidle idle 0 0", "Vhalf half 0 0", instance(cells, "xbias", "bias", {"ibias": "ibias"}),
+                ".nodeset " + " ".join(f"v({node})={deck.DARK_LEVEL}" for node in [*holds.values(), *partners]),
+                f".save {saved}", f".tran 1p {stop:.4e} 0 {TRAN_STEP:.0e}", ".control", "run", "set wr_singlescale",
                 "set wr_vecnames", f"wrdata {name}.txt {saved}", ".endc"]
         try:
-            self.run(name, "detectors reset, preamble and hold", body, extra)
+            self.run(name, "detectors from reset at dark through the preamble to hold", body, extra)
         except spice.SpiceError as error:
             raise BlocksError(f"{name}: the preamble run failed ({error})") from None
         table = self.table(name)
         time, pad = table["time"], table["v(pad)"]
-        found = {}
+        found = {"pad_dark": float(pad[0])}
         for label in ("top", "bottom"):
             trace = table[f"v({holds[label]})"]
+            found[f"{label}_dark"] = float(trace[0])
             found[f"{label}_reset"] = float(measure.sample(time, trace, [release - 20e-12])[0])
             found[f"{label}_held"] = float(measure.sample(time, trace, [stop])[0])
-            if abs(found[f"{label}_reset"] - dark[f"{label}_held"]) > RESET_AGREEMENT:
-                raise BlocksError(f"{name}: the {label} detector in reset sits {1e3 * (found[f'{label}_reset'] - dark[f'{label}_held']):.2f} "
-                                  "mV from its dark point")
+            if abs(found[f"{label}_reset"] - found[f"{label}_dark"]) > RESET_AGREEMENT:
+                raise BlocksError(f"{name}: the {label} detector moved "
+                                  f"{1e3 * (found[f'{label}_reset'] - found[f'{label}_dark']):.2f} mV from its DC "
+                                  "point in reset")
         window = (time >= start) & (time <= hold)
         found["pad_high"], found["pad_low"] = float(pad[window].max()), float(pad[window].min())
         return found
 
-    def calibration_deck(self, draws, levels, start_trims, trim_start=None):
-        """Clock buffer, both slicers and a copy of the limiter for each, every input from a bench source through the
-        CTLE's own output resistance."""
-        # The demultiplexers are left out. They load only the slicers' output latches, which have settled long before
-        # each read, and in a test deck they tripled the cost of a period.
-        # Each slicer gets its own copy of the limiter, with the same draws, so that both searches run side by side
-        # at static inputs as hb_ctrl's do one after the other. The second slicer adds only gate capacitance and a
-        # kick a UI away from this one's evaluation, which settles long before it.
-        cells, extra = self.cells, []
-        source = deck.load_ohms(cells["ctle"], "outp")
-        limiter = deck.copy(cells, "limamp", "xlim", draws, extra)
-        trims = {f"T{side.upper()}{index}": (start_trims[side] >> index) & 1 for side in SIDES for index in range(5)}
-        body = [*deck.clocks(), *self.drivers({"IDLE": 0} | trims),
-                instance(cells, "xbias", "bias", {"ibias": "ibias"}),
+    def clock_load(self, name, levels, bias):
+        """Capacitance of a nominal slicer's clock input with the clock low, less its wire load."""
+        vdd = self.setting["vdd"]
+        plus, minus = levels
+        body = ["Vck ck 0 dc 0 ac 1", f"Vvbn vbn 0 {bias['vbn']:.6f}", f"Vvbp vbp 0 {bias['vbp']:.6f}",
+                f"Vinp inp 0 {plus:.6f}", f"Vinn inn 0 {minus:.6f}",
+                *[f"Vt{index} t{index} 0 {vdd * ((TRIM_ZERO >> index) & 1):g}" for index in range(TRIM_BITS)],
+                instance(self.cells, "xs", "slicer", {"inp": "inp", "inn": "inn", "ck": "ck", "q": "q", "qb": "qb"}
+                         | {f"t{index}": f"t{index}" for index in range(TRIM_BITS)}),
+                f".options rshunt={SLICER_SHUNT:g}", ".control", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
+                "let yimag = -imag(i(vck))", "print yimag", ".endc"]
+        try:
+            log = self.run(name, "slicer clock input", body)
+        except spice.SpiceError as error:
+            raise BlocksError(f"{name}: the clock input run failed ({error})") from None
+        found = self.printed(log, name, ["yimag"])
+        return found["yimag"] / (2 * np.pi * LOAD_FREQUENCY) - self.wire_farads
+
+    def clock_sources(self, name, draws):
+        """Bench sources for both slicers' clocks, shaped like this sample's clock buffer outputs with each phase
+        driving one slicer's clock input capacitance."""
+        vdd, extra = self.setting["vdd"], []
+        saved = "v(cke) v(cko)"
+        body = [*deck.clocks(), "Vidle idle 0 0",
                 self.copied_instance("xclk", "clkbuf", draws, extra, {"ckp": "ckp", "ckn": "ckn", "cke": "cke",
                                                                       "cko": "cko", "ckd": "ckd"}),
                 # the divider's clock input stands in for clkdiv
-                "Cdiv ckd 0 {3f*cfac}"]
+                "Cdiv ckd 0 {3f*cfac}",
+                f"Cloade cke 0 {self.clock_farads:.4e}", f"Cloado cko 0 {self.clock_farads:.4e}",
+                f".save {saved}", f".tran 1p {deck.CLOCK_START + CLOCK_RUN:.4e} 0 {TRAN_STEP:.0e}", ".control",
+                "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {saved}", ".endc"]
+        try:
+            self.run(name, "clock buffer into the slicers' clock inputs", body, extra)
+            table = self.table(name)
+            sources = {}
+            for side, phase in (("e", 0.0), ("o", UI)):
+                edges = clock_edges(table["time"], table[f"v(ck{side})"], vdd, deck.CLOCK_START + PERIOD)
+                sources[side] = clock_source(edges, vdd, deck.CLOCK_START + phase)
+        except (spice.SpiceError, measure.MeasureError) as error:
+            raise BlocksError(f"{name}: no clock edges ({error})") from None
+        return sources
+
+    def slicer_deck(self, draws, levels, trims, clocks, bias, shunt=SLICER_SHUNT):
+        """Both slicers, each clocked by a bench source and fed from bench sources through the limiter's output
+        resistance and capacitance."""
+        # The deck leaves out the limiter copies, the clock buffer, the bias cell, the code drivers and the
+        # demultiplexers. The limiter's draws act in the DC chain, which sets every level, and its output is
+        # resistive up to the slicers' kick, so a resistance and capacitance stand for it. The clock buffer's draws
+        # act only through its edges, which the sources copy from this sample's own buffer. The bias and code lines
+        # hold still, and the demultiplexers load only the settled output latches. Put back in (--check-deck at tt,
+        # nominal and samples 0 and 1), they moved no trip point by more than 0.05 mV at the pad. The check holds
+        # the trims at code 16 because away from it the present slicer's decisions depend on the ones before: on
+        # this deck alone, sample 0's odd slicer at code 22 tripped 1 mV higher at the limiter for each 1 mV that
+        # its search started higher.
+        # The DC point converges only with a 1 Gohm shunt on every node in place of 1 Tohm. The same check moved no
+        # trip point without it.
+        cells, extra, vdd = self.cells, [], self.setting["vdd"]
+        ohms, capacitance = self.limiter_load
+        body = [f"Vck{side} ck{side} 0 {clocks[side]}" for side in SIDES]
+        body += [f"Vvbn vbn 0 {bias['vbn']:.6f}", f"Vvbp vbp 0 {bias['vbp']:.6f}"]
         for side in SIDES:
             plus, minus = levels[side]
-            copied = instance(cells, f"xlim{side}", "limamp", {"inp": f"ctl{side}p", "inn": f"ctl{side}n",
-                                                                "outp": f"lim{side}p", "outn": f"lim{side}n"})
+            body += [f"Vt{side}{index}_src t{side}{index} 0 {vdd * ((trims[side] >> index) & 1):g}"
+                     for index in range(TRIM_BITS)]
             body += [f"V{side}p {side}p_src 0 dc {plus:.6f}", f"V{side}n {side}n_src 0 dc {minus:.6f}",
-                     f"R{side}p {side}p_src ctl{side}p {{{source:.4g}*rfac}}",
-                     f"R{side}n {side}n_src ctl{side}n {{{source:.4g}*rfac}}",
-                     copied.rsplit(" ", 1)[0] + f" {limiter}",
+                     f"R{side}p {side}p_src lim{side}p {ohms:.5g}", f"R{side}n {side}n_src lim{side}n {ohms:.5g}",
+                     f"C{side}p lim{side}p 0 {capacitance:.5g}", f"C{side}n lim{side}n 0 {capacitance:.5g}",
                      self.slicer_copy(instance(cells, f"xs{side}", "slicer",
                                                {"inp": f"lim{side}p", "inn": f"lim{side}n", "ck": f"ck{side}",
                                                 "q": f"q{side}", "qb": f"q{side}b"}
-                                               | {f"t{index}": f"t{side}{index}" for index in range(5)}), draws, extra)]
-        start = self.bias_start(self.nominal_dark)
-        for side in SIDES:
-            if trim_start:
-                start[f"xs{side}.{deck.TRIM_FILTER}"] = trim_start[side]
-        body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
-        saved = ["v(qe)", "v(qo)", "v(cke)", "v(cko)"] + [f"v(xs{side}.{deck.TRIM_FILTER})" for side in SIDES]
-        body.append(".save " + " ".join(saved))
-        return self.deck("calibration session", body, extra)
+                                               | {f"t{index}": f"t{side}{index}" for index in range(TRIM_BITS)}),
+                                      draws, extra)]
+        if shunt:
+            body.append(f".options rshunt={shunt:g}")
+        body.append(".save v(qe) v(qo)")
+        return self.deck("slicers in calibration", body, extra)
 
-    def calibrate(self, name, draws, dark, trim_start=None, settle=SETTLE_PERIODS):
+    def calibrate(self, name, draws, chain, clocks):
         """hb_ctrl's calibration and then each slicer's trip at its loaded codes, on the slicers' own decisions. The
-        chain's level at each DAC code comes from a DC point of the static chain with the detectors at their reset
-        values, found when a search first asks for it. Each slicer takes a step a period, its new level and codes
-        set right after its own decision."""
+        chain's level at each DAC code is the limiter output on a DC point of the static chain, found when a search
+        first asks for it. Each slicer takes a step a period, its new level and codes set right after its own
+        decision."""
         vdd = self.setting["vdd"]
-        chain = Session(self.folder, f"{name}_chain", self.static_deck(draws, dark["top_held"], dark["bottom_held"]))
-        found_levels = {}
-
-        def level(code):
-            if code not in found_levels:
-                chain.send([*dac_alters(vdd, code), "op"])
-                found_levels[code] = tuple(chain.values(["v(ctlp)", "v(ctln)"], latest=False))
-            return found_levels[code]
-
+        level = chain.level
         shared, results, searches, trips = {}, {}, {}, {}
         machines = {side: calibration(side, shared) for side in SIDES}
         pending = {side: next(machines[side]) for side in SIDES}
         trims = {side: pending[side][1] for side in SIDES}
-        try:
-            text = self.calibration_deck(draws, {side: level(pending[side][0]) for side in SIDES}, trims, trim_start)
-        except Exception:
-            chain.close()
-            raise
+        text = self.slicer_deck(draws, {side: level(pending[side][0]) for side in SIDES}, trims, clocks, chain.bias)
         session = Session(self.folder, name, text)
-        stop = deck.CLOCK_START + (settle + MAX_PERIODS) * PERIOD
-        start = deck.CLOCK_START + settle * PERIOD - ALTER_LEAD
+
+        # The slicers start from the deck's DC point, so every static node inside them starts settled. A node that
+        # the kick-back pumps, such as the present trim's filter, drifts for a few periods more. Through the DAC
+        # search both trims sit at code 16, whose two halves balance, so that drift hardly moves a trip point, and
+        # two periods before the first read gave the same codes and residuals as five (nominal, samples 0 and 1
+        # and the planted case at tt).
+        stop = deck.CLOCK_START + (SETTLE_PERIODS + MAX_PERIODS) * PERIOD
+        start = deck.CLOCK_START + SETTLE_PERIODS * PERIOD - ALTER_LEAD
         reads = {side: next_edge(start, side) + READ_DELAY for side in SIDES}
 
         def apply(side, now):
@@ -528,11 +649,9 @@ class OffsetBench(deck.Bench):
                     raise BlocksError(f"{name}: one side's calibration ended before the other's")
                 for other in SIDES:
                     apply(other, now)
-            filters = session.values([f"v(xs{side}.{deck.TRIM_FILTER})" for side in SIDES])
         finally:
             session.close()
-            chain.close()
-        return merged(results), trips, dict(zip(SIDES, filters)), found_levels
+        return merged(results), trips
 
     @staticmethod
     def differential(side, dark, difference):
@@ -545,74 +664,171 @@ class OffsetBench(deck.Bench):
 
     def trim_levels(self, side, code, previous):
         vdd = self.setting["vdd"]
-        return {f"vt{side}{index}_src": vdd * ((code >> index) & 1) for index in range(5)
+        return {f"vt{side}{index}_src": vdd * ((code >> index) & 1) for index in range(TRIM_BITS)
                 if (code >> index) & 1 != (previous >> index) & 1}
+
+    # ---- check of the slicer deck ----
+
+    def reference_deck(self, draws, levels, codes):
+        """The deck that the slicer deck stands for: the clock buffer, the bias cell, the code drivers and a limiter
+        copy for each slicer, each copy fed from bench sources through the CTLE's output resistance."""
+        cells, extra = self.cells, []
+        source = deck.load_ohms(cells["ctle"], "outp")
+        limiter = deck.copy(cells, "limamp", "xlim", draws, extra)
+        trims = {f"T{side.upper()}{index}": (codes[side] >> index) & 1 for side in SIDES for index in range(TRIM_BITS)}
+        body = [*deck.clocks(), *self.drivers({"IDLE": 0} | trims),
+                instance(cells, "xbias", "bias", {"ibias": "ibias"}),
+                self.copied_instance("xclk", "clkbuf", draws, extra, {"ckp": "ckp", "ckn": "ckn", "cke": "cke",
+                                                                      "cko": "cko", "ckd": "ckd"}),
+                "Cdiv ckd 0 {3f*cfac}"]
+        for side in SIDES:
+            plus, minus = levels[side]
+            body += [f"V{side}p {side}p_src 0 dc {plus:.6f}", f"V{side}n {side}n_src 0 dc {minus:.6f}",
+                     f"R{side}p {side}p_src ctl{side}p {{{source:.4g}*rfac}}",
+                     f"R{side}n {side}n_src ctl{side}n {{{source:.4g}*rfac}}",
+                     f"xlim{side} ctl{side}p ctl{side}n lim{side}p lim{side}n idle vbn vbp vdd 0 {limiter}",
+                     self.slicer_copy(instance(cells, f"xs{side}", "slicer",
+                                               {"inp": f"lim{side}p", "inn": f"lim{side}n", "ck": f"ck{side}",
+                                                "q": f"q{side}", "qb": f"q{side}b"}
+                                               | {f"t{index}": f"t{side}{index}" for index in range(TRIM_BITS)}),
+                                      draws, extra)]
+        body += [f".options rshunt={SLICER_SHUNT:g}", ".save v(qe) v(qo)"]
+        return self.deck("slicers behind the clock buffer and limiter copies", body, extra)
+
+    def trip_points(self, name, text, levels):
+        """Each slicer's trip at the deck's codes, bracketed to CHECK_BISECTIONS halvings in one resumed transient, as
+        a differential level about the given (plus, minus) source levels."""
+        vdd = self.setting["vdd"]
+        searches = {}
+        session = Session(self.folder, name, text)
+        stop = deck.CLOCK_START + (SETTLE_PERIODS + MAX_PERIODS) * PERIOD
+        reads = {side: next_edge(deck.CLOCK_START + SETTLE_PERIODS * PERIOD - ALTER_LEAD, side) + READ_DELAY
+                 for side in SIDES}
+        trips = {}
+        try:
+            session.start(stop, TRAN_STEP, min(reads.values()))
+            first = True
+            while len(trips) < len(SIDES):
+                side = min((other for other in SIDES if reads[other] is not None), key=reads.get)
+                now = reads[side]
+                if now > stop:
+                    raise BlocksError(f"{name}: the trip searches did not end within {MAX_PERIODS} periods")
+                if not first:
+                    session.advance(now)
+                first = False
+                value, = session.values([f"v(q{side})"])
+                decision = int(value > vdd / 2)
+
+                # the first decision, at the chain's own level, tells the bracket which way to go
+                if side not in searches:
+                    searches[side] = bracket(levels[side][0] - levels[side][1], decision, bisections=CHECK_BISECTIONS)
+                    pending = next(searches[side])
+                else:
+                    try:
+                        pending = searches[side].send(decision)
+                    except StopIteration as finished:
+                        trips[side] = finished.value
+                        reads[side] = None
+                        continue
+                session.alter(self.differential(side, levels[side], pending))
+                reads[side] = next_edge(now, side) + READ_DELAY
+        finally:
+            session.close()
+        return {side: sum(trips[side]) / 2 for side in SIDES}
+
+    def deck_check(self, name, draws, dac=DAC_ZERO, trims=None):
+        """Both slicers' trip points at a DAC code and trim codes (16 unless given) referred to the pad, from the
+        slicer deck with and without its shunt and from the reference deck."""
+        acquired = self.preamble(f"{name}_preamble", draws)
+        chain = Chain(self, f"{name}_chain", draws, acquired["top_dark"], acquired["bottom_dark"])
+        try:
+            if self.limiter_load is None:
+                self.corner_figures(name, chain)
+            limiter = chain.level(dac)
+            ctle = chain.level(dac, "ctl")
+            table = chain.sweep("check", (dac,), HELD_SPAN * 4, HELD_STEP)[dac]
+            bias = chain.bias
+        finally:
+            chain.close()
+        clocks = self.clock_sources(f"{name}_clock", draws)
+        trims = trims or {side: TRIM_ZERO for side in SIDES}
+        reduced = self.trip_points(f"{name}_slicer_deck", self.slicer_deck(draws, {side: limiter for side in SIDES},
+                                                                          trims, clocks, bias),
+                                   {side: limiter for side in SIDES})
+        # The shunt that lets the DC point converge is checked on the slicer deck alone. Without it the DC
+        # point ends in ngspice's transient fallback, which the reference deck does not survive.
+        unshunted = self.trip_points(f"{name}_slicer_deck_unshunted",
+                                     self.slicer_deck(draws, {side: limiter for side in SIDES}, trims, clocks, bias,
+                                                      shunt=None),
+                                     {side: limiter for side in SIDES})
+        reference = self.trip_points(f"{name}_reference_deck", self.reference_deck(draws, {side: ctle for side in SIDES}, trims),
+                                     {side: ctle for side in SIDES})
+        found = {}
+        for side in SIDES:
+            found[side] = [crossing_level(table["v(pad)"], table["v(limp)"] - table["v(limn)"], trip)
+                           for trip in (reduced[side], unshunted[side])]
+            found[side].append(crossing_level(table["v(pad)"], table["v(ctlp)"] - table["v(ctln)"], reference[side]))
+        return found
 
     # ---- one sample ----
 
-    def pad_nulls(self, sweeps, codes, target=0.0, probe="lim"):
-        """Pad level at which the chain's output reaches target, at each code of the sweeps."""
-        nulls = {}
-        for code in codes:
-            table = sweeps[code]
-            output = table[f"v({probe}p)"] - table[f"v({probe}n)"]
-            nulls[code] = crossing_level(table["v(pad)"], output, target)
-        return nulls
+    @staticmethod
+    def pad_null(table, target=0.0):
+        """Pad level at which the limiter's output reaches target."""
+        return crossing_level(table["v(pad)"], table["v(limp)"] - table["v(limn)"], target)
 
-    def nominal(self):
-        """The nominal chain: its dark point, gain and DAC reach, its own calibration, and the trim filters' values
-        for every sample's start."""
-        self.nominal_dark = self.dark_point("nominal_dark")
-        top, bottom = self.nominal_dark["top_held"], self.nominal_dark["bottom_held"]
-        sweeps = self.chain_sweeps("nominal_codes", None, top, bottom, FULL_SCALE_CODES, 0.3, 1e-3)
+    def corner_figures(self, name, chain):
+        """The nominal chain's gain and DAC reach, and the loads that every sample's slicer deck copies."""
+        sweeps = chain.sweep("codes", FULL_SCALE_CODES, 0.3, 1e-3)
         nulls = {}
         for code in FULL_SCALE_CODES:
             try:
-                nulls[code] = self.pad_nulls(sweeps, (code,))[code]
+                nulls[code] = self.pad_null(sweeps[code])
             except measure.MeasureError:
                 if code == DAC_ZERO:
                     raise
         table = sweeps[DAC_ZERO]
         self.gain = blocks.slope_at(table["v(pad)"], table["v(limp)"] - table["v(limn)"], nulls[DAC_ZERO], 2e-3)
-        figures = {"dac_full_scale_mv": 1e3 * blocks.full_scale(list(nulls), list(nulls.values())), "gain": self.gain,
-                   "dac_null_codes": list(nulls)}
-        self.trim_start = None
-        found = self.sample("nominal", None, NOMINAL_SETTLE, self.nominal_dark)
-        self.trim_start = found["filters"]
+        self.limiter_load = chain.load(DAC_ZERO)
+        self.clock_farads = self.clock_load(f"{name}_clock_input", chain.level(DAC_ZERO), chain.bias)
+        return {"dac_full_scale_mv": 1e3 * blocks.full_scale(list(nulls), list(nulls.values())), "gain": self.gain,
+                "dac_null_codes": list(nulls), "limiter_ohms": self.limiter_load[0],
+                "limiter_ff": 1e15 * self.limiter_load[1], "clock_input_ff": 1e15 * self.clock_farads}
+
+    def nominal(self):
+        """The nominal chain's figures and its own calibration."""
+        found = self.sample("nominal", None, corner=True)
+        figures = found.pop("figures")
         figures["nominal_residual_mv"] = found["residual_mv"]
         return figures, found
 
-    def sample(self, name, draws, settle=SETTLE_PERIODS, dark=None):
-        # reset point at dark, and the untrimmed offset as the model bench takes it
-        settled = False
+    def sample(self, name, draws, corner=False):
+        acquired = self.preamble(f"{name}_preamble", draws)
+        chain = Chain(self, f"{name}_chain", draws, acquired["top_dark"], acquired["bottom_dark"])
         try:
-            dark = dark or self.dark_point(f"{name}_dark", draws)
-        except deck.DeckError:
-            dark = self.dark_settle(f"{name}_settle", draws, self.nominal_dark, self.gain)
-            dark["nodes"] = self.nominal_dark["nodes"]
-            settled = True
-        untrimmed = self.chain_sweeps(f"{name}_untrimmed", draws, dark["top_held"], dark["bottom_held"], (DAC_ZERO,),
-                                      BEFORE_SPAN, BEFORE_STEP)
-        before = dark["pad_dark"] - self.pad_nulls(untrimmed, (DAC_ZERO,))[DAC_ZERO]
+            # the untrimmed offset as the model bench takes it
+            untrimmed = chain.sweep("untrimmed", (DAC_ZERO,), BEFORE_SPAN, BEFORE_STEP)[DAC_ZERO]
+            before = acquired["pad_dark"] - self.pad_null(untrimmed)
+            figures = self.corner_figures(name, chain) if corner else None
 
-        # detectors through a preamble, then hb_ctrl's calibration
-        acquired = self.preamble(f"{name}_preamble", draws, dark)
-        result, trips, filters, _ = self.calibrate(f"{name}_calibration", draws, dark, self.trim_start, settle)
+            # hb_ctrl's calibration on the slicers' own decisions
+            clocks = self.clock_sources(f"{name}_clock", draws)
+            result, trips = self.calibrate(f"{name}_calibration", draws, chain, clocks)
 
-        # each slicer's trip referred to the pad with the held values
-        held = self.chain_sweeps(f"{name}_held", draws, acquired["top_held"], acquired["bottom_held"], (result["dac"],),
-                                 HELD_SPAN, HELD_STEP)
-        table = held[result["dac"]]
+            # each slicer's trip referred to the pad with the held values
+            table = chain.sweep("held", (result["dac"],), HELD_SPAN, HELD_STEP,
+                                (acquired["top_held"], acquired["bottom_held"]))[result["dac"]]
+        finally:
+            chain.close()
         found = dict(result)
         for side, label in (("e", "even"), ("o", "odd")):
-            trip = sum(trips[side]) / 2
-            pad = crossing_level(table["v(pad)"], table["v(ctlp)"] - table["v(ctln)"], trip)
+            pad = self.pad_null(table, sum(trips[side]) / 2)
             found[f"residual_{label}_mv"] = 1e3 * residual(pad, acquired["pad_high"], acquired["pad_low"])
             found[f"trip_{label}_width_mv"] = 1e3 * (trips[side][1] - trips[side][0])
         found["residual_mv"] = max(abs(found["residual_even_mv"]), abs(found["residual_odd_mv"]))
         found["before_mv"] = 1e3 * before
-        found["filters"] = filters
-        found["settled"] = settled
+        if figures:
+            found["figures"] = figures
         return found
 
 
@@ -627,6 +843,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--folder")
+    parser.add_argument("--check-deck", action="store_true",
+                        help="trip points on the slicer deck against the deck with the clock buffer and limiter copies")
     arguments = parser.parse_args(argv)
     setting = deck.settings(arguments)
     if os.environ.get("SIGNOFF_DIR") and (arguments.seed != 1 or arguments.samples != SAMPLES):
@@ -635,6 +853,9 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or
                   deck.ROOT / "build" / "offset" / f"{setting['corner']}-wire{setting['wirefac']:g}-seed{arguments.seed}")
     folder.mkdir(parents=True, exist_ok=True)
+
+    if arguments.check_deck:
+        return check(setting, folder / "check", arguments)
 
     lines, found, costs = [], [], []
     try:
@@ -646,7 +867,7 @@ def main(argv=None):
             result = bench.sample(f"sample{sample:02d}", sample_draws(bench.cells, arguments.seed, sample))
             costs.append(deck.cpu_seconds() - spent)
             found.append(result)
-            lines.append(table_line(f"sample {sample:2d}", result) + (" (reset point from settling)" if result["settled"] else ""))
+            lines.append(table_line(f"sample {sample:2d}", result))
             print(lines[-1], file=sys.stderr, flush=True)
         planted = bench.sample("planted", planted_draws(bench.cells))
         lines.append(table_line("planted", planted))
@@ -657,6 +878,8 @@ def main(argv=None):
     print(f"seed {arguments.seed}, {len(found)} samples of {1e3 * deck.MISMATCH_SIGMA:g} mV a transistor at "
           f"{setting['corner']}; offsets before trim as the model bench takes them, residuals at the pad against the "
           "preamble's mid-level after the detectors acquired it")
+    print(f"slicer inputs through {figures['limiter_ohms']:.1f} ohm and {figures['limiter_ff']:.2f} fF, clock inputs "
+          f"of {figures['clock_input_ff']:.3f} fF, each beside one wire load")
     for line in lines:
         print(line)
     print(f"residual_max_mv = {max(result['residual_mv'] for result in found):.6g}")
@@ -668,6 +891,32 @@ def main(argv=None):
     print(f"gain = {figures['gain']:.6g}")
     print(f"sample_cpu_s = {max(costs):.6g}")
     print(f"cpu_s = {deck.cpu_seconds():.6g}")
+    return 0
+
+
+def check(setting, folder, arguments):
+    cases = [("nominal", None)]
+    differences = []
+    try:
+        bench = OffsetBench(setting, deck.lane_netlist(), folder)
+        cases += [(f"sample{sample:02d}", sample_draws(bench.cells, arguments.seed, sample))
+                  for sample in range(arguments.samples)]
+        print(f"trip points at DAC code 128 and trim code 16 referred to the pad at {setting['corner']} on the slicer "
+              "deck, on it without the 1 Gohm shunt, and on the deck with the clock buffer, bias cell, code drivers and "
+              "limiter copies")
+        for name, draws in cases:
+            spent = deck.cpu_seconds()
+            found = bench.deck_check(name, draws)
+            for side, label in (("e", "even"), ("o", "odd")):
+                reduced, unshunted, reference = found[side]
+                differences += [1e3 * (reduced - reference), 1e3 * (reduced - unshunted)]
+                print(f"{name:10s} {label:4s}  {1e3 * reduced:9.4f} mV, {1e3 * unshunted:9.4f} mV without the shunt, "
+                      f"{1e3 * reference:9.4f} mV on the reference deck", flush=True)
+            print(f"{name:10s} {deck.cpu_seconds() - spent:.1f} CPU s", flush=True)
+    except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, deck.DeckError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    print(f"deck_difference_max_mv = {max(abs(value) for value in differences):.6g}")
     return 0
 
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_offset.py  hb_ctrl's steps, trip brackets and residual arithmetic
+# test_offset.py  hb_ctrl's steps, trip brackets, clock edges and decks
 # ---------------------------------------------------------------------------
 import argparse
 
@@ -185,6 +185,51 @@ def test_dac_alters_set_every_bit():
     assert len(lines) == offset.DAC_BITS and lines[7] == "alter vd7_src dc = 0.7"
 
 
+# ---- clock edges and loads ----------------------------------------------------------------------
+
+def trapezoid(delay, rise, fall, high, vdd=0.7, end=700e-12, step=0.1e-12):
+    """A PULSE's waveform sampled finely, as ngspice would write it."""
+    time = np.arange(0.0, end, step)
+    phase = np.mod(time - delay, offset.PERIOD)
+    value = np.select([phase < rise, phase < rise + high, phase < rise + high + fall],
+                      [phase / rise, 1.0, 1.0 - (phase - rise - high) / fall], 0.0)
+    return time, vdd * np.where(time < delay, 0.0, value)
+
+
+def test_clock_edges_are_read_back_from_a_pulse():
+    time, value = trapezoid(131e-12, 5.6e-12, 5.7e-12, 96e-12)
+    edges = offset.clock_edges(time, value, 0.7, deck.CLOCK_START + offset.PERIOD)
+    assert edges["rise"] == pytest.approx(5.6e-12, rel=0.02)
+    assert edges["fall"] == pytest.approx(5.7e-12, rel=0.02)
+    assert edges["high"] == pytest.approx(96e-12, abs=0.1e-12)
+    assert (edges["delay"] - 131e-12) % offset.PERIOD == pytest.approx(0.0, abs=0.1e-12)
+
+
+def test_clock_edges_skip_a_high_phase_that_runs_past_the_end():
+    time, value = trapezoid(231e-12, 5.5e-12, 5.5e-12, 96e-12, end=600e-12)
+    edges = offset.clock_edges(time, value, 0.7, deck.CLOCK_START + offset.PERIOD)
+    assert edges["delay"] == pytest.approx(431e-12, abs=0.2e-12)
+    with pytest.raises(offset.measure.MeasureError):
+        offset.clock_edges(time, value, 0.7, 500e-12)
+
+
+def test_clock_source_starts_its_ramp_in_the_given_period():
+    edges = {"delay": 529e-12, "rise": 5e-12, "fall": 5e-12, "high": 96e-12}
+    words = offset.clock_source(edges, 0.7, deck.CLOCK_START).strip("PULSE()").split()
+    assert float(words[2]) == pytest.approx(129e-12)
+    assert float(words[-1]) == pytest.approx(offset.PERIOD)
+
+
+def test_load_of_an_admittance_less_its_wire():
+    frequency = offset.LOAD_FREQUENCY
+    admittance = 1 / 180.0 + 2j * np.pi * frequency * 8.2e-15
+    ohms, farads = offset.load_of(admittance, frequency, 0.15e-15)
+    assert ohms == pytest.approx(180.0) and farads == pytest.approx(8.05e-15)
+    assert offset.farads("0.15f") == pytest.approx(0.15e-15)
+    with pytest.raises(deck.DeckError):
+        offset.farads("wide")
+
+
 # ---- draws --------------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -226,8 +271,54 @@ def test_the_preamble_run_keeps_only_the_vectors_it_writes(monkeypatch, tmp_path
 
     monkeypatch.setattr(bench, "run", refuse)
     with pytest.raises(deck.DeckError):
-        bench.preamble("preamble", None, {"nodes": {}, "top_held": 0.38, "bottom_held": 0.32})
+        bench.preamble("preamble", None)
     saves = [line.split()[1:] for line in decks[0] if line.startswith(".save")]
     writes = [line.split()[2:] for line in decks[0] if line.startswith("wrdata")]
     assert len(saves) == 1 and saves == writes
     assert saves[0][0] == "v(pad)" and len(saves[0]) == 3
+
+
+def test_the_preamble_starts_from_its_dc_point(monkeypatch, tmp_path):
+    setting = deck.settings(argparse.Namespace(corner="tt", wire=1.0, weak=80.0, rate=10.0))
+    bench = offset.OffsetBench(setting, deck.lane_netlist(), tmp_path)
+    decks = []
+
+    def refuse(name, title, body, extra=(), figure=None):
+        decks.append(body)
+        raise spice.SpiceError("not run")
+
+    monkeypatch.setattr(bench, "run", refuse)
+    with pytest.raises(deck.DeckError):
+        bench.preamble("preamble", None)
+    transient = [line for line in decks[0] if line.startswith(".tran")]
+    assert len(transient) == 1 and "uic" not in transient[0]
+    assert not any(line.startswith(".ic") for line in decks[0])
+
+
+@pytest.fixture
+def slicer_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(deck, "header", lambda setting: "")
+    setting = deck.settings(argparse.Namespace(corner="tt", wire=1.0, weak=80.0, rate=10.0))
+    bench = offset.OffsetBench(setting, deck.lane_netlist(), tmp_path)
+    bench.limiter_load = (180.0, 8e-15)
+    return bench
+
+
+def test_the_slicer_deck_names_no_node_inside_a_slicer(slicer_bench, cells):
+    draws = offset.sample_draws(cells, 1, 0)
+    clocks = {side: "PULSE(0 0.7 130p 5p 5p 96p 200p)" for side in offset.SIDES}
+    text = slicer_bench.slicer_deck(draws, {"e": (0.2, 0.25), "o": (0.25, 0.2)}, {"e": 16, "o": 3}, clocks,
+                                    {"vbn": 0.34, "vbp": 0.34})
+    body = text[text.index("Vcke"):]
+    assert deck.TRIM_FILTER not in body
+    assert not any(f"xs{side}." in body for side in offset.SIDES)
+    assert "uic" not in body and ".ic " not in body
+    assert "Vto0_src to0 0 0.7" in body and "Vto2_src to2 0 0" in body
+    assert "clkbuf" not in body and "limamp" not in body
+
+
+def test_the_static_chain_holds_no_code_drivers(slicer_bench):
+    text = slicer_bench.static_deck(None, 0.33, 0.34)
+    body = text[text.index("Vemf"):]
+    assert "bench_buffer" not in body
+    assert "RD7_drv d7_src d7 1" in body and "Iload 0 limp dc 0 ac 1" in body

@@ -630,6 +630,12 @@ The following failures were met on the offset bench (``python -m hohen_burst.off
        cause.
      - A 1 Gohm shunt on every node of these decks in place of 1 Tohm. The DC point then converges in
        dynamic gmin stepping in about 0.5 CPU s, and ``--check-deck`` at tt moved no trip point with it.
+   * - At sample 0's loaded codes (DAC 169, trims 12 and 22) at tt, the slicer deck put the odd slicer's trip
+       0.59 mV higher at the pad than the deck with the clock buffer and limiter copies.
+     - The present slicer's decisions there depend on the ones before. On the slicer deck alone, that trip at
+       the limiter moved by 2 mV as the start of its search moved by 6 mV.
+     - ``--check-deck`` holds both trims at code 16, where the two decks agree within 0.05 mV at the pad on
+       the nominal and samples 0 and 1.
 
 1.12 Wire-load study
 --------------------

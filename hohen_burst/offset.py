@@ -534,9 +534,9 @@ class OffsetBench(deck.Bench):
         # act only through its edges, which the sources copy from this sample's own buffer. The bias and code lines
         # hold still, and the demultiplexers load only the settled output latches. Put back in (--check-deck at tt,
         # nominal and samples 0 and 1), they moved no trip point by more than 0.05 mV at the pad. The check holds
-        # the trims at code 16 because away from it the present slicer's decisions depend on the ones before: on
-        # this deck alone, sample 0's odd slicer at code 22 tripped 1 mV higher at the limiter for each 1 mV that
-        # its search started higher.
+        # the trims at code 16 because away from it the present slicer's decisions depend on the ones before. On
+        # this deck alone, the trip of sample 0's odd slicer at code 22 moved by 2 mV at the limiter as the start
+        # of its search moved by 6 mV.
         # The DC point converges only with a 1 Gohm shunt on every node in place of 1 Tohm. The same check moved no
         # trip point without it.
         cells, extra, vdd = self.cells, [], self.setting["vdd"]

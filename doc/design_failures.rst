@@ -624,18 +624,20 @@ The following failures were met on the offset bench (``python -m hohen_burst.off
        ``deck`` inside the method, which hid the module there.
      - The text has a name of its own.
    * - The DC point of the slicer deck (both slicers without the clock buffer and limiter copies) failed
-       gmin and source stepping and ended in ngspice's transient fallback, about 6 CPU s. With the clock
-       buffer, bias cell and limiter copies back in, the fallback stopped with "timestep too small".
+       gmin and source stepping and ended in ngspice's transient fallback, about 6 CPU s at tt. At ff, and
+       with the clock buffer, bias cell and limiter copies back in at tt, the fallback stopped with "timestep
+       too small".
      - Not traced. The output latches and the trim's stack nodes, which only leakage holds, are the likely
        cause.
      - A 1 Gohm shunt on every node of these decks in place of 1 Tohm. The DC point then converges in
-       dynamic gmin stepping in about 0.5 CPU s, and ``--check-deck`` at tt moved no trip point with it.
+       dynamic gmin stepping in about 0.5 CPU s at tt, and ``--check-deck`` at tt moved no trip point with
+       it.
    * - At sample 0's loaded codes (DAC 169, trims 12 and 22) at tt, the slicer deck put the odd slicer's trip
        0.59 mV higher at the pad than the deck with the clock buffer and limiter copies.
      - The present slicer's decisions there depend on the ones before. On the slicer deck alone, that trip at
        the limiter moved by 2 mV as the start of its search moved by 6 mV.
-     - ``--check-deck`` holds both trims at code 16, where the two decks agree within 0.05 mV at the pad on
-       the nominal and samples 0 and 1.
+     - ``--check-deck`` holds both trims at code 16, where the two decks agree within 0.05 mV at the pad at
+       tt and 0.07 mV at ff on the nominal and samples 0 and 1.
 
 1.12 Wire-load study
 --------------------

@@ -532,13 +532,14 @@ class OffsetBench(deck.Bench):
         # demultiplexers. The limiter's draws act in the DC chain, which sets every level, and its output is
         # resistive up to the slicers' kick, so a resistance and capacitance stand for it. The clock buffer's draws
         # act only through its edges, which the sources copy from this sample's own buffer. The bias and code lines
-        # hold still, and the demultiplexers load only the settled output latches. Put back in (--check-deck at tt,
-        # nominal and samples 0 and 1), they moved no trip point by more than 0.05 mV at the pad. The check holds
+        # hold still, and the demultiplexers load only the settled output latches. Put back in (--check-deck on the
+        # nominal and samples 0 and 1 at tt and ff), they moved no trip point by more than 0.07 mV at the pad. The
+        # check holds
         # the trims at code 16 because away from it the present slicer's decisions depend on the ones before. On
         # this deck alone, the trip of sample 0's odd slicer at code 22 moved by 2 mV at the limiter as the start
         # of its search moved by 6 mV.
-        # The DC point converges only with a 1 Gohm shunt on every node in place of 1 Tohm. The same check moved no
-        # trip point without it.
+        # The DC point converges only with a 1 Gohm shunt on every node in place of 1 Tohm. At tt the same check
+        # moved no trip point without it; at ff the deck finds no DC point without it.
         cells, extra, vdd = self.cells, [], self.setting["vdd"]
         ohms, capacitance = self.limiter_load
         body = [f"Vck{side} ck{side} 0 {clocks[side]}" for side in SIDES]
@@ -756,17 +757,21 @@ class OffsetBench(deck.Bench):
                                                                           trims, clocks, bias),
                                    {side: limiter for side in SIDES})
         # The shunt that lets the DC point converge is checked on the slicer deck alone. Without it the DC
-        # point ends in ngspice's transient fallback, which the reference deck does not survive.
-        unshunted = self.trip_points(f"{name}_slicer_deck_unshunted",
-                                     self.slicer_deck(draws, {side: limiter for side in SIDES}, trims, clocks, bias,
-                                                      shunt=None),
-                                     {side: limiter for side in SIDES})
+        # point ends in ngspice's transient fallback, which the reference deck does not survive, nor the slicer
+        # deck at ff; such a run is reported as missing.
+        try:
+            unshunted = self.trip_points(f"{name}_slicer_deck_unshunted",
+                                         self.slicer_deck(draws, {side: limiter for side in SIDES}, trims, clocks,
+                                                          bias, shunt=None),
+                                         {side: limiter for side in SIDES})
+        except spice.SpiceError:
+            unshunted = {side: None for side in SIDES}
         reference = self.trip_points(f"{name}_reference_deck", self.reference_deck(draws, {side: ctle for side in SIDES}, trims),
                                      {side: ctle for side in SIDES})
         found = {}
         for side in SIDES:
             found[side] = [crossing_level(table["v(pad)"], table["v(limp)"] - table["v(limn)"], trip)
-                           for trip in (reduced[side], unshunted[side])]
+                           if trip is not None else None for trip in (reduced[side], unshunted[side])]
             found[side].append(crossing_level(table["v(pad)"], table["v(ctlp)"] - table["v(ctln)"], reference[side]))
         return found
 
@@ -896,7 +901,7 @@ def main(argv=None):
 
 def check(setting, folder, arguments):
     cases = [("nominal", None)]
-    differences = []
+    differences, missing = [], 0
     try:
         bench = OffsetBench(setting, deck.lane_netlist(), folder)
         cases += [(f"sample{sample:02d}", sample_draws(bench.cells, arguments.seed, sample))
@@ -909,14 +914,23 @@ def check(setting, folder, arguments):
             found = bench.deck_check(name, draws)
             for side, label in (("e", "even"), ("o", "odd")):
                 reduced, unshunted, reference = found[side]
-                differences += [1e3 * (reduced - reference), 1e3 * (reduced - unshunted)]
-                print(f"{name:10s} {label:4s}  {1e3 * reduced:9.4f} mV, {1e3 * unshunted:9.4f} mV without the shunt, "
-                      f"{1e3 * reference:9.4f} mV on the reference deck", flush=True)
+                differences.append(1e3 * (reduced - reference))
+                if unshunted is None:
+                    missing += 1
+                    without = "no DC point without the shunt"
+                else:
+                    differences.append(1e3 * (reduced - unshunted))
+                    without = f"{1e3 * unshunted:9.4f} mV without the shunt"
+                print(f"{name:10s} {label:4s}  {1e3 * reduced:9.4f} mV, {without}, {1e3 * reference:9.4f} mV on the "
+                      "reference deck", flush=True)
             print(f"{name:10s} {deck.cpu_seconds() - spent:.1f} CPU s", flush=True)
     except (spice.SpiceError, measure.MeasureError, netlist.NetlistError, deck.DeckError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"deck_difference_max_mv = {max(abs(value) for value in differences):.6g}")
+    if missing:
+        print(f"offset: {missing} trip points without the shunt are missing", file=sys.stderr)
+        return 1
     return 0
 
 

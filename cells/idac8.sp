@@ -6,7 +6,7 @@
 * ===========================================================================
 * Ladder supply
 * ===========================================================================
-Nsource  top   VBP   VDD   VDD  pmos_lvt  l=20n nfin=194  $ 0.79 mA, 1.46 mV LSB on 280 ohm loads
+Nsource  top   VBP   VDD   VDD  pmos_lvt  l=20n nfin=197  $ 0.78 mA at tt, 1.4 % under the tail at code 0 at ff
 
 * ===========================================================================
 * R-2R ladder
@@ -53,7 +53,10 @@ Nplus1   OUTP  minus1  x1    VDD  pmos_rvt  l=20n nfin=2    $ I/128 leg
 Nminus1  OUTN  plus1   x1    VDD  pmos_rvt  l=20n nfin=2    $ I/128 leg
 Nplus0   OUTP  minus0  x0    VDD  pmos_rvt  l=20n nfin=1    $ I/256 leg
 Nminus0  OUTN  plus0   x0    VDD  pmos_rvt  l=20n nfin=1    $ I/256 leg
-Nterm    OUTN  VSS     xterm VDD  pmos_rvt  l=20n nfin=1    $ terminating leg on OUTN, exact null at 128
+* The terminating leg's LSB lies on OUTP, so the range is -127 to +128 LSB
+* about code 128. The upper codes reach less far at ff, where the pair is
+* nearly fully steered and the tail current rises as the pad falls.
+Nterm    OUTP  VSS     xterm VDD  pmos_rvt  l=20n nfin=1    $ terminating leg, exact null at 127
 
 * ===========================================================================
 * Gate drivers

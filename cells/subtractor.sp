@@ -27,12 +27,19 @@ Ntaillower  tail     VBP   tailmid  VDD  pmos_lvt   l=20n nfin=852  $ three time
 * ===========================================================================
 * Input pair
 * ===========================================================================
-Nsig     OUTN  SIG   tail  VDD  pmos_slvt  l=20n nfin=320  $ slvt drops the tail node 55 mV for the stack at ss; 320 fins reach 117 mV at ff
-Nref     OUTP  vavg  tail  VDD  pmos_slvt  l=20n nfin=320  $ matches Nsig
+* Source resistors widen the pair's range for the DAC's reach, because at ff
+* the DAC's full scale is within 2 % of the tail and cannot grow. The loads
+* are raised to hold the gain.
+Nsig     OUTN  SIG   sigsource  VDD  pmos_slvt  l=20n nfin=320  $ slvt drops the tail node 55 mV for the stack at ss
+Nref     OUTP  vavg  refsource  VDD  pmos_slvt  l=20n nfin=320  $ matches Nsig
+Rsigsource  sigsource  tail  {12*rfac}  $ cuts Gm about 10 % and widens the range as much
+Rrefsource  refsource  tail  {12*rfac}  $ matches Rsigsource
 
 * ===========================================================================
 * Loads
 * ===========================================================================
-Rloadp   OUTP  VSS   {280*rfac}  $ CM 0.23 V with the DAC half current
-Rloadn   OUTN  VSS   {280*rfac}  $ matches Rloadp
+* Above about 0.29 V at ss the DAC's steering devices and the pair lose
+* drain headroom and the gain falls.
+Rloadp   OUTP  VSS   {312*rfac}  $ CM 0.26 V at tt, holds the gain against Rsigsource
+Rloadn   OUTN  VSS   {312*rfac}  $ matches Rloadp
 .ends subtractor

@@ -20,7 +20,7 @@ Np       vbp     vbp    vddsub  vddsub  pmos_lvt  l=20n nfin=4
 I2       vbp     0      20u
 * Fresh operating points at 256 codes fail now and then on the bias diode
 * without a starting guess for the bias and output nodes.
-.nodeset v(vbp)=0.34 v(vbn)=0.33 v(outp)=0.23 v(outn)=0.23
+.nodeset v(vbp)=0.34 v(vbn)=0.33 v(outp)=0.26 v(outn)=0.26
 
 * ===========================================================================
 * Code inputs
@@ -53,8 +53,8 @@ Cloadn   outn    0      {3.15f*cfac}
 * ===========================================================================
 * Both outputs held at the output CM, so the ladder legs end at one potential.
 Xnull    d7 d6 d5 d4 d3 d2 d1 d0 nullp nulln vbn vbp vddnull 0 idac8
-Vnullp   nullp   0      0.232
-Vnulln   nulln   0      0.232
+Vnullp   nullp   0      0.262
+Vnulln   nulln   0      0.262
 
 .control
 * one operating point per code

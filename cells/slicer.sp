@@ -93,16 +93,16 @@ Ccm     trimcm     VSS        {20f*cfac}                             $ quiets th
 * gate networks
 * Each gate averages its ladder (0.13), the input common mode (0.81) and VSS (0.06). The VSS share
 * brings the ladder's VDD/2 midpoint down to the limiter's 0.24 V common mode, so little current
-* flows into trimcm. The gate difference spans +-91 mV, and 40k on about 4.5 fF settles a code change
-* to 0.1 % within 1.2 ns.
-Rkp     ladp4      trimp      {208k*rfac}                            $ with the ladder's 100k, 0.13 of the gate
-Rcp     trimcm     trimp      {49.4k*rfac}
-Rgp     trimp      VSS        {671k*rfac}
-Ctp     trimp      VSS        {4f*cfac}                              $ tail kick a few mV, gone by the next edge
-Rkn     ladn4      trimn      {208k*rfac}                            $ matches Rkp
-Rcn     trimcm     trimn      {49.4k*rfac}
-Rgn     trimn      VSS        {671k*rfac}
-Ctn     trimn      VSS        {4f*cfac}                              $ matches Ctp
+* flows into trimcm. The gate difference spans +-91 mV, and 20k on about 2.8 fF settles a code change
+* to 0.1 % within 0.4 ns.
+Rkp     ladp4      trimp      {53.8k*rfac}                           $ with the ladder's 100k, 0.13 of the gate
+Rcp     trimcm     trimp      {24.7k*rfac}
+Rgp     trimp      VSS        {336k*rfac}
+Ctp     trimp      VSS        {2f*cfac}                              $ tail kick a few mV, gone by the next edge
+Rkn     ladn4      trimn      {53.8k*rfac}                           $ matches Rkp
+Rcn     trimcm     trimn      {24.7k*rfac}
+Rgn     trimn      VSS        {336k*rfac}
+Ctn     trimn      VSS        {2f*cfac}                              $ matches Ctp
 
 * ===========================================================================
 * Output SR latch

@@ -50,7 +50,8 @@ nominal.
 +----------------------+-----------------------------------------------+-----------------------------------------------+
 | clkbuf               | buffers to the even, odd and divider clocks   | slicer and demux clocks gated by IDLE         |
 +----------------------+-----------------------------------------------+-----------------------------------------------+
-| slicer (2)           | StrongARM with output latch and 5-bit trim    | code 16 is balanced                           |
+| slicer (2)           | StrongARM with output latch, and a 5-bit trim | code 16 is balanced, static R-2R ladders set  |
+|                      | by an auxiliary input pair                    | the auxiliary pair's gates                    |
 +----------------------+-----------------------------------------------+-----------------------------------------------+
 | demux8 (2)           | CMOS 1:8 deserializer                         | 8 bits a WCLK period                          |
 +----------------------+-----------------------------------------------+-----------------------------------------------+

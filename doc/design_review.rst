@@ -396,8 +396,12 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
      - Each trim group's stack node carries one wire load whatever its size, so the trim steps 11 mV from
        code 15 to 16 against 1.2 mV elsewhere.
      - serious
-     - Open. A trim with no clocked node is the next design of the slicer's trim.
-     - Rows residual_offset and the penalty rows (``signoff/pending``).
+     - The trim is now a 7-fin auxiliary pair beside the input pair, whose gates two static 5-bit R-2R
+       ladders set, so no node of the trim is clocked. At tt its largest step is 1.05 times the mean with
+       every wire load once and doubled (4.38 mV against 4.18 and 4.16 mV, range -62.7 to +67.0 mV,
+       ``python -m hohen_burst.slicertrim`` on commit 5b3cb8d, outside CI).
+     - The model bench's largest trim step and trim reach at every corner, the penalty rows, and row
+       residual_offset (offset bench).
    * - R14
      - Every stage's gain follows the passives, and the limiter's common mode moves with its tail.
      - serious
@@ -461,8 +465,13 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
    * - R23
      - A small auxiliary trim pair cannot reach ±48 mV at ss and −40 °C.
      - serious
-     - Open, amends R13.
-     - Row residual_offset; the trim sweep at ss and −40 °C.
+     - The pair is sized in the lane's own setting (limiter source, clock buffer, wire loads) with 0.7 of
+       the input pair's fins and a gate span of +-91 mV, and each gate's network takes the input common
+       mode, so the ladders' midpoint sits at it. The slicer testbench at ss and −40 °C gives -87.9 to
+       +83.6 mV with a mean step of 5.5 mV, and at ff, 105 °C and 0.665 V -80.4 to +78.1 mV (commit
+       5b3cb8d, outside CI). The range at ±2σ of the auxiliary pair's own mismatch was not run apart; the
+       model bench's slicer sigma and trim reach take it in with the other devices.
+     - The model bench's trim_reach_sigma and coverage at every corner; row residual_offset.
    * - R24
      - R4's fresh window cannot undo the charge that HALF shares with a spare capacitor parked at VSS.
      - serious

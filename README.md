@@ -83,6 +83,29 @@ on commit 0d93b29, before the burst after idle was aligned (datasheet, section 8
 0.027 mW against 4.55 mW active (0.60 %), no word error over the 32 data bits of the burst after idle
 and a threshold error of +0.39 % for that burst, in 14.2 CPU minutes.
 
+### 2.2 Wire loads
+
+On ASAP7 no analog block is drawn, so a doubled wire load on every net stands in for layout. `make
+wireload` runs the lane, the model bench, the detector bench and the subtractor's AC testbench with
+single and doubled loads. The following table gives its run at tt on commit 5b3cb8d, outside CI,
+before the offset DAC's wider reach and the slicer trim's faster gate networks.
+
+| Figure | x1 | x2 |
+|---|---|---|
+| Detector attack time constant | 0.043 ns | 0.043 ns |
+| Detector hold time constant | 820 ns | 460 ns |
+| Droop over 72 bits | 0.17 % | 0.18 % |
+| Threshold error, 80 mVpp burst | +0.82 % | -3.60 % |
+| Threshold error, 400 mVpp burst | +2.70 % | +1.45 % |
+| Eye at the slicer input, 80 mVpp burst | 214 mV | 212 mV |
+| Word errors, both bursts | 0 | 0 |
+| Subtractor gain | 2.05 | 2.05 |
+| Subtractor bandwidth | 11.2 GHz | 11.1 GHz |
+| Offset penalty at 99.7 % yield, 10 Gb/s (model) | 0.63 dB | 0.62 dB |
+
+The threshold row with doubled loads (wire_threshold, at ss) is judged by the clean-clone check and
+listed in `signoff/pending` while it misses.
+
 ## 3 Use
 
 Every target creates the Python environment (numpy, scipy, matplotlib, pytest and cocotb 2.1.0 in

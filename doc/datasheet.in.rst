@@ -664,38 +664,72 @@ gave 0.91 pJ/bit. Both are on the transistor schematic.
 9.1 Offset and trim
 -------------------
 
+Each slicer's trim is a 7-fin auxiliary pair beside its 10-fin input pair. Two static 5-bit R-2R
+ladders, one on the code and one on its complement, set the auxiliary gates through resistive networks
+that also take the input common mode, so the gate difference is (2c - 32)/32 of about +-91 mV and
+code 16 is balanced. No node of the trim is clocked, so a wire load only adds to a static filter, and
+the gates settle to 0.1 % within 0.4 ns of a code change, well inside the two words that hb_ctrl
+discards after it.
+
 The offset bench (``python -m hohen_burst.offset``, behind ``make offset``) draws a threshold offset of
 10 mV sigma for every transistor of the front end, CTLE, limiter, clock buffer and both slicers, for 20
-fixed seeds. It calibrates each sample as hb_ctrl does, with the chain's level at each DAC code from a
-DC operating point and each decision from the slicers themselves in one resumed transient. The residual
-is each slicer's trip point referred to the pad, less the mid-level of an 80 mVpp preamble that the
-sample's own detectors acquired through the channel. The following table gives its figures from runs
-outside CI (offset bench, seed 1, transistor schematic).
+fixed seeds. It calibrates each sample as hb_ctrl does. The chain's level at each DAC code comes from a
+DC operating point of the static chain through the limiter, and each decision from the two slicers
+themselves in one resumed transient, fed through the limiter's output resistance and capacitance and
+clocked by sources shaped like the sample's own clock buffer outputs. The residual is each slicer's trip
+point referred to the pad, less the mid-level of an 80 mVpp preamble that the sample's own detectors
+acquired through the channel. The following table gives its figures from the clean-clone check of
+commit @check:commit@ (offset bench, seed 1, transistor schematic).
 
-+---------------------------------------------+-------+-------+-------+-----------------------------+
-| Figure                                      | tt    | ss    | ff    | Limit                       |
-+=============================================+=======+=======+=======+=============================+
-| Worst residual at the pad (mV)              | 6.89  | 13.06 | 5.16  | at most 4 (not met)         |
-+---------------------------------------------+-------+-------+-------+-----------------------------+
-| Samples trimmed                             | 20    | 20    | 20    | at least 20 (not met in CI) |
-+---------------------------------------------+-------+-------+-------+-----------------------------+
-| Samples over 4 mV                           | 3     | 7     | 1     |                             |
-+---------------------------------------------+-------+-------+-------+-----------------------------+
-| Input-referred sigma before trim (mV)       | 20.5  | 19.2  | 22.3  |                             |
-+---------------------------------------------+-------+-------+-------+-----------------------------+
-| DAC reach at the pad (mV)                   | 117.7 | 123.5 | 116.7 |                             |
-+---------------------------------------------+-------+-------+-------+-----------------------------+
-| Residual, 20 mV planted on a CTLE tail (mV) | 0.13  | 0.31  | 0.53  | at most 4                   |
-+---------------------------------------------+-------+-------+-------+-----------------------------+
-| CPU time of the run (min)                   | 17.0  | 16.4  | 18.1  |                             |
-+---------------------------------------------+-------+-------+-------+-----------------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
 
-Every sample over 4 mV loads trim code 15 on one slicer. With the wire load on every net the slicer's
-trip point steps about 11 mV at its input from code 15 to 16 and 8 mV from 7 to 8, against about 1.2 mV
-between most other codes, because each trim group's stack node carries one wire load whatever the
-group's size. Three recorded attempts on the trim did not lower the residual (design failures, section
-1.4). At about 50 CPU s a sample the bench does not fit in CI beside the other benches, so it runs
-outside CI.
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Worst residual at the pad (mV)
+     - @offset:tt:residual_max_mv@
+     - @offset:ss:residual_max_mv@
+     - @offset:ff:residual_max_mv@
+     - at most 4
+   * - Samples trimmed
+     - @offset:tt:samples@
+     - @offset:ss:samples@
+     - @offset:ff:samples@
+     - at least 20
+   * - Input-referred sigma before trim (mV)
+     - @offset:tt:sigma_mv@
+     - @offset:ss:sigma_mv@
+     - @offset:ff:sigma_mv@
+     -
+   * - DAC reach at the pad (mV)
+     - @offset:tt:dac_full_scale_mv@
+     - @offset:ss:dac_full_scale_mv@
+     - @offset:ff:dac_full_scale_mv@
+     -
+   * - Residual, 20 mV planted on a CTLE tail (mV)
+     - @offset:tt:planted_residual_mv@
+     - @offset:ss:planted_residual_mv@
+     - @offset:ff:planted_residual_mv@
+     - at most 4
+   * - Largest CPU time of a sample (s)
+     - @offset:tt:sample_cpu_s@
+     - @offset:ss:sample_cpu_s@
+     - @offset:ff:sample_cpu_s@
+     -
+   * - CPU time of the run (min)
+     - @offset:tt:cpu_min@
+     - @offset:ss:cpu_min@
+     - @offset:ff:cpu_min@
+     -
+
+The residual left after trim is set mostly by the detectors' own mismatch, which the dark calibration
+cannot see, and by half a trim step. The sigma agrees with the model bench's (section 9.2) within the
+spread that 20 samples leave. A sample costs about 35 CPU s against the 10 s planned, because each of
+its 25 to 40 decisions is a clock period of the slicers' transient.
 
 9.2 Model
 ---------
@@ -769,10 +803,8 @@ the clean-clone check of commit @check:commit@ (model, on parameters from the tr
      - @model:ff:gain@
      -
 
-The penalty rows miss because the trim's step from code 15 to 16 enters the residual, and at ff the
-shorter trim's reach leaves some chips saturated, so the 99.7 % point can be out of reach. The offset
-bench's sigma (section 9.1) lies below the model bench's. The two benches draw different devices and
-take the offset differently, and the gap has not been traced.
+The residual after trim is set by the DAC's largest step and the trim's largest step referred to the
+pad, both near 1 mV since the trim has no clocked node. The stretch goal of 0.3 dB is not met.
 
 .. figure:: plots/bathtub.png
 
@@ -867,9 +899,11 @@ schematic).
 +-----------------+-------+-------+-------+-------+-------+-------+
 
 At ss the doubled loads also moved hb_ctrl's codes from DAC @lane:ss:dac_code@ and trims @lane:ss:trim_even_code@ to DAC
-@lane:ss+wirefac=2:dac_code@ and trims @lane:ss+wirefac=2:trim_even_code@. The node whose load moves the threshold has not been found. The detectors' attack at ss with doubled
-loads was 0.130 ns, as with single loads (one attack deck of the detector bench outside CI). ``make
-wireload``, which runs all of these at x1 and x2 side by side, has not finished a run yet.
+@lane:ss+wirefac=2:dac_code@ and trims @lane:ss+wirefac=2:trim_even_code@. The node whose load moves the threshold has not been found. ``make wireload``
+runs the lane, the model bench, the detector bench and the subtractor at x1 and x2 side by side. Its run
+at tt on commit 5b3cb8d, outside CI and before the DAC's wider reach, gave detector hold time constants
+of 820 and 460 ns, attack 0.043 ns at both, and threshold errors of +0.82 and -3.60 % for the 80 mVpp
+burst.
 
 11 Logic layout
 ===============
@@ -916,10 +950,13 @@ signoff/hohen-burst.toml``. On commit @check:commit@ it used @check:cpu_min@ CPU
 The lane runs took @lane:tt:cpu_min@, @lane:ss:cpu_min@ and @lane:ff:cpu_min@ CPU minutes at tt, ss
 and ff, the detector bench @detector:tt:cpu_min@, @detector:ss:cpu_min@ and @detector:ff:cpu_min@, the
 model bench @model:tt:cpu_min@, @model:ss:cpu_min@ and @model:ff:cpu_min@, the idle bench
-@idle:tt:cpu_min@, @idle:ss:cpu_min@ and @idle:ff:cpu_min@, the logic bench @logic:tt:cpu_min@ and the
-flow bench @flow:tt:cpu_min@. The check ends
+@idle:tt:cpu_min@, @idle:ss:cpu_min@ and @idle:ff:cpu_min@, the offset bench @offset:tt:cpu_min@,
+@offset:ss:cpu_min@ and @offset:ff:cpu_min@, the logic bench @logic:tt:cpu_min@ and the flow bench
+@flow:tt:cpu_min@. The check ends
 SIGNOFF OPEN, because every row that it misses stands in ``signoff/pending``, and it caught all six
-planted faults in 664 s. Only SIGNOFF PASS is a sign-off.
+planted faults in 1098 s. Only SIGNOFF PASS is a sign-off. The check overran both budgets. On this
+host every bench cost about twice its CPU time in the check of commit e089e18 (the unchanged lane at tt
+876 CPU s against 456 s), and the offset bench, new in CI, added 33 CPU minutes.
 
 The planted faults are listed in the following table. Each is a patch under ``tests/faults/`` that the
 sign-off applies to a copy of the project.
@@ -954,12 +991,6 @@ the attempts made.
 +=====================================+=========+=============================================================+
 | threshold_strong                    | 7.1     | the first burst comes before the word clock is aligned      |
 +-------------------------------------+---------+-------------------------------------------------------------+
-| residual_offset, offset_samples     | 9.1     | the trim's large steps, and the offset bench's cost in CI   |
-+-------------------------------------+---------+-------------------------------------------------------------+
-| penalty_10g, penalty_5g             | 9.2     | the largest trim step and, at ff, the trim's reach          |
-+-------------------------------------+---------+-------------------------------------------------------------+
-| dac_reach                           | 9.2     | the DAC's reach is limited at its upper codes               |
-+-------------------------------------+---------+-------------------------------------------------------------+
 | eye_ff_hot_low, eye_ss_passives_low | 7.4     | the gain follows the passives                               |
 +-------------------------------------+---------+-------------------------------------------------------------+
 | wire_threshold                      | 10      | the node that moves the threshold is not found              |
@@ -968,4 +999,4 @@ the attempts made.
 ``signoff/pending`` also lists parts of the plan not done yet and figures beyond a limit at a corner
 that the specification does not bind, among them half speed at ss and ff, the sampling phase in the
 timing budget, the 80 mVpp threshold error at ff, the crossings at which a block testbench does not
-start or misses its range, and a run of ``make wireload``.
+start, and the CI budget.

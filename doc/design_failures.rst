@@ -196,6 +196,27 @@ The following failures were met on ``bench/blocks/subtractor_tb.sp`` and ``idac8
        was 24.3 mV.
      - None needed. The reach is 4.2 sigma or more on the new draws. Twenty samples give sigma to about
        16 %.
+   * - The DAC's reach at ff was 116.7 mV, 3.86 sigma of the model bench's 30.3 mV.
+     - At ff the subtractor pair was almost fully steered at the end codes. The DAC's full scale was only
+       2.6 % under the tail current at code 0, the tail current rose 2.2 % as its node fell towards code
+       255, and the terminating leg's extra LSB lay on the lower codes. The steering devices stayed
+       saturated at every null (outputs 0.195 to 0.26 V against leg ends at 0.39 to 0.41 V).
+     - 12 ohm source resistors in the subtractor pair, loads of 312 ohm (280 before), 197 source fins
+       (194) and the terminating leg on OUTP, so the null is at code 127. Model bench, outside CI: reach
+       4.54, 4.83 and 4.56 sigma at tt, ss and ff, mean step 1.00, 1.08 and 1.03 mV. The DAC's full scale
+       is now 1.4 % under the tail at code 0 at ff, so the reach there is sensitive to the DAC's current.
+   * - Fewer pair fins (240 or 200) raised the reach but also the DAC step at ss, to 1.09 and 1.21 mV.
+     - The tail node rises at code 0, so the ss tail loses current there.
+     - Taken back, in favour of the source resistors.
+   * - A flatter tail (240 fins over 2400) balanced the ends at ff but cut the ss eye from 178.8 to
+       173.9 mV.
+     - The wide lower device's capacitance on the tail node.
+     - Taken back, in favour of moving the terminating leg.
+   * - Larger loads alone lowered the subtractor testbench's gain at ss once its outputs sat above about
+       0.29 V.
+     - The steering devices and the pair lose drain headroom. The DAC's output conductance is already
+       0.44 mS at 0.27 V at ss, against about 3 mS of load.
+     - Loads held at 312 ohm.
 
 1.3 CTLE, limiter and bias
 --------------------------
@@ -293,10 +314,16 @@ The following failures were met on ``bench/blocks/slicer_tb.sp`` and ``clkbuf_tb
      - After the three attempts below, a new trim with no clocked node: a 7-fin auxiliary pair beside the
        input pair, whose gates two static 5-bit R-2R ladders set through resistive networks that also take
        the input common mode, so a wire load only adds to a static filter. At tt with wire loads
-       (``python -m hohen_burst.slicertrim``, 6 fins and a 0.096 ladder share) every step lay between
-       1.9 and 2.8 mV, monotonic, against a mean of 2.6 mV. The model bench with the final sizes gave a
-       largest trim step at the pad of 0.96, 1.27 and 0.82 mV at tt, ss and ff (2.56, 5.16 and 1.63 mV
-       before), and the penalty rows went from 1.38, 2.99 and no finite figure to 0.63, 0.80 and 0.66 dB.
+       (``python -m hohen_burst.slicertrim``, commit 5b3cb8d, 40k gate networks on 4 fF) every step lay between 3.1 and
+       4.4 mV against a mean of 4.2 mV, monotonic, with single and doubled loads. The model bench on commit
+       82019b1 gave a largest trim step at the pad of 0.86, 1.27 and 0.74 mV at tt, ss and ff (2.56, 5.16
+       and 1.63 mV before), and the penalty at 10 Gb/s went from 1.38, 2.99 dB and no finite figure to
+       0.58, 0.77 and 0.65 dB.
+   * - With 40k gate networks on 4 fF the trim gates took about 1.2 ns to settle after a code change, so
+       the model bench left six periods after each change and the offset bench would have needed as many.
+     - The networks' time constant was about 0.19 ns.
+     - 20k on 2 fF (about 55 ps), with two periods after each change in both benches. The model bench's
+       run fell from about 285 to 215 CPU s a corner, with no error at +-2.5 mV in the slicer testbench.
    * - First attempt: an NMOS grounding each off group's stack node.
      - Codes 0 to 1, 7 to 8, 15 to 16 and 30 to 31 stepped 1.5, 7.25, 9.5 and 1.75 mV at tt. The floating
        off nodes were a small part of the problem, and the clamps' drains added a fixed load to every group.
@@ -669,7 +696,26 @@ The following failure was met on ``make wireload``.
        each ended on an ngspice run that hit the runner's 600 s limit.
      - The study ran at low priority beside a clean-clone check that kept all eight cores busy, and the
        runner's limit is in seconds of wall time.
-     - Not fixed. The study must run on an idle machine until the runner's limit is a count.
+     - The study must run on a machine with cores to spare. Its run at tt on commit 5b3cb8d, beside two
+       other jobs, ran to its end and printed its table.
+   * - With doubled wire loads at ss the lane's dark level read 346.6 mV against 350.0 mV, which took 4.5
+       points off the 80 mVpp threshold error (-6.73 % against -2.19 %, runs outside CI on the cells of
+       commit 857c0af).
+     - PDHOLD pulses to 0.68 V at 73 ps while the lane powers up from zero, and the dark reference opened
+       its pad window at that first rise, so the pad's own rise was averaged in.
+     - Not in the lane bench yet. Opening the window at the dark hold whose values the reference holds
+       mends it, and was tried outside CI only.
+   * - With the dark level mended, one more wire load on the bottom detector's window node moved the
+       error by -2.30 points at ss, and on its drive, mirror and tail by +1.82 points (the lane's deck
+       without slicers, demultiplexers and limiter, outside CI). The sense nodes moved it by 0.13 points
+       at most.
+     - The window switch at OUT closed again about 0.4 ns after PDRST fell, onto a node that the window
+       had left at the rail, and kicked each detector about 5 mV towards the middle in every hold and
+       preamble by an amount set by that node's wire load.
+     - Not in the cells yet. The switch at OUT following PDRST and the switch at the rail following the
+       window, with a 30 uA bottom tail and the top's cut at 2 uA, gave +1.77 % at ss with doubled loads
+       and +1.76 % with single loads (+2.61 % at tt, where no row binds it), in lane runs outside CI. It
+       was not run at ff, in the idle bench or in a check.
 
 1.13 Logic repairs
 ------------------

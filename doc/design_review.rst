@@ -484,10 +484,18 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
    * - R25
      - The wire load that moves the threshold can only be inside the detectors.
      - serious
-     - Open.
+     - Open. One node group at a time, outside CI, found the bottom detector's window node and its
+       amplifier, not the sense nodes (0.13 points at most), and a dark-reference window in the lane bench
+       that took in the pad's power-up rise (design failures, section 1.12). Neither is mended in this
+       commit.
      - Row wire_threshold.
    * - R26
      - The offset bench's 10 CPU s a sample is out of reach.
      - moderate
-     - Open. The model bench's resumed trip session is the method.
-     - Row offset_samples (``signoff/pending``).
+     - The offset bench takes the chain's level at each DAC code from DC points of the static chain
+       through the limiter, and every decision from a resumed transient of the two slicers alone, fed
+       through the limiter's output resistance and capacitance and clocked by sources shaped like the
+       sample's own clock buffer outputs. hb_ctrl's steps choose the codes. In the clean-clone check of
+       commit 1572753 a sample cost up to 35 CPU s and the bench 11.2, 10.5 and 11.6 CPU minutes at tt,
+       ss and ff, against about 25 planned for all three.
+     - Rows offset_samples and residual_offset at every corner; .ci/run's CPU table.

@@ -12,7 +12,7 @@ from . import deck
 PLACEHOLDER = r"@([A-Za-z0-9_:+=.\-]+)@"
 WIDTH       = 104
 SIGNED      = ("slack_ns", "margin_ns")
-INTEGER     = ("errors", "bits", "code", "found", "words", "violations", "flag", "requests")
+INTEGER     = ("samples", "errors", "bits", "code", "found", "words", "violations", "flag", "requests")
 
 
 def bench_figures(spec):

@@ -41,7 +41,7 @@ nominal.
 | subtractor           | PMOS pair, signal against the detectors' mean | 10 kohm averaging, 0.89 mA tail, 280 ohm      |
 |                      |                                               | loads                                         |
 +----------------------+-----------------------------------------------+-----------------------------------------------+
-| idac8                | 8-bit R-2R current DAC into the subtractor's  | 0.79 mA, code 128 is zero                     |
+| idac8                | 8-bit R-2R current DAC into the subtractor's  | 0.78 mA, exact null at code 127               |
 |                      | loads                                         |                                               |
 +----------------------+-----------------------------------------------+-----------------------------------------------+
 | ctle                 | source-degenerated PMOS stage                 | 1.1 mA a side, zero at 1.7 GHz                |
@@ -89,7 +89,8 @@ the testbench.
 ======
 
 The lane's pins are listed in the following table. Digital inputs are CMOS levels on VDD, and the DAC
-and trim codes are offset binary, so 128 and 16 are zero.
+and trim codes are offset binary about 128 and 16. The DAC's terminating leg lies on OUTP, so its exact
+null is at code 127 and its range is -127 to +128 LSB.
 
 +----------------------------+--------+---------------------------------------------------------------------+
 | Pin                        | Type   | Function                                                            |

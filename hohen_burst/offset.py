@@ -297,6 +297,21 @@ def farads(text):
     return float(number.group(1)) * {"f": 1e-15, "p": 1e-12, None: 1.0}[number.group(2)]
 
 
+def next_decision(session, reads, stop, name, first, vdd):
+    """The slicer read next, the time of its read and its decision there, with the session resumed to that time
+    unless it is the session's first read."""
+    side = min((other for other in SIDES if reads[other] is not None), key=reads.get)
+    now = reads[side]
+    if now > stop:
+        raise BlocksError(f"{name}: the decisions did not end within {MAX_PERIODS} periods")
+    if not first:
+        session.advance(now)
+    value, = session.values([f"v(q{side})"])
+    if 0.2 * vdd < value < 0.8 * vdd:
+        raise BlocksError(f"{name}: slicer {side} is mid-rail when read at {1e9 * now:.3f} ns")
+    return side, now, int(value > vdd / 2)
+
+
 # ---- ngspice session ----------------------------------------------------------------------------
 
 class Session:
@@ -607,17 +622,8 @@ class OffsetBench(deck.Bench):
             session.start(stop, TRAN_STEP, min(reads.values()))
             first = True
             while len(trips) < len(SIDES):
-                side = min((other for other in SIDES if reads[other] is not None), key=reads.get)
-                now = reads[side]
-                if now > stop:
-                    raise BlocksError(f"{name}: the calibration did not end within {MAX_PERIODS} periods")
-                if not first:
-                    session.advance(now)
+                side, now, decision = next_decision(session, reads, stop, name, first, vdd)
                 first = False
-                value, = session.values([f"v(q{side})"])
-                if 0.2 * vdd < value < 0.8 * vdd:
-                    raise BlocksError(f"{name}: slicer {side} is mid-rail when read at {1e9 * now:.3f} ns")
-                decision = int(value > vdd / 2)
 
                 if side in searches:
                     try:
@@ -717,15 +723,8 @@ class OffsetBench(deck.Bench):
             session.start(stop, TRAN_STEP, min(reads.values()))
             first = True
             while len(trips) < len(SIDES):
-                side = min((other for other in SIDES if reads[other] is not None), key=reads.get)
-                now = reads[side]
-                if now > stop:
-                    raise BlocksError(f"{name}: the trip searches did not end within {MAX_PERIODS} periods")
-                if not first:
-                    session.advance(now)
+                side, now, decision = next_decision(session, reads, stop, name, first, vdd)
                 first = False
-                value, = session.values([f"v(q{side})"])
-                decision = int(value > vdd / 2)
 
                 # the first decision, at the chain's own level, tells the bracket which way to go
                 if side not in searches:

@@ -260,7 +260,9 @@ def test_signoff_runs_seed_one_only(monkeypatch, tmp_path):
 
 # ---- decks --------------------------------------------------------------------------------------
 
-def test_the_preamble_run_keeps_only_the_vectors_it_writes(monkeypatch, tmp_path):
+@pytest.fixture
+def preamble_deck(monkeypatch, tmp_path):
+    """The preamble run's deck lines, caught before ngspice would run them."""
     setting = deck.settings(argparse.Namespace(corner="tt", wire=1.0, weak=80.0, rate=10.0))
     bench = offset.OffsetBench(setting, deck.lane_netlist(), tmp_path)
     decks = []
@@ -272,24 +274,19 @@ def test_the_preamble_run_keeps_only_the_vectors_it_writes(monkeypatch, tmp_path
     monkeypatch.setattr(bench, "run", refuse)
     with pytest.raises(deck.DeckError):
         bench.preamble("preamble", None)
+    return decks[0]
+
+
+def test_the_preamble_run_keeps_only_the_vectors_it_writes(preamble_deck):
+    decks = [preamble_deck]
     saves = [line.split()[1:] for line in decks[0] if line.startswith(".save")]
     writes = [line.split()[2:] for line in decks[0] if line.startswith("wrdata")]
     assert len(saves) == 1 and saves == writes
     assert saves[0][0] == "v(pad)" and len(saves[0]) == 3
 
 
-def test_the_preamble_starts_from_its_dc_point(monkeypatch, tmp_path):
-    setting = deck.settings(argparse.Namespace(corner="tt", wire=1.0, weak=80.0, rate=10.0))
-    bench = offset.OffsetBench(setting, deck.lane_netlist(), tmp_path)
-    decks = []
-
-    def refuse(name, title, body, extra=(), figure=None):
-        decks.append(body)
-        raise spice.SpiceError("not run")
-
-    monkeypatch.setattr(bench, "run", refuse)
-    with pytest.raises(deck.DeckError):
-        bench.preamble("preamble", None)
+def test_the_preamble_starts_from_its_dc_point(preamble_deck):
+    decks = [preamble_deck]
     transient = [line for line in decks[0] if line.startswith(".tran")]
     assert len(transient) == 1 and "uic" not in transient[0]
     assert not any(line.startswith(".ic") for line in decks[0])

@@ -22,6 +22,8 @@ PULSE_STEP         = 5e-12
 PULSE_LEAD         = 100e-12
 PREAMBLE_BITS      = (1, 1, 0, 0) * 8
 ATTACK_DELTA       = 0.01
+ATTACK_RELEASE     = 0.1e-9
+ARRIVAL_LIMIT      = 0.4e-9
 NOISE_BAND         = (1e6, 20e9)
 MISMATCH_SEEDS     = tuple(range(1, 21))
 TRIP_RANGE         = 0.032
@@ -44,6 +46,9 @@ CODE_WIDTH         = 0.5e-3
 MISMATCH_WIDTH     = 4e-3
 TRIM_AHEAD         = 0.032
 TRIM_BACK          = 0.008
+ZERO_CELLS         = 64
+TRIM_CELLS         = 8
+MISMATCH_CELLS     = 32
 START_SETTLE       = 4
 MISMATCH_SETTLE    = 4
 CODE_SETTLE        = 2
@@ -186,6 +191,18 @@ def trip_search(low, high, width, limit):
     return low, high
 
 
+def on_grid(low, high, width, centre, cells):
+    """A bracket of cells grid steps around centre, and the width that ends a search in it on one step. The grid is
+    the one that halving (low, high) down to width ends on, so a search from the narrow bracket finds the same
+    final bracket as one from (low, high), in fewer decisions where centre is a fair guess. The width returned lies
+    a hair above the step, because a span that equals width only to rounding would otherwise be halved once more."""
+    step = high - low
+    while step > width:
+        step /= 2
+    first = round((centre - low) / step - cells / 2)
+    return low + first * step, low + (first + cells) * step, step * (1 + 1e-6)
+
+
 def at_code(code, search):
     """The levels of a search, each tagged with the trim code that it runs at."""
     level = next(search)
@@ -200,29 +217,39 @@ def at_code(code, search):
 def trim_plan(codes=TRIM_PLAN, zero=TRIM_ZERO):
     """One slicer's trip point at each code of codes, the zero code first. Each later code starts from the nearest
     code already measured, with a bracket that leans the way a monotonic trim moves and leaves room for a step
-    back. Returns the centre of each code's final bracket by code."""
+    back. Where a step over the same number of codes is already known, the search starts from TRIM_CELLS grid steps
+    of that bracket around the trip point that the step predicts. Returns the centre of each code's final bracket
+    by code."""
     if codes[0] != zero:
         raise measure.MeasureError("the trim plan starts at the zero code")
-    found = {}
+    found, steps = {}, {}
     for code in codes:
         if not found:
-            low, high, width = -TRIP_RANGE, TRIP_RANGE, ZERO_WIDTH
+            anchor = None
+            low, high, width = on_grid(-TRIP_RANGE, TRIP_RANGE, ZERO_WIDTH, 0.0, ZERO_CELLS)
         else:
             anchor = min(found, key=lambda known: (abs(known - code), known))
-            ahead, back = (TRIM_AHEAD / 2 if abs(anchor - code) == 1 else TRIM_AHEAD), TRIM_BACK
+            distance = abs(anchor - code)
+            ahead, back = (TRIM_AHEAD / 2 if distance == 1 else TRIM_AHEAD), TRIM_BACK
             if code < anchor:
                 low, high = found[anchor] - back, found[anchor] + ahead
             else:
                 low, high = found[anchor] - ahead, found[anchor] + back
             width = CODE_WIDTH
+            if distance in steps:
+                guess = found[anchor] + steps[distance] * (code - anchor)
+                low, high, width = on_grid(low, high, width, guess, TRIM_CELLS)
         low, high = yield from at_code(code, trip_search(low, high, width, TRIP_LIMIT))
         found[code] = (low + high) / 2
+        if anchor is not None:
+            steps[abs(code - anchor)] = (found[code] - found[anchor]) / (code - anchor)
     return found
 
 
-def single_trip(code, span, width):
-    """One trip point at one code, searched over +-span."""
-    low, high = yield from at_code(code, trip_search(-span, span, width, TRIP_LIMIT))
+def single_trip(code, span, width, cells):
+    """One trip point at one code, searched from cells grid steps around zero on the grid of +-span."""
+    low, high, width = on_grid(-span, span, width, 0.0, cells)
+    low, high = yield from at_code(code, trip_search(low, high, width, TRIP_LIMIT))
     return {code: (low + high) / 2}
 
 
@@ -238,6 +265,10 @@ def transfer(trips, zero):
 
 class ModelBench(deck.Bench):
     """The deck set with the pulse, attack, noise and slicer runs of the model bench."""
+
+    # Static code bits come straight from their sources, because their bench drivers cost a third of a pulse run's
+    # CPU. Only the trims change, between trip searches that wait CODE_SETTLE periods after each change.
+    ideal_codes = True
 
     # ---- pulse ----
 
@@ -283,17 +314,18 @@ class ModelBench(deck.Bench):
     def attack(self):
         """Both detectors' attack time constants from the 1100 preamble at the weak burst's swing."""
         # This short deck starts from a DC point, not from the lane's settled reset as the detector bench does. It
-        # costs 15 CPU s against 60 and runs in every lane's training. With the present detectors it gave 0.130 ns
-        # at ss and 0.043 ns at ff as the detector bench does, and 0.043 ns at tt against the bench's 0.078 ns.
-        release = CHAIN_SETTLE
+        # costs about 9 CPU s against 60 and runs in every lane's training. With the present detectors it gave
+        # 0.130 ns at ss and 0.043 ns at ff as the detector bench does, and 0.043 ns at tt against the bench's
+        # 0.078 ns. Nothing moves on the DC point before the reset is released, so the release comes 0.1 ns in.
+        release = ATTACK_RELEASE
         start = release + 2 * UI
         preamble, holds = list(PREAMBLE_BITS), self.hold_nodes()
         bits = [DARK] * 3 + preamble + [DARK]
         times, values = source_pwl(bits, [self.setting["weak_mvpp"] / 1e3] * len(bits), start - 3 * UI)
-        stop = start + 0.4e-9 + (len(preamble) + 4) * UI
+        stop = start + ARRIVAL_LIMIT + len(preamble) * UI
         body = [f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel",
                 f"Vpdrst_src pdrst_src 0 PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
-                "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", *deck.static_inputs({"PDHOLD": 0}),
+                "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", *self.static({"PDHOLD": 0}),
                 *self.chain("pdrst", "pdhold"),
                 f".tran 1p {stop:.4e} 0 2p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata attack.txt v(pad) v({holds['top']}) v({holds['bottom']})", ".endc"]
@@ -317,14 +349,18 @@ class ModelBench(deck.Bench):
     def noise(self, held):
         """Chain noise at the slicer input with the detectors held, and the threshold's noise at VAVG with both
         detectors in reset, each referred to the pad by its own gain."""
-        # The slicers are left out, because their latches stall the operating point that the noise run needs.
+        # The slicers are left out, because their latches stall the operating point that the noise run needs. Both
+        # runs rest on the dark point, so its node voltages start their operating points.
         extra = []
         body = ["Vemf emf 0 dc 0.35 ac 1", "xtia emf tia_out tia", "xchannel tia_out pad channel",
                 *self.held_chain(None, extra, False, held["top_held"], held["bottom_held"])]
+        body.append(deck.nodeset(held["nodes"], body))
         chain = self.noise_run("noise_chain", "chain noise, detectors held", body, extra, "v(limp,limn)",
                                "v(limp)-v(limn)", "chain_noise_mv")
         body = ["Vemf emf 0 dc 0.35 ac 1", "xtia emf tia_out tia", "xchannel tia_out pad channel",
-                *deck.static_inputs({"PDRST": 1, "PDHOLD": 0}), *self.chain("pdrst", "pdhold")]
+                *self.static({"PDRST": 1, "PDHOLD": 0}), *self.chain("pdrst", "pdhold")]
+        body = [line for line in body if not line.startswith(".nodeset")]
+        body.append(deck.nodeset(deck.hierarchical(held["nodes"]), body))
         average = self.threshold_node()
         threshold = self.noise_run("noise_threshold", "threshold noise, detectors in reset", body, [],
                                    f"v({average})", f"v({average})", "threshold_noise_mv")
@@ -591,7 +627,7 @@ def mismatch_sigmas(bench, nominal, gain):
         for seed, side in ((first, "e"), (second, "o")):
             rng = np.random.default_rng([seed, 1])
             draws |= draw(cells, [(f"xs{side}s{first}", "slicer")], rng)
-            plans[(f"s{first}", side)] = single_trip(TRIM_ZERO, MISMATCH_SPAN, MISMATCH_WIDTH)
+            plans[(f"s{first}", side)] = single_trip(TRIM_ZERO, MISMATCH_SPAN, MISMATCH_WIDTH, MISMATCH_CELLS)
         groups[f"s{first}"] = draws
     trips = bench.trip_session("slicer_mismatch", groups, nominal, "slicer_sigma_mv", plans, MISMATCH_SETTLE)
     offsets = [found[TRIM_ZERO] for found in trips.values()]

@@ -227,6 +227,39 @@ def node_voltages(printed):
     return {name: value for name, value in printed.items() if not name.startswith("n.") and "#" not in name}
 
 
+def nodeset(nodes, body):
+    """A nodeset line for the nodes whose net, or whose top-level instance, the body's elements hold. It only
+    shortens the search for an operating point that the nodes already describe."""
+    nets, instances = set(), set()
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() == ".control":
+            break
+        if not words or words[0].startswith((".", "*")):
+            continue
+        element = netlist.parse_element(line)
+        nets |= set(element.nodes)
+        if element.name.startswith("x"):
+            instances.add(element.name)
+    chosen = {node: value for node, value in nodes.items()
+              if (node.split(".")[0] in instances if "." in node else node in nets)}
+    return ".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in chosen.items())
+
+
+def hierarchical(nodes, path="xfe"):
+    """Node names of an inlined instance (xfe_net, xsub_xfe.net) as the instance itself names them (xfe.net,
+    xfe.xsub.net)."""
+    found = {}
+    for node, value in nodes.items():
+        head, dot, rest = node.partition(".")
+        if not dot and head.startswith(f"{path}_"):
+            node = f"{path}.{head[len(path) + 1:]}"
+        elif dot and head.endswith(f"_{path}"):
+            node = f"{path}.{head[:-len(path) - 1]}.{rest}"
+        found[node] = value
+    return found
+
+
 def hold_partners(cell):
     """Inner nets of a detector that a transistor joins to its OUT port and that carry a capacitor of their own,
     such as a second hold capacitor behind a pass gate."""
@@ -319,6 +352,9 @@ def inline(cells, cell, path, nets, draws, out, skip=()):
 class Bench:
     """One corner's decks on one netlist, run in one folder."""
 
+    # static code bits straight from their sources, in place of bench drivers
+    ideal_codes = False
+
     def __init__(self, setting, text, folder):
         self.setting, self.text, self.folder = setting, text, Path(folder)
         self.cells, _ = netlist.read(text)
@@ -369,7 +405,7 @@ class Bench:
         """Pad to limiter through the lane's own frontend, with the bias and static codes."""
         cells = self.cells
         bits = {f"D{index}": (DAC_ZERO >> index) & 1 for index in range(8)}
-        lines = [*static_inputs(bits | {"IDLE": 0, "HALF": 0}),
+        lines = [*self.static(bits | {"IDLE": 0, "HALF": 0}),
                  instance(cells, "xbias", "bias", {"ibias": "ibias"}),
                  instance(cells, "xfe", "frontend", {"pad": "pad", "vtt": "vtt", "pdrst": pdrst, "pdhold": pdhold,
                                                      "outp": "subp", "outn": "subn"}
@@ -428,12 +464,20 @@ class Bench:
         return lines
 
     def drivers(self, codes, tag=""):
-        """Static code bits, each from its own source through a bench driver."""
+        """Static code bits, each from its own source through a bench driver, or from the source alone where the
+        bench's codes are ideal."""
         lines = []
         for name, level in codes.items():
             net = f"{tag}{name.lower()}"
-            lines += [f"V{net}_src {net}_src 0 {{{'vdd' if level else '0'}}}", f"x{net}_drv {net}_src {net} vddb 0 bench_buffer"]
+            if self.ideal_codes:
+                lines.append(f"V{net}_src {net} 0 {{{'vdd' if level else '0'}}}")
+            else:
+                lines += [f"V{net}_src {net}_src 0 {{{'vdd' if level else '0'}}}",
+                          f"x{net}_drv {net}_src {net} vddb 0 bench_buffer"]
         return lines
+
+    def static(self, codes):
+        return self.drivers(codes) if self.ideal_codes else static_inputs(codes)
 
     # ---- pad-referred DC figures ----
 
@@ -441,7 +485,7 @@ class Bench:
         """Held values, pad and limiter output at dark with the detectors in reset, on one DC point. start, the
         node voltages of another dark point, replaces the nodeset on the hold nodes."""
         extra, body = [], ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel",
-                           *static_inputs({"PDRST": 1, "PDHOLD": 0})]
+                           *self.static({"PDRST": 1, "PDHOLD": 0})]
         body += self.held_chain(draws, extra, keep_detectors=True)
         if start:
             body = [line for line in body if not line.startswith(".nodeset")]
@@ -465,7 +509,7 @@ class Bench:
         # The detectors' loops in reset make the operating point of some samples fail to converge, so each
         # sample settles in time from the nominal point instead, as the lane reaches its own reset state.
         extra, body = [], ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel",
-                           *static_inputs({"PDRST": 1, "PDHOLD": 0})]
+                           *self.static({"PDRST": 1, "PDHOLD": 0})]
         body += [line for line in self.held_chain(draws, extra, keep_detectors=True) if not line.startswith(".nodeset")]
         body += self.hold_clamps(nominal)
         probes = {"pad_dark": "v(pad)", "top_held": f"v({self.held_nets['top']})",
@@ -523,7 +567,7 @@ class Bench:
                 if element.model in ("pkdet_top", "pkdet_bot"):
                     nodes += [f"{element.name}_xfe.{net}" for net in hold_partners(cells[element.model])]
             lines.append(".nodeset " + " ".join(f"v({node})={DARK_LEVEL}" for node in nodes))
-        lines += [*static_inputs(bits | {"IDLE": 0, "HALF": 0}),
+        lines += [*self.static(bits | {"IDLE": 0, "HALF": 0}),
                   instance(cells, "xbias", "bias", {"ibias": "ibias"}),
                   self.copied_instance("xctle", "ctle", draws, extra,
                                        {"inp": "subp", "inn": "subn", "outp": "ctlp", "outn": "ctln"}),
@@ -542,6 +586,8 @@ class Bench:
         extra = []
         centre = held["pad_dark"]
         body = ["Vpad pad 0 0.35", *self.held_chain(draws, extra, False, held["top_held"], held["bottom_held"])]
+        if "nodes" in held:
+            body.append(nodeset(held["nodes"], body))
         body += [".control", "set wr_singlescale", "set wr_vecnames"]
         for code in codes:
             for index in range(8):

@@ -162,6 +162,25 @@ def test_trim_plan_finds_every_code_and_the_gap(gap):
     assert shifts[31] > 0 > shifts[0]
 
 
+@pytest.mark.parametrize("trip", [-0.01231, 0.00003, 0.00107, 0.03091, -0.03187, 0.04507])
+def test_narrow_bracket_ends_on_the_cell_of_the_wide_one(trip):
+    decide = lambda level: int(level > trip)
+    low, high, width = blocks.on_grid(-0.032, 0.032, 0.125e-3, 0.0, 64)
+    assert (low, high) == pytest.approx((-0.004, 0.004)) and width == pytest.approx(0.125e-3)
+    wide, wide_count = run_search(blocks.trip_search(-0.032, 0.032, width, 0.3), decide)
+    narrow, narrow_count = run_search(blocks.trip_search(low, high, width, 0.3), decide)
+    assert narrow == pytest.approx(wide, abs=1e-12)
+    assert narrow_count < wide_count if abs(trip) < 0.004 else narrow_count <= 2 * wide_count
+
+
+def test_trim_plan_guesses_from_a_step_over_as_many_codes():
+    curve = slicer(gap=0.0027, step=0.0039, offset=-0.0007, carry=0.0034)
+    found, count = run_search(blocks.trim_plan(), lambda request: int(request[1] > curve[request[0]]))
+    assert count <= 36
+    for code, trip in found.items():
+        assert trip == pytest.approx(curve[code], abs=0.125e-3 if code == blocks.TRIM_ZERO else 0.5e-3)
+
+
 def test_trim_plan_must_start_at_the_zero_code():
     with pytest.raises(measure.MeasureError):
         next(blocks.trim_plan(codes=(15, 16)))
@@ -184,6 +203,15 @@ def test_trip_changes_move_only_the_bits_that_differ():
     assert {key: value for key, value in changes.items() if key.endswith("_src")} == {
         "vnomto0_src": 0.7, "vnomto1_src": 0.7, "vnomto2_src": 0.7, "vnomto3_src": 0.7, "vnomto4_src": 0.0}
     assert set(bench.trip_changes(("nom", "e"), (16, -0.004), 16, 0.25)) == {"vipnome", "vinnome"}
+
+
+def test_model_bench_drives_its_codes_straight_from_their_sources():
+    bench = object.__new__(blocks.ModelBench)
+    assert bench.drivers({"TE0": 1, "TO4": 0}, "nom") == ["Vnomte0_src nomte0 0 {vdd}", "Vnomto4_src nomto4 0 {0}"]
+    assert bench.static({"D7": 1}) == ["Vd7_src d7 0 {vdd}"]
+    plain = object.__new__(deck.Bench)
+    assert plain.static({"D7": 1}) == deck.static_inputs({"D7": 1})
+    assert plain.drivers({"TE0": 1}, "nom")[1] == "xnomte0_drv nomte0_src nomte0 vddb 0 bench_buffer"
 
 
 def test_transfer_needs_the_zero_code():
@@ -296,6 +324,19 @@ def test_copy_without_draws_is_the_cell_itself_and_a_missing_draw_fails():
     assert deck.copy(cells, "top", "xfe", {}, []) == "top"
     with pytest.raises(deck.DeckError):
         deck.copy(cells, "top", "xfe", {"xfe.xone.n1": 0.01}, [])
+
+
+def test_nodeset_keeps_the_nets_and_instances_of_the_deck():
+    body = ["Vpad pad 0 0.35", "Rload pad xfe_mid {1k*rfac}", "xbias ibias idle vbn vbp vdd 0 bias", ".nodeset v(pad)=0.3",
+            ".control", "Rlate late 0 1k"]
+    nodes = {"pad": 0.35, "xfe_mid": 0.2, "xbias.awake": 0.7, "xtop_xfe.extra": 0.35, "emf": 0.35, "late": 0.1}
+    assert deck.nodeset(nodes, body) == ".nodeset v(pad)=0.350000 v(xfe_mid)=0.200000 v(xbias.awake)=0.700000"
+
+
+def test_inlined_node_names_read_as_the_instance_names_them():
+    nodes = {"xfe_top": 0.34, "xtop_xfe.extra": 0.35, "xtop_xfe.xamp.out": 0.4, "limp": 0.25, "xbias.awake": 0.7}
+    assert deck.hierarchical(nodes) == {"xfe.top": 0.34, "xfe.xtop.extra": 0.35, "xfe.xtop.xamp.out": 0.4,
+                                        "limp": 0.25, "xbias.awake": 0.7}
 
 
 def test_hold_partners_find_the_capacitor_behind_the_pass_gate():

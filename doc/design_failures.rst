@@ -579,6 +579,25 @@ The following failures were met on the model bench (``python -m hohen_burst.bloc
        signal follower put its output 60 to 70 mV higher.
      - The step and full scale come from the codes among 0, 64, 128, 192 and 255 that null, so the printed
        full scale is what the chain can follow at that corner.
+   * - Every lane, idle and model run measures the blocks first, and the part that a lane's training repeats
+       took 127.5 CPU s at tt, 56 s of it in the trim session, 28 s in the two pulse runs and 17 s in the
+       attack deck.
+     - Each trim code was bisected from a 24 or 40 mV bracket. The static code bits of every deck went
+       through bench drivers, which cost a third of a pulse run. The attack deck waited 1 ns on a DC point
+       that does not move, and the noise runs found their operating points by gmin stepping.
+     - A code whose step over as many codes is already known starts from 8 steps of its former grid around
+       the trip point that this step predicts, so the search ends on the same final bracket. The zero code
+       starts from 4 mV and the slicer samples from 64 mV either side, on their former grids, and the trim
+       session takes 52 periods instead of 73. Static bits come from ideal sources (the dark points converge
+       at tt, ss, ff and the four crossings), the attack deck releases its reset 0.1 ns in, and the noise
+       runs start from the dark point's node voltages. Timed step by step in
+       ``python -m hohen_burst.blocks --corner tt``, the training's part took 60.6 CPU s and the whole run
+       100.6 s (commit 0693362), against 127.5 and 181.4 s for a725a4e. Offsets, gain, DAC transfer and
+       attack time matched at tt, ss and ff, and the trim transfer at tt and ss, while at ff two trim codes
+       moved by one grid step (0.31 mV) and trim_step_mv by 0.002 mV. The pulse moved by 0.18 mV at most,
+       eye_mv by 0.05 % and eye_5g_mv by 0.08 % at most over the corners and the four crossings.
+       slicer_sigma_mv moved from 21.12 to 21.25 mV at tt, because the former search had halved one sample
+       once more than its 4 mV width asked for (a span equal to the width only to rounding).
 
 1.10 Detector bench
 -------------------

@@ -299,21 +299,28 @@ class DarkReference:
         self.hold_edges = measure.crossings(self.time, table["v(xlane.pdhold)"], setting["vdd"] / 2)
         self.level = self.null = None
 
-    def held(self, after):
-        """Both detectors' levels 300 ps into the first hold after a time."""
+    def hold_edge(self, after):
+        """The first PDHOLD rise after a time."""
         later = self.hold_edges[self.hold_edges > after]
         if len(later) == 0:
             raise self.error("the detectors were never held")
-        instant = later[0] + 300e-12
+        return float(later[0])
+
+    def held(self, after):
+        """Both detectors' levels 300 ps into the first hold after a time."""
+        instant = self.hold_edge(after) + 300e-12
         return [float(measure.sample(self.time, trace, [instant])[0]) for trace in self.nodes]
 
     def take(self, start, latest, what, until=None):
         """The dark hold after start, which must come before latest, and the pad's dark level from it to until
         (latest by default)."""
-        top, bottom = self.held(start)
-        if self.hold_edges[0] > latest:
+        # The window opens at the hold after start. PDHOLD can pulse past VDD/2 while the lane powers up from zero
+        # (0.68 V at 73 ps at ss with doubled wire loads), and a window opened there took in the pad's own rise.
+        edge = self.hold_edge(start)
+        if edge > latest:
             raise self.error(f"the dark reference hold comes after {what}")
-        window = np.linspace(self.hold_edges[0] + 50e-12, latest if until is None else until, 50)
+        top, bottom = self.held(start)
+        window = np.linspace(edge + 50e-12, latest if until is None else until, 50)
         self.level = float(np.mean(measure.sample(self.time, self.pad, window)))
         self.null = pad_null(self.setting, self.text, self.folder, "null_dark", top, bottom, self.code)
 

@@ -224,3 +224,32 @@ def test_a_stall_at_the_finest_step_or_another_error_fails(tmp_path, monkeypatch
     with pytest.raises(lanedeck.spice.SpiceError):
         lanedeck.stepped({"process": "tt"}, tmp_path, "lane", lambda step: repr(step))
     assert tried == [4e-12]
+
+
+# ---- dark reference -----------------------------------------------------------------------------
+
+def power_up_table(glitch):
+    """A pad that rises from zero over the first 0.5 ns, and PDHOLD rising at 6 ns, with a pulse at 70 ps if asked."""
+    time = np.linspace(0, 10e-9, 10001)
+    pad = np.minimum(time / 0.5e-9, 1.0) * 0.35
+    hold = np.where(time > 6e-9, 0.7, 0.0)
+    if glitch:
+        hold = np.where((time > 50e-12) & (time < 100e-12), 0.7, hold)
+    return {"time": time, "v(pad)": pad, "v(xlane.pdhold)": hold, "v(xlane.xfe.top)": np.full_like(time, 0.34),
+            "v(xlane.xfe.bot)": np.full_like(time, 0.346)}
+
+
+@pytest.mark.parametrize("glitch", [False, True])
+def test_the_dark_level_is_taken_from_the_hold_after_the_start(glitch, tmp_path, monkeypatch):
+    monkeypatch.setattr(lanedeck, "pad_null", lambda *arguments: 0.352)
+    reference = lanedeck.DarkReference(SETTING, "* cells", tmp_path, power_up_table(glitch), 128)
+    reference.take(2e-9, 8e-9, "the first guard")
+    assert reference.level == pytest.approx(0.35)
+    assert reference.null == pytest.approx(0.352)
+
+
+def test_a_dark_hold_after_the_latest_instant_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lanedeck, "pad_null", lambda *arguments: 0.352)
+    reference = lanedeck.DarkReference(SETTING, "* cells", tmp_path, power_up_table(True), 128)
+    with pytest.raises(lanedeck.LaneError, match="comes after the first guard"):
+        reference.take(2e-9, 5e-9, "the first guard")

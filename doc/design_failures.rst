@@ -722,8 +722,7 @@ The following failure was met on ``make wireload``.
        commit 857c0af).
      - PDHOLD pulses to 0.68 V at 73 ps while the lane powers up from zero, and the dark reference opened
        its pad window at that first rise, so the pad's own rise was averaged in.
-     - Not in the lane bench yet. Opening the window at the dark hold whose values the reference holds
-       mends it, and was tried outside CI only.
+     - The window now opens at the dark hold whose values the reference holds (commit 9cf611c).
    * - With the dark level mended, one more wire load on the bottom detector's window node moved the
        error by -2.30 points at ss, and on its drive, mirror and tail by +1.82 points (the lane's deck
        without slicers, demultiplexers and limiter, outside CI). The sense nodes moved it by 0.13 points
@@ -731,10 +730,12 @@ The following failure was met on ``make wireload``.
      - The window switch at OUT closed again about 0.4 ns after PDRST fell, onto a node that the window
        had left at the rail, and kicked each detector about 5 mV towards the middle in every hold and
        preamble by an amount set by that node's wire load.
-     - Not in the cells yet. The switch at OUT following PDRST and the switch at the rail following the
-       window, with a 30 uA bottom tail and the top's cut at 2 uA, gave +1.77 % at ss with doubled loads
-       and +1.76 % with single loads (+2.61 % at tt, where no row binds it), in lane runs outside CI. It
-       was not run at ff, in the idle bench or in a check.
+     - The switch at OUT now follows PDRST and the switch at the rail follows the window, the bottom's
+       tail carries 30 uA and the top's cut opens at 2 uA (commit caff735). With the new slicer trim and
+       DAC, ``signoff sim ... lane`` outside CI gave +1.76 % at ss with doubled loads and +1.75 % with
+       single loads, +3.41 % and +2.61 % at tt and +3.09 % and +3.10 % at ff, where no row binds it, with
+       no word error. The idle bench gave +1.59 %, +2.64 % and +2.62 % at ss, tt and ff for the burst
+       after idle, and the detector bench an attack of 0.130, 0.126 and 0.087 ns.
 
 1.13 Logic repairs
 ------------------

@@ -455,8 +455,10 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
    * - R21
      - With every wire load doubled the 80 mVpp threshold was −3.62 % off at ss.
      - serious
-     - Open. The lock now holds it to ±2 % at ss (row wire_threshold).
-     - Row wire_threshold (``signoff/pending``).
+     - The lane's dark reference opens at the dark hold, and each detector's switch at OUT follows PDRST
+       while the switch at the rail follows the window (design failures, section 1.12). Outside CI the
+       error was +1.76 % at ss with doubled loads.
+     - Row wire_threshold at ss.
    * - R22
      - R14's fix cannot hold every stage's common mode, because I·R grows with absolute temperature.
      - serious
@@ -484,11 +486,10 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
    * - R25
      - The wire load that moves the threshold can only be inside the detectors.
      - serious
-     - Open. One node group at a time, outside CI, found the bottom detector's window node and its
-       amplifier, not the sense nodes (0.13 points at most), and a dark-reference window in the lane bench
-       that took in the pad's power-up rise (design failures, section 1.12). Neither is mended in this
-       commit.
-     - Row wire_threshold.
+     - One node group at a time, outside CI, found the bottom detector's window node and its amplifier,
+       not the sense nodes (0.13 points at most), and a dark-reference window in the lane bench that took
+       in the pad's power-up rise. Both are mended (design failures, section 1.12).
+     - Row wire_threshold at ss; ``make wireload CORNER=ss``.
    * - R26
      - The offset bench's 10 CPU s a sample is out of reach.
      - moderate

@@ -880,7 +880,7 @@ Its figures with single loads are those of section 7.1.
      - @lane:tt+wirefac=2:vth_error_pct@
      - @lane:ss+wirefac=2:vth_error_pct@
      - @lane:ff+wirefac=2:vth_error_pct@
-     - within ±2 at ss (not met)
+     - within ±2 at ss
    * - Threshold error, 400 mVpp (%)
      - @lane:tt+wirefac=2:burst1_vth_error_pct@
      - @lane:ss+wirefac=2:burst1_vth_error_pct@
@@ -888,23 +888,26 @@ Its figures with single loads are those of section 7.1.
      -
 
 The following table gives the subtractor's gain and bandwidth from the pad to its differential output,
-loaded by the DAC, CTLE and limiter, from ``hohen_burst.wireload.subtractor_ac`` outside CI (transistor
-schematic).
+loaded by the DAC, CTLE and limiter, and the detectors' time constants at ss, from ``make wireload
+CORNER=ss`` on commit e1dcd92, outside CI (transistor schematic).
 
-+-----------------+-------+-------+-------+-------+-------+-------+
-| Figure          | x1 tt | x2 tt | x1 ss | x2 ss | x1 ff | x2 ff |
-+=================+=======+=======+=======+=======+=======+=======+
-| Gain            | 2.22  | 2.22  | 1.65  | 1.65  | 2.06  | 2.06  |
-+-----------------+-------+-------+-------+-------+-------+-------+
-| Bandwidth (GHz) | 13.3  | 13.3  | 10.1  | 10.0  | 11.2  | 11.1  |
-+-----------------+-------+-------+-------+-------+-------+-------+
++--------------------------------+-------+-------+
+| Figure                         | x1    | x2    |
++================================+=======+=======+
+| Subtractor gain                | 1.52  | 1.52  |
++--------------------------------+-------+-------+
+| Subtractor bandwidth (GHz)     | 10.1  | 10.0  |
++--------------------------------+-------+-------+
+| Detector attack (ns)           | 0.130 | 0.174 |
++--------------------------------+-------+-------+
+| Detector hold (ns)             | 1741  | 2849  |
++--------------------------------+-------+-------+
 
-At ss the doubled loads also moved hb_ctrl's codes from DAC @lane:ss:dac_code@ and trims @lane:ss:trim_even_code@ to DAC
-@lane:ss+wirefac=2:dac_code@ and trims @lane:ss+wirefac=2:trim_even_code@. The node whose load moves the threshold has not been found. ``make wireload``
-runs the lane, the model bench, the detector bench and the subtractor at x1 and x2 side by side. Its run
-at tt on commit 5b3cb8d, outside CI and before the DAC's wider reach, gave detector hold time constants
-of 820 and 460 ns, attack 0.043 ns at both, and threshold errors of +0.82 and -3.60 % for the 80 mVpp
-burst.
+Two causes moved the threshold with the loads. The lane bench's dark reference opened its pad window at
+a PDHOLD pulse during power-up, and each detector's window switch at OUT closed again after PDRST fell
+onto a node left at the rail. Both are mended (design failures, section 1.12). With doubled loads the
+attack at ss is 0.1737 ns, at the 0.174 ns that row attack_tau holds with single loads. No row binds the
+attack with doubled loads.
 
 11 Logic layout
 ===============

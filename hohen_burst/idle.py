@@ -243,9 +243,9 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
     found["wake_guard_offset_mv"] = 1e3 * residual
 
     # threshold of the burst after idle against the dark reference
-    reference = lanedeck.DarkReference(setting, text, folder, table, replay.codes[0], IdleError)
-    reference.take(start, start + replay.idle_rise * WORD_BITS * bit, "IDLE rises", until=guard_start)
-    error, swing = reference.burst("null_wake", guard_start + word, bit)
+    with lanedeck.DarkReference(setting, text, folder, table, replay.codes[0], IdleError) as reference:
+        reference.take(start, start + replay.idle_rise * WORD_BITS * bit, "IDLE rises", until=guard_start)
+        error, swing = reference.burst("null_wake", guard_start + word, bit)
     found["wake_vth_error_pct"], found["wake_swing_mv"] = error, 1e3 * swing
     return found
 

@@ -117,11 +117,11 @@ def figures(setting, table, start, text, folder, replay, parameters, predicted):
     found["eye_model_error_pct"] = 100.0 * abs(found["eye_model_mv"] - found["eye_mv"]) / found["eye_mv"]
 
     # threshold against the dark reference
-    reference = lanedeck.DarkReference(setting, text, folder, table, replay.codes[0])
-    reference.take(start, start + replay.guards[0] * bit, "the first guard")
-    for number, guard in enumerate(replay.guards, 1):
-        error, swing = reference.burst(f"null_burst{number}", start + (guard + WORD_BITS) * bit, bit)
-        found[f"burst{number}_vth_error_pct"], found[f"burst{number}_swing_mv"] = error, 1e3 * swing
+    with lanedeck.DarkReference(setting, text, folder, table, replay.codes[0]) as reference:
+        reference.take(start, start + replay.guards[0] * bit, "the first guard")
+        for number, guard in enumerate(replay.guards, 1):
+            error, swing = reference.burst(f"null_burst{number}", start + (guard + WORD_BITS) * bit, bit)
+            found[f"burst{number}_vth_error_pct"], found[f"burst{number}_swing_mv"] = error, 1e3 * swing
     found["vth_error_pct"] = found["burst2_vth_error_pct"]
 
     # energy over both bursts' data

@@ -19,9 +19,21 @@ FINE_PROCESSES     = {"ff"}
 FINE_STEP          = STEPS[-1]
 
 
-def transient_steps(setting):
+# Largest steps of the word clock timing run, coarse first. A 3 ps step at tt and a 2 ps step at ff stop with
+# "timestep too small" just after the first CKP edge (134 ps), so a stall costs only a few CPU seconds. Against
+# 1 ps, 2 ps moved the first edge by +0.33 ps at tt and +0.26 ps at ss, and 1.5 ps by +0.17 ps at ff.
+TIMING_STEPS       = (2e-12, 1.5e-12, 1e-12)
+
+# The first word clock edge comes about 1.1 words after POR's release, so the timing run stops a quarter word
+# after the second.
+TIMING_WORDS       = 2.25
+
+
+def transient_steps(setting, steps=STEPS):
     """The largest steps to try for a corner, coarse first."""
-    return list(STEPS[1:]) if setting["process"] in FINE_PROCESSES else list(STEPS)
+    return list(steps[1:]) if setting["process"] in FINE_PROCESSES else list(steps)
+
+
 STRONG_MVPP        = 400.0
 
 # Data grid against the bench clock: a pad word starts this long after a CKP source edge. Set once at typical on
@@ -142,19 +154,22 @@ def grid_start(edge, bit=UI):
     return deck.CLOCK_START + np.floor((edge - deck.CLOCK_START) / period) * period + phase
 
 
-def timing_run(setting, text, folder):
-    """The first word clock edge after POR. The clock buffer and divider alone give it, and the later edges follow
-    on the bench clock's exact period and the SLIP requests."""
+def timing_deck(setting, text, step):
     bit = bit_time(setting)
-    word = WORD_BITS * bit
     body = [*deck.supplies(), *deck.clocks(2 * bit), *deck.power_on_reset(), *deck.static_inputs({"IDLE": 0, "PDRSTREQ": 0, "PDHOLDREQ": 0, "SLIP": 0}),
             "xclk ckp ckn idle cke cko ckd vdd 0 clkbuf",
             "xdiv ckd por pdrstreq pdholdreq slip wclk ldck pdrst pdhold vdd 0 clkdiv",
-            "Cwclk wclk 0 2f",
-            f".tran 1p {deck.POR_RELEASE + 2.5 * word:.4e} 0 1p uic",
+            "Cwclk wclk 0 2f", ".save v(wclk)",
+            f".tran 1p {deck.POR_RELEASE + TIMING_WORDS * WORD_BITS * bit:.4e} 0 {step:.2e} uic",
             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata timing.txt v(wclk)", ".endc"]
-    source = "\n".join(["* hohen-burst word clock timing", deck.header(setting), text, deck.bench_includes(), ".param wirefac=1", *body, ".end", ""])
-    spice.run(source, folder, "timing")
+    return "\n".join(["* hohen-burst word clock timing", deck.header(setting), text, deck.bench_includes(), ".param wirefac=1", *body, ".end", ""])
+
+
+def timing_run(setting, text, folder):
+    """The first word clock edge after POR. The clock buffer and divider alone give it, and the later edges follow
+    on the bench clock's exact period and the SLIP requests."""
+    word = WORD_BITS * bit_time(setting)
+    stepped(setting, folder, "timing", lambda step: timing_deck(setting, text, step), TIMING_STEPS)
     table = spice.read_table(Path(folder) / "timing.txt")
     edges = measure.crossings(table["time"], table["v(wclk)"], setting["vdd"] / 2)
     edges = edges[edges > deck.POR_RELEASE]
@@ -239,10 +254,10 @@ def lane_deck(setting, text, replay, start, edges, delay=0.0, step=FINE_STEP):
                       f".param wirefac={setting['wirefac']}", f".save {' '.join(SAVED)}", *body, ".end", ""])
 
 
-def stepped(setting, folder, name, deck_for):
+def stepped(setting, folder, name, deck_for, steps=STEPS):
     """Runs the deck that deck_for builds for a largest step at the coarsest step that runs through, and returns
     that step."""
-    steps = transient_steps(setting)
+    steps = transient_steps(setting, steps)
     for step, finer in zip(steps, steps[1:] + [None]):
         try:
             spice.run(deck_for(step), folder, name, timeout=None)
@@ -263,41 +278,91 @@ def transient(setting, text, replay, start, edges, delay, folder):
 
 # ---- threshold null -----------------------------------------------------------------------------
 
+# The pad is swept this far past the held values. The whole span is swept at the coarse step to find its one
+# crossing, and the fine step only between the two coarse points around it, on the points that a fine sweep of
+# the whole span takes. Note that a pair of further crossings closer together than the coarse step goes unseen.
+NULL_MARGIN        = 0.06
+NULL_COARSE_STEP   = 1e-3
+NULL_STEP          = 0.05e-3
+
+
 def frontend_deck(setting, text, body):
     return "\n".join(["* hohen-burst frontend operating point", deck.header(setting), text, deck.bench_includes(),
                       f".param wirefac={setting['wirefac']}", *deck.supplies(), *body, ".end", ""])
 
 
-def pad_null(setting, text, folder, name, top, bottom, code):
-    """Pad voltage that nulls the subtractor with the detectors' held values, on a DC sweep."""
-    low, high = min(top, bottom) - 0.06, max(top, bottom) + 0.06
-    body = [*deck.static_inputs(deck.code_bits(code, deck.TRIM_ZERO, deck.TRIM_ZERO)), *deck.static_inputs({"IDLE": 0}),
-            "Vpad pad 0 0.35", f"Vtop top 0 {top:.6f}", f"Vbottom bottom 0 {bottom:.6f}",
-            "xterm pad vtt 0 term",
-            "xsignal pad sig vbn vdd 0 follower",
-            "xtopbuf top topb vbn vdd 0 follower",
-            "xbotbuf bottom botb vbn vdd 0 follower",
-            "xsub sig topb botb outp outn vbn vbp vdd 0 subtractor",
-            "xdac d7 d6 d5 d4 d3 d2 d1 d0 outp outn vbn vbp vdd 0 idac8",
-            "xbias ibias idle vbn vbp vdd 0 bias",
-            "xctle outp outn ctlp ctln vbn vbp vdd 0 ctle",
-            ".control", f"dc Vpad {low:.6f} {high:.6f} 0.05m", "let offset = v(outp) - v(outn)",
-            "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt offset", ".endc"]
-    spice.run(frontend_deck(setting, text, body), folder, name)
-    table = spice.read_table(Path(folder) / f"{name}.txt")
-    sweep = table.get("v-sweep", next(iter(table.values())))
-    return measure.zero_crossing(sweep, table["offset"])
+class PadNull:
+    """Pad voltages that null the subtractor with the detectors' held values on ideal sources, each found on DC
+    sweeps in one ngspice session that the run's nulls share."""
+
+    def __init__(self, setting, text, folder, code):
+        self.setting, self.text, self.folder, self.code = setting, text, Path(folder), code
+        self.session, self.levels = None, {}
+
+    def start(self):
+        body = [*deck.static_inputs(deck.code_bits(self.code, deck.TRIM_ZERO, deck.TRIM_ZERO)),
+                *deck.static_inputs({"IDLE": 0}),
+                "Vpad pad 0 0.35", "Vtop top 0 0.35", "Vbottom bottom 0 0.35",
+                "xterm pad vtt 0 term",
+                "xsignal pad sig vbn vdd 0 follower",
+                "xtopbuf top topb vbn vdd 0 follower",
+                "xbotbuf bottom botb vbn vdd 0 follower",
+                "xsub sig topb botb outp outn vbn vbp vdd 0 subtractor",
+                "xdac d7 d6 d5 d4 d3 d2 d1 d0 outp outn vbn vbp vdd 0 idac8",
+                "xbias ibias idle vbn vbp vdd 0 bias",
+                "xctle outp outn ctlp ctln vbn vbp vdd 0 ctle"]
+
+        # Each DC sweep finds its first point afresh, which took 300 to 2900 Newton iterations by gmin stepping
+        # against a few per point along the sweep, so every sweep starts from a nodeset of the dark point.
+        log = spice.run(frontend_deck(self.setting, self.text, [*body, ".control", "op", "print all", ".endc"]),
+                        self.folder, "nulls_op")
+        nodes = deck.node_voltages({key.lower(): value for key, value in spice.values(log).items()})
+        body.append(deck.nodeset(nodes, body))
+        self.session = spice.Session(self.folder, "nulls", frontend_deck(self.setting, self.text, body))
+        self.session.send(["set wr_singlescale", "set wr_vecnames"])
+
+    def sweep(self, name, low, high, step):
+        """The sweep's points and the crossing between them."""
+        self.session.send([f"dc vpad {low:.6f} {high:.6f} {step:g}", "let offset = v(outp) - v(outn)",
+                           f"wrdata {name}.txt offset", "destroy all"])
+        table = spice.read_table(self.folder / f"{name}.txt")
+        points = table.get("v-sweep", next(iter(table.values())))
+        return points, measure.zero_crossing(points, table["offset"])
+
+    def __call__(self, name, top, bottom):
+        if self.session is None:
+            self.start()
+        self.session.send([f"alter vtop dc = {top:.6f}", f"alter vbottom dc = {bottom:.6f}"])
+        low, high = min(top, bottom) - NULL_MARGIN, max(top, bottom) + NULL_MARGIN
+        points, near = self.sweep(f"{name}_coarse", low, high, NULL_COARSE_STEP)
+        below, above = points[points <= near].max(), points[points >= near].min()
+        first = low + NULL_STEP * max(0, np.floor((below - low) / NULL_STEP) - 1)
+        last = low + NULL_STEP * (np.ceil((above - low) / NULL_STEP) + 1)
+        _, self.levels[name] = self.sweep(name, first, min(high, last), NULL_STEP)
+        return self.levels[name]
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
 
 
 class DarkReference:
-    """Threshold errors of bursts against the dark level that the detectors held at the start of a lane run."""
+    """Threshold errors of bursts against the dark level that the detectors held at the start of a lane run. Its
+    pad nulls share one ngspice session, which closes when the reference is used as a context manager."""
 
     def __init__(self, setting, text, folder, table, code, error=LaneError):
-        self.setting, self.text, self.folder, self.code, self.error = setting, text, folder, code, error
+        self.error = error
         self.time, self.pad = table["time"], table["v(pad)"]
         self.nodes = [table[f"v(xlane.xfe.{node})"] for node in ("top", "bot")]
         self.hold_edges = measure.crossings(self.time, table["v(xlane.pdhold)"], setting["vdd"] / 2)
         self.level = self.null = None
+        self.pad_null = PadNull(setting, text, folder, code)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *raised):
+        self.pad_null.close()
 
     def held(self, after):
         """Both detectors' levels 300 ps into the first hold after a time."""
@@ -315,7 +380,7 @@ class DarkReference:
             raise self.error(f"the dark reference hold comes after {what}")
         window = np.linspace(self.hold_edges[0] + 50e-12, latest if until is None else until, 50)
         self.level = float(np.mean(measure.sample(self.time, self.pad, window)))
-        self.null = pad_null(self.setting, self.text, self.folder, "null_dark", top, bottom, self.code)
+        self.null = self.pad_null("null_dark", top, bottom)
 
     def burst(self, name, preamble_start, bit):
         """Threshold error in per cent, and swing in volts, of the burst whose preamble starts then."""
@@ -326,6 +391,6 @@ class DarkReference:
         data = measure.sample(self.time, self.pad, np.linspace(data_start, data_start + 2 * WORD_BITS * bit, 640,
                                                                endpoint=False))
         swing = float(data.max() - data.min())
-        null = pad_null(self.setting, self.text, self.folder, name, top, bottom, self.code)
+        null = self.pad_null(name, top, bottom)
         return measure.threshold_error_pct(null, mid, self.null, self.level, swing), swing
 

@@ -224,3 +224,72 @@ def test_a_stall_at_the_finest_step_or_another_error_fails(tmp_path, monkeypatch
     with pytest.raises(lanedeck.spice.SpiceError):
         lanedeck.stepped({"process": "tt"}, tmp_path, "lane", lambda step: repr(step))
     assert tried == [4e-12]
+
+
+# ---- side runs ----------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rate", [10.0, 5.0])
+def test_timing_deck_stops_a_quarter_word_after_the_second_edge(rate, monkeypatch):
+    monkeypatch.setattr(deck, "header", lambda setting: "* header")
+    text = lanedeck.timing_deck(SETTING | {"rate": rate}, "* cells", 2e-12)
+    words = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    word = 16 * lanedeck.bit_time(SETTING | {"rate": rate})
+    assert float(words[2]) == pytest.approx(deck.POR_RELEASE + 2.25 * word, rel=1e-4)
+    assert float(words[4]) == pytest.approx(2e-12) and words[5] == "uic"
+    assert ".save v(wclk)" in text
+
+
+def test_ff_timing_run_starts_one_step_finer():
+    assert lanedeck.transient_steps({"process": "tt"}, lanedeck.TIMING_STEPS) == [2e-12, 1.5e-12, 1e-12]
+    assert lanedeck.transient_steps({"process": "ff"}, lanedeck.TIMING_STEPS) == [1.5e-12, 1e-12]
+
+
+class FakeSession:
+    """Stands in for ngspice in pipe mode, with the front end's offset a given function of the pad."""
+
+    offset = None
+    sweeps = []
+
+    def __init__(self, folder, name, text):
+        self.folder = folder
+        assert ".nodeset v(vbn)=0.300000" in text
+
+    def send(self, lines):
+        for line in lines:
+            words = line.split()
+            if words[0] == "dc":
+                low, high, step = (float(word) for word in words[2:5])
+                self.points = low + step * np.arange(int(np.floor((high - low) / step + 1e-6)) + 1)
+                FakeSession.sweeps.append((low, high, step))
+            elif words[0] == "wrdata":
+                rows = [f"{point:.9e} {FakeSession.offset(point):.9e}" for point in self.points]
+                (self.folder / words[1]).write_text("\n".join(["v-sweep offset", *rows]) + "\n")
+        return ""
+
+    def close(self):
+        pass
+
+
+def pad_null(tmp_path, monkeypatch, offset):
+    monkeypatch.setattr(deck, "header", lambda setting: "* header")
+    monkeypatch.setattr(lanedeck.spice, "run", lambda text, folder, name: "vbn = 3.0e-01\nvbp = 4.0e-01\n")
+    monkeypatch.setattr(lanedeck.spice, "Session", FakeSession)
+    monkeypatch.setattr(FakeSession, "offset", staticmethod(offset))
+    monkeypatch.setattr(FakeSession, "sweeps", [])
+    return lanedeck.PadNull(SETTING, "* cells", tmp_path, 119)
+
+
+def test_pad_null_sweeps_finely_only_around_the_coarse_crossing(tmp_path, monkeypatch):
+    null = pad_null(tmp_path, monkeypatch, lambda pad: 0.8 * (pad - 0.3512345))
+    assert null("null_dark", 0.34, 0.36) == pytest.approx(0.3512345, abs=1e-9)
+    (low, high, coarse), (first, last, fine) = FakeSession.sweeps
+    assert (low, high, coarse, fine) == (pytest.approx(0.28), pytest.approx(0.42), 1e-3, 0.05e-3)
+    assert first <= 0.351 and last >= 0.352 and last - first < 1.5e-3
+    assert (first - low) / fine == pytest.approx(round((first - low) / fine), abs=1e-6)
+    assert null.levels == {"null_dark": pytest.approx(0.3512345, abs=1e-9)}
+
+
+def test_pad_null_with_two_crossings_fails(tmp_path, monkeypatch):
+    null = pad_null(tmp_path, monkeypatch, lambda pad: (pad - 0.3303) * (pad - 0.3707))
+    with pytest.raises(lanedeck.measure.MeasureError, match="crosses zero 2 times"):
+        null("null_dark", 0.34, 0.36)

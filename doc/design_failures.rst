@@ -476,6 +476,23 @@ The following failures were met on the lane bench (``python -m hohen_burst.lane`
        words and eyes stayed clean. The earlier front end moved alike at ss (3.9 to -0.8 %, outside CI).
      - Not traced. No row binds it.
      - Not fixed yet. Listed for the wire-load study.
+   * - Besides its transient a lane run spent about 80 CPU s on side runs at tt and ss, 37 to 40 s in the word
+       clock timing run and 40 to 42 s in the three pad nulls.
+     - The timing run took 1 ps steps up to 2.5 words after POR and kept every node. Each null was its own
+       ngspice run, which swept the pad at 0.05 mV from 60 mV below the held values to 60 mV above them, 2,600
+       to 7,100 DC points.
+     - The timing run starts at a 2 ps step (1.5 ps at ff, where 2 ps stops at the first clock edge), stops
+       2.25 words after POR and saves only WCLK. The nulls of a run share one ngspice session that starts from
+       a nodeset of the dark point. Each sweeps the span at 1 mV, then at 0.05 mV only between the two coarse
+       points around the crossing, on the points of the former sweep. Both versions were run on the saved
+       results of lane runs of commit 8aa3e61 at tt and ss, side by side beside other jobs. The side runs took
+       23.1 and 23.4 CPU s against 79.8 and 80.5 s. The predicted word clock edges moved by +0.33 ps at tt
+       and +0.26 ps at ss (+0.17 ps at ff and +0.33 ps at 5 Gb/s and tt in the timing run alone), grid_start
+       did not move, and no null moved by more than 2e-7 mV. A whole lane run at tt (commit 648e627) matched
+       the old code's figures, except that the first burst's threshold error moved from 2.69779 to 2.69765 %
+       because the request edges moved with the first edge. It used 694.5 CPU s against 657.2 s, and the idle
+       bench at tt 626.0 s against 699.1 s with idle_pct 1.16554 against 1.1656 %. The transient's own CPU
+       time on this loaded host varies by more than the saving.
 
 1.7 Logic
 ---------

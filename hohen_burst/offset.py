@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -38,10 +39,16 @@ PREAMBLE_TAIL    = 8
 HOLD_READ        = 0.3e-9
 RESET_AGREEMENT  = 2e-3
 
+# The preamble run takes a 4 ps step. Against 2 ps it moved the held mid-level less the preamble's mid-level at
+# the pad by at most 28 uV over the nominal and samples 0 to 7 at ff, for about a third less cost. At 6 ps
+# most of those runs stopped on a timestep too small.
+PREAMBLE_STEP    = 4e-12
+
 PERIOD           = 2 * UI
 READ_DELAY       = 150e-12
 ALTER_LEAD       = 40e-12
 SETTLE_PERIODS   = 2
+PROBE_START      = 1
 MAX_PERIODS      = 80
 # The trim gates settle to 0.1 % within 0.4 ns of a code change
 TRIM_SETTLE      = 2
@@ -55,10 +62,36 @@ BISECTIONS       = 3
 
 BEFORE_SPAN      = 0.15
 BEFORE_STEP      = 2e-3
+BEFORE_WINDOW    = 25
 HELD_SPAN        = 0.03
 HELD_STEP        = 0.25e-3
+HELD_WINDOW      = 8
 FULL_SCALE_CODES = (0, 64, DAC_ZERO, 192, 255)
 CHECK_BISECTIONS = 8
+
+# Decisions and the trip estimates that choose them
+TRIP_WIDTH       = 0.2e-3
+SLOPE_WIDTH      = 1e-3
+SLOPE_TRIMS      = (8, 24)
+SLOPE_PRIOR      = 3.5e-3
+SEARCH_STEP      = 4e-3
+PROBE_DISTANCE   = 3e-3
+# A trip at a trim code not yet decided at is placed from the nearest one at the corner's step, which a sample's
+# own step misses by a fifth or so (3.4 to 4.9 mV a code at tt), so its first question keeps that much distance.
+MODEL_DOUBT      = 0.3e-3
+SLOPE_DOUBT      = 0.2
+WAVE_DELAYS      = np.arange(0.0, 121e-12, 1e-12)
+WAVE_POINTS      = 160
+LINEAR_SWING     = 0.15
+WAVE_SIGNAL      = 2e-3
+DECISION_NODES   = ("decp", "decn")
+
+# Started from its DC point, a slicer's trim common-mode node takes the first clock edges' charge and sheds it
+# with about 0.75 ns at tt, which moved a trip point by up to 2 mV at the limiter in the first ns. The node is
+# precharged to its clocked level, and decisions count after SETTLE_TAUS of its time constant.
+PRECHARGE_TRIAL  = 6e-3
+PRECHARGE_EDGES  = 8
+SETTLE_TAUS      = 2.0
 
 # Transistors of the blocks that carry a draw, by the instance paths that the decks use
 ROOTS = (("xfe", "frontend"), ("xctle", "ctle"), ("xlim", "limamp"), ("xclk", "clkbuf"), ("xse", "slicer"),
@@ -187,6 +220,348 @@ def bracket(start, known, width=BRACKET_START, doublings=BRACKET_DOUBLINGS, bise
         else:
             low = level
     return low, high
+
+
+# ---- known and estimated decisions --------------------------------------------------------------
+
+Decision = namedtuple("Decision", "trim level decision wave")
+Question = namedtuple("Question", "trim dac level guess")
+
+
+def overruled(entry, trim, level, decision):
+    """Whether a new decision contradicts an older one, which then gives way to it."""
+    if decision:
+        return not entry.decision and entry.trim >= trim and entry.level >= level
+    return entry.decision and entry.trim <= trim and entry.level <= level
+
+
+def usable(*waves):
+    """Delays at which every wave is still short of regeneration and the waves differ."""
+    kept = np.ones(len(waves[0]), dtype=bool)
+    for wave in waves:
+        kept &= np.abs(wave) < LINEAR_SWING
+    if len(waves) == 2:
+        kept &= np.abs(waves[1] - waves[0]) > WAVE_SIGNAL
+    return kept
+
+
+def clamp(value, low, high, step=SEARCH_STEP):
+    """An estimate moved inside what the decisions allow, or a step beyond the one bound known."""
+    if value is None:
+        if low is not None and high is not None:
+            return (low + high) / 2
+        if low is not None:
+            return low + step
+        if high is not None:
+            return high - step
+        return None
+    if low is not None and high is not None:
+        margin = min(TRIP_WIDTH / 2, (high - low) / 4)
+        return min(max(value, low + margin), high - margin)
+    if low is not None:
+        return max(value, low + TRIP_WIDTH / 2)
+    if high is not None:
+        return min(value, high - TRIP_WIDTH / 2)
+    return value
+
+
+class Slicer:
+    """What one slicer was seen to decide, each decision at a trim code and a differential level at the limiter
+    with the difference of its decision nodes after the clock edge. A slicer reads high above its trip point and a
+    higher trim code lowers the trip point, so one decision settles many others. The node difference grows in
+    proportion to the level's distance from the trip point until the latch regenerates, and it only chooses where
+    the next decision is taken."""
+
+    def __init__(self, gain=None, slope=SLOPE_PRIOR):
+        self.seen, self.probes = [], []
+        self.gain = None if gain is None else np.array(gain, dtype=float)
+        self.slope = slope
+
+    def add(self, trim, level, decision, wave, settled=True):
+        """A decision, which a slicer that has not settled yet gives as a probe for the estimates alone."""
+        wave = np.asarray(wave, dtype=float)
+        for entry in self.seen + self.probes:
+            if entry.trim == trim and abs(entry.level - level) > 1e-6:
+                kept = usable(entry.wave, wave)
+                if self.gain is None:
+                    self.gain = np.full(len(wave), np.nan)
+                self.gain = np.where(kept, (wave - entry.wave) / (level - entry.level), self.gain)
+        if not settled:
+            self.probes.append(Decision(trim, level, decision, wave))
+            return
+        self.seen = [entry for entry in self.seen if not overruled(entry, trim, level, decision)]
+        self.seen.append(Decision(trim, level, decision, wave))
+
+    def infer(self, trim, level):
+        for entry in self.seen:
+            if entry.decision and entry.trim <= trim and entry.level <= level:
+                return 1
+            if not entry.decision and entry.trim >= trim and entry.level >= level:
+                return 0
+        return None
+
+    def bounds(self, trim):
+        """Highest level known to read low and lowest known to read high at a trim code."""
+        low = max((entry.level for entry in self.seen if not entry.decision and entry.trim >= trim), default=None)
+        high = min((entry.level for entry in self.seen if entry.decision and entry.trim <= trim), default=None)
+        return low, high
+
+    def direct(self, trim):
+        """Trip estimate from the decisions at one trim code alone, or from its last two probes."""
+        value = self.from_entries([entry for entry in self.seen if entry.trim == trim])
+        if value is None:
+            value = self.from_entries([entry for entry in self.probes if entry.trim == trim][-2:])
+        return value
+
+    def from_entries(self, entries):
+        """Trip estimate at the latest delay that a wave allows. A decision nearer the trip point regenerates
+        later, so its estimate is the less biased by the latch's own imbalance in the first picoseconds."""
+        lows = sorted((entry for entry in entries if not entry.decision), key=lambda entry: entry.level)
+        highs = sorted((entry for entry in entries if entry.decision), key=lambda entry: entry.level)
+        found = []
+
+        # regula falsi between the nearest low and high, or the two nearest on one side
+        pairs = [(lows[-1], highs[0])] if lows and highs else []
+        if len(lows) > 1:
+            pairs.append((lows[-2], lows[-1]))
+        if len(highs) > 1:
+            pairs.append((highs[1], highs[0]))
+        for first, second in pairs[:1]:
+            kept = np.nonzero(usable(first.wave, second.wave))[0]
+            if len(kept):
+                index = kept[-1]
+                found.append((index, first.level - first.wave[index] * (second.level - first.level) / (
+                    second.wave[index] - first.wave[index])))
+
+        # each nearest decision through the gain
+        if self.gain is not None:
+            known = np.isfinite(self.gain) & (np.abs(self.gain) > 1.0)
+            for entry in lows[-1:] + highs[:1]:
+                kept = np.nonzero(usable(entry.wave) & known)[0]
+                if len(kept):
+                    index = kept[-1]
+                    found.append((index, entry.level - entry.wave[index] / self.gain[index]))
+        return max(found)[1] if found else None
+
+    def distance(self, trim):
+        """Distance of the estimate at a trim code from the nearest decision or probe there."""
+        trip = self.estimate(trim)
+        levels = [entry.level for entry in self.seen + self.probes if entry.trim == trim]
+        if trip is None or not levels:
+            return np.inf
+        return min(abs(level - trip) for level in levels)
+
+    def probing(self):
+        """Whether no decision at trim code 16 lies near enough the estimate to plan the DAC search on."""
+        return self.distance(TRIM_ZERO) > PROBE_DISTANCE
+
+    def model(self, trim):
+        """Trip estimate from the other trim codes, straight through the two nearest or at the slope."""
+        known = {code: self.direct(code) for code in {entry.trim for entry in self.seen + self.probes} - {trim}}
+        known = {code: value for code, value in known.items() if value is not None}
+        nearest = sorted(known, key=lambda code: (abs(code - trim), code))[:2]
+        if len(nearest) == 2:
+            first, second = nearest
+            return known[first] + (known[second] - known[first]) * (trim - first) / (second - first)
+        if nearest:
+            return known[nearest[0]] - self.slope * (trim - nearest[0])
+        return None
+
+    def estimate(self, trim):
+        value = self.direct(trim)
+        if value is None:
+            value = self.model(trim)
+        return clamp(value, *self.bounds(trim))
+
+    def measured_slope(self, trims):
+        """Mean trip step a code between the midpoints of two trim codes' brackets."""
+        middles = []
+        for trim in trims:
+            low, high = self.bounds(trim)
+            if low is None or high is None:
+                return None
+            middles.append((low + high) / 2)
+        return (middles[0] - middles[1]) / (trims[1] - trims[0])
+
+
+def plan(slicers, level):
+    """hb_ctrl's calibration on each slicer's known decisions, and on its estimated ones where none is known.
+    Returns the codes, each side's estimated decisions and whether the trim searches still wait for the DAC
+    searches."""
+    guesses = {side: [] for side in SIDES}
+    calls = {side: 0 for side in SIDES}
+    searching = {side: False for side in SIDES}
+    probing = {side: slicer.probing() for side, slicer in slicers.items()}
+
+    def decide(side, dac, trim):
+        # While a slicer's trip at code 16 is known only roughly, its DAC search is not planned, and neither side's
+        # trim search is, so that no DC point is spent on a code that a rough estimate put in the search's path.
+        calls[side] += 1
+        if probing[side] or (any(probing.values()) and calls[side] > DAC_BITS):
+            return 1
+        plus, minus = level(dac)
+        known = slicers[side].infer(trim, plus - minus)
+        if known is not None:
+            return known
+        trip = slicers[side].estimate(trim)
+        guess = int(trip is None or plus - minus > trip)
+        guesses[side].append(Question(trim, dac, plus - minus, guess))
+        searching[side] |= calls[side] <= DAC_BITS
+        return guess
+
+    codes = lockstep(decide)
+
+    # The trim searches wait for both DAC codes, so that no code change is spent on a guessed DAC mean.
+    if any(searching.values()) or any(probing.values()):
+        guesses = {side: [question for question in questions if question.trim == TRIM_ZERO]
+                   if searching[side] else [] for side, questions in guesses.items()}
+        return codes, guesses, True
+    return codes, guesses, False
+
+
+def strongest(questions):
+    """The estimated decisions that no other one implies: the highest level guessed low at each trim code or above,
+    the lowest guessed high at each trim code or below."""
+    kept = []
+    for question in questions:
+        if question.guess:
+            beaten = any(other.guess and other != question and other.trim <= question.trim
+                         and other.level <= question.level for other in questions)
+        else:
+            beaten = any(not other.guess and other != question and other.trim >= question.trim
+                         and other.level >= question.level for other in questions)
+        if not beaten and question not in kept:
+            kept.append(question)
+    return kept
+
+
+def bracket_level(slicer, trim, width):
+    """The next level at which a trip point's bracket is narrowed, or None once it is narrower than width. A bound
+    that lies within width of the estimate is closed from the other side at once. Where the last decisions at
+    the trim code fell on one side, the estimate is taken to be off, and the step from that side doubles with
+    each of them after the second."""
+    low, high = slicer.bounds(trim)
+    if low is not None and high is not None and high - low <= width:
+        return None
+    here = [entry.decision for entry in slicer.seen if entry.trim == trim]
+    run = next((count for count in range(len(here)) if here[-1 - count] != here[-1]), len(here))
+    estimate = slicer.estimate(trim)
+    if run >= 3 and (high if here[-1] else low) is not None:
+        step = width * 2 ** (run - 2)
+        level = high - step if here[-1] else low + step
+    elif low is not None and estimate - low < width:
+        level = low + 0.9 * width
+    elif high is not None and high - estimate < width:
+        level = high - 0.9 * width
+    elif low is None or (high is not None and estimate - low > high - estimate):
+        level = estimate - width / 2
+    else:
+        level = estimate + width / 2
+    if low is not None and high is not None:
+        margin = min(width / 4, (high - low) / 4)
+        level = min(max(level, low + margin), high - margin)
+    return level
+
+
+def probe_level(slicer, last):
+    """Where a slicer that has not settled yet decides next: at its estimated trip at trim code 16, or a step from
+    its last probe towards the trip where nothing gives an estimate."""
+    trip = slicer.estimate(TRIM_ZERO)
+    if trip is not None:
+        return trip
+    if not slicer.probes:
+        return last
+    return slicer.probes[-1].level + (-SEARCH_STEP if slicer.probes[-1].decision else SEARCH_STEP)
+
+
+def raised(slicer, question):
+    """The level of a question guessed low at the final trim code, raised towards the trip point by what the
+    estimate leaves in doubt, so that the decision also starts the trip's bracket."""
+    trip = slicer.estimate(question.trim)
+    high = slicer.bounds(question.trim)[1]
+    if trip is None:
+        return question.level
+    doubt = TRIP_WIDTH / 2
+    measured = {entry.trim for entry in slicer.seen + slicer.probes}
+    if question.trim not in measured and measured:
+        codes = min(abs(question.trim - code) for code in measured)
+        doubt += MODEL_DOUBT + SLOPE_DOUBT * slicer.slope * codes
+    level = max(question.level, trip - doubt)
+    if high is not None and level >= high:
+        return question.level
+    return level
+
+
+def choose(slicer, codes, guesses, loaded, side, waiting=False, extra=()):
+    """The next question for one slicer as (trim, DAC code, level). A slicer whose trip at code 16 is known only
+    roughly decides next at its estimate. Otherwise questions at the loaded trim code come first, to spare a code
+    change: the guessed decision of hb_ctrl's that lies nearest its trip point, then the bracket of the trip at the
+    final codes. Then the guessed decisions at other trim codes, the final bracket and the brackets of extra trim
+    codes. None when nothing is left."""
+    if slicer.probing():
+        return TRIM_ZERO, DAC_ZERO, probe_level(slicer, 0.0)
+    final = codes["trim_even" if side == "e" else "trim_odd"]
+    pool = strongest(guesses)
+    if waiting and not pool:
+        return None
+
+    def doubt(question):
+        trip = slicer.estimate(question.trim)
+        return abs(question.level - trip) if trip is not None else 0.0
+
+    def posed(question):
+        level = raised(slicer, question) if question.trim == final and not question.guess else question.level
+        return question.trim, question.dac, level
+
+    here = [question for question in pool if question.trim == loaded]
+    if here:
+        return posed(min(here, key=doubt))
+    if loaded == final:
+        level = bracket_level(slicer, final, TRIP_WIDTH)
+        if level is not None:
+            return final, codes["dac"], level
+    if pool:
+        return posed(min(pool, key=doubt))
+    for trim, width in [(final, TRIP_WIDTH), *extra]:
+        level = bracket_level(slicer, trim, width)
+        if level is not None:
+            return trim, codes["dac"], level
+    return None
+
+
+def precharge_fit(times, trial, plain, precharged):
+    """Precharge of a trim common-mode node below its DC level that starts a slicer at its clocked level, and the
+    node's time constant, from its values just before each rising edge after a plain start and after a trial
+    precharge. A precharge leaves a share of itself at each edge that decays with the node's time constant, and
+    the plain start's values are the clocked level plus what the right precharge would leave."""
+    times, plain, precharged = (np.asarray(values, dtype=float)[1:] for values in (times, plain, precharged))
+    left = (plain - precharged) / trial
+    if np.any(left <= 0):
+        raise BlocksError("a trial precharge of the trim's common-mode node did not lower it at every edge")
+    precharge = float(np.polyfit(left, plain, 1)[0])
+    tau = float(-1.0 / np.polyfit(times, np.log(left), 1)[0])
+    return precharge, tau
+
+
+def questions(slicers, level, idle, trims, asked, extra=()):
+    """The next question of each idle side as (trim, DAC code, level), given whether the side's next decision
+    still falls before the slicers settle, its loaded trim code and its last question. Sides with nothing left
+    to ask are left out."""
+    found = {side: (TRIM_ZERO, DAC_ZERO, probe_level(slicers[side], asked[side][1]))
+             for side, settling in idle.items() if settling}
+    if len(found) < len(idle):
+        codes, guesses, waiting = plan(slicers, level)
+        for side in idle:
+            if side not in found:
+                question = choose(slicers[side], codes, guesses[side], trims[side], side, waiting, extra)
+                if question is not None:
+                    found[side] = question
+    return found
+
+
+def wave_after(times, values, edge):
+    """Difference of the decision nodes at WAVE_DELAYS after a clock edge."""
+    return np.interp(edge + WAVE_DELAYS, np.asarray(times, dtype=float), np.asarray(values, dtype=float))
 
 
 def dac_alters(vdd, code):
@@ -365,6 +740,15 @@ class Session:
         if settings:
             self.send([f"alter {source} dc = {value:.6g}" for source, value in settings.items()])
 
+    def precharge(self, amounts):
+        """Holds each slicer's trim common-mode node the given amount below its DC level as the next transient
+        starts."""
+        sides = list(amounts)
+        self.send(["op"])
+        levels = self.values([f"v(xs{side}.trimcm)" for side in sides], latest=False)
+        self.send([f"alterparam trimcm{side} = {level - amounts[side]:.7f}" for side, level in zip(sides, levels)]
+                  + ["reset"])
+
     def close(self):
         if self.process.poll() is None:
             try:
@@ -380,11 +764,11 @@ class Chain:
     """A sample's static chain in one session: the limiter outputs at each DAC code asked for, each from one DC
     point, and pad sweeps with the detectors at given values."""
 
-    def __init__(self, bench, name, draws, top, bottom):
+    def __init__(self, bench, name, draws, top, bottom, source=None):
         self.bench, self.name, self.vdd = bench, name, bench.setting["vdd"]
-        self.session = Session(bench.folder, name, bench.static_deck(draws, top, bottom))
+        self.session = Session(bench.folder, name, bench.static_deck(draws, top, bottom, source))
         self.session.send(["set wr_singlescale", "set wr_vecnames"])
-        self.found, self.bias = {}, None
+        self.found, self.bias, self.slope = {}, None, None
 
     def level(self, code, probe="lim"):
         if (code, probe) not in self.found:
@@ -395,19 +779,55 @@ class Chain:
             self.bias = self.bias or {"vbn": vbn, "vbp": vbp}
         return self.found[(code, probe)]
 
-    def sweep(self, label, codes, span, step, held=None):
+    def sweep(self, label, codes, span, step, held=None, window=None):
         """The pad and the limiter outputs at each code as the TIA's EMF sweeps about dark, the detectors' sources
-        first set to held (top, bottom) where given."""
+        first set to held (top, bottom) where given. A window (first, last) keeps those points of the sweep."""
         if held:
             self.session.alter({"vtop": held[0], "vbottom": held[1]})
+        first, last = window or (0, round(2 * span / step))
+        start = round(0.35 - 2 * span, 6)
         tables = {}
         for code in codes:
             name = f"{self.name}_{label}_{code}"
             self.session.send([*dac_alters(self.vdd, code),
-                               f"dc vemf {0.35 - 2 * span:.4f} {0.35 + 2 * span:.4f} {2 * step:g}",
-                               f"wrdata {name}.txt v(pad) v(ctlp) v(ctln) v(limp) v(limn)"])
+                               f"dc vemf {start + first * 2 * step:.6f} {start + last * 2 * step:.6f} {2 * step:g}",
+                               f"wrdata {name}.txt v(pad) v(ctlp) v(ctln) v(limp) v(limn) v(vbn) v(vbp)"])
             tables[code] = self.bench.table(name)
         return tables
+
+    def untrimmed(self):
+        """The untrimmed sweep at DAC code 128 on the points about dark that hold its crossing, with the level and
+        bias at dark taken from its point there."""
+        middle = round(BEFORE_SPAN / BEFORE_STEP)
+        window = (middle - BEFORE_WINDOW, middle + BEFORE_WINDOW)
+        table = self.sweep("untrimmed", (DAC_ZERO,), BEFORE_SPAN, BEFORE_STEP, window=window)[DAC_ZERO]
+        difference = table["v(limp)"] - table["v(limn)"]
+        if np.all(difference > 0) or np.all(difference < 0):
+            table = self.sweep("untrimmed", (DAC_ZERO,), BEFORE_SPAN, BEFORE_STEP)[DAC_ZERO]
+            difference = table["v(limp)"] - table["v(limn)"]
+        sweep = next(iter(table.values()))
+        dark = int(np.argmin(np.abs(sweep - 0.35)))
+        if abs(sweep[dark] - 0.35) > 1e-9:
+            raise measure.MeasureError(f"{self.name}: the untrimmed sweep has no point at dark")
+        self.found[(DAC_ZERO, "lim")] = (float(table["v(limp)"][dark]), float(table["v(limn)"][dark]))
+        self.bias = {"vbn": float(table["v(vbn)"][dark]), "vbp": float(table["v(vbp)"][dark])}
+        crossing = crossing_level(sweep, difference, 0.0)
+        self.slope = blocks.slope_at(sweep, difference, crossing, 6 * BEFORE_STEP)
+        return table
+
+    def held_sweep(self, code, held, targets):
+        """The held sweep at a code on the points that hold the crossings of the given limiter differences,
+        placed from the level at dark and the untrimmed sweep's slope."""
+        plus, minus = self.level(code)
+        centre = 0.35 + (float(np.mean(targets)) - (plus - minus)) / self.slope
+        middle = round((centre - (0.35 - 2 * HELD_SPAN)) / (2 * HELD_STEP))
+        last = round(2 * HELD_SPAN / HELD_STEP)
+        window = (max(0, middle - HELD_WINDOW), min(last, middle + HELD_WINDOW))
+        table = self.sweep("held", (code,), HELD_SPAN, HELD_STEP, held, window)[code]
+        difference = table["v(limp)"] - table["v(limn)"]
+        if any(np.all(difference > target) or np.all(difference < target) for target in targets):
+            table = self.sweep("held", (code,), HELD_SPAN, HELD_STEP, held)[code]
+        return table
 
     def load(self, code):
         """Shunt resistance and capacitance at the limiter's output, less its wire load."""
@@ -428,10 +848,22 @@ class OffsetBench(deck.Bench):
     def __init__(self, setting, text, folder):
         super().__init__(setting, text, folder)
         self.wire_farads = farads(netlist.WIRE_FARADS) * setting["wirefac"]
-        self.gain = self.limiter_load = self.clock_farads = None
+        self.gain = self.limiter_load = self.clock_farads = self.source_ohms = None
+        self.prior, self.precharges, self.trim_tau = {}, None, None
 
-    def static_deck(self, draws, top, bottom):
-        """The chain at dark with both detectors replaced by sources at the given values, for DC points."""
+    def source_resistance(self, name):
+        """DC resistance of the TIA and channel from the EMF to the pad."""
+        body = ["Vemf emf 0 1", "xtia emf tia_out tia", "xchannel tia_out pad channel", "Vpad pad 0 0", ".control",
+                "op", "let ohms = 1 / i(vpad)", "print ohms", ".endc"]
+        try:
+            log = self.run(name, "TIA and channel at DC", body)
+        except spice.SpiceError as error:
+            raise BlocksError(f"{name}: the source resistance run failed ({error})") from None
+        return self.printed(log, name, ["ohms"])["ohms"]
+
+    def static_deck(self, draws, top, bottom, source=None):
+        """The chain at dark with both detectors replaced by sources at the given values, for DC points. With a
+        source resistance the TIA and channel are replaced by it, for decks that run no AC analysis."""
         # Every DC point of this chain fails the plain Newton start and ends in gmin stepping, so the start is skipped.
         extra = [".options noopiter"]
 
@@ -439,7 +871,8 @@ class OffsetBench(deck.Bench):
         # the drivers each DC point costs about a quarter less.
         lines = [re.sub(r"^x(\w+)_drv (\S+) (\S+) vddb 0 bench_buffer$", r"R\1_drv \2 \3 1", line)
                  for line in self.held_chain(draws, extra, False, top, bottom)]
-        body = ["Vemf emf 0 0.35", "xtia emf tia_out tia", "xchannel tia_out pad channel", *lines,
+        path = [f"Rsource emf pad {source:.9g}"] if source else ["xtia emf tia_out tia", "xchannel tia_out pad channel"]
+        body = ["Vemf emf 0 0.35", *path, *lines,
                 # probe for the limiter's output admittance, no current at DC
                 "Iload 0 limp dc 0 ac 1"]
         return self.deck("static chain, detectors as held sources", body, extra)
@@ -478,7 +911,7 @@ class OffsetBench(deck.Bench):
                 "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", "xpdhold_drv pdhold_src pdhold vddb 0 bench_buffer",
                 *lines, "Vidle idle 0 0", "Vhalf half 0 0", instance(cells, "xbias", "bias", {"ibias": "ibias"}),
                 ".nodeset " + " ".join(f"v({node})={deck.DARK_LEVEL}" for node in [*holds.values(), *partners]),
-                f".save {saved}", f".tran 1p {stop:.4e} 0 {TRAN_STEP:.0e}", ".control", "run", "set wr_singlescale",
+                f".save {saved}", f".tran 1p {stop:.4e} 0 {PREAMBLE_STEP:.0e}", ".control", "run", "set wr_singlescale",
                 "set wr_vecnames", f"wrdata {name}.txt {saved}", ".endc"]
         try:
             self.run(name, "detectors from reset at dark through the preamble to hold", body, extra)
@@ -542,7 +975,7 @@ class OffsetBench(deck.Bench):
             raise BlocksError(f"{name}: no clock edges ({error})") from None
         return sources
 
-    def slicer_deck(self, draws, levels, trims, clocks, bias, shunt=SLICER_SHUNT):
+    def slicer_deck(self, draws, levels, trims, clocks, bias, shunt=SLICER_SHUNT, precharge=False):
         """Both slicers, each clocked by a bench source and fed from bench sources through the limiter's output
         resistance and capacitance."""
         # The deck leaves out the limiter copies, the clock buffer, the bias cell, the code drivers and the
@@ -575,97 +1008,118 @@ class OffsetBench(deck.Bench):
                                       draws, extra)]
         if shunt:
             body.append(f".options rshunt={shunt:g}")
-        body.append(".save v(qe) v(qo)")
+        saved = ["v(qe)", "v(qo)", *(f"v(xs{side}.{node})" for side in SIDES for node in DECISION_NODES)]
+        if precharge:
+            body += [".param " + " ".join(f"trimcm{side}=0" for side in SIDES),
+                     ".ic " + " ".join(f"v(xs{side}.trimcm)={{trimcm{side}}}" for side in SIDES)]
+            saved += [f"v(xs{side}.trimcm)" for side in SIDES]
+        body.append(".save " + " ".join(saved))
         return self.deck("slicers in calibration", body, extra)
 
-    def calibrate(self, name, draws, chain, clocks):
-        """hb_ctrl's calibration and then each slicer's trip at its loaded codes, on the slicers' own decisions. The
-        chain's level at each DAC code is the limiter output on a DC point of the static chain, found when a search
-        first asks for it. Each slicer takes a step a period, its new level and codes set right after its own
-        decision."""
-        vdd = self.setting["vdd"]
-        level = chain.level
-        shared, results, searches, trips = {}, {}, {}, {}
-        machines = {side: calibration(side, shared) for side in SIDES}
-        pending = {side: next(machines[side]) for side in SIDES}
-        trims = {side: pending[side][1] for side in SIDES}
-        text = self.slicer_deck(draws, {side: level(pending[side][0]) for side in SIDES}, trims, clocks, chain.bias)
+    def trim_precharge(self, name, draws, dark, clocks, bias):
+        """Each slicer's trim common-mode precharge and the node's time constant at this corner, from the slicer
+        deck started from its DC point and with a trial precharge."""
+        text = self.slicer_deck(draws, {side: dark for side in SIDES}, {side: TRIM_ZERO for side in SIDES}, clocks,
+                                bias, precharge=True)
+        delays = {side: float(clocks[side].strip("PULSE()").split()[2]) for side in SIDES}
+        times = {side: delays[side] + PERIOD * np.arange(PRECHARGE_EDGES) - 3e-12 for side in SIDES}
+        stop = max(delays.values()) + PRECHARGE_EDGES * PERIOD
+        found = {}
+        session = Session(self.folder, name, text)
+        try:
+            session.send(["set wr_singlescale", "set wr_vecnames"])
+            for label, trial in (("plain", 0.0), ("trial", PRECHARGE_TRIAL)):
+                session.precharge({side: trial for side in SIDES})
+                session.send([f"tran {TRAN_STEP:.2e} {stop:.6e} 0 {TRAN_STEP:.2e}",
+                              f"wrdata {name}_{label}.txt " + " ".join(f"v(xs{side}.trimcm)" for side in SIDES)])
+                table = self.table(f"{name}_{label}")
+                for side in SIDES:
+                    found[(label, side)] = np.interp(times[side], table["time"], table[f"v(xs{side}.trimcm)"])
+        finally:
+            session.close()
+        fits = {side: precharge_fit(times[side], PRECHARGE_TRIAL, found[("plain", side)], found[("trial", side)])
+                for side in SIDES}
+        return {side: fit[0] for side, fit in fits.items()}, max(fit[1] for fit in fits.values())
+
+    def calibrate(self, name, draws, chain, clocks, extra=()):
+        """hb_ctrl's calibration on the slicers' own decisions, and then each slicer's trip at its loaded codes.
+        The chain's level at each DAC code is the limiter output on a DC point of the static chain. Until the
+        slicers have settled, each decides at its estimated trip at trim code 16, and those probes only guide the
+        estimates. After that each question is the one that settles the most of hb_ctrl's remaining decisions,
+        estimated from the decisions so far, and a decision that earlier ones imply is not asked again. Each slicer
+        takes a question a period, its new level and codes set right after its own decision, and TRIM_SETTLE
+        periods later where its trim code changed, as hb_ctrl discards the words after a code write. The extra
+        (trim, width) brackets follow the trip at the loaded codes."""
+        vdd, level = self.setting["vdd"], chain.level
+        prior = {side: self.prior.get(side, {}) for side in SIDES}
+        slicers = {side: Slicer(prior[side].get("gain"), prior[side].get("slope", SLOPE_PRIOR)) for side in SIDES}
+        guess = {side: prior[side].get("trip", 0.0) for side in SIDES}
+        dark = level(DAC_ZERO)
+        text = self.slicer_deck(draws, {side: tuple(self.differential(side, dark, guess[side]).values())
+                                        for side in SIDES}, {side: TRIM_ZERO for side in SIDES}, clocks, chain.bias,
+                                precharge=True)
         session = Session(self.folder, name, text)
 
-        # The slicers start from the deck's DC point, so every static node inside them, the trim gates among them,
-        # starts settled. With the earlier trim, two periods before the first read gave the same codes and residuals
-        # as five (nominal, samples 0 and 1 and the planted case at tt).
-        stop = deck.CLOCK_START + (SETTLE_PERIODS + MAX_PERIODS) * PERIOD
-        start = deck.CLOCK_START + SETTLE_PERIODS * PERIOD - ALTER_LEAD
-        reads = {side: next_edge(start, side) + READ_DELAY for side in SIDES}
+        # The slicers start from the deck's DC point with each trim common-mode node precharged to its clocked
+        # level. What the precharge misses decays with the node's time constant before the first decision counts.
+        settled = deck.CLOCK_START + SETTLE_TAUS * self.trim_tau
+        stop = settled + MAX_PERIODS * PERIOD
+        first = deck.CLOCK_START + PROBE_START * PERIOD - ALTER_LEAD
+        reads = {side: next_edge(first, side) + READ_DELAY for side in SIDES}
+        trims = {side: TRIM_ZERO for side in SIDES}
+        asked = {side: (TRIM_ZERO, guess[side]) for side in SIDES}
 
-        settling = {side: False for side in SIDES}
-
-        def apply(side, now):
-            """Levels and codes of the side's next step, and its next read, TRIM_SETTLE periods later where its trim
-            code changed, as hb_ctrl discards the words after a code write."""
-            changes = {}
-            if side in searches:
-                dc = level(results["e"]["dac"])
-                changes |= self.differential(side, dc, pending[side])
+        def put(side, now, question):
+            """Levels and codes of a question, and its read, TRIM_SETTLE periods later where the trim code changed."""
+            trim, dac, difference = question
+            plus, minus = level(dac)
+            changes = self.trim_levels(side, trim, trims[side])
+            if abs(plus - minus - difference) < 1e-12:
+                changes |= self.source_levels(side, plus, minus)
             else:
-                dac, trim = pending[side]
-                changes |= self.source_levels(side, *level(dac)) | self.trim_levels(side, trim, trims[side])
-                settling[side] |= trim != trims[side]
-                trims[side] = trim
+                changes |= self.differential(side, (plus, minus), difference)
+            wait = TRIM_SETTLE * PERIOD if trim != trims[side] else 0.0
             session.alter(changes)
-            wait = TRIM_SETTLE * PERIOD if settling[side] else 0.0
-            settling[side] = False
+            trims[side] = trim
+            asked[side] = (trim, difference)
             reads[side] = next_edge(now + wait, side) + READ_DELAY
 
         try:
+            session.precharge(self.precharges)
             session.start(stop, TRAN_STEP, min(reads.values()))
-            first = True
-            while len(trips) < len(SIDES):
-                side, now, decision = next_decision(session, reads, stop, name, first, vdd)
-                first = False
-
-                if side in searches:
-                    try:
-                        pending[side] = searches[side].send(decision)
-                    except StopIteration as finished:
-                        trips[side] = finished.value
-                        reads[side] = None
-                        continue
-                    apply(side, now)
-                    continue
-
-                pending[side] = machines[side].send(decision)
-                if pending[side] != SYNC:
-                    apply(side, now)
-                    continue
+            started = False
+            while any(read is not None for read in reads.values()):
+                side, now, decision = next_decision(session, reads, stop, name, not started, vdd)
+                started = True
+                slicers[side].add(*asked[side], decision, self.wave(session, side, now), now >= settled)
                 reads[side] = None
-                if any(pending[other] != SYNC for other in SIDES):
-                    continue
-
-                # both sides at a joint step of hb_ctrl
-                for other in SIDES:
-                    try:
-                        pending[other] = machines[other].send(None)
-                    except StopIteration as finished:
-                        results[other] = finished.value
-                if len(results) == len(SIDES):
-                    result = merged(results)
-                    for other in SIDES:
-                        loaded = result["trim_even" if other == "e" else "trim_odd"]
-                        session.alter(self.trim_levels(other, loaded, trims[other]))
-                        settling[other] = loaded != trims[other]
-                        trims[other] = loaded
-                        dc = level(result["dac"])
-                        searches[other] = bracket(dc[0] - dc[1], result["reads_high"][other])
-                        pending[other] = next(searches[other])
-                elif results:
-                    raise BlocksError(f"{name}: one side's calibration ended before the other's")
-                for other in SIDES:
-                    apply(other, now)
+                idle = {other: next_edge(now, other) + READ_DELAY < settled for other in SIDES if reads[other] is None}
+                for other, question in questions(slicers, level, idle, trims, asked, extra).items():
+                    put(other, now, question)
         finally:
             session.close()
-        return merged(results), trips
+        codes, guesses, waiting = plan(slicers, level)
+        if waiting or any(guesses.values()):
+            raise BlocksError(f"{name}: hb_ctrl's decisions are not all known at the end")
+        trips = {side: slicers[side].bounds(codes["trim_even" if side == "e" else "trim_odd"]) for side in SIDES}
+        return codes, trips, slicers
+
+    @staticmethod
+    def wave(session, side, now):
+        """The decision nodes' difference after the clock edge of the read at now."""
+        nodes = [f"v(xs{side}.{node})" for node in DECISION_NODES]
+        text = session.send(["let wavelast = length(time) - 1", f"let wavefirst = wavelast - {WAVE_POINTS}",
+                             "let wavetime = time[wavefirst,wavelast]",
+                             f"let wavediff = {nodes[0]}[wavefirst,wavelast] - {nodes[1]}[wavefirst,wavelast]",
+                             "echo wavetime $&wavetime", "echo wavediff $&wavediff"])
+        found = {}
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0] in ("wavetime", "wavediff"):
+                found[words[0]] = [float(word) for word in words[1:]]
+        if len(found) < 2 or len(found["wavetime"]) != len(found["wavediff"]) or len(found["wavetime"]) < 2:
+            raise spice.SpiceError(f"{session.name}: ngspice printed no decision node waves")
+        return wave_after(found["wavetime"], found["wavediff"], now - READ_DELAY)
 
     @staticmethod
     def differential(side, dark, difference):
@@ -808,27 +1262,41 @@ class OffsetBench(deck.Bench):
 
     def nominal(self):
         """The nominal chain's figures and its own calibration."""
+        self.source_ohms = self.source_resistance("source")
         found = self.sample("nominal", None, corner=True)
         figures = found.pop("figures")
         figures["nominal_residual_mv"] = found["residual_mv"]
+        figures["trim_precharge_mv"] = {side: 1e3 * value for side, value in self.precharges.items()}
+        figures["trim_tau_ns"] = 1e9 * self.trim_tau
         return figures, found
 
     def sample(self, name, draws, corner=False):
+        """One sample trimmed as hb_ctrl trims it. The nominal (corner) also gives the corner's figures and the trim
+        common-mode precharge, and its decision nodes' gain, its trip at code 16 and its trip step a trim code
+        guide the questions of the samples after it."""
         acquired = self.preamble(f"{name}_preamble", draws)
-        chain = Chain(self, f"{name}_chain", draws, acquired["top_dark"], acquired["bottom_dark"])
+        source = None if corner else self.source_ohms
+        chain = Chain(self, f"{name}_chain", draws, acquired["top_dark"], acquired["bottom_dark"], source)
         try:
             # the untrimmed offset as the model bench takes it
-            untrimmed = chain.sweep("untrimmed", (DAC_ZERO,), BEFORE_SPAN, BEFORE_STEP)[DAC_ZERO]
-            before = acquired["pad_dark"] - self.pad_null(untrimmed)
+            before = acquired["pad_dark"] - self.pad_null(chain.untrimmed())
             figures = self.corner_figures(name, chain) if corner else None
 
             # hb_ctrl's calibration on the slicers' own decisions
             clocks = self.clock_sources(f"{name}_clock", draws)
-            result, trips = self.calibrate(f"{name}_calibration", draws, chain, clocks)
+            if corner:
+                self.precharges, self.trim_tau = self.trim_precharge(f"{name}_precharge", draws,
+                                                                     chain.level(DAC_ZERO), clocks, chain.bias)
+            extra = [(trim, SLOPE_WIDTH) for trim in SLOPE_TRIMS] if corner else ()
+            result, trips, slicers = self.calibrate(f"{name}_calibration", draws, chain, clocks, extra)
+            if corner:
+                self.prior = {side: {"gain": slicers[side].gain, "trip": slicers[side].estimate(TRIM_ZERO),
+                                     "slope": slicers[side].measured_slope(SLOPE_TRIMS) or SLOPE_PRIOR}
+                              for side in SIDES}
 
             # each slicer's trip referred to the pad with the held values
-            table = chain.sweep("held", (result["dac"],), HELD_SPAN, HELD_STEP,
-                                (acquired["top_held"], acquired["bottom_held"]))[result["dac"]]
+            table = chain.held_sweep(result["dac"], (acquired["top_held"], acquired["bottom_held"]),
+                                     [sum(trips[side]) / 2 for side in SIDES])
         finally:
             chain.close()
         found = dict(result)
@@ -891,6 +1359,10 @@ def main(argv=None):
           "preamble's mid-level after the detectors acquired it")
     print(f"slicer inputs through {figures['limiter_ohms']:.1f} ohm and {figures['limiter_ff']:.2f} fF, clock inputs "
           f"of {figures['clock_input_ff']:.3f} fF, each beside one wire load")
+    precharge = figures["trim_precharge_mv"]
+    print(f"trim common-mode nodes precharged {precharge['e']:.2f} and {precharge['o']:.2f} mV below their DC levels, "
+          f"time constant {figures['trim_tau_ns']:.3f} ns, so decisions count from "
+          f"{1e9 * deck.CLOCK_START + SETTLE_TAUS * figures['trim_tau_ns']:.2f} ns")
     for line in lines:
         print(line)
     print(f"residual_max_mv = {max(result['residual_mv'] for result in found):.6g}")
@@ -901,6 +1373,7 @@ def main(argv=None):
     print(f"nominal_residual_mv = {figures['nominal_residual_mv']:.6g}")
     print(f"gain = {figures['gain']:.6g}")
     print(f"sample_cpu_s = {max(costs):.6g}")
+    print(f"sample_cpu_mean_s = {float(np.mean(costs)):.6g}")
     print(f"cpu_s = {deck.cpu_seconds():.6g}")
     return 0
 

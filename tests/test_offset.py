@@ -110,6 +110,141 @@ def test_nearest_as_hb_ctrl_chooses(code, low, high, expected):
     assert offset.nearest(code, low, high, 4, 8) == expected
 
 
+# ---- known and estimated decisions --------------------------------------------------------------
+
+def model_gain():
+    """Growth of a model slicer's decision node difference a volt of input, by delay after the clock edge."""
+    return 7.0 * np.exp((offset.WAVE_DELAYS - 50e-12) / 2.7e-12)
+
+
+def model_wave(distance):
+    """A model slicer's node difference for a level the given distance above its trip point. The latch's own
+    imbalance lifts the apparent trip point by 0.6 mV at 50 ps, less later."""
+    lift = 0.6e-3 * np.exp(-(offset.WAVE_DELAYS - 50e-12) / 3e-12)
+    return 0.7 * np.tanh(model_gain() * (distance - lift) / 0.7)
+
+
+def model_trips(trip16, step):
+    """Trip points of a model slicer by trim code, the step from code 15 to 16 two thirds of the others."""
+    steps = [step * (0.65 if code == 15 else 1.0) for code in range(offset.TRIM_TOP)]
+    return {code: trip16 + sum(steps[code:16]) - sum(steps[16:code]) for code in range(offset.TRIM_TOP + 1)}
+
+
+def model_levels(chain, jump=8e-3):
+    """Limiter levels of a model chain by DAC code, with a jump at the major carry and the limiter's swing."""
+    def level(code):
+        difference = 0.18 * np.tanh((2.8e-3 * (code - offset.DAC_ZERO) + (jump if code >= 128 else 0.0) + chain)
+                                    / 0.18)
+        return 0.222 + difference / 2, 0.222 - difference / 2
+    return level
+
+
+def test_decisions_settle_others_across_levels_and_trim_codes():
+    slicer = offset.Slicer()
+    slicer.add(16, 2e-3, 1, np.zeros(len(offset.WAVE_DELAYS)))
+    slicer.add(20, -3e-3, 0, np.zeros(len(offset.WAVE_DELAYS)))
+    assert slicer.infer(16, 2.5e-3) == 1 and slicer.infer(18, 2e-3) == 1 and slicer.infer(12, 2e-3) is None
+    assert slicer.infer(20, -4e-3) == 0 and slicer.infer(14, -3e-3) == 0 and slicer.infer(24, -3e-3) is None
+    assert slicer.bounds(18) == (-3e-3, 2e-3) and slicer.bounds(24) == (None, 2e-3)
+
+
+def test_a_later_decision_overrules_one_it_contradicts():
+    slicer = offset.Slicer()
+    slicer.add(16, 1.00e-3, 1, np.zeros(len(offset.WAVE_DELAYS)))
+    slicer.add(16, 1.02e-3, 0, np.zeros(len(offset.WAVE_DELAYS)))
+    assert slicer.infer(16, 1.01e-3) == 0 and slicer.bounds(16) == (1.02e-3, None)
+
+
+def test_probes_guide_the_estimate_but_settle_nothing():
+    slicer = offset.Slicer(model_gain())
+    slicer.add(16, 0.0, 0, model_wave(-1e-3), settled=False)
+    assert slicer.infer(16, -0.5e-3) is None and slicer.bounds(16) == (None, None)
+    assert slicer.estimate(16) == pytest.approx(1e-3, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("distance", [-2e-3, -0.7e-3, 0.3e-3, 1.5e-3])
+def test_one_decision_and_the_gain_place_the_trip(distance):
+    slicer = offset.Slicer(model_gain())
+    slicer.add(16, 5e-3 + distance, int(distance > 0), model_wave(distance))
+    assert slicer.estimate(16) == pytest.approx(5e-3, abs=0.15e-3)
+
+
+def test_a_straddling_pair_places_the_trip_without_a_gain():
+    slicer = offset.Slicer()
+    slicer.add(16, 4.6e-3, 0, model_wave(-0.4e-3))
+    slicer.add(16, 5.3e-3, 1, model_wave(0.3e-3))
+    assert slicer.estimate(16) == pytest.approx(5e-3, abs=0.05e-3)
+    assert slicer.gain is not None and np.any(np.isfinite(slicer.gain))
+
+
+def test_strongest_keeps_the_guesses_that_imply_the_rest():
+    guesses = [offset.Question(16, 130, 1e-3, 0), offset.Question(16, 131, 3e-3, 0), offset.Question(20, 0, 2e-3, 0),
+               offset.Question(16, 132, 6e-3, 1), offset.Question(16, 140, 9e-3, 1)]
+    assert set(offset.strongest(guesses)) == {guesses[1], guesses[2], guesses[3]}
+
+
+def test_a_bracket_closes_from_a_near_bound():
+    slicer = offset.Slicer(model_gain())
+    slicer.add(16, 4.95e-3, 0, model_wave(-0.05e-3))
+    level = offset.bracket_level(slicer, 16, offset.TRIP_WIDTH)
+    assert level == pytest.approx(4.95e-3 + 0.9 * offset.TRIP_WIDTH)
+    slicer.add(16, level, 1, model_wave(level - 5e-3))
+    assert offset.bracket_level(slicer, 16, offset.TRIP_WIDTH) is None
+
+
+def drive(trips, level, settling=4, limit=40):
+    """hb_ctrl's calibration through questions(), each answered by a model slicer. Returns the plan at the end,
+    the slicers and the questions asked of each side."""
+    slicers = {side: offset.Slicer(model_gain()) for side in offset.SIDES}
+    trims = {side: offset.TRIM_ZERO for side in offset.SIDES}
+    asked = {side: (offset.TRIM_ZERO, offset.DAC_ZERO, 0.0) for side in offset.SIDES}
+    counts = {side: 0 for side in offset.SIDES}
+    for step in range(limit):
+        for side, (trim, dac, difference) in asked.items():
+            slicers[side].add(trim, difference, int(difference > trips[side][trim]),
+                              model_wave(difference - trips[side][trim]), step >= settling)
+            counts[side] += 1
+            trims[side] = trim
+        asked = offset.questions(slicers, level, {side: step + 1 < settling for side in offset.SIDES}, trims,
+                                 {side: (trim, difference) for side, (trim, dac, difference) in asked.items()})
+        if not asked:
+            return offset.plan(slicers, level), slicers, counts
+    raise AssertionError("the questions did not end")
+
+
+@pytest.mark.parametrize("seed", range(12))
+def test_the_questions_reach_hb_ctrls_codes_on_a_model_slicer(seed):
+    rng = np.random.default_rng(seed)
+    level = model_levels(rng.normal(0, 40e-3))
+    trips = {side: model_trips(rng.normal(0, 15e-3), rng.uniform(3.2e-3, 4.8e-3)) for side in offset.SIDES}
+    (codes, guesses, waiting), slicers, counts = drive(trips, level)
+    expected = offset.lockstep(lambda side, dac, trim: int(level(dac)[0] - level(dac)[1] > trips[side][trim]))
+    assert not waiting and not any(guesses.values())
+    assert codes == expected
+    for side in offset.SIDES:
+        low, high = slicers[side].bounds(codes["trim_even" if side == "e" else "trim_odd"])
+        trim = codes["trim_even" if side == "e" else "trim_odd"]
+        assert low < trips[side][trim] <= high and high - low <= offset.TRIP_WIDTH
+        assert counts[side] <= 20
+
+
+def test_the_precharge_fit_recovers_the_clocked_level():
+    times = 130e-12 + 200e-12 * np.arange(8)
+    left = 0.9 * np.exp(-times / 0.75e-9)
+    plain = 0.243 + 7.3e-3 * left
+    precharged = 0.243 + (7.3e-3 - 6e-3) * left
+    precharge, tau = offset.precharge_fit(times, 6e-3, plain, precharged)
+    assert precharge == pytest.approx(7.3e-3) and tau == pytest.approx(0.75e-9)
+    with pytest.raises(deck.DeckError):
+        offset.precharge_fit(times, 6e-3, plain, plain)
+
+
+def test_waves_are_read_at_the_delays_after_the_edge():
+    times = np.linspace(0.0, 400e-12, 401)
+    wave = offset.wave_after(times, 1e9 * times, 100e-12)
+    assert wave[0] == pytest.approx(0.1) and wave[20] == pytest.approx(0.12)
+
+
 # ---- trip bracket -------------------------------------------------------------------------------
 
 def run_bracket(trip, start, known=None, **options):
@@ -301,16 +436,21 @@ def slicer_bench(monkeypatch, tmp_path):
     return bench
 
 
-def test_the_slicer_deck_names_no_node_inside_a_slicer(slicer_bench, cells):
+def test_the_slicer_deck_reaches_inside_a_slicer_only_to_save_and_precharge(slicer_bench, cells):
     draws = offset.sample_draws(cells, 1, 0)
     clocks = {side: "PULSE(0 0.7 130p 5p 5p 96p 200p)" for side in offset.SIDES}
-    text = slicer_bench.slicer_deck(draws, {"e": (0.2, 0.25), "o": (0.25, 0.2)}, {"e": 16, "o": 3}, clocks,
-                                    {"vbn": 0.34, "vbp": 0.34})
-    body = text[text.index("Vcke"):]
-    assert not any(f"xs{side}." in body for side in offset.SIDES)
-    assert "uic" not in body and ".ic " not in body
-    assert "Vto0_src to0 0 0.7" in body and "Vto2_src to2 0 0" in body
-    assert "clkbuf" not in body and "limamp" not in body
+    levels = {"e": (0.2, 0.25), "o": (0.25, 0.2)}
+    bias = {"vbn": 0.34, "vbp": 0.34}
+    for precharge in (False, True):
+        text = slicer_bench.slicer_deck(draws, levels, {"e": 16, "o": 3}, clocks, bias, precharge=precharge)
+        body = text[text.index("Vcke"):]
+        inside = [line for line in body.splitlines() if any(f"xs{side}." in line for side in offset.SIDES)]
+        assert all(line.startswith((".save", ".ic ")) for line in inside)
+        assert [line for line in inside if line.startswith(".ic ")] == (
+            [".ic v(xse.trimcm)={trimcme} v(xso.trimcm)={trimcmo}"] if precharge else [])
+        assert "uic" not in body
+        assert "Vto0_src to0 0 0.7" in body and "Vto2_src to2 0 0" in body
+        assert "clkbuf" not in body and "limamp" not in body
 
 
 def test_the_static_chain_holds_no_code_drivers(slicer_bench):
@@ -318,3 +458,22 @@ def test_the_static_chain_holds_no_code_drivers(slicer_bench):
     body = text[text.index("Vemf"):]
     assert "bench_buffer" not in body
     assert "RD7_drv d7_src d7 1" in body and "Iload 0 limp dc 0 ac 1" in body
+
+
+@pytest.mark.parametrize("chain, trip16", [(-0.2, 0.0), (0.0, 80e-3), (0.0, -75e-3)])
+def test_the_questions_end_at_a_dac_end_or_a_saturated_trim(chain, trip16):
+    level = model_levels(chain, jump=0.0)
+    trips = {side: model_trips(trip16, 3.5e-3) for side in offset.SIDES}
+    (codes, guesses, waiting), slicers, counts = drive(trips, level)
+    expected = offset.lockstep(lambda side, dac, trim: int(level(dac)[0] - level(dac)[1] > trips[side][trim]))
+    assert codes == expected and not any(guesses.values())
+
+
+def test_a_bracket_that_keeps_missing_doubles_its_step():
+    slicer = offset.Slicer()
+    for level in (1.0e-3, 1.1e-3, 1.2e-3):
+        slicer.add(16, level, 0, np.zeros(len(offset.WAVE_DELAYS)))
+    slicer.add(16, 30e-3, 1, np.zeros(len(offset.WAVE_DELAYS)))
+    slicer.add(16, 20e-3, 1, np.zeros(len(offset.WAVE_DELAYS)))
+    slicer.add(16, 10e-3, 1, np.zeros(len(offset.WAVE_DELAYS)))
+    assert offset.bracket_level(slicer, 16, offset.TRIP_WIDTH) == pytest.approx(10e-3 - 2 * offset.TRIP_WIDTH)

@@ -674,10 +674,14 @@ discards after it.
 
 The offset bench (``python -m hohen_burst.offset``, behind ``make offset``) draws a threshold offset of
 10 mV sigma for every transistor of the front end, CTLE, limiter, clock buffer and both slicers, for 20
-fixed seeds. It calibrates each sample as hb_ctrl does. The chain's level at each DAC code comes from a
-DC operating point of the static chain through the limiter, and each decision from the two slicers
-themselves in one resumed transient, fed through the limiter's output resistance and capacitance and
-clocked by sources shaped like the sample's own clock buffer outputs. The residual is each slicer's trip
+fixed seeds. It calibrates each sample by hb_ctrl's own steps. The chain's level at each DAC code that
+the steps reach comes from a DC operating point of the static chain through the limiter. The decisions
+come from the two slicers themselves in one resumed transient, fed through the limiter's output resistance
+and capacitance and clocked by sources shaped like the sample's own clock buffer outputs. A slicer reads
+high above its trip point and a higher trim code lowers that point, so most of hb_ctrl's decisions follow
+from a few others, and only those few are asked, each placed by the difference of the slicer's decision
+nodes after the clock edge. Each slicer's trim common-mode node starts precharged to its clocked level,
+and no decision counts before two of that node's time constants. The residual is each slicer's trip
 point referred to the pad, less the mid-level of an 80 mVpp preamble that the sample's own detectors
 acquired through the channel. The following table gives its figures from the clean-clone check of
 commit @check:commit@ (offset bench, seed 1, transistor schematic).

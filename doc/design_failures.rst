@@ -679,6 +679,53 @@ The following failures were met on the offset bench (``python -m hohen_burst.off
        the limiter moved by 2 mV as the start of its search moved by 6 mV.
      - ``--check-deck`` holds both trims at code 16, where the two decks agree within 0.05 mV at the pad at
        tt and 0.07 mV at ff on the nominal and samples 0 and 1.
+   * - At a725a4e the bench (``--corner tt --seed 1``, 20 samples) cost 24.6 CPU s a sample on average and
+       27.9 s at most on a host that other jobs loaded to about 7 of its 8 cores, and about 34 s in the
+       clean-clone check of 1572753, against the 10 s planned. Half of it went to the calibration transient
+       (about 37 periods a sample), a fifth to the preamble run, and the rest to about ten DC points of the
+       static chain and two pad sweeps of 151 and 241 points.
+     - Every one of hb_ctrl's decisions was asked of the slicers in turn with its discarded periods, though most
+       of them follow from a few others, and the sweeps ran far past their crossings.
+     - hb_ctrl's steps run on the decisions known so far and on estimates from the difference of each slicer's
+       decision nodes after the clock edge, and only the decisions that settle the others are asked. The pad
+       sweeps keep the points about their crossings, the static chain takes the TIA and channel as their DC
+       resistance (about a quarter off each DC point) and the preamble run a 4 ps step. At 4b4e373 the same
+       run kept the codes of the nominal, all 20 samples and the planted case, and moved the residuals by at
+       most 0.07 mV (the next rows give ss and ff). With ``--samples 3`` at tt a sample cost 14.1 CPU s on
+       average and 14.4 s at most at a load of about 4.5 on 8 cores, where a725a4e run at the same time took
+       29.9 s at most. That is still over the 10 s planned: the transient holds about 17 periods, the
+       preamble run costs 3.1 s and the DC points 2.2 s.
+   * - While the bench was made cheaper, moving its first decision one period earlier (to 0.45 ns) sent sample
+       1's odd slicer at tt to DAC code 141 instead of 142.
+     - Started from its DC point, each slicer's trim common-mode node takes charge from the first clock edges
+       and sheds it with about 0.67 ns at tt (0.96 ns at ss, 0.44 ns at ff). On sample 1's deck at tt the node
+       sat about 4 mV off its clocked level at 0.3 ns and held the odd slicer's trip point about 2 mV low at
+       0.35 ns and 0.2 mV low at 2 ns. a725a4e took its DAC decisions from 0.65 ns to about 2 ns.
+     - The node is precharged through an initial condition to its clocked level, fitted once a corner from a
+       plain and a trial start of the nominal slicer deck, and decisions count only after two of its time
+       constants. At ss sample 1's odd slicer, held at its trip point, then decided high and low in turn from
+       0.55 ns to 8 ns with no drift.
+   * - At ff sample 2's odd DAC code and the planted case's even one ended one code away from a725a4e's (162
+       against 163, 153 against 152), and at ss sample 1's odd trim (18 against 19).
+     - A slicer's decision near its trip point follows its own earlier decisions. At ff sample 2's odd slicer
+       read -25.7 mV at trim code 16 low after ten low decisions and high after ten high ones, and its trip
+       point lay between -25.7 and -24 mV after lows and between -27 and -25.7 mV after highs. At ss sample
+       1's odd slicer decided high and low in turn at the DAC mean's level at trim code 19, and sample 0's
+       decided both ways at every level tried from -4.30 to -4.15 mV at code 17. The two benches reach those
+       levels after different decisions.
+     - Not traced or mended in the slicer (signoff/pending, slicer_hysteresis). The codes differ only where a
+       decision fell inside that band, by one code.
+   * - A table of every code's level from one DC sweep, the code bits as behavioural sources of the swept
+       variable and the drivers left out, failed gmin stepping at codes away from 128. Ramped in four steps a
+       code it fell back to gmin stepping at nearly every point (33 CPU s for 40 codes). Node sets of every
+       node from the nominal's DC point let code 128 converge in 7 iterations but no other code.
+     - The DAC's own gate drivers switch between the points.
+     - DC points at the codes that hb_ctrl's steps ask for, as before.
+   * - A 4 ps largest step in the slicer transient moved sample 0's trip points at code 16 by 0.25 and 0.87 mV
+       at the limiter against 2 ps, and a 6 ps step in the preamble run stopped with a timestep too small at
+       ff for six of the nominal and samples 0 to 7.
+     - The slicers decide on microvolts, and the preamble run's start at ff is stiff.
+     - The slicer transient keeps 2 ps, the preamble run takes 4 ps.
 
 1.12 Wire-load study
 --------------------

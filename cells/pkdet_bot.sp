@@ -10,16 +10,11 @@ Nfp     halfb   HALF    VDD    VDD   pmos_lvt  l=20n nfin=1   $ static select, m
 Nfn     halfb   HALF    VSS    VSS   nmos_lvt  l=20n nfin=1   $ static select, minimum size
 
 * error amplifier
-* At 20 uA the bottom's drive node slewed too slowly to leave the reset window
-* settled and to follow an 80 mVpp trough, so a wire load on drive, mirror and
-* tail moved the threshold by 2.3 % of the swing at ss. At 40 uA the bottom
-* fell short of the final level on the first half-rate trough and its attack
-* reached 0.347 ns at ss.
-Ntail   tail    VBP     VDD    VDD   pmos_lvt  l=20n nfin=6   $ 30 uA tail
+Ntail   tail    VBP     VDD    VDD   pmos_lvt  l=20n nfin=4   $ 20 uA tail
 Nina    drive   IN      tail   VDD   pmos_slvt l=20n nfin=8   $ low vsg for headroom at 0.35 V
 Ninb    mirror  OUT     tail   VDD   pmos_slvt l=20n nfin=8   $ matched to Nina
-Nlda    drive   mirror  VSS    VSS   nmos_slvt l=20n nfin=3   $ balance level keeps charger near off, 5 uA a fin as before
-Nldb    mirror  mirror  VSS    VSS   nmos_slvt l=20n nfin=3   $ matched to Nlda
+Nlda    drive   mirror  VSS    VSS   nmos_slvt l=20n nfin=2   $ balance level keeps charger near off
+Nldb    mirror  mirror  VSS    VSS   nmos_slvt l=20n nfin=2   $ matched to Nlda
 
 * charger from hold node
 Nlim    source  VBN     VSS    VSS   nmos_lvt  l=20n nfin=8   $ caps charge current at 40 uA
@@ -52,19 +47,14 @@ Rdelay  PDRST   late    {50k*rfac}
 Cdelay  late    VSS     {10f*cfac}
 Nlp     lateb   late    VDD    VDD   pmos_lvt  l=20n nfin=1   $ sharpens the RC edge
 Nln     lateb   late    VSS    VSS   nmos_lvt  l=20n nfin=1   $ sharpens the RC edge
-Nlbp1   lated   lateb   VDD    VDD   pmos_lvt  l=20n nfin=1   $ NAND of lateb and PDRST, minimum size
-Nlbp2   lated   PDRST   VDD    VDD   pmos_lvt  l=20n nfin=1   $ keeps the window shut outside reset
-Nlbn1   lated   lateb   nandl  VSS   nmos_lvt  l=20n nfin=2   $ NAND of lateb and PDRST, two fins for the series pair
-Nlbn2   nandl   PDRST   VSS    VSS   nmos_lvt  l=20n nfin=2   $ NAND of lateb and PDRST, two fins for the series pair
-* The switch at OUT follows RESETB and the one at VDD the window, so the node
-* below OUT follows OUT from the window's end until PDRST falls. Gated by the
-* window, the switch at OUT closed again 0.4 ns after PDRST fell onto that node
-* left at VDD, and pushed the bottom some 5 mV up in every hold and preamble, by
-* an amount that grew with the node's wire load. A node set by leakage alone in
-* reset stalled the DC point at -40 C, so the switch at OUT stays.
-Nfwin   OUT     resetb  window VDD   pmos_lvt  l=20n nfin=4   $ gates the reset bleeds' path
+Nlbp    lated   lateb   VDD    VDD   pmos_lvt  l=20n nfin=1   $ restores polarity
+Nlbn    lated   lateb   VSS    VSS   nmos_lvt  l=20n nfin=1   $ restores polarity
+* The window switch sits at OUT so that the node below it is held by the
+* bleed source in reset. In the other order that node was set by leakage
+* alone and stalled the DC point at -40 C.
+Nfwin   OUT     lated   window VDD   pmos_lvt  l=20n nfin=4   $ gates the early window
 Nfsrc   window  VBP     fast   VDD   pmos_lvt  l=20n nfin=4   $ 20 uA fast bleed
-Nfsw    fast    lated   VDD    VDD   pmos_rvt  l=20n nfin=4   $ rvt for hold leakage, gates the early window
+Nfsw    fast    resetb  VDD    VDD   pmos_rvt  l=20n nfin=4   $ rvt for hold leakage
 * HALF adds a second 20 uA bleed to the window, so the early window clears the
 * doubled hold capacitance as fast as the single one at full rate. It shares
 * Nfsw, because a switch of its own to VDD doubled the hold leakage.
@@ -72,7 +62,7 @@ Nhsrc   window  VBP     hfast  VDD   pmos_lvt  l=20n nfin=4   $ 20 uA, equal to 
 Nhsel   hfast   halfb   fast   VDD   pmos_rvt  l=20n nfin=4   $ rvt, leaks little at HALF = 0
 
 * hold clamp on charger gate
-Nclamp  drive   PDHOLD  VSS    VSS   nmos_lvt  l=20n nfin=4   $ overrides the 30 uA tail
+Nclamp  drive   PDHOLD  VSS    VSS   nmos_lvt  l=20n nfin=4   $ overrides the 20 uA tail
 
 * hold capacitors
 Chold   OUT     VSS     {20f*cfac}

@@ -24,15 +24,13 @@ Ncut    cut     cutb    source VDD   pmos_rvt  l=20n nfin=16  $ wide, drops litt
 Nchg    OUT     drive   cut    VDD   pmos_rvt  l=20n nfin=8   $ rvt for hold leakage
 
 * creep cut
-* Outside reset Ncut opens once the replica Nsen carries less than 2 uA. Near
+* Outside reset Ncut opens once the replica Nsen carries less than 1 uA. Near
 * balance the charger alone kept about 0.1 uA flowing at ss, so the top crept
 * 4.5 mV over the preamble and missed delta = 0.01. At 0.5 uA, the trickle
-* bleed, it still crept 1.1 mV on the second pulse. At 2 uA rather than 1 uA
-* the cut opens sooner after each peak, so the top overshoots its reset point
-* less in a weak preamble. Reset keeps the switch closed, so the trickle point
-* is unchanged.
+* bleed, it still crept 1.1 mV on the second pulse. Reset keeps the switch
+* closed, so the trickle point is unchanged.
 Nsen    sense   drive   VDD    VDD   pmos_rvt  l=20n nfin=8   $ replica of Nchg
-Nsref   sense   trickle VSS    VSS   nmos_lvt  l=20n nfin=4   $ 2 uA, four times the trickle bleed
+Nsref   sense   trickle VSS    VSS   nmos_lvt  l=20n nfin=2   $ 1 uA, twice the trickle bleed
 Nnp1    norp    sense   VDD    VDD   pmos_lvt  l=20n nfin=1   $ NOR of sense and PDRST, minimum size
 Nnp2    cutb    PDRST   norp   VDD   pmos_lvt  l=20n nfin=1   $ NOR of sense and PDRST, minimum size
 Nnn1    cutb    sense   VSS    VSS   nmos_lvt  l=20n nfin=1   $ NOR of sense and PDRST, minimum size
@@ -51,21 +49,14 @@ Nrefn   trickle trickle VSS    VSS   nmos_lvt  l=20n nfin=10  $ 10:1 mirror for 
 * of the 1.2 ns at ss and the dark reference was held before the loop settled.
 Rdelay  PDRST   late    {50k*rfac}
 Cdelay  late    VSS     {10f*cfac}
-Nrp     resetb  PDRST   VDD    VDD   pmos_lvt  l=20n nfin=1   $ local inverter, light load
-Nrn     resetb  PDRST   VSS    VSS   nmos_lvt  l=20n nfin=1   $ local inverter, light load
-Nlp1    norl    resetb  VDD    VDD   pmos_lvt  l=20n nfin=2   $ NOR of late and RESETB, two fins for the series pair
-Nlp2    lateb   late    norl   VDD   pmos_lvt  l=20n nfin=2   $ NOR of late and RESETB, two fins for the series pair
-Nln1    lateb   late    VSS    VSS   nmos_lvt  l=20n nfin=1   $ sharpens the RC edge
-Nln2    lateb   resetb  VSS    VSS   nmos_lvt  l=20n nfin=1   $ keeps the window shut outside reset
-* The switch at OUT follows PDRST and the one at VSS the window, so the node
-* below OUT follows OUT from the window's end until PDRST falls. Gated by the
-* window, the switch at OUT closed again 0.4 ns after PDRST fell onto that node
-* left at VSS, and pulled the top some 5 mV down in every hold and preamble, by
-* an amount that grew with the node's wire load. A node set by leakage alone in
-* reset stalled the DC point at -40 C, so the switch at OUT stays.
-Nfwin   OUT     PDRST   window VSS   nmos_lvt  l=20n nfin=4   $ gates the reset bleeds' path
+Nlp     lateb   late    VDD    VDD   pmos_lvt  l=20n nfin=1   $ sharpens the RC edge
+Nln     lateb   late    VSS    VSS   nmos_lvt  l=20n nfin=1   $ sharpens the RC edge
+* The window switch sits at OUT so that the node below it is held by the
+* bleed source in reset. In the other order that node was set by leakage
+* alone and stalled the DC point at -40 C.
+Nfwin   OUT     lateb   window VSS   nmos_lvt  l=20n nfin=4   $ gates the early window
 Nfsrc   window  VBN     fast   VSS   nmos_lvt  l=20n nfin=4   $ 20 uA fast bleed
-Nfsw    fast    lateb   VSS    VSS   nmos_rvt  l=20n nfin=4   $ rvt for hold leakage, gates the early window
+Nfsw    fast    PDRST   VSS    VSS   nmos_rvt  l=20n nfin=4   $ rvt for hold leakage
 * HALF adds a second 20 uA bleed to the window, so the early window clears the
 * doubled hold capacitance as fast as the single one at full rate. It shares
 * Nfsw, because a switch of its own to VSS doubled the hold leakage.

@@ -435,10 +435,8 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
    * - R18
      - At ss and −40 °C the 80 mVpp threshold was −8.51 % off.
      - serious
-     - With the present detectors, trim and DAC the lane at ss and −40 °C gave −1.09 % for the 80 mVpp
-       burst and +0.45 % for the 400 mVpp burst, with no word error (``SIGNOFF_TEMP=-40 python -m
-       hohen_burst.lane --corner ss`` on commit 8d84e28, outside CI). No CI row runs the lane at −40 °C.
-     - That lane run.
+     - Open.
+     - Taken by the mismatch and wire-load work.
    * - R19
      - ``make budget`` gave a timing margin of −4.5 ps at tt against the 60 ps kept for spread, duty
        error and aperture.

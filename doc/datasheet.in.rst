@@ -761,12 +761,12 @@ the clean-clone check of commit @check:commit@ (model, on parameters from the tr
      - @model:tt:penalty_10g_db@
      - @model:ss:penalty_10g_db@
      - @model:ff:penalty_10g_db@
-     - at most 1 (not met), 0.3 stretch
+     - at most 1, 0.3 stretch (not met)
    * - Penalty at 99.7 % yield, 5 Gb/s (dB)
      - @model:tt:penalty_5g_db@
      - @model:ss:penalty_5g_db@
      - @model:ff:penalty_5g_db@
-     - at most 1 (not met), 0.3 stretch
+     - at most 1, 0.3 stretch (not met)
    * - Yield at the offset-free sensitivity plus 1 dB, lower rate
      - @model:tt:yield@
      - @model:ss:yield@
@@ -791,7 +791,7 @@ the clean-clone check of commit @check:commit@ (model, on parameters from the tr
      - @model:tt:dac_reach_sigma@
      - @model:ss:dac_reach_sigma@
      - @model:ff:dac_reach_sigma@
-     - at least 4 (not met)
+     - at least 4
    * - Largest trim step at the pad (mV)
      - @model:tt:trim_step_max_mv@
      - @model:ss:trim_step_max_mv@
@@ -884,7 +884,7 @@ Its figures with single loads are those of section 7.1.
      - @lane:tt+wirefac=2:vth_error_pct@
      - @lane:ss+wirefac=2:vth_error_pct@
      - @lane:ff+wirefac=2:vth_error_pct@
-     - within ±2 at ss
+     - within ±2 at ss (not met)
    * - Threshold error, 400 mVpp (%)
      - @lane:tt+wirefac=2:burst1_vth_error_pct@
      - @lane:ss+wirefac=2:burst1_vth_error_pct@
@@ -892,26 +892,24 @@ Its figures with single loads are those of section 7.1.
      -
 
 The following table gives the subtractor's gain and bandwidth from the pad to its differential output,
-loaded by the DAC, CTLE and limiter, and the detectors' time constants at ss, from ``make wireload
-CORNER=ss`` on commit e1dcd92, outside CI (transistor schematic).
+loaded by the DAC, CTLE and limiter, from ``hohen_burst.wireload.subtractor_ac`` outside CI (transistor
+schematic).
 
-+--------------------------------+-------+-------+
-| Figure                         | x1    | x2    |
-+================================+=======+=======+
-| Subtractor gain                | 1.52  | 1.52  |
-+--------------------------------+-------+-------+
-| Subtractor bandwidth (GHz)     | 10.1  | 10.0  |
-+--------------------------------+-------+-------+
-| Detector attack (ns)           | 0.130 | 0.174 |
-+--------------------------------+-------+-------+
-| Detector hold (ns)             | 1741  | 2849  |
-+--------------------------------+-------+-------+
++-----------------+-------+-------+-------+-------+-------+-------+
+| Figure          | x1 tt | x2 tt | x1 ss | x2 ss | x1 ff | x2 ff |
++=================+=======+=======+=======+=======+=======+=======+
+| Gain            | 2.22  | 2.22  | 1.65  | 1.65  | 2.06  | 2.06  |
++-----------------+-------+-------+-------+-------+-------+-------+
+| Bandwidth (GHz) | 13.3  | 13.3  | 10.1  | 10.0  | 11.2  | 11.1  |
++-----------------+-------+-------+-------+-------+-------+-------+
 
-Two causes moved the threshold with the loads. The lane bench's dark reference opened its pad window at
-a PDHOLD pulse during power-up, and each detector's window switch at OUT closed again after PDRST fell
-onto a node left at the rail. Both are mended (design failures, section 1.12). With doubled loads the
-attack at ss is 0.1737 ns, at the 0.174 ns that row attack_tau holds with single loads. No row binds the
-attack with doubled loads.
+Two causes of the threshold's move with the loads were found outside CI. The lane bench's dark reference
+opened its pad window at a PDHOLD pulse during power-up, which is mended, and each detector's window
+switch at OUT closes again after PDRST falls onto a node left at the rail, which is not (design failures,
+section 1.12). ``make wireload`` runs the lane, the model bench, the detector bench and the subtractor at
+x1 and x2 side by side. Its run at tt on commit 5b3cb8d, outside CI and before the DAC's wider reach, gave
+detector hold time constants of 820 and 460 ns, attack 0.043 ns at both, and threshold errors of +0.82
+and -3.60 % for the 80 mVpp burst.
 
 11 Logic layout
 ===============

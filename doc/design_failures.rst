@@ -794,12 +794,15 @@ The following failure was met on ``make wireload``.
      - The window switch at OUT closed again about 0.4 ns after PDRST fell, onto a node that the window
        had left at the rail, and kicked each detector about 5 mV towards the middle in every hold and
        preamble by an amount set by that node's wire load.
-     - The switch at OUT now follows PDRST and the switch at the rail follows the window, the bottom's
-       tail carries 30 uA and the top's cut opens at 2 uA (commit caff735). With the new slicer trim and
-       DAC, ``signoff sim ... lane`` outside CI gave +1.76 % at ss with doubled loads and +1.75 % with
-       single loads, +3.41 % and +2.61 % at tt and +3.09 % and +3.10 % at ff, where no row binds it, with
-       no word error. The idle bench gave +1.59 %, +2.64 % and +2.62 % at ss, tt and ff for the burst
-       after idle, and the detector bench an attack of 0.130, 0.126 and 0.087 ns.
+     - Tried and taken back. With the switch at OUT following PDRST and the switch at the rail following
+       the window, a 30 uA bottom tail and the top's cut at 2 uA (commit caff735), ``signoff sim ... lane``
+       outside CI gave +1.76 % at ss with doubled loads and +1.75 % with single loads, with no word error.
+       The same detectors moved the error to +2.61 % at tt and +3.10 % at ff, and the burst after idle to
+       +2.64 % and +2.62 %. The offset bench then left 4.26 mV at tt (its planted case 2.07 mV against
+       0.40 mV), because the threshold's own error enters the residual after the preamble, and its
+       preamble run at ff stopped on sample 2 (timestep too small at vtt_wire). With doubled loads the
+       attack at ss reached 0.1737 ns against the 0.174 ns of row attack_tau (``make wireload CORNER=ss``
+       on commit e1dcd92). The detectors of commit a725a4e were restored (commit 1ef62aa).
 
 1.13 Logic repairs
 ------------------

@@ -435,7 +435,9 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
    * - R18
      - At ss and −40 °C the 80 mVpp threshold was −8.51 % off.
      - serious
-     - Open.
+     - Open. A lane run at ss and −40 °C gave −1.09 % for the 80 mVpp burst with the detectors of commit
+       caff735, which were taken back (``SIGNOFF_TEMP=-40 python -m hohen_burst.lane --corner ss`` on
+       commit 8d84e28, outside CI). None was run with the present detectors.
      - Taken by the mismatch and wire-load work.
    * - R19
      - ``make budget`` gave a timing margin of −4.5 ps at tt against the 60 ps kept for spread, duty
@@ -455,10 +457,10 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
    * - R21
      - With every wire load doubled the 80 mVpp threshold was −3.62 % off at ss.
      - serious
-     - The lane's dark reference opens at the dark hold, and each detector's switch at OUT follows PDRST
-       while the switch at the rail follows the window (design failures, section 1.12). Outside CI the
-       error was +1.76 % at ss with doubled loads.
-     - Row wire_threshold at ss.
+     - Open. The lane's dark reference now opens at the dark hold. A new order of the detectors' window
+       switches met the row at ss outside CI, but moved the threshold at tt and ff and the offset bench's
+       residual, and was taken back (design failures, section 1.12).
+     - Row wire_threshold (``signoff/pending``).
    * - R22
      - R14's fix cannot hold every stage's common mode, because I·R grows with absolute temperature.
      - serious
@@ -486,10 +488,11 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
    * - R25
      - The wire load that moves the threshold can only be inside the detectors.
      - serious
-     - One node group at a time, outside CI, found the bottom detector's window node and its amplifier,
-       not the sense nodes (0.13 points at most), and a dark-reference window in the lane bench that took
-       in the pad's power-up rise. Both are mended (design failures, section 1.12).
-     - Row wire_threshold at ss; ``make wireload CORNER=ss``.
+     - Open. One node group at a time, outside CI, found the bottom detector's window node and its
+       amplifier, not the sense nodes (0.13 points at most), and a dark-reference window in the lane bench
+       that took in the pad's power-up rise. The lane bench's window is mended. The detectors' mend was
+       taken back (design failures, section 1.12).
+     - Row wire_threshold (``signoff/pending``).
    * - R26
      - The offset bench's 10 CPU s a sample is out of reach.
      - moderate

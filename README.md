@@ -90,25 +90,24 @@ and a threshold error of +0.39 % for that burst, in 14.2 CPU minutes.
 
 On ASAP7 no analog block is drawn, so a doubled wire load on every net stands in for layout. `make
 wireload` runs the lane, the model bench, the detector bench and the subtractor's AC testbench with
-single and doubled loads. The following table gives its run at ss, where the wire rows bind, on commit
-e1dcd92, outside CI (`make wireload CORNER=ss`).
+single and doubled loads. The following table gives its run at tt on commit 5b3cb8d, outside CI,
+before the offset DAC's wider reach and the slicer trim's faster gate networks.
 
 | Figure | x1 | x2 |
 |---|---|---|
-| Detector attack time constant | 0.130 ns | 0.174 ns |
-| Detector hold time constant | 1741 ns | 2849 ns |
-| Droop over 72 bits | 0.13 % | 0.16 % |
-| Threshold error, 80 mVpp burst | +1.75 % | +1.76 % |
-| Threshold error, 400 mVpp burst | +0.81 % | -0.48 % |
-| Eye at the slicer input, 80 mVpp burst | 172 mV | 170 mV |
+| Detector attack time constant | 0.043 ns | 0.043 ns |
+| Detector hold time constant | 820 ns | 460 ns |
+| Droop over 72 bits | 0.17 % | 0.18 % |
+| Threshold error, 80 mVpp burst | +0.82 % | -3.60 % |
+| Threshold error, 400 mVpp burst | +2.70 % | +1.45 % |
+| Eye at the slicer input, 80 mVpp burst | 214 mV | 212 mV |
 | Word errors, both bursts | 0 | 0 |
-| Subtractor gain | 1.52 | 1.52 |
-| Subtractor bandwidth | 10.1 GHz | 10.0 GHz |
-| Offset penalty at 99.7 % yield, 10 Gb/s (model) | 0.79 dB | 0.78 dB |
+| Subtractor gain | 2.05 | 2.05 |
+| Subtractor bandwidth | 11.2 GHz | 11.1 GHz |
+| Offset penalty at 99.7 % yield, 10 Gb/s (model) | 0.63 dB | 0.62 dB |
 
-With doubled loads the attack time constant at ss is 0.1737 ns, against the 0.174 ns that row
-attack_tau holds with single loads. No row binds the attack with doubled loads, and the margin is
-listed in `signoff/pending`.
+The threshold row with doubled loads (wire_threshold, at ss) is judged by the clean-clone check and
+listed in `signoff/pending` while it misses.
 
 ## 3 Use
 

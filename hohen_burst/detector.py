@@ -19,10 +19,10 @@ DROOP_MVPP         = 200.0
 IDENTICAL_BITS     = 72
 LONG_DATA_BITS     = 400
 RESET_BITS         = (2, 14)
-# Dark words with a reset window ahead of the guard, at 10 and 5 Gb/s. Three at 10 Gb/s left 0.115 mV of residue at
-# ss with doubled wire loads. The second hold capacitor makes the bottom detector climb from its start at zero more
-# slowly, so half rate takes a word more.
-PRELUDE_WORDS      = (4, 5)
+# Dark reset words after the DC point, the last of them the guard, at 10 and 5 Gb/s. The DC point leaves the early
+# window's delay node at VDD, and each 10 Gb/s word keeps about a seventh of its distance from the settled level. With
+# two words the droop at ss came out 0.007 points above a start from zero through eleven words, with three 0.001.
+SETTLE_WORDS       = (3, 2)
 # Each reset window must end within this of the one before it, or the detectors did not reach the lane's
 # settled dark reset. It is a third of delta times the weak burst's reach.
 SETTLE_LIMIT       = 0.1e-3
@@ -30,10 +30,10 @@ THRESHOLD_SHARE    = 0.02
 # The long burst adds about 130 CPU seconds, so it runs only at the hot slow corner, where leakage is worst and its
 # row binds.
 LONG_BURST_CORNERS = ("ss",)
-# A 2 ps step stopped with "timestep too small" at the final point of the 5 Gb/s attack deck at ss.
-ATTACK_STEP        = 1e-12
-# A 4 ps step stopped with "timestep too small" at tt after the identical bits, at both speeds.
-HOLD_STEP          = 2e-12
+# A 4 ps step stopped with "timestep too small" at the first edge after the identical bits at both speeds, from zero
+# at tt and from the DC point at tt and ss. In the attack decks it doubled the time constant at 5 Gb/s and tt, where
+# 2 ps stays within 0.4 % of 0.5 ps.
+STEP               = 2e-12
 CONTROL_EDGE       = 20e-12
 
 SAVED = ["v(pad)", "v(xfe.top)", "v(xfe.bot)", "v(pdrst)", "v(pdhold)"]
@@ -120,6 +120,15 @@ def control_pwl(levels, bit, start, edge=CONTROL_EDGE):
     return times, values
 
 
+def released_reset(reset, bit, start, edge=CONTROL_EDGE):
+    """PWL of PDRST from the DC point in reset. It falls where the window of a word ahead of the grid would end, then
+    takes the level given for each bit from start on."""
+    gap = WORD_BITS - RESET_BITS[1]
+    if start < (gap + 1) * bit:
+        raise DetectorError("the grid starts before the DC point's reset can end")
+    return control_pwl([1] + [0] * gap + list(reset), bit, start - (gap + 1) * bit, edge)
+
+
 def controls(reset_words, data_bit, total_bits):
     """PDRST and PDHOLD levels for each bit: reset over bits 2 to 13 of each word listed, hold from the first data
     bit on."""
@@ -143,18 +152,22 @@ def emf_pwl(bits, swing, start, symbols):
 class Detector(deck.Bench):
     """Both detectors, their followers and the subtractor with its load, through the channel."""
 
-    def simulate(self, name, title, figure, half, pattern, swing, data_bit, step):
-        """One deck from zero through the prelude's dark resets and the guard's, then the pattern. Returns the
-        table, the pattern's start on the source grid, the bit time and the reset residue."""
+    # The static bits' drivers held a fifth of the deck's transistors. They moved the time constants by at most
+    # 0.03 % and the droop by at most 0.0003 points.
+    ideal_codes = True
+
+    def simulate(self, name, title, figure, half, pattern, swing, data_bit):
+        """One deck from the DC point in reset through the dark reset windows and the guard's, then the pattern.
+        Returns the table, the pattern's start on the source grid, the bit time and the reset residue."""
         bit = UI * (2 if half else 1)
-        words = PRELUDE_WORDS[int(half)] + 1
+        words = SETTLE_WORDS[int(half)]
         bits = [DARK] * (words * WORD_BITS) + list(pattern)
-        start = 2 * UI
+        start = (WORD_BITS - RESET_BITS[1] + 1) * bit
         times, values = emf_pwl(bits, swing, start, 2 if half else 1)
         reset, hold = controls(range(words), None if data_bit is None else words * WORD_BITS + data_bit, len(bits))
         # Both windows sit on the source's bit grid, as clkdiv places them on the word clock's in the lane, so the
-        # pad lags them by the channel's delay there too.
-        reset_times, reset_levels = control_pwl(reset, bit, start)
+        # pad lags them by the channel's delay there too. The first window follows the same gap as every other.
+        reset_times, reset_levels = released_reset(reset, bit, start)
         hold_times, hold_levels = control_pwl(hold, bit, start)
         vdd, cells = self.setting["vdd"], self.cells
         codes = {f"D{index}": (deck.DAC_ZERO >> index) & 1 for index in range(8)}
@@ -162,15 +175,14 @@ class Detector(deck.Bench):
                  f"Vpdrst_src pdrst_src 0 {deck.pwl(reset_times, [level * vdd for level in reset_levels])}",
                  f"Vpdhold_src pdhold_src 0 {deck.pwl(hold_times, [level * vdd for level in hold_levels])}",
                  "xpdrst_drv pdrst_src pdrst vddb 0 bench_buffer", "xpdhold_drv pdhold_src pdhold vddb 0 bench_buffer",
-                 *deck.static_inputs(codes | {"IDLE": 0, "HALF": int(half)}),
+                 *self.static(codes | {"IDLE": 0, "HALF": int(half)}),
                  deck.instance(cells, "xbias", "bias", {"ibias": "ibias"}),
                  deck.instance(cells, "xfe", "frontend", {"pad": "pad", "vtt": "vtt", "pdrst": "pdrst",
                                                             "pdhold": "pdhold", "outp": "subp", "outn": "subn"}
                                  | {f"d{index}": f"d{index}" for index in range(8)}),
                  deck.instance(cells, "xctle", "ctle", {"inp": "subp", "inn": "subn", "outp": "ctlp", "outn": "ctln"}),
-                 f".save {' '.join(SAVED)}",
-                 # The lane powers up from zero, so these decks do too and settle through the prelude's resets.
-                 f".tran 1p {start + len(bits) * bit:.4e} 0 {step:.0e} uic", ".control", "run", "set wr_singlescale",
+                 self.reset_nodeset(), f".save {' '.join(SAVED)}",
+                 f".tran 1p {start + len(bits) * bit:.4e} 0 {STEP:.0e}", ".control", "run", "set wr_singlescale",
                  "set wr_vecnames", f"wrdata {name}.txt {' '.join(SAVED)}", ".endc"]
         try:
             self.run(name, title, lines, figure=figure)
@@ -187,6 +199,14 @@ class Detector(deck.Bench):
         if residue > SETTLE_LIMIT:
             raise DetectorError(f"{name}: the dark reset still moves {1e3 * residue:.3g} mV from one window to the next")
         return table, start + words * WORD_BITS * bit, bit, residue
+
+    def reset_nodeset(self):
+        """Hold nodes near the dark level, without which the DC point in reset stalls."""
+        nodes = list(self.hold_nodes().values())
+        for element in self.cells["frontend"].elements:
+            if element.model in ("pkdet_top", "pkdet_bot"):
+                nodes += [f"xfe.{element.name}.{net}" for net in deck.hold_partners(self.cells[element.model])]
+        return ".nodeset " + " ".join(f"v({node})={deck.DARK_LEVEL}" for node in nodes)
 
     def arrival(self, table, origin, bit, name):
         """The pad's first mid-level crossing after the guard, the start of the preamble at the pad."""
@@ -206,7 +226,7 @@ class Detector(deck.Bench):
         pattern = list(ATTACK_PATTERN) + [DARK] * 4
         table, origin, bit, residue = self.simulate(name, "detector attack from a settled dark reset",
                                                     f"attack_tau{'_half' if half else ''}_ns", half, pattern, swing,
-                                                    None, ATTACK_STEP)
+                                                    None)
         arrival = self.arrival(table, origin, bit, name)
         time = table["time"]
         top = scaled_attack_tau(time, table["v(xfe.top)"], arrival, 1, bit)
@@ -224,7 +244,7 @@ class Detector(deck.Bench):
             data += prbs7(LONG_DATA_BITS) + [1] * IDENTICAL_BITS
         pattern = list(PREAMBLE) + data + [1] * 4
         table, origin, bit, residue = self.simulate(name, "detector droop in hold", f"droop{'_half' if half else ''}_pct",
-                                                    half, pattern, swing, len(PREAMBLE), HOLD_STEP)
+                                                    half, pattern, swing, len(PREAMBLE))
         time, top, bottom, pad = table["time"], table["v(xfe.top)"], table["v(xfe.bot)"], table["v(pad)"]
         arrival = self.arrival(table, origin, bit, name)
         preamble = arrival + np.linspace(len(PREAMBLE) - 8, len(PREAMBLE), 81) * bit

@@ -34,6 +34,8 @@ CASES = {
     "half_written":      (LANE_START + STRONG + GAP + WEAK, 0, len(LANE_START + STRONG) + 1),
 }
 STRONG_MVPP        = 400.0
+# At 5 Gb/s a 2 ps step stopped with "timestep too small" at the final point at tt and at the HALF edge at ss.
+FINE_STEP          = 1e-12
 PROBES             = ("top", "bot", "xtop.extra", "xbottom.extra", "xtop.drive", "xbottom.drive", "xtop.cutb",
                       "xbottom.cutg", "xtop.window", "xbottom.window", "xtop.late", "xbottom.late")
 SAVED              = ["v(pad)", "v(pdrst)", "v(pdhold)"] + [f"v(xfe.{probe})" for probe in PROBES]
@@ -73,7 +75,7 @@ def expand(words, weak, strong, lag=0):
 class FirstBurst(deck.Bench):
     """Both detectors, their followers and the subtractor with its load, through the channel, over a word sequence."""
 
-    def simulate(self, name, words, lag, weak, half=False, switch=None, step=detector.HOLD_STEP):
+    def simulate(self, name, words, lag, weak, half=False, switch=None, step=detector.STEP):
         bit = UI * (2 if half else 1)
         symbols = 2 if half else 1
         bits, swing, reset, hold = expand(words, weak, STRONG_MVPP / 1e3, lag)
@@ -110,8 +112,7 @@ class FirstBurst(deck.Bench):
         return self.table(name), start, bit
 
     def figures(self, name, words, lag, weak, half=False, switch=None):
-        # At 5 Gb/s a 2 ps step stopped with "timestep too small" at the final point at tt and at the HALF edge at ss.
-        step = detector.ATTACK_STEP if half or switch is not None else detector.HOLD_STEP
+        step = FINE_STEP if half or switch is not None else detector.STEP
         table, start, bit = self.simulate(name, words, lag, weak, half, switch, step)
         time, pad = table["time"], table["v(pad)"]
         kinds = [word[0] if isinstance(word, tuple) else word for word in words]

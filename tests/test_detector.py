@@ -138,3 +138,14 @@ def test_control_pwl_switches_on_the_bit_grid():
     times, values = detector.control_pwl([0, 0, 1, 1, 0], 100e-12, 1e-9)
     assert values == [0, 0, 1, 1, 0]
     assert times[1:] == pytest.approx([1.19e-9, 1.21e-9, 1.39e-9, 1.41e-9])
+
+
+def test_reset_from_the_dc_point_ends_a_window_gap_ahead_of_the_grid():
+    times, values = detector.released_reset([0, 0, 1, 1, 0], 100e-12, 0.3e-9)
+    gap = detector.WORD_BITS - detector.RESET_BITS[1]
+    assert values == [1, 1, 0, 0, 1, 1, 0]
+    assert times[0] == 0.0 and times[1:3] == pytest.approx([0.09e-9, 0.11e-9])
+    assert 0.3e-9 - (times[1] + times[2]) / 2 == pytest.approx(gap * 100e-12)
+    assert times[3:] == pytest.approx([0.49e-9, 0.51e-9, 0.69e-9, 0.71e-9])
+    with pytest.raises(detector.DetectorError):
+        detector.released_reset([0, 1], 100e-12, 0.2e-9)

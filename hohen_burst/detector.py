@@ -31,9 +31,11 @@ THRESHOLD_SHARE    = 0.02
 # row binds.
 LONG_BURST_CORNERS = ("ss",)
 # A 4 ps step stopped with "timestep too small" at the first edge after the identical bits at both speeds, from zero
-# at tt and from the DC point at tt and ss. In the attack decks it doubled the time constant at 5 Gb/s and tt, where
-# 2 ps stays within 0.4 % of 0.5 ps.
+# at tt and from the DC point at tt and ss. At 10 Gb/s the attack time constant at 2 ps is within 0.3 % of 0.5 ps.
 STEP               = 2e-12
+# At 5 Gb/s the attack's residual can first reach delta in a narrow dip, which a 2 ps step missed at ff (0.0561 ns
+# against 0.0380 ns at 1 and 0.5 ps).
+HALF_ATTACK_STEP   = 1e-12
 CONTROL_EDGE       = 20e-12
 
 SAVED = ["v(pad)", "v(xfe.top)", "v(xfe.bot)", "v(pdrst)", "v(pdhold)"]
@@ -156,7 +158,7 @@ class Detector(deck.Bench):
     # 0.03 % and the droop by at most 0.0003 points.
     ideal_codes = True
 
-    def simulate(self, name, title, figure, half, pattern, swing, data_bit):
+    def simulate(self, name, title, figure, half, pattern, swing, data_bit, step=STEP):
         """One deck from the DC point in reset through the dark reset windows and the guard's, then the pattern.
         Returns the table, the pattern's start on the source grid, the bit time and the reset residue."""
         bit = UI * (2 if half else 1)
@@ -182,7 +184,7 @@ class Detector(deck.Bench):
                                  | {f"d{index}": f"d{index}" for index in range(8)}),
                  deck.instance(cells, "xctle", "ctle", {"inp": "subp", "inn": "subn", "outp": "ctlp", "outn": "ctln"}),
                  self.reset_nodeset(), f".save {' '.join(SAVED)}",
-                 f".tran 1p {start + len(bits) * bit:.4e} 0 {STEP:.0e}", ".control", "run", "set wr_singlescale",
+                 f".tran 1p {start + len(bits) * bit:.4e} 0 {step:.0e}", ".control", "run", "set wr_singlescale",
                  "set wr_vecnames", f"wrdata {name}.txt {' '.join(SAVED)}", ".endc"]
         try:
             self.run(name, title, lines, figure=figure)
@@ -226,7 +228,7 @@ class Detector(deck.Bench):
         pattern = list(ATTACK_PATTERN) + [DARK] * 4
         table, origin, bit, residue = self.simulate(name, "detector attack from a settled dark reset",
                                                     f"attack_tau{'_half' if half else ''}_ns", half, pattern, swing,
-                                                    None)
+                                                    None, HALF_ATTACK_STEP if half else STEP)
         arrival = self.arrival(table, origin, bit, name)
         time = table["time"]
         top = scaled_attack_tau(time, table["v(xfe.top)"], arrival, 1, bit)

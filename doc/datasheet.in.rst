@@ -510,10 +510,11 @@ dark as after a calibration. It has not been run at ss or ff.
 -------------
 
 The detector bench (``python -m hohen_burst.detector``) holds both detectors, the three followers and
-the subtractor with its load, driven through the channel from the TIA model. Each deck settles through
-dark resets as the lane does, runs the preamble at 80 mVpp for the attack, and then a 200 mVpp burst of
-72 ones and 72 zeros in hold for the droop and the hold time constant. The following table gives its
-figures from the clean-clone check of commit @check:commit@ (transistor schematic).
+the subtractor with its load, driven through the channel from the TIA model. Each deck starts from the
+DC point with the detectors in reset and settles through the lane's dark reset windows, three words at
+10 Gb/s and two at 5 Gb/s. It then runs either the preamble at 80 mVpp for the attack, or a 200 mVpp
+burst of 72 ones and 72 zeros in hold for the droop and the hold time constant. The following table
+gives its figures from the clean-clone check of commit @check:commit@ (transistor schematic).
 
 .. list-table::
    :header-rows: 1

@@ -634,6 +634,41 @@ The following failures were met on the detector bench (``python -m hohen_burst.d
      - The model bench takes the attack from its own short deck again. With the present detectors it gives
        0.130 ns at ss and 0.043 ns at ff, as the detector bench does, and 0.043 ns at tt against the
        bench's 0.078 ns. The attack rows are judged on the detector bench alone.
+   * - The clean-clone check of commit 1572753 used 289.4 CPU minutes against 200, 28.6 of them in the
+       detector bench (8.6, 11.4 and 8.6 at tt, ss and ff).
+     - Every deck powered up from zero and settled through four dark reset words at 10 Gb/s and five at
+       5 Gb/s ahead of the guard. Each deck ran at its largest step from start to end (accepted points
+       within 4 % of its length over the step), so its cost followed its simulated time. The settling
+       held 54 % of the accepted points at tt and 41 % at ss, where the long burst held 24 %. Ten static
+       code and mode bits had a bench driver each, a fifth of the deck's transistors.
+     - Each deck starts from the DC point with the detectors in reset and runs three dark reset words at
+       10 Gb/s and two at 5 Gb/s (next row). The 10 Gb/s attack deck runs at 2 ps, and the static bits
+       come straight from their sources. Run side by side with the former bench under ``signoff sim
+       signoff/hohen-burst.toml detector --corner C -j 1`` on commit 7179da2, the bench took 197 against
+       375 CPU s at tt and 294 against 479 CPU s at ss. At ff it took 222 CPU s, against 405 for the
+       former bench beside an earlier form of this one. The droop at ss rose from 0.207 to 0.208 %, the
+       long burst's from 1.144 to 1.146 % and the 10 Gb/s attack time constant at ff by 0.19 %. Every
+       other figure moved by less than 0.05 %, or 0.0002 points of droop.
+   * - From the DC point with two dark reset words at 10 Gb/s, the droop at ss came out 0.007 points
+       above a run from zero through eleven words, while the detectors' reset residue was 0.013 mV.
+     - The DC point leaves the early window's delay node at VDD, 70 mV above its level at the end of a
+       settled window, and each 10 Gb/s word keeps about a seventh of the distance (10, 1.5 and 0.2 mV
+       after one, two and three words at ss). With two words the top detector's held level at the start
+       of the hold was 0.03 mV low. The residue check reads the detectors alone.
+     - Three words at 10 Gb/s, 0.001 points from the run through eleven words. At 5 Gb/s two words gave
+       the former deck's droop within 0.0001 points.
+   * - From the DC point a 4 ps largest step still stopped the droop decks with "timestep too small" at
+       tt and ss at both speeds, at the source's first edge after 72 identical bits.
+     - Not traced. ngspice cut the step to 5e-24 s there.
+     - The droop decks keep 2 ps. A 1 ps step moved the droop at ss by +0.003 points at 10 Gb/s and
+       -0.0004 at 5 Gb/s, and the hold time constant by 0.2 % and 0.1 %.
+   * - With a 2 ps step the attack time constant at 5 Gb/s and ff rose from 0.0380 to 0.0561 ns (0.0380
+       ns at 1 and 0.5 ps). A 4 ps step doubled it at tt.
+     - The bottom detector passes its settled level 0.9 bits into its charging time and overshoots it by
+       3.5 mV (0.12 of its reach), so its residual stays below delta for about 1.5 ps there. A 2 ps step
+       can step over that dip, and the crossing then moves to the next pair of charging bits.
+     - The 5 Gb/s attack deck keeps 1 ps, which is within 0.07 % of 0.5 ps at tt, ss and ff. At 10 Gb/s
+       2 ps gave the 1 ps figures at tt and ss and 0.19 % more at ff (0.24 % against 0.5 ps).
 
 1.11 Offset bench
 -----------------

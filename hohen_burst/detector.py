@@ -27,7 +27,7 @@ SETTLE_WORDS       = (3, 2)
 # settled dark reset. It is a third of delta times the weak burst's reach.
 SETTLE_LIMIT       = 0.1e-3
 THRESHOLD_SHARE    = 0.02
-# The long burst adds about 130 CPU seconds, so it runs only at the hot slow corner, where leakage is worst and its
+# The long burst adds about 110 CPU seconds, so it runs only at the hot slow corner, where leakage is worst and its
 # row binds.
 LONG_BURST_CORNERS = ("ss",)
 # A 4 ps step stopped with "timestep too small" at the first edge after the identical bits at both speeds, from zero

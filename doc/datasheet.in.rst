@@ -961,9 +961,10 @@ model bench @model:tt:cpu_min@, @model:ss:cpu_min@ and @model:ff:cpu_min@, the i
 @offset:ss:cpu_min@ and @offset:ff:cpu_min@, the logic bench @logic:tt:cpu_min@ and the flow bench
 @flow:tt:cpu_min@. The check ends
 SIGNOFF OPEN, because every row that it misses stands in ``signoff/pending``, and it caught all six
-planted faults in 1098 s. Only SIGNOFF PASS is a sign-off. The check overran both budgets. On this
-host every bench cost about twice its CPU time in the check of commit e089e18 (the unchanged lane at tt
-876 CPU s against 456 s), and the offset bench, new in CI, added 33 CPU minutes.
+planted faults in 755 s. Only SIGNOFF PASS is a sign-off. The check of commit 1572753 had used 289.4
+CPU minutes and 83.9 minutes on the same host. The block measurements that every training repeats, the
+lane's timing run and pad nulls, the detector bench's settling and the offset bench's decisions were
+made cheaper since (design failures, sections 1.6, 1.9, 1.10 and 1.11).
 
 The planted faults are listed in the following table. Each is a patch under ``tests/faults/`` that the
 sign-off applies to a copy of the project.

@@ -797,6 +797,17 @@ The following failures were met on the offset bench (``python -m hohen_burst.off
        ff for six of the nominal and samples 0 to 7.
      - The slicers decide on microvolts, and the preamble run's start at ff is stiff.
      - The slicer transient keeps 2 ps, the preamble run takes 4 ps.
+   * - The clean-clone check of commit 1572753, the first with the offset bench, took 83.9 minutes and
+       289.4 CPU minutes against CI's 60 and 200.
+     - Every lane, idle and model run repeated block measurements that searched each trip point from a
+       wide bracket, the lane's timing run and pad nulls ran at a fine step from zero, the detector bench
+       settled every deck from zero, and the offset bench asked the slicers every decision of hb_ctrl's
+       steps (up to 35 CPU s a sample).
+     - The cheaper measurements in the rows of sections 1.6, 1.9, 1.10 and this section. The clean-clone
+       check of commit 0a9401a took 50.8 minutes and 167.9 CPU minutes (bench runs 148.5: lanes 64.9,
+       idle 26.4, flow 20.2, offset 16.3, detector 12.1, model 8.0, logic 0.6; faults 755 s of wall
+       time). Its figures moved from the earlier check's as those rows give, and the threshold with
+       doubled loads by the lane bench's dark-hold window (section 1.12).
 
 1.12 Wire-load study
 --------------------

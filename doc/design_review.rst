@@ -499,7 +499,9 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
      - The offset bench takes the chain's level at each DAC code from DC points of the static chain
        through the limiter, and every decision from a resumed transient of the two slicers alone, fed
        through the limiter's output resistance and capacitance and clocked by sources shaped like the
-       sample's own clock buffer outputs. hb_ctrl's steps choose the codes. In the clean-clone check of
-       commit 1572753 a sample cost up to 35 CPU s and the bench 11.2, 10.5 and 11.6 CPU minutes at tt,
-       ss and ff, against about 25 planned for all three.
+       sample's own clock buffer outputs. hb_ctrl's steps choose the codes, and the slicers are asked
+       only the decisions that settle them. In the clean-clone check of commit 0a9401a a sample cost
+       13.7 to 14.4 CPU s on average and 17.4 s at most, and the bench 5.3, 5.5 and 5.5 CPU minutes at
+       tt, ss and ff (up to 35 CPU s a sample and 33.3 CPU minutes in the check of 1572753). The 10 s
+       a sample is still missed.
      - Rows offset_samples and residual_offset at every corner; .ci/run's CPU table.

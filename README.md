@@ -37,7 +37,7 @@ bench.
 ## 2 Results
 
 The following table gives the main figures from the `signoff run` of the clean-clone CI check of commit
-1572753, on the transistor schematic with 0.15 fF of wire load on every net. The lane runs two bursts of
+0a9401a, on the transistor schematic with 0.15 fF of wire load on every net. The lane runs two bursts of
 64 data bits each (400 then 80 mVpp) on the codes that hb_ctrl found on the model of the same corner.
 The datasheet's section 7 gives the rest.
 
@@ -49,14 +49,13 @@ The datasheet's section 7 gives the rest.
 | Energy per bit | 0.46 pJ | 0.38 pJ | 0.53 pJ | 1.3 pJ at tt |
 | Idle power, share of active | 1.17 % | 1.31 % | 1.19 % | 10 % at tt |
 | Word errors after idle | 0 | 0 | 0 | 0 |
-| Detector attack time constant | 0.0434 ns | 0.0869 ns | 0.0408 ns | 0.174 ns |
-| Worst residual offset after trim, 20 samples | 2.41 mV | 3.22 mV | 3.62 mV | 4 mV |
+| Detector attack time constant | 0.0434 ns | 0.0869 ns | 0.0409 ns | 0.174 ns |
+| Worst residual offset after trim, 20 samples | 2.37 mV | 3.17 mV | 3.62 mV | 4 mV |
 | Offset penalty at 99.7 % yield, 10 Gb/s (model) | 0.60 dB | 0.79 dB | 0.71 dB | 1 dB |
 
 The check ended SIGNOFF OPEN. Every row that it judged unmet is listed with its reason in
-`signoff/pending`, which CI prints. It took 83.9 minutes and 289.4 CPU minutes on 8 cores of a host on
-which every bench ran about twice as long as in earlier checks, over CI's 60 minutes and 200 CPU minutes
-(listed as ci_budget). A short run proves no low error rate, and ngspice's devices are
+`signoff/pending`, which CI prints. It took 50.8 minutes and 167.9 CPU minutes on 8 cores, within CI's
+60 minutes and 200 CPU minutes. A short run proves no low error rate, and ngspice's devices are
 silent in transient: the word errors count the bits simulated and nothing more.
 
 ### 2.1 Half speed

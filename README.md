@@ -58,6 +58,9 @@ The check ended SIGNOFF OPEN. Every row that it judged unmet is listed with its 
 60 minutes and 200 CPU minutes. A short run proves no low error rate, and ngspice's devices are
 silent in transient: the word errors count the bits simulated and nothing more.
 
+`make offset SEED=3` draws another fixed set of 20 samples. At tt on commit eae0907, outside CI, it gave a
+worst residual of 3.26 mV and an input-referred sigma of 30.0 mV in 4.9 CPU minutes.
+
 ### 2.1 Half speed
 
 `make lane RATE=5` runs both bursts at 5 Gb/s on the transistor lane (schematic) at tt (bench clock 2.5

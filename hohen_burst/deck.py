@@ -227,17 +227,22 @@ def node_voltages(printed):
     return {name: value for name, value in printed.items() if not name.startswith("n.") and "#" not in name}
 
 
+def elements(body):
+    """The parsed elements of a deck body, up to its control section."""
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() == ".control":
+            return
+        if not words or words[0].startswith((".", "*")):
+            continue
+        yield netlist.parse_element(line)
+
+
 def nodeset(nodes, body):
     """A nodeset line for the nodes whose net, or whose top-level instance, the body's elements hold. It only
     shortens the search for an operating point that the nodes already describe."""
     nets, instances = set(), set()
-    for line in body:
-        words = line.split()
-        if words and words[0].lower() == ".control":
-            break
-        if not words or words[0].startswith((".", "*")):
-            continue
-        element = netlist.parse_element(line)
+    for element in elements(body):
         nets |= set(element.nodes)
         if element.name.startswith("x"):
             instances.add(element.name)
@@ -370,13 +375,7 @@ class Bench:
         """One wire load on every top-level net that reaches a lane cell and has none yet."""
         names = set(self.cells) | {line.split()[1].lower() for line in extra if line.lower().startswith(".subckt")}
         loaded, reached = set(), []
-        for line in body:
-            words = line.split()
-            if words and words[0].lower() == ".control":
-                break
-            if not words or words[0].startswith((".", "*")):
-                continue
-            element = netlist.parse_element(line)
+        for element in elements(body):
             if element.name.startswith(netlist.WIRE_PREFIX):
                 loaded.add(element.nodes[0])
             elif element.name.startswith("x") and element.model in names:

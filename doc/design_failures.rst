@@ -1238,6 +1238,19 @@ corners. Figures are from its run in ``build/flow`` unless stated.
        preamble on registered words. Words reach ``word`` one WCLK period later. The next run on
        commit 81b56e5 gave +92 ps of setup and +22 ps of hold slack, no routing violation and
        316 ps of SLIP's budget left.
+   * - The flow bench used 20.2 CPU minutes in the clean-clone check of commit 0a9401a, most of them in
+       two full detailed-routing passes, and its planted fault ran the flow again to the first pass.
+     - About 60 % of each pass sets up routing workers, each of which loads a 2 um margin around its
+       tile with the platform's 332,000 V1 cuts of the M2 rail stitching. Reading the Liberty files
+       costs about 8.5 s in each of 17 steps, and pin access 80 to 110 s in global routing.
+     - Not in main yet. A trial on a branch (a grid without the M2 rails, global routing holding back
+       three quarters of each layer, detailed routing reusing global routing's pin access, tiles twice as
+       wide) took 924.8 CPU s against 1423.6 s for commit a725a4e run beside it, with no routing
+       violation, +122 ps of setup and +21 ps of hold slack, and the planted fault still caught (781
+       violations after its first pass). No IR-drop analysis was run on that grid. Tried without gain on
+       the check's database: a placement density of 0.5 (873 violations after the first pass), M4 as the
+       top layer, M3 as the top or bottom layer (DRT-0255, pins unreachable), the V1 cuts alone removed
+       (12 % faster), tiles three or four times as wide, and allocator settings.
 
 1.18 Time step at ff and block testbench corners
 ------------------------------------------------

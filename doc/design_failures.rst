@@ -1247,7 +1247,7 @@ corners. Figures are from its run in ``build/flow`` unless stated.
        three quarters of each layer, detailed routing reusing global routing's pin access, tiles twice as
        wide) took 924.8 CPU s against 1423.6 s for commit a725a4e run beside it, with no routing
        violation, +122 ps of setup and +21 ps of hold slack, and the planted fault still caught (781
-       violations after its first pass). No IR-drop analysis was run on that grid. Tried without gain on
+       violations after its first pass). No IR-drop analysis was run on that grid. Tried with little or no gain on
        the check's database: a placement density of 0.5 (873 violations after the first pass), M4 as the
        top layer, M3 as the top or bottom layer (DRT-0255, pins unreachable), the V1 cuts alone removed
        (12 % faster), tiles three or four times as wide, and allocator settings.

@@ -411,12 +411,17 @@ class Bench:
                           | {f"d{index}": f"d{index}" for index in range(8)}),
                  instance(cells, "xctle", "ctle", {"inp": "subp", "inn": "subn", "outp": "ctlp", "outn": "ctln"}),
                  instance(cells, "xlim", "limamp", {"inp": "ctlp", "inn": "ctln", "outp": "limp", "outn": "limn"})]
-        nodes = list(self.hold_nodes().values())
-        for element in cells["frontend"].elements:
-            if element.model in ("pkdet_top", "pkdet_bot"):
-                nodes += [f"xfe.{element.name}.{net}" for net in hold_partners(cells[element.model])]
-        lines.append(".nodeset " + " ".join(f"v({node})={DARK_LEVEL}" for node in nodes))
+        lines.append(self.hold_nodeset())
         return lines
+
+    def hold_nodeset(self):
+        """The detectors' hold nodes and their partners near the dark level, without which the DC point in reset
+        stalls."""
+        nodes = list(self.hold_nodes().values())
+        for element in self.cells["frontend"].elements:
+            if element.model in ("pkdet_top", "pkdet_bot"):
+                nodes += [f"xfe.{element.name}.{net}" for net in hold_partners(self.cells[element.model])]
+        return ".nodeset " + " ".join(f"v({node})={DARK_LEVEL}" for node in nodes)
 
     def hold_nodes(self):
         """The detectors' hold nodes inside the frontend instance xfe."""

@@ -183,7 +183,7 @@ class Detector(deck.Bench):
                                                             "pdhold": "pdhold", "outp": "subp", "outn": "subn"}
                                  | {f"d{index}": f"d{index}" for index in range(8)}),
                  deck.instance(cells, "xctle", "ctle", {"inp": "subp", "inn": "subn", "outp": "ctlp", "outn": "ctln"}),
-                 self.reset_nodeset(), f".save {' '.join(SAVED)}",
+                 self.hold_nodeset(), f".save {' '.join(SAVED)}",
                  f".tran 1p {start + len(bits) * bit:.4e} 0 {step:.0e}", ".control", "run", "set wr_singlescale",
                  "set wr_vecnames", f"wrdata {name}.txt {' '.join(SAVED)}", ".endc"]
         try:
@@ -201,14 +201,6 @@ class Detector(deck.Bench):
         if residue > SETTLE_LIMIT:
             raise DetectorError(f"{name}: the dark reset still moves {1e3 * residue:.3g} mV from one window to the next")
         return table, start + words * WORD_BITS * bit, bit, residue
-
-    def reset_nodeset(self):
-        """Hold nodes near the dark level, without which the DC point in reset stalls."""
-        nodes = list(self.hold_nodes().values())
-        for element in self.cells["frontend"].elements:
-            if element.model in ("pkdet_top", "pkdet_bot"):
-                nodes += [f"xfe.{element.name}.{net}" for net in deck.hold_partners(self.cells[element.model])]
-        return ".nodeset " + " ".join(f"v({node})={deck.DARK_LEVEL}" for node in nodes)
 
     def arrival(self, table, origin, bit, name):
         """The pad's first mid-level crossing after the guard, the start of the preamble at the pad."""

@@ -438,7 +438,8 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
      - Open. A lane run at ss and −40 °C gave −1.09 % for the 80 mVpp burst with the detectors of commit
        caff735, which were taken back (``SIGNOFF_TEMP=-40 python -m hohen_burst.lane --corner ss`` on
        commit 8d84e28, outside CI). None was run with the present detectors.
-     - Taken by the mismatch and wire-load work.
+     - That lane run only, on the detectors since taken back. No test or CI row covers it yet
+       (threshold_cold in ``signoff/pending``).
    * - R19
      - ``make budget`` gave a timing margin of −4.5 ps at tt against the 60 ps kept for spread, duty
        error and aperture.

@@ -263,6 +263,12 @@ by 2 bits for each. The word former keeps the odd bit that remains. Because SLIP
 phase, the reset and hold windows move with the data. On every later burst the preamble is checked at
 the kept slip with one bit error allowed, and a miss makes the burst's words invalid.
 
+On the transistor lane this search fails for a first burst that begins 8 bits after its guard word at
+the pad. The logic bench's lane model gives each word at the WCLK edge at which it ends at the pad, but
+on the transistor lane each word is read about 11 bits later, so the single search at the edge after the
+first data word finds no alignment, and no word of that burst or of a later one is delivered. The lane
+bench of section 7.1 does not show this, because hb_ctrl does not read the transistor lane there.
+
 A strobe is refused when the lane is not calibrated, when calibration runs, when an earlier strobe's
 guard has not begun, when its lead exceeds GuardLimit or when the reset windows that it needs exceed
 ResetLimit. A refused strobe, a preamble miss, a guard with PreLimit at 0 and data beyond DataLimit
@@ -378,12 +384,12 @@ flow_request, at least 0).
 6.3 Latency from pad to word
 ----------------------------
 
-The youngest bit of a demultiplexer word reaches DE or DO about 18 bit times after it reaches the pad
-(lane bench, transistor schematic). hb_ctrl reads DE and DO at the next WCLK edge, 0.8 to 0.9 ns later,
-and registers ``word`` two edges after that, because an aligned word can span two demultiplexer words
-and the word stage works a word behind the lock search (section 11). At 10 Gb/s a bit therefore reaches
-``word`` about 58 to 74 bit times (5.8 to 7.4 ns) after the pad, depending on its place in the word.
-This figure is derived from the timing above and has not been measured on a bench.
+The youngest bit of a demultiplexer word reaches DE or DO about 4 bit times after it reaches the pad,
+3.9 to 4.3 at tt, ss and ff from the bit's start at the pad to DE's change (lane bench runs of commit
+a8c598c outside CI, transistor schematic). In the same runs DE and DO changed 0.69 to 0.80 ns after
+WCLK, so hb_ctrl reads them at the following WCLK edge. It registers ``word`` two edges after that,
+because an aligned word can span two demultiplexer words and the word stage works a word behind the lock
+search (section 11). The latency from the pad to ``word`` has not been measured on a bench.
 
 6.4 Sampling phase
 ------------------
@@ -403,13 +409,14 @@ tt, ss and ff. The timing margin of ``make budget`` has not been reworked from t
 7.1 Lane at 10 Gb/s
 -------------------
 
-The lane bench (``python -m hohen_burst.lane``, behind ``make lane``) measures the model's parameters
-on the blocks at the corner, runs hb_ctrl's RTL calibration on that model (cocotb on Icarus), and
-replays the codes and requests that hb_ctrl found into the transistor lane. Two bursts of 400 and then
-80 mVpp, each a guard word, a preamble word and 32 PRBS7 bits, reach the terminated pad. POR is released
-8 bits off the pad's word grid, so every run is aligned by hb_ctrl's SLIP requests. The following table
-gives the clean-clone check of commit @check:commit@ (transistor schematic, the model's eye from the
-model).
+The lane bench (``python -m hohen_burst.lane``, behind ``make lane``) measures the model's parameters on
+the blocks at the corner, runs hb_ctrl's RTL calibration on that model (cocotb on Icarus), and replays
+the codes and requests that hb_ctrl found into the transistor lane. Two bursts of 400 and then 80 mVpp,
+each a guard word, a preamble word and 32 PRBS7 bits, reach the terminated pad. POR is released 8 bits
+off the pad's word grid. The SLIP requests that reach the lane are those that hb_ctrl made on the lane
+model, and the bench aligns DE and DO to the bits sent with an aligner of its own, so hb_ctrl does not
+read the transistor lane here (section 5.2). The following table gives the clean-clone check of commit
+@check:commit@ (transistor schematic, the model's eye from the model).
 
 .. list-table::
    :header-rows: 1
@@ -1002,6 +1009,9 @@ the attempts made.
 | eye_ff_hot_low, eye_ss_passives_low | 7.4     | the gain follows the passives                               |
 +-------------------------------------+---------+-------------------------------------------------------------+
 | wire_threshold                      | 10      | the node that moves the threshold is not found              |
++-------------------------------------+---------+-------------------------------------------------------------+
+| hb_ctrl on the transistor lane      | 5.2     | the word former finds no alignment for a first burst 8 bits |
+|                                     |         | late, so no word is delivered                               |
 +-------------------------------------+---------+-------------------------------------------------------------+
 
 ``signoff/pending`` also lists parts of the plan not done yet and figures beyond a limit at a corner

@@ -52,8 +52,8 @@ LATE_POR_BITS      = 8
 # which must fall where no data is.
 BURST_GAP_WORDS    = 4
 
-# The demultiplexers deliver a bit about 18 bits after it reaches the pad, so the run goes on for a word and a bit
-# after the second burst's data.
+# A bit reaches DE or DO about 4 bits after it reaches the pad, late in a word, and the bench reads them at the
+# next word clock edge, so the run goes on for a word and 6 bits after the second burst's data.
 FLUSH_WORDS        = 1
 FLUSH_BITS         = 6
 

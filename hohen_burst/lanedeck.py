@@ -1,12 +1,13 @@
 # ---------------------------------------------------------------------------
-# lanedeck.py  whole-lane transient deck, replayed requests and timing
+# lanedeck.py  whole-lane transient deck with hb_ctrl in the loop
 # ---------------------------------------------------------------------------
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import deck, measure, netlist, spice
+from . import deck, logic, measure, netlist, spice
 from .stimulus import DARK, UI, WORD, WORD_BITS, burst, prbs7, source_pwl
 
 # ---- constants ----------------------------------------------------------------------------------
@@ -48,13 +49,12 @@ DATA_PHASE_HALF    = -60e-12
 # SLIP requests must align every run.
 LATE_POR_BITS      = 8
 
-# Dark words between the bursts, in which the logic's four SLIP requests go out: a slipped period loses 2 bits,
-# which must fall where no data is.
-BURST_GAP_WORDS    = 4
+# Dark words between the bursts, in which hb_ctrl's four SLIP requests go out once the first burst's last word
+# has been read: a slipped period loses 2 bits, which must fall where no data is.
+BURST_GAP_WORDS    = 5
 
 # A bit reaches DE or DO about 4 bits after it reaches the pad, late in a word, and the bench reads them at the
-# next word clock edge, so the run goes on for a word and 6 bits after the second burst's data.
-FLUSH_WORDS        = 1
+# next word clock edge. Benches that replay requests run on for 6 bits after their last word.
 FLUSH_BITS         = 6
 
 
@@ -64,10 +64,10 @@ class LaneError(deck.DeckError):
 
 # ---- rate ---------------------------------------------------------------------------------------
 
-# Dark reset words replayed ahead of calibration's last one. The lane starts from zero, and with HALF's second
-# hold capacitor one window leaves the bottom detector some 36 mV short of dark (threshold +30 % at tt), while the
-# calibration resets the detectors in every one of its words, so the half-rate lane first settles through six. At
-# 10 Gb/s one window leaves about 1 % of threshold error, which is listed rather than paid for in every lane run.
+# Dark reset words ahead of calibration's last one. The lane starts from zero, and with HALF's second hold capacitor
+# one window leaves the bottom detector some 36 mV short of dark (threshold +30 % at tt), while the calibration
+# resets the detectors in every one of its words, so the half-rate lane first settles through six. At 10 Gb/s one
+# window leaves about 1 % of threshold error, which is listed rather than paid for in every lane run.
 DARK_PRELUDE_WORDS = {10: 0, 5: 6}
 
 RATES              = (10, 5)
@@ -91,61 +91,58 @@ def with_prelude(kept, bits, prelude):
     return [kept[0]] * prelude + list(kept), earlier + list(bits)
 
 
-REQUESTS = ("pdrstreq", "pdholdreq", "slip")
+# ---- burst timeline -----------------------------------------------------------------------------
+
+# Edges of hb_ctrl's calibration end: edge 0 registers the last reset word and edge 1 the dark hold.
+CAL_END_EDGES      = 2
+
+# hb_ctrl's reset value of Lead, the words from a strobe to its guard
+LEAD_WORDS         = 4
+BURST_WORDS        = 4
+
+# The last data word of an aligned burst is read a word after it ends at the pad, delivered by hb_ctrl two edges
+# later and counted by its checker at the edge after that, 4 words after the data ends at the pad. WCLK lags the
+# pad's grid by up to 2 bits, so the run goes on for 5 words.
+TAIL_WORDS         = 5
 
 
-class Replay:
-    """hb_ctrl's record on the model, from the last word of calibration on, mapped onto the lane's word clock.
+class Timeline:
+    """hb_ctrl's strobe edges and both bursts' pad bits, counted from the start of lane word 0, which begins at
+    WCLK edge 0 (the first after POR falls)."""
 
-    Lane edges 0 and 1 register what hb_ctrl registered with its last reset request and its dark hold request. The
-    words in which hb_ctrl then only waits for the first strobe are left out but the last, so lane edge 2 registers the
-    first burst's reset request, and every later lane edge follows the record one for one. Pad bits are placed on the
-    model's grid, so the bits keep their places against the word clock edges.
-    """
+    def __init__(self, prelude=0):
+        self.prelude = prelude
+        first = CAL_END_EDGES + prelude
+        self.strobes = [first, first + BURST_WORDS + BURST_GAP_WORDS]
+        self.guard_edges = [strobe + LEAD_WORDS for strobe in self.strobes]
 
-    def __init__(self, record, burst_bits=4 * WORD_BITS, prelude=0):
-        cycles = record["cycles"]
-        first = record["calibration_end"] - 1
-        if first < 0:
-            raise LaneError("the logic's record ends calibration before its first edge")
-        resets = [edge for edge in range(first + 2, len(cycles["pdrstreq"])) if cycles["pdrstreq"][edge]]
-        if not resets:
-            raise LaneError("the record holds no burst after calibration")
-        waiting = range(first + 2, resets[0])
-        if any(cycles[name][edge] for name in REQUESTS for edge in waiting):
-            raise LaneError("the record requests something while waiting for the first strobe")
-        self.kept = [first, first + 1, *range(resets[0], len(cycles["pdrstreq"]))]
-        skipped = WORD_BITS * len(waiting)
-        bits = [record["edge_bits"][edge] - (skipped if edge >= resets[0] else 0) for edge in self.kept]
+        # A burst meets hb_ctrl's guard word only once the word clock has slipped LATE_POR_BITS.
+        self.guards = [WORD_BITS * edge + LATE_POR_BITS for edge in self.guard_edges]
+        self.preambles = [guard + WORD_BITS for guard in self.guards]
+        self.ends = [guard + BURST_WORDS * WORD_BITS for guard in self.guards]
+        self.bits = self.ends[1] + TAIL_WORDS * WORD_BITS
 
-        # calibration's last reset word again ahead of it, for the reset windows of the words before it
-        self.kept, bits = with_prelude(self.kept, bits, prelude)
-        self.origin = bits[0]
-        self.edge_bits = [bit - self.origin for bit in bits]
-        self.requests = {name: [int(cycles[name][edge]) for edge in self.kept] for name in REQUESTS}
-        self.guards = [int(bit) - skipped - self.origin for bit in record["guard_bits"]]
-        if len(self.guards) != 2 or self.guards[0] < 2 * WORD_BITS:
-            raise LaneError(f"the record's bursts leave no room for the dark reference: guards at {self.guards}")
-        for name in ("dac", "trime", "trimo"):
-            settled = {cycles[name][edge] for edge in self.kept}
-            if settled != {record[name]}:
-                raise LaneError(f"the record's {name} code moves after calibration: {sorted(settled)}")
-        if any(cycles["idle"][edge] for edge in self.kept):
-            raise LaneError("the record holds IDLE high after calibration; the lane runs awake")
-        self.codes = (record["dac"], record["trime"], record["trimo"])
-        self.bits = self.guards[1] + burst_bits + FLUSH_WORDS * WORD_BITS
-        self.words = next((index for index, bit in enumerate(self.edge_bits) if bit >= self.bits), None)
-        if self.words is None:
-            raise LaneError("the record is shorter than the lane run")
 
-    def periods(self):
-        """Bits of each lane word clock period, as the model's divider placed its edges."""
-        return list(np.diff(self.edge_bits[:self.words + 1]))
+def sent_bits(setting, timeline):
+    """Pad bits from the start of lane word 0, DARK between bursts, and the swing of each."""
+    data = prbs7(64)
+    bits = np.full(timeline.bits, DARK)
+    swing = np.zeros(timeline.bits)
+    for guard, payload, level in zip(timeline.guards, (data[:32], data[32:]), (STRONG_MVPP, setting["weak_mvpp"])):
+        pattern = burst(payload)
+        bits[guard:guard + len(pattern)] = pattern
+        swing[guard:guard + len(pattern)] = level / 1e3
+    return bits, swing
 
-    def dropped(self):
-        """Bits after lane edge 0 at which a period longer than a word starts, each of which loses 2 bits."""
-        return [int(self.edge_bits[index]) for index, length in enumerate(self.periods()) if length > WORD_BITS]
 
+def expected_words():
+    """The four PRBS7 data words of both bursts, bit 0 sent first."""
+    data = prbs7(64)
+    return [sum(bit << index for index, bit in enumerate(data[start:start + WORD_BITS]))
+            for start in range(0, 64, WORD_BITS)]
+
+
+# ---- word clock timing --------------------------------------------------------------------------
 
 def grid_start(edge, bit=UI):
     """Pad time of the word that opens at a word clock edge, on the bench clock's grid."""
@@ -182,17 +179,7 @@ def predicted_edges(first, replay, bit=UI):
     return first + bit * np.array(replay.edge_bits[:replay.words + 1], dtype=float)
 
 
-def sent_bits(setting, replay):
-    """Pad bits from the start of lane word 0, DARK between bursts, and the swing of each."""
-    data = prbs7(64)
-    bits = np.full(replay.bits, DARK)
-    swing = np.zeros(replay.bits)
-    for guard, payload, level in zip(replay.guards, (data[:32], data[32:]), (STRONG_MVPP, setting["weak_mvpp"])):
-        pattern = burst(payload)
-        bits[guard:guard + len(pattern)] = pattern
-        swing[guard:guard + len(pattern)] = level / 1e3
-    return bits, swing
-
+# ---- replayed requests --------------------------------------------------------------------------
 
 def request_pwl(edges, levels, word=WORD):
     """D input of a request flop: each level set half a word before the edge that registers it."""
@@ -206,6 +193,86 @@ def request_pwl(edges, levels, word=WORD):
     return times, values
 
 
+def request_line(setting, name, edges, levels):
+    """Source on the D input of a request flop, at the setting's word length."""
+    times, values = request_pwl(edges, levels, WORD_BITS * bit_time(setting))
+    return f"V{name}_d {name}_d 0 {deck.pwl(times, [level * setting['vdd'] for level in values])}"
+
+
+# ---- hb_ctrl in the loop ------------------------------------------------------------------------
+
+WRAPPER            = deck.ROOT / "tb" / "hb_ctrl_lane.sv"
+CTRL_TOP           = "hb_ctrl_lane"
+CTRL_PROGRAM       = "hb_ctrl_lane"
+CTRL_LOG           = "ctrl.log"
+CTRL_DELAY         = 300e-12
+CTRL_OHMS          = 1e3
+CTRL_EDGE          = 20e-12
+BRIDGE_DELAY       = 1e-12
+
+# d_cosim's ports, inputs then outputs, in the wrapper's port order with each bus from its MSB
+CTRL_INPUTS        = ["wclk", "por", *(f"de{index}" for index in range(7, -1, -1)),
+                      *(f"do{index}" for index in range(7, -1, -1))]
+CTRL_OUTPUTS       = ["pdrstreq", "pdholdreq", "slip", "idle", "half", *(f"d{index}" for index in range(7, -1, -1)),
+                      *(f"te{index}" for index in range(4, -1, -1)), *(f"to{index}" for index in range(4, -1, -1))]
+
+
+def build_ctrl(folder, timeline, codes, half_rate, delay=CTRL_DELAY, rtl=logic.RTL):
+    """hb_ctrl and its lane wrapper compiled by Icarus for d_cosim, with the codes and strobes of the run."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / CTRL_PROGRAM
+    parameters = {"DAC": codes[0], "TRIME": codes[1], "TRIMO": codes[2], "PRELUDE": timeline.prelude,
+                  "HALF": int(half_rate), "STROBE1": timeline.strobes[0], "STROBE2": timeline.strobes[1],
+                  "REQUEST_DELAY_PS": int(round(1e12 * delay))}
+    sources = [Path(rtl) / name for name in logic.SOURCES]
+    missing = [str(path) for path in [*sources, WRAPPER] if not path.is_file()]
+    if missing:
+        raise LaneError(f"hb_ctrl sources not found: {', '.join(missing)}")
+    command = ["iverilog", "-g2012", "-o", str(program), "-s", CTRL_TOP,
+               *(f"-P{CTRL_TOP}.{name}={value}" for name, value in parameters.items()),
+               *(str(path) for path in sources), str(WRAPPER)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    except FileNotFoundError:
+        raise LaneError("iverilog is not installed") from None
+    (folder / "ctrl_build.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0 or not program.is_file():
+        raise LaneError(f"hb_ctrl did not compile for the lane: {result.stderr.strip()[-600:]}")
+    return program
+
+
+def ctrl_lines(setting, program):
+    """hb_ctrl between the lane's own pins: bridges at VDD/2, the co-simulation, and a driver behind each output."""
+    vdd = setting["vdd"]
+    digital_in = [f"ctrl_{name}" for name in CTRL_INPUTS]
+    digital_out = [f"ctrl_{name}" for name in CTRL_OUTPUTS]
+    driven = [f"ctrl_{name}_drive" for name in CTRL_OUTPUTS]
+    lines = [f"Actrl_in [{' '.join(CTRL_INPUTS)}] [{' '.join(digital_in)}] ctrl_in",
+             f"Actrl [{' '.join(digital_in)}] [{' '.join(digital_out)}] ctrl",
+             f"Actrl_out [{' '.join(digital_out)}] [{' '.join(driven)}] ctrl_out",
+             *(f"Rctrl_{name} ctrl_{name}_drive {name} {CTRL_OHMS:g}" for name in CTRL_OUTPUTS),
+
+             # One threshold without a band, because a band gives 0 to X to 1 and Icarus takes that as two rising
+             # edges. The bridges' own delays default to 1 ns.
+             f".model ctrl_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={BRIDGE_DELAY:g} "
+             f"fall_delay={BRIDGE_DELAY:g}",
+
+             # d_cosim adds its delay (1 ns by default) to every output, on top of the wrapper's own.
+             f'.model ctrl d_cosim simulation="ivlng" sim_args=["{program}"] delay={BRIDGE_DELAY:g}',
+             f".model ctrl_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={CTRL_EDGE:g} "
+             f"t_fall={CTRL_EDGE:g}"]
+    return lines
+
+
+SAVED = (["v(pad)", "v(wclk)"] + [f"v(de{index})" for index in range(8)] + [f"v(do{index})" for index in range(8)]
+         + ["v(xlane.limp)", "v(xlane.limn)", "v(xlane.cke)", "v(xlane.cko)", "v(xlane.xfe.top)", "v(xlane.xfe.bot)",
+            "v(xlane.pdrst)", "v(xlane.pdhold)", "v(slip)", "i(vlane)"])
+LANE_SAVED = [*SAVED, "v(pdrstreq)", "v(pdholdreq)", "v(idle)", "v(half)"]
+PINS = ("pad vtt ckp ckn ibias por pdrstreq pdholdreq slip idle half d7 d6 d5 d4 d3 d2 d1 d0 te4 te3 te2 te1 te0 "
+        "to4 to3 to2 to1 to0 de7 de6 de5 de4 de3 de2 de1 de0 do7 do6 do5 do4 do3 do2 do1 do0 wclk vdd 0").split()
+
+
 def source_lines(setting, bits, swing, start):
     """Supplies, the bench clock of the setting's rate, POR, and the pad driven through the TIA and channel."""
     bit = bit_time(setting)
@@ -216,42 +283,21 @@ def source_lines(setting, bits, swing, start):
             f"Vemf emf 0 {deck.pwl(times, values)}", "xtia emf tia_out tia", "xchannel tia_out pad channel"]
 
 
-def request_line(setting, name, edges, levels):
-    """Source on the D input of a request flop, at the setting's word length."""
-    times, values = request_pwl(edges, levels, WORD_BITS * bit_time(setting))
-    return f"V{name}_d {name}_d 0 {deck.pwl(times, [level * setting['vdd'] for level in values])}"
+def lane_deck(setting, text, timeline, start, program, step=FINE_STEP):
+    bits, swing = sent_bits(setting, timeline)
+    body = [*source_lines(setting, bits, swing, start), *ctrl_lines(setting, program),
+            "xlane " + " ".join(PINS) + " lane",
+            *netlist.wire_lines([pin for pin in PINS if pin not in netlist.GROUND], prefix="top")]
+    stop = start + timeline.bits * bit_time(setting)
 
-
-SAVED = (["v(pad)", "v(wclk)"] + [f"v(de{index})" for index in range(8)] + [f"v(do{index})" for index in range(8)]
-         + ["v(xlane.limp)", "v(xlane.limn)", "v(xlane.cke)", "v(xlane.cko)", "v(xlane.xfe.top)", "v(xlane.xfe.bot)",
-            "v(xlane.pdrst)", "v(xlane.pdhold)", "v(slip)", "i(vlane)"])
-PINS = ("pad vtt ckp ckn ibias por pdrstreq pdholdreq slip idle half d7 d6 d5 d4 d3 d2 d1 d0 te4 te3 te2 te1 te0 "
-        "to4 to3 to2 to1 to0 de7 de6 de5 de4 de3 de2 de1 de0 do7 do6 do5 do4 do3 do2 do1 do0 wclk vdd 0").split()
-
-
-def lane_deck(setting, text, replay, start, edges, delay=0.0, step=FINE_STEP):
-    bits, swing = sent_bits(setting, replay)
-    bit = bit_time(setting)
-    body = [*source_lines(setting, bits, swing, start),
-            *deck.static_inputs({"IDLE": 0, "HALF": half(setting)} | deck.code_bits(*replay.codes))]
-    for name in REQUESTS:
-        body.append(request_line(setting, name, edges, replay.requests[name]))
-        # extra clock-to-output of a placed request flop, as an RC on the bench side of the lane pin
-        if delay > 0:
-            body += [f"x{name}_ff {name}_d wclk {name}_q vddb 0 bench_dff",
-                     f"R{name}_late {name}_q {name}_late {delay / (0.693 * 10e-15):.4g}",
-                     f"C{name}_late {name}_late 0 10f",
-                     f"x{name}_sq {name}_late {name} vddb 0 bench_buffer"]
-        else:
-            body.append(f"x{name}_ff {name}_d wclk {name} vddb 0 bench_dff")
-    body.append("xlane " + " ".join(PINS) + " lane")
-    body += netlist.wire_lines([pin for pin in PINS if pin not in netlist.GROUND], prefix="top")
-    stop = start + (replay.bits + FLUSH_BITS) * bit
     # The lane's latches and hold loops stall ngspice's operating point, so the run powers up from zero instead.
-    body += [f".tran 1p {stop:.4e} 0 {step:.0e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
-             "wrdata lane.txt " + " ".join(SAVED), ".endc"]
-    return "\n".join(["* hohen-burst lane, two bursts", deck.header(setting), text, deck.bench_includes(),
-                      f".param wirefac={setting['wirefac']}", f".save {' '.join(SAVED)}", *body, ".end", ""])
+    # An XSPICE device would cut trtol from 7 to 1 for the whole circuit, and xtrtol keeps the lane's own time
+    # step control.
+    body += [f".tran 1p {stop:.4e} 0 {step:.0e} uic", ".control", "set xtrtol=7", "run", "set wr_singlescale",
+             "set wr_vecnames", "wrdata lane.txt " + " ".join(LANE_SAVED), ".endc"]
+    return "\n".join(["* hohen-burst lane, two bursts, hb_ctrl in the loop", deck.header(setting), text,
+                      deck.bench_includes(), f".param wirefac={setting['wirefac']}", f".save {' '.join(LANE_SAVED)}",
+                      *body, ".end", ""])
 
 
 def stepped(setting, folder, name, deck_for, steps=STEPS):
@@ -271,9 +317,60 @@ def stepped(setting, folder, name, deck_for, steps=STEPS):
                   f"at {1e12 * finer:g} ps", file=sys.stderr)
 
 
-def transient(setting, text, replay, start, edges, delay, folder):
-    """The lane's transient at the coarsest step that runs through, and that step."""
-    return stepped(setting, folder, "lane", lambda step: lane_deck(setting, text, replay, start, edges, delay, step))
+# d_cosim reports these as warnings and runs on
+COSIM_FAULTS       = ("mismatched XSPICE/co-simulator", "failed to load simulation", "no entry function",
+                      "impossible delay", "output in the past", "Event queue overflow")
+
+
+def transient(setting, text, timeline, start, program, folder):
+    """The lane's transient with hb_ctrl at the coarsest step that runs through, and that step."""
+    step = stepped(setting, folder, "lane", lambda step: lane_deck(setting, text, timeline, start, program, step))
+    log = (Path(folder) / "lane.log").read_text(errors="replace")
+    faults = [line.strip() for line in log.splitlines() if any(fault in line for fault in COSIM_FAULTS)]
+    if faults:
+        raise LaneError(f"the co-simulation of hb_ctrl misbehaved: {'; '.join(faults[:3])}")
+    return step
+
+
+# ---- hb_ctrl's edge log -------------------------------------------------------------------------
+
+LOG_FIELDS         = {"edge": 10, "time": 10, "de": 16, "dodd": 16, "pdrstreq": 2, "pdholdreq": 2, "slip": 2,
+                      "idle": 2, "half": 2, "dac": 10, "trime": 10, "trimo": 10, "calibrated": 2, "word_valid": 2,
+                      "word": 16, "locked": 2, "slip_found": 10, "timeouts": 10, "error_words": 10,
+                      "error_bits": 10, "checked_words": 10}
+
+
+def parse_ctrl_log(text, source=CTRL_LOG):
+    """hb_ctrl's edge lines as dicts of integers, times in seconds. An error line or a line that does not read
+    fails."""
+    entries = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "error":
+            raise LaneError(f"{source}, line {number}: {' '.join(words[1:])}")
+        names, values = words[0::2], words[1::2]
+        if names != list(LOG_FIELDS) or len(values) != len(names):
+            raise LaneError(f"{source}, line {number} does not read as an edge line: {line.strip()[:120]}")
+        try:
+            entry = {name: int(value, LOG_FIELDS[name]) for name, value in zip(names, values)}
+        except ValueError:
+            raise LaneError(f"{source}, line {number} holds a value that is not a number: {line.strip()[:120]}") from None
+        entry["time"] *= 1e-12
+        entries.append(entry)
+    if not entries:
+        raise LaneError(f"{source} holds no edge")
+    if [entry["edge"] for entry in entries] != list(range(len(entries))):
+        raise LaneError(f"{source} skips or repeats an edge")
+    return entries
+
+
+def read_ctrl_log(folder):
+    path = Path(folder) / CTRL_LOG
+    if not path.is_file():
+        raise LaneError(f"hb_ctrl wrote no {path}")
+    return parse_ctrl_log(path.read_text(errors="replace"), str(path))
 
 
 # ---- threshold null -----------------------------------------------------------------------------
@@ -344,6 +441,15 @@ class PadNull:
     def close(self):
         if self.session is not None:
             self.session.close()
+
+
+def pad_null(setting, text, folder, name, top, bottom, code):
+    """One pad null in an ngspice session of its own."""
+    null = PadNull(setting, text, folder, code)
+    try:
+        return null(name, top, bottom)
+    finally:
+        null.close()
 
 
 class DarkReference:

@@ -12,6 +12,7 @@ import numpy as np
 
 from . import model
 from .lanemodel import dac_shifts, inverse_code, needed_codes, residual_lsb, trim_shifts
+from .stimulus import WORD_BITS
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -24,6 +25,11 @@ SAMPLES = 20
 SAMPLE_SEED = 2718
 LEAD_IDLE = 4
 BURST_WORDS = 4
+
+# Dark words after a burst in which all seven SLIP requests of the largest slip fit, the first one once the second
+# data word has been read, the last one in the next guard word. A burst that comes before alignment
+# needs one dark word after it, because its phase puts up to 15 of its bits into the next word.
+SLIP_GAP_WORDS = 8
 
 REG_DECISIONS, REG_FINAL_SHIFT = 2, 3
 REG_GUARD_LIMIT, REG_RESET_LIMIT, REG_PREAMBLE_LIMIT, REG_DATA_LIMIT = 5, 6, 7, 8
@@ -63,11 +69,14 @@ def cases(parameters, offsets):
     found += [
         {"name": "burst_10g", **lane, "idle_enable": 1},
         {"name": "burst_5g", **lane, "rate": 5, "half": 1, "idle_enable": 1},
-        {"name": "burst_10g_por_late_8", **lane, "por_bit": 8},
-        {"name": "burst_10g_phase_5", **lane, "grid_offset": 5},
+        {"name": "burst_10g_por_late_8", **lane, "por_bit": 8, "burst_gap": 1},
         {"name": "burst_10g_por_late_14_idle", **lane, "por_bit": 14, "idle_enable": 1},
-        {"name": "burst_10g_data_late_14_idle", **lane, "por_bit": 2, "idle_enable": 1},
+        {"name": "burst_10g_data_late_14_idle", **lane, "por_bit": 2, "idle_enable": 1, "burst_gap": 1},
     ]
+
+    # every phase of the first burst against its guard word
+    phased = {**lane, "idle_enable": 1, "burst_gap": SLIP_GAP_WORDS, "aligned_from": 1}
+    found += [{"name": f"burst_10g_phase_{phase:02d}", **phased, "grid_offset": phase} for phase in range(WORD_BITS)]
 
     # starts, strobes and writes at awkward moments
     late = {"pad_mv": 2 * sigma, "even_mv": offsets.even_mv, "odd_mv": offsets.odd_mv, "bursts": True}
@@ -293,6 +302,27 @@ def half_errors(result):
     return errors
 
 
+# A burst's hold must start after the first bit of its own preamble and at most a bit after its end, and once
+# the word clock is aligned within the bit that SLIP can't move, within a bit of the preamble's end.
+HOLD_BITS = (1, WORD_BITS + 1)
+ALIGNED_HOLD_BITS = (WORD_BITS - 1, WORD_BITS + 1)
+ALIGNED_PHASES = (0, 1)
+
+
+def window_errors(case, result):
+    """Bursts whose reset window is missing ahead of the preamble or falls on the burst, whose hold starts outside
+    its own preamble or ends before its data, or that come unaligned where the case needs them aligned."""
+    errors = 0
+    for index, window in enumerate(result.get("windows", [])):
+        hold = window["hold_bits"]
+        aligned = window["phase"] in ALIGNED_PHASES
+        span = ALIGNED_HOLD_BITS if aligned else HOLD_BITS
+        errors += int(window["reset_end_bits"] is None or window["reset_on_burst_bits"] > 0 or hold is None
+                      or not span[0] <= hold <= span[1] or not window["held_to_end"]
+                      or (index >= case.get("aligned_from", len(result["windows"])) and not aligned))
+    return errors
+
+
 def shortest_calibration(case):
     """Fewest words from the start to the dark hold request that the start's settings allow: 21 SAR steps of one
     discarded word and decisions / 8 counted words, then two refinement steps of one discarded word and
@@ -321,6 +351,7 @@ def sequence_errors(case, result):
 
 def figures(parameters, chosen, results):
     lines, residual, flag_errors, saturated_errors, words, sequence, timeouts = [], 0.0, 0, 0, 0, 0, 0
+    misplaced = 0
     timing = []
     failed = [result for result in results if "error" in result]
     for case, result in zip(chosen, results):
@@ -351,8 +382,13 @@ def figures(parameters, chosen, results):
             awake = ", ".join(f"idle falls {entry['to_idle']} after the strobe, {entry['to_guard']} before the guard"
                               + ("" if entry["to_window"] is None else f", window {entry['to_window']} after it")
                               for entry in idle) or "awake"
+            wrong_windows = window_errors(case, result)
+            misplaced += wrong_windows
+            held = "/".join(f"{window['phase']}:{window['reset_end_bits']}:{window['hold_bits']}"
+                            for window in result["windows"])
             text += (f"  slip {result['slip_found']}  lead {'/'.join(str(lead) for lead in result['leads'])}"
-                     f"  {awake}  word errors {errors} of {len(result['expected_words'])}")
+                     f"  {awake}  word errors {errors} of {len(result['expected_words'])}"
+                     f"  phase:reset end:hold {held or 'none'}{'  WINDOWS WRONG' if wrong_windows else ''}")
         wrong = sequence_errors(case, result)
         sequence += int(bool(wrong))
         timeouts += result["timeouts"]
@@ -360,7 +396,7 @@ def figures(parameters, chosen, results):
         lines.append(text)
     found = {"cal_residual_lsb": residual, "word_errors": words, "flag_errors": flag_errors + saturated_errors,
              "offset_flag_errors": flag_errors, "trim_saturated_errors": saturated_errors,
-             "sequence_errors": sequence, "timeouts_counted": timeouts,
+             "sequence_errors": sequence, "timeouts_counted": timeouts, "window_errors": misplaced,
              "strobe_to_idle_words": max((entry["to_idle"] for entry in timing), default=None),
              "idle_to_guard_words": min((entry["to_guard"] for entry in timing), default=None),
              "idle_to_window_words": min((entry["to_window"] for entry in timing if entry["to_window"] is not None),
@@ -435,7 +471,7 @@ def main(argv=None):
     print(f"reset test: {reset['unknown_bits']} output bits unknown with POR asserted and WCLK parked high")
     print(f"cal_residual_lsb = {found['cal_residual_lsb']:.3f}")
     for name in ("word_errors", "flag_errors", "offset_flag_errors", "trim_saturated_errors", "sequence_errors",
-                 "timeouts_counted", "strobe_to_idle_words", "idle_to_guard_words", "idle_to_window_words"):
+                 "window_errors", "timeouts_counted", "strobe_to_idle_words", "idle_to_guard_words", "idle_to_window_words"):
         print(f"{name} = {found[name]}")
     print(f"reset_unknown_bits = {reset['unknown_bits']}")
     unmeasured = [name for name, value in found.items() if value is None]

@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from hohen_burst import model
-from hohen_burst.lanemodel import LaneModel, Requests
+from hohen_burst.lanemodel import READ_LATENCY, LaneModel, Requests
 from hohen_burst.stimulus import DARK, PREAMBLE, WORD_BITS, prbs7
 
 REG_CONTROL, REG_LEAD, REG_DECISIONS, REG_FINAL_SHIFT = 0, 1, 2, 3
@@ -65,7 +65,8 @@ def slot_bits(slot, stream):
 
 async def run_case(dut, parameters, case):
     offsets = model.Offsets(case["pad_mv"], case["even_mv"], case["odd_mv"])
-    lane = LaneModel(parameters, offsets, seed=case["seed"], por_bit=case.get("por_bit", 0))
+    lane = LaneModel(parameters, offsets, seed=case["seed"], por_bit=case.get("por_bit", 0),
+                     read_latency=case.get("read_latency", READ_LATENCY))
     writes = [(REG_CONTROL, case.get("half", 0) | (case.get("idle_enable", 0) << 1)),
               (REG_DECISIONS, case.get("decisions", 8)), (REG_FINAL_SHIFT, case.get("final_shift", 10)),
               (REG_LEAD, case.get("lead", 3))] + [tuple(write) for write in case.get("registers", [])]
@@ -93,7 +94,7 @@ async def run_case(dut, parameters, case):
     planned = [{"anchor": "start", "words": 0, "cal_start": 1}] + list(case.get("actions", []))
     if "recalibrate" in case:
         planned.append({"anchor": "calibrated", "words": case["recalibrate"], "cal_start": 1, "restart": True})
-    strobes, placing, stream = {}, {}, 0
+    strobes, placing, stream, bursts = {}, {}, 0, []
     last_cycle, calibrated_before = None, 0
     limit = case.get("cycles", 20000)
     for cycle in range(limit):
@@ -151,6 +152,8 @@ async def run_case(dut, parameters, case):
                 lane.add_burst(start + shift, slot_bits(slot, stream), slot["swing"], slot.get("rate", 10))
             if slot.get("kind", "burst") == "burst":
                 stream += WORD_BITS * slot.get("words", DATA_WORDS)
+                if slot.get("rate", 10) == lane.rate(start):
+                    bursts.append((start + shift, slot.get("words", DATA_WORDS)))
             found["guard_bits"].append(start + shift)
 
         # calibration ends, then the strobes
@@ -188,8 +191,28 @@ async def run_case(dut, parameters, case):
         "timeouts": counts >> 8, "calibration_end": found["calibration_ends"][0] if found["calibration_ends"] else None,
         "cycles": len(record["dac"]), "record": record, "edge_bits": lane.edges[:len(record["dac"])],
         "expected_words": expected_words(slots), "calibration_start": anchors["start"],
+        "windows": [windows(lane, guard, words) for guard, words in bursts],
     })
     return found
+
+
+def windows(lane, guard, words):
+    """A burst's reset and hold windows in bits from the start of its preamble: the end of the last reset window
+    ahead of the preamble, the start of the hold that follows it, the reset bits that fall on the preamble or data,
+    and whether the hold lasts to the end of the data. Also the bits from the word clock edge at or before the
+    preamble's start to it, once every SLIP has acted."""
+    preamble = guard + WORD_BITS
+    phase = preamble - max(edge for edge in lane.edges if edge <= preamble)
+    end = preamble + WORD_BITS * (1 + words)
+    before = [bit for bit in range(max(preamble - 2 * WORD_BITS, 0), preamble) if lane.reset[bit]]
+    reset_end = before[-1] + 1 if before else None
+    hold = None
+    if reset_end is not None:
+        hold = next((bit for bit in range(reset_end, end) if lane.hold[bit]), None)
+    return {"reset_end_bits": None if reset_end is None else reset_end - preamble,
+            "hold_bits": None if hold is None else hold - preamble,
+            "reset_on_burst_bits": int(sum(lane.reset[preamble:end])),
+            "held_to_end": hold is not None and bool(all(lane.hold[hold:end])), "phase": int(phase)}
 
 
 def expected_words(slots):

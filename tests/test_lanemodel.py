@@ -62,11 +62,30 @@ def test_trims_act_on_their_own_slicer(quiet):
 
 # ---- pipeline and word clock ------------------------------------------------------------------------
 
-def test_code_reaches_the_last_two_decisions_of_each_slicer(quiet):
+def test_code_reaches_the_slicers_four_bits_before_the_next_edge(quiet):
     lane = started(quiet, model.Offsets(0.0, 0.0, 0.0))
     lane.edge(Requests(dac=127))
+    _, before = lane.edge(Requests(dac=129))
     _, (even, odd) = lane.edge(Requests(dac=129))
-    assert even == [0] * 6 + [1] * 2 and odd == [0] * 6 + [1] * 2
+    assert before == ([0] * 8, [0] * 8)
+    assert even == [0] * 4 + [1] * 4 and odd == [0] * 3 + [1] * 5
+
+
+@pytest.mark.parametrize("latency", [0, 11, 12])
+def test_word_read_at_an_edge_ends_the_read_latency_before_it(quiet, latency):
+    lane = LaneModel(quiet, model.Offsets(0.0, 0.0, 0.0), read_latency=latency)
+    lane.start()
+    for _ in range(2):
+        lane.edge(Requests(pdrstreq=1))
+    mark = lane.edges[-1] + 37
+    lane.add_burst(mark - 30, [0] * 30 + [1] + [0] * 30, 400.0)
+    words = [lane.edge(Requests())[1] for _ in range(5)]
+    seen = []
+    for index, (even, odd) in enumerate(words):
+        stream = [bit for pair in zip(even, odd) for bit in pair]
+        start = lane.edges[index + 3] - latency - WORD_BITS
+        seen += [start + position for position, bit in enumerate(stream) if bit and abs(start + position - mark) < 24]
+    assert seen == [mark]
 
 
 def test_slip_lengthens_its_own_word(quiet):

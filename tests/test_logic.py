@@ -182,6 +182,22 @@ def test_shortest_calibration():
     assert logic.sequence_errors(case("default", 0.0), clean | {"calibration_ends": [6 + 299]})
 
 
+def window(phase, reset_end, hold, on_burst=0, held=True):
+    return {"phase": phase, "reset_end_bits": reset_end, "hold_bits": hold, "reset_on_burst_bits": on_burst,
+            "held_to_end": held}
+
+
+def test_window_errors():
+    plain = case("default", 0.0)
+    assert logic.window_errors(plain, {"windows": [window(8, -10, 8), window(0, -2, 16), window(1, -3, 15)]}) == 0
+    assert logic.window_errors(plain, {"windows": [window(0, -2, 14), window(8, -10, 0), window(8, -10, 18)]}) == 3
+    assert logic.window_errors(plain, {"windows": [window(8, None, None), window(8, -10, 8, on_burst=3),
+                                                   window(8, -10, 8, held=False)]}) == 3
+    aligned = plain | {"aligned_from": 1}
+    assert logic.window_errors(aligned, {"windows": [window(8, -10, 8), window(0, -2, 16)]}) == 0
+    assert logic.window_errors(aligned, {"windows": [window(8, -10, 8), window(2, -4, 14)]}) == 1
+
+
 def test_unmeasured_figure_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "cases", lambda parameters, offsets: [case("only", 0.0)])
     monkeypatch.setattr(logic, "run_cases", lambda *arguments: [result(128, 16, 16)])

@@ -253,21 +253,26 @@ the MAC's ranging. hb_ctrl runs each burst in the following steps.
 3. The detectors acquire over the preamble's 8 ones and 8 zeros. PDHOLDREQ is raised in the preamble
    word, and clkdiv holds the detectors from the first data word until the next reset window.
 4. The data words (register DataWords) are delivered on ``word`` with ``word_valid``.
-5. Once a whole dark word has followed the data, IDLE rises again if idle is enabled.
+5. Once two whole dark words have followed the data, IDLE rises again if idle is enabled. By then the
+   last data word has been read from DE and DO.
 
-The word former finds the word alignment once, on the first burst after POR or after a relock. It
-searches the last three demultiplexer words for the preamble followed by the first 16 PRBS7 bits and
-takes the lowest slip that matches. It then raises one SLIP request for each 2 bits of slip, each in a
-word where neither that word nor the next carries preamble or data, and clkdiv lengthens its next word
-by 2 bits for each. The word former keeps the odd bit that remains. Because SLIP moves clkdiv's word
-phase, the reset and hold windows move with the data. On every later burst the preamble is checked at
-the kept slip with one bit error allowed, and a miss makes the burst's words invalid.
+The word former finds the word alignment once, on the first burst after POR or after a relock. A word
+reaches DE and DO 12 bits after the end of its word clock period at the pad (ReadLatency in ``hb_pkg``,
+measured on the transistor lane), so the word former keeps the last four words read. Two edges after
+the burst's first data word it searches them for the preamble followed by the first 16 PRBS7 bits, at
+offsets of 0 to 32 bits, and takes the lowest offset that matches. The offset less 12 is the burst's
+phase against its guard word, and Status reports it. The word former raises one SLIP request for each 2
+bits of that phase, each in a word where neither that word nor the one before carries preamble or data
+and once the burst's last data word has been read, and clkdiv lengthens that word by 2 bits. The reset
+and hold windows of later bursts then fall on their own guard and preamble, within the odd bit that
+SLIP cannot move. The data words are taken at the offset that remains, each one edge after the search
+could first see it. On every later burst the preamble is checked at that offset with one bit error
+allowed, and a miss makes the burst's words invalid.
 
-On the transistor lane this search fails for a first burst that begins 8 bits after its guard word at
-the pad. The logic bench's lane model gives each word at the WCLK edge at which it ends at the pad, but
-on the transistor lane each word is read about 11 bits later, so the single search at the edge after the
-first data word finds no alignment, and no word of that burst or of a later one is delivered. The lane
-bench of section 7.1 does not show this, because hb_ctrl does not read the transistor lane there.
+A burst that comes before the alignment has its windows up to 15 bits early against its own words, so
+it is held after 1 to 16 of its preamble bits, and the MAC must leave at least one dark word after it.
+The largest phase needs seven SLIP requests, for which 8 dark words must follow the first burst. A burst
+that comes sooner is read correctly with its windows off by the phase still to slip.
 
 A strobe is refused when the lane is not calibrated, when calibration runs, when an earlier strobe's
 guard has not begun, when its lead exceeds GuardLimit or when the reset windows that it needs exceed
@@ -323,9 +328,9 @@ register's bits 1 and 0, which wait for a quiet sequencer (Status bit 5). Counte
 +------+------------+---------------+--------+--------+----------------------------------------------------------------+
 | 10   | Trims      | [12:8], [4:0] | R      | 0x1010 | odd and even trim codes in force                               |
 +------+------------+---------------+--------+--------+----------------------------------------------------------------+
-| 11   | Status     | [11:8], [5:0] | R      | 0x0000 | slip found in bits 11 to 8, then control write pending,        |
-|      |            |               |        |        | locked, trim saturated, offset flag, calibration busy and      |
-|      |            |               |        |        | calibrated in bits 5 to 0                                      |
+| 11   | Status     | [11:8], [5:0] | R      | 0x0000 | phase found at the lock in bits 11 to 8, then control write    |
+|      |            |               |        |        | pending, locked, trim saturated, offset flag, calibration busy |
+|      |            |               |        |        | and calibrated in bits 5 to 0                                  |
 +------+------------+---------------+--------+--------+----------------------------------------------------------------+
 | 12   | ErrorWords | [15:0]        | R      | 0      | data words with a PRBS7 error                                  |
 +------+------------+---------------+--------+--------+----------------------------------------------------------------+
@@ -387,9 +392,11 @@ flow_request, at least 0).
 The youngest bit of a demultiplexer word reaches DE or DO about 4 bit times after it reaches the pad,
 3.9 to 4.3 at tt, ss and ff from the bit's start at the pad to DE's change (lane bench runs of commit
 a8c598c outside CI, transistor schematic). In the same runs DE and DO changed 0.69 to 0.80 ns after
-WCLK, so hb_ctrl reads them at the following WCLK edge. It registers ``word`` two edges after that,
-because an aligned word can span two demultiplexer words and the word stage works a word behind the lock
-search (section 11). The latency from the pad to ``word`` has not been measured on a bench.
+WCLK, so hb_ctrl reads them at the following WCLK edge. On the pad's word grid, where WCLK edge k lies
+at bit 16k, the word read at an edge ends 12 bits before it at tt, ss and ff (read_latency_bits, section
+7.1), and hb_ctrl's ReadLatency is that figure. An aligned data word is registered on ``word`` two
+edges after the edge that reads its youngest bit, which is three word clock periods (4.8 ns at 10 Gb/s)
+after the word ends at the pad, and the checker counts it at the next edge.
 
 6.4 Sampling phase
 ------------------
@@ -410,13 +417,17 @@ tt, ss and ff. The timing margin of ``make budget`` has not been reworked from t
 -------------------
 
 The lane bench (``python -m hohen_burst.lane``, behind ``make lane``) measures the model's parameters on
-the blocks at the corner, runs hb_ctrl's RTL calibration on that model (cocotb on Icarus), and replays
-the codes and requests that hb_ctrl found into the transistor lane. Two bursts of 400 and then 80 mVpp,
-each a guard word, a preamble word and 32 PRBS7 bits, reach the terminated pad. POR is released 8 bits
-off the pad's word grid. The SLIP requests that reach the lane are those that hb_ctrl made on the lane
-model, and the bench aligns DE and DO to the bits sent with an aligner of its own, so hb_ctrl does not
-read the transistor lane here (section 5.2). The following table gives the clean-clone check of commit
-@check:commit@ (transistor schematic, the model's eye from the model).
+the blocks at the corner and runs hb_ctrl's RTL calibration on that model (cocotb on Icarus). hb_ctrl's
+RTL then runs inside the transistor lane's transient (Icarus under ngspice's d_cosim). It reads the
+lane's own WCLK, DE and DO and drives PDRSTREQ, PDHOLDREQ, SLIP, IDLE, HALF and the codes through
+1 kohm, 300 ps after each WCLK edge, with its registers at their reset values. Because a dark SAR on
+the transistors would cost too much, its calibration starts from its last reset word with the codes
+found on the model. Two bursts of 400 and then 80 mVpp, each a guard word, a preamble word and 32
+PRBS7 bits, reach the terminated pad 5 dark words apart. The first starts 8 bits after the start of
+hb_ctrl's guard word at the pad, so hb_ctrl must align the word clock on it. The word errors and data
+bits are those of hb_ctrl's ``word``, ``word_valid`` and checker against the bits sent. The following
+table gives the clean-clone check of commit @check:commit@ (transistor schematic with hb_ctrl's RTL,
+the model's eye from the model).
 
 .. list-table::
    :header-rows: 1
@@ -432,11 +443,16 @@ read the transistor lane here (section 5.2). The following table gives the clean
      - @lane:ss:word_errors@
      - @lane:ff:word_errors@
      - 0 at every corner
-   * - Data bits compared
+   * - Data bits checked by hb_ctrl
      - @lane:tt:data_bits@
      - @lane:ss:data_bits@
      - @lane:ff:data_bits@
      - at least 64
+   * - Windows outside each burst's guard and preamble (bits)
+     - @lane:tt:window_error_bits@
+     - @lane:ss:window_error_bits@
+     - @lane:ff:window_error_bits@
+     - 0, the project's own
    * - Eye at the slicer input, 80 mVpp (mV)
      - @lane:tt:eye_mv@
      - @lane:ss:eye_mv@
@@ -472,17 +488,23 @@ read the transistor lane here (section 5.2). The following table gives the clean
      - @lane:ss:trim_even_code@, @lane:ss:trim_odd_code@
      - @lane:ff:trim_even_code@, @lane:ff:trim_odd_code@
      - 0 to 31
-   * - Slip found on the first burst (bits)
-     - @lane:tt:slip_found@
-     - @lane:ss:slip_found@
-     - @lane:ff:slip_found@
+   * - Phase that hb_ctrl found on the first burst (bits)
+     - @lane:tt:ctrl_slip_found@
+     - @lane:ss:ctrl_slip_found@
+     - @lane:ff:ctrl_slip_found@
      - 8
+   * - Read latency on the pad's grid (bits)
+     - @lane:tt:read_latency_bits@
+     - @lane:ss:read_latency_bits@
+     - @lane:ff:read_latency_bits@
+     - 12, hb_ctrl's ReadLatency
 
 The threshold error is the pad voltage that nulls the subtractor with the detectors' held values, less
 the burst's mid-level, over its swing, against the same null taken at dark before the first burst. The
-400 mVpp burst comes before the SLIP requests align the word clock, so its windows fall 8 bits early
-and it is held after 8 preamble bits. Its row (threshold_strong) stands in ``signoff/pending``. The 80 mVpp burst's error at ff lies beyond
-2 %, where the specification does not bind it, and is listed there too. The
+400 mVpp burst comes before hb_ctrl aligns the word clock, so its windows fall 8 bits early and it is
+held after 8 preamble bits. Its row (threshold_strong) stands in ``signoff/pending``. The 80 mVpp
+burst is held about a bit after its preamble ends, because clkdiv's hold follows the word clock edge.
+Its error at ff lies beyond 2 %, where the specification does not bind it, and is listed there too. The
 word errors count the bits simulated and nothing more, because a short run proves no low error rate.
 The transient's largest step was @lane:tt:step_ps@, @lane:ss:step_ps@ and @lane:ff:step_ps@ ps at tt,
 ss and ff.
@@ -509,9 +531,10 @@ an eye of @lane:ss+weak_mvpp=50:eye_mv@ mV (transistor schematic).
 The lane run at 5 Gb/s and tt outside CI (``make lane RATE=5``, transistor schematic) gave 0 word errors
 over 64 data bits, an eye of 212 mV and threshold errors of +0.56 % for the 80 mVpp burst and +0.65 %
 for the 400 mVpp first burst, in 15.8 CPU minutes. The model's eye at the lane's phase was 256 mV, 20.8
-% off the lane's. The row model_agreement holds that difference to 20 % at 10 Gb/s only. The half-speed
-lane replays six dark reset words ahead of calibration's last, so the second hold capacitors start from
-dark as after a calibration. It has not been run at ss or ff.
+% off the lane's. The row model_agreement holds that difference to 20 % at 10 Gb/s only. That run
+replayed requests that hb_ctrl made on the lane model. At half speed the lane bench gives the lane six
+more dark reset words ahead of calibration's last, so the second hold capacitors start from dark as
+after a calibration. The half-speed lane has not been run at ss or ff.
 
 7.3 Detectors
 -------------
@@ -944,10 +967,11 @@ following table gives the clean-clone check of commit @check:commit@ (routed lay
      - @flow:tt:drc_violations@
      - 0
 
-DE and DO change late in the word, so only the word former's lock search works from them in the cycle
-in which they arrive. The word is selected and the preamble checked a word later on registered words,
-and the time-out count takes a preamble miss a word after that (design failures, section 1.17). The
-register read port is a two-cycle path. The request budget is given in section 6.2.
+DE and DO change late in the word, so only the word former's lock search and a data word's selection
+at the offset already kept work from them in the cycle in which they arrive. The phase and the SLIP
+requests are worked out a word later from the kept offset, and the time-out count takes a preamble miss
+a word after that (design failures, sections 1.17 and 1.19). The register read port is a two-cycle
+path. The request budget is given in section 6.2.
 
 .. figure:: plots/layout.png
 
@@ -1009,9 +1033,6 @@ the attempts made.
 | eye_ff_hot_low, eye_ss_passives_low | 7.4     | the gain follows the passives                               |
 +-------------------------------------+---------+-------------------------------------------------------------+
 | wire_threshold                      | 10      | the node that moves the threshold is not found              |
-+-------------------------------------+---------+-------------------------------------------------------------+
-| hb_ctrl on the transistor lane      | 5.2     | the word former finds no alignment for a first burst 8 bits |
-|                                     |         | late, so no word is delivered                               |
 +-------------------------------------+---------+-------------------------------------------------------------+
 
 ``signoff/pending`` also lists parts of the plan not done yet and figures beyond a limit at a corner

@@ -1305,3 +1305,68 @@ edges, 8 ns), on one lane run at ff, and on the block testbenches run at a corne
        operating point (timestep too small at VBN).
      - Not traced.
      - Listed in signoff/pending.
+
+1.19 hb_ctrl on the transistor lane
+-----------------------------------
+
+The following failures were met once the lane bench ran hb_ctrl's own RTL inside the transistor lane's
+transient (Icarus under ngspice's d_cosim, commit 20f9644), reading the lane's WCLK, DE and DO with the
+first burst 8 bits after its guard word, and on the logic bench once its lane model read each word as
+late as the lane does. Lane figures are from ``python -m hohen_burst.lane`` at tt, ss and ff outside CI,
+logic figures from ``python -m hohen_burst.logic``, and timing from ``python -m hohen_burst.flow``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - hb_ctrl delivered no word at tt and ss, found no slip and counted 2 time-outs, although the bits
+       on DE and DO were right but for the last two.
+     - The word former searched once, at the edge after the first data word, over the last three words
+       read. It followed the logic bench's lane model, which gave each word at the edge at which its
+       period ended at the pad. On the lane a word is read 12 bits later on the pad's word grid, so the
+       search saw the lock pattern only for bursts 0 to 3 bits after their guard word.
+     - The word former keeps four words and searches them two edges after the first data word, at
+       offsets of 0 to 32 bits. The lane model reads each word 12 bits late, and the logic bench runs
+       first bursts at every phase from 0 to 15 bits, each followed by 8 dark words for the slips.
+   * - Aligned on the read words, the windows of later bursts fall about 12 bits late. A lane run at ss
+       reported with the issue that asked for this repair, with the first burst 2 bits after its guard
+       word, locked and held the 80 mVpp burst from data bit 10, with −3.9 % of threshold error at the
+       end of its preamble. That run was not repeated here.
+     - SLIP moved the word clock until the words read were aligned, but the reset and hold windows
+       follow the word clock, not the words read.
+     - SLIP moves the word clock by the burst's phase, the offset found less the read latency, rounded
+       down to 2 bits, and the words are read at the offset that remains. The second burst is now held
+       16.8 to 17.2 bits after its preamble starts at tt, ss and ff, and its threshold error is +0.78,
+       −1.05 and −3.01 % against +0.82, −0.95 and −3.02 % with the replayed requests of the check of
+       0a9401a.
+   * - The second burst's last 2 data bits never reached DE and DO at tt and ss.
+     - IDLE rose one word after the last data word and stopped the slicer and demultiplexer clocks
+       before that word was loaded onto DE and DO.
+     - IDLE waits for two dark words after the data.
+   * - With each word read 12 bits late the calibration residual rose to 20.05 LSB.
+     - Two discarded words after each trial code covered a lane with no latency. The first word counted
+       still held decisions taken at the previous code.
+     - Three words are discarded. The logic bench's residual is 0.70 LSB, and a calibration takes at
+       least 346 words at the default settings against 300.
+   * - With the search on DE and DO and the word taken at its offset in the same cycle, setup slack was
+       −102 ps at the slow corner.
+     - The path ran from DE through the 33 compares and the offset's selection into the word register,
+       in the half word that DE leaves.
+     - The words are taken a word later from the registered words, where they lie at the offset itself,
+       and the phase is worked out a word after the search. Setup slack was then +19.4 ps, with the
+       preamble check still reading DE. The check now reads only registered words too, and the setup
+       slack is +52.0 ps at the slow corner, the hold slack +22.4 ps at the fast corner, with no routing
+       violation, in a flow run of 14.0 CPU minutes.
+   * - A first trial with an 11-bit latency in the lane model put the odd slicer's decisions on DE, and
+       the calibration ran both trims to their ends.
+     - The model gave the even slicer the even bits of its grid whatever the latency.
+     - The model gives the even slicer the decisions that reach DE. The lane bench then measured 12
+       bits, not 11, on the pad's grid at tt, ss and ff, and the model and hb_ctrl both take 12. With 11
+       hb_ctrl found phase 9 for the burst 8 bits late and still slipped 8 bits.
+   * - ``python -m hohen_burst.firstburst`` could not run, because ``lanedeck.pad_null`` had been removed
+       (commit 648e627).
+     - The function was taken out with the lane deck's single null, and nothing that CI runs calls it.
+     - It is back, as one null in an ngspice session of its own.

@@ -506,3 +506,23 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
        tt, ss and ff (up to 35 CPU s a sample and 33.3 CPU minutes in the check of 1572753). The 10 s
        a sample is still missed.
      - Rows offset_samples and residual_offset at every corner; .ci/run's CPU table.
+
+6 hb_ctrl on the transistor lane
+================================
+
+A lane run with hb_ctrl's RTL reading the lane's own DE and DO found the fault in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - hb_ctrl never aligned, because the lane reads each word 12 bits late.
+     - serious
+     - Later four-word lock search, slip by phase less latency, later IDLE, three discards.
+     - Rows lane_delivered, lane_windows and logic_windows.

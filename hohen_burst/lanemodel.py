@@ -13,10 +13,11 @@ CODE_LATENCY = 4
 RESET_WINDOW = (2, 14)
 SLIP_BITS = 2
 
-# Bits from the end of a pad bit to the WCLK edge that first reads it on DE or DO. On the transistor lane the
-# youngest bit of a word reaches DE or DO about 4 bit times after the pad, and DE and DO change 0.69 to 0.80 ns
-# after WCLK, so the word read at an edge ends 11 bits before it.
-READ_LATENCY = 11
+# Bits on the pad's word grid from the end of a pad bit to the WCLK edge that first reads it on DE or DO, as the
+# lane bench measures it with hb_ctrl in the loop at tt, ss and ff. The youngest bit of a word reaches DE or DO
+# about 4 bit times after the pad, and DE and DO change 0.69 to 0.80 ns after WCLK, so the word read at an edge
+# ends 12 bits before it.
+READ_LATENCY = 12
 
 # Hold nodes start at VSS, 0.35 V below dark. The spare hold capacitor that HALF joins is parked at VTT, the
 # dark level.

@@ -324,12 +324,12 @@ def window_errors(case, result):
 
 
 def shortest_calibration(case):
-    """Fewest words from the start to the dark hold request that the start's settings allow: 21 SAR steps of one
-    discarded word and decisions / 8 counted words, then two refinement steps of one discarded word and
+    """Fewest words from the start to the dark hold request that the start's settings allow: 21 SAR steps of three
+    discarded words and decisions / 8 counted words, then two refinement steps of three discarded words and
     2 ** (final_shift - 3) counted words."""
     step = max(case.get("decisions", 8) >> 3, 1)
     final = 2 ** (max(case.get("final_shift", 10), 3) - 3)
-    return 21 * (1 + step) + 2 * (1 + final)
+    return 21 * (3 + step) + 2 * (3 + final)
 
 
 def sequence_errors(case, result):

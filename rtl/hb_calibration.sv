@@ -313,10 +313,11 @@ module hb_calibration (
       end
     endcase
 
-    // A new trial code was written at this edge. The count that reaches the search at the next edge is of the
-    // word before it, and the one after of a word that still holds old decisions, so both are thrown away.
+    // A new trial code was written at this edge. A word is read from DE and DO 12 bits after its last pad bit
+    // ends, so the next three counts still hold decisions taken before the code reached the slicers,
+    // and all three are thrown away.
     if (measuring ? (measured && state_d != CalLoad) : (state_d == CalDacEven)) begin
-      discard_d    = 2'd2;
+      discard_d    = 2'd3;
       count_e_d    = '0;
       count_o_d    = '0;
       words_left_d = (state_d == CalRefineLow || state_d == CalRefineHigh) ? final_words : 13'(sar_words);

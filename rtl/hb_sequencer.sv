@@ -126,8 +126,9 @@ module hb_sequencer
     first_data_d = (kind_q == WordPreamble) && (kind_d == WordData);
     settled_d    = (kind_q == WordIdle) && (kind_d == WordIdle);
 
-    // IDLE waits for a whole dark word after the data, because an unaligned burst's last bits lie in it.
-    idle_d       = idle_enable_i && enable_i && settled_d && !pending_d && !fresh_d && !fresh_q;
+    // IDLE waits for two whole dark words after the data. An unaligned burst's last bits lie in the first, and the
+    // last data word is read from DE and DO only at the end of the second.
+    idle_d       = idle_enable_i && enable_i && settled_d && settled_q && !pending_d && !fresh_d && !fresh_q;
     timeouts_d   = (9'(timeouts_q) + 9'(events) > 9'h0FF) ? 8'hFF : timeouts_q + 8'(events);
   end
 
@@ -170,7 +171,7 @@ module hb_sequencer
   assign idle_o         = idle_q;
   assign kind_o         = kind_q;
   assign first_data_o   = first_data_q;
-  // A SLIP drops the first 2 bits after its edge, which belong to the word before or to this one, whatever the slip.
+  // A SLIP drops 2 bits that were decided late in the word before its own, whatever the slip.
   assign quiet_o        = (kind_d != WordPreamble) && (kind_d != WordData) &&
                           (kind_q != WordPreamble) && (kind_q != WordData);
   assign free_o         = !pending_q && settled_q && !fresh_q && !burst_start_i;

@@ -20,21 +20,18 @@ module hb_word_former
   output logic        preamble_miss_o
 );
 
-  logic [15:0] prev_d, prev_q, older_d, older_q;
-  logic        data_d, data_q, first_d, first_q;
+  logic [15:0] older1_q, older2_q, older3_q;
+  logic        data1_q, data2_q, data3_q, first1_q, first2_q;
+  logic        fresh_q;
   logic        rejected_d, rejected_q;
   logic        locked_d, locked_q;
   logic [3:0]  found_d, found_q;
-  logic [3:0]  offset_d, offset_q;
+  logic [5:0]  offset_d, offset_q;
   logic [2:0]  pending_d, pending_q;
-  logic        slip_d, slip_q, slipped_d, slipped_q;
+  logic        slip_d, slip_q;
   logic [15:0] word_d, word_q;
   logic        valid_d, valid_q;
   logic        miss_d, miss_q;
-
-  // the word stage's copy of the lock stage, one word behind
-  logic        data_w, first_w, locked_w, found_w, early_w;
-  logic [3:0]  check_offset_w, word_offset_w;
 
   // stream bit 2i from the even slicer, 2i + 1 from the odd one
   logic [15:0] incoming;
@@ -45,32 +42,33 @@ module hb_word_former
     end
   end
 
-  // search over the last three words, lowest slip first
-  logic [47:0] window;
-  logic        match;
-  logic [3:0]  match_slip;
-  assign window = {incoming, prev_q, older_q};
+  // The last four words read, bit 0 the oldest. A word reaches DE and DO about ReadLatency bits after its word
+  // clock period, so the lock search runs two edges after a burst's first data word, when the window holds the
+  // preamble and the data word at an offset of 0 to 32 bits whatever the burst's phase.
+  logic [63:0] window;
+  logic [47:0] kept;
+  assign window = {incoming, older1_q, older2_q, older3_q};
+  assign kept   = {older1_q, older2_q, older3_q};
 
+  // lock search, lowest offset first
+  logic       match;
+  logic [5:0] match_at;
   always_comb begin
-    match      = 1'b0;
-    match_slip = '0;
-    for (int s = 15; s >= 0; s--) begin
+    match    = 1'b0;
+    match_at = '0;
+    for (int s = 32; s >= 0; s--) begin
       if (window[s +: 32] == LockPattern) begin
-        match      = 1'b1;
-        match_slip = 4'(s);
+        match    = 1'b1;
+        match_at = 6'(s);
       end
     end
   end
 
-  // The word stage works a word behind the lock search, on {prev_q, older_q}, which hold the words that the search
-  // saw as {incoming, prev_q}. DE and DO settle late in the word, so only the search itself runs from them.
-  logic [31:0] behind;
+  // Preamble check at the offset kept since the lock. The preamble and every data word taken at that offset lie
+  // in the words already registered, so no path from DE and DO runs through them.
   logic [15:0] preamble_wrong;
   logic [4:0]  preamble_errors;
-  logic        late_miss, early_miss;
-  assign behind         = {prev_q, older_q};
-  assign preamble_wrong = behind[check_offset_w +: 16] ^ PreambleWord;
-
+  assign preamble_wrong = kept[offset_q +: 16] ^ PreambleWord;
   always_comb begin
     preamble_errors = '0;
     for (int i = 0; i < 16; i++) begin
@@ -78,82 +76,79 @@ module hb_word_former
     end
   end
 
-  // Before the slip is known the lock search stands for the preamble check.
-  assign late_miss  = first_w && locked_w && (preamble_errors > PreambleErrors);
-  assign early_miss = first_q && !locked_q && !match;
-  assign miss_d     = late_miss || early_w;
+  logic found, late_miss, early_miss;
+  assign found      = first2_q && !locked_q && match;
+  assign late_miss  = first2_q && locked_q && (preamble_errors > PreambleErrors);
+  assign early_miss = first2_q && !locked_q && !match;
 
-  // slip found on this word, and the offset at which it is read
-  logic        found;
-  logic [3:0]  offset;
-  assign found  = first_q && !locked_q && match;
-  assign offset = found ? match_slip : offset_q;
+  // The preamble's offset less the read latency is the burst's phase against its guard word. SLIP moves the word
+  // clock by that phase, rounded down to 2 bits, so that later bursts meet their reset and hold windows, and the
+  // odd bit and the latency stay in the offset at which the words are read. The phase is taken an edge after the
+  // search, from the offset it kept, so that no path from DE and DO runs through the arithmetic.
+  logic signed [6:0] phase;
+  logic [3:0]        slip_bits;
+  logic [2:0]        slips_left;
+  assign phase      = $signed({1'b0, offset_q}) - $signed(7'(ReadLatency));
+  assign slip_bits  = (phase < 0) ? 4'd0 : (phase > 7'sd15) ? 4'd15 : phase[3:0];
+  assign slips_left = fresh_q ? slip_bits[3:1] : pending_q;
 
   always_comb begin
-    older_d    = prev_q;
-    prev_d     = incoming;
-    data_d     = (kind_i == WordData);
-    first_d    = first_data_i;
-    word_d     = behind[word_offset_w +: 16];
-    rejected_d = first_w ? late_miss : rejected_q;
-    valid_d    = data_w && (locked_w || found_w) && !rejected_q;
+    // each data word a word after the search's edge, when it lies at the offset itself
+    word_d     = kept[offset_q +: 16];
+    valid_d    = data3_q && locked_q && !rejected_q;
+    rejected_d = first2_q ? late_miss : rejected_q;
+    miss_d     = late_miss || early_miss;
     locked_d   = relock_i ? 1'b0 : (locked_q || found);
-    found_d    = found ? match_slip : found_q;
-    slipped_d  = slip_q;
+    found_d    = fresh_q ? slip_bits : found_q;
 
-    // A SLIP makes the next divider word 18 bits long, and 2 bits around it are never read. It is raised only
-    // when neither this word nor the next carries data, and the words read from two edges later on start
-    // 2 bits further on.
-    offset_d  = found ? match_slip : (slipped_q ? offset_q - 4'd2 : offset_q);
-    slip_d    = (pending_q != 3'd0) && quiet_i && !found;
-    pending_d = found ? match_slip[3:1] : (slip_d ? pending_q - 3'd1 : pending_q);
+    // A SLIP makes its own word clock period 18 bits long, and 2 bits read about ReadLatency bits before it are
+    // lost. It waits until the last data word has been read, and comes only between bursts. The words read from
+    // the next edge on start 2 bits further on, but the word delivered there still lies in the older ones, so
+    // the offset moves an edge later.
+    slip_d    = (slips_left != 3'd0) && quiet_i && !data1_q;
+    pending_d = slip_d ? slips_left - 3'd1 : slips_left;
+    offset_d  = found ? match_at : (slip_q ? offset_q - 6'd2 : offset_q);
   end
 
   always_ff @(posedge wclk or posedge por) begin
     if (por) begin
-      prev_q         <= '0;
-      older_q        <= '0;
-      data_q         <= 1'b0;
-      first_q        <= 1'b0;
-      rejected_q     <= 1'b0;
-      locked_q       <= 1'b0;
-      found_q        <= '0;
-      offset_q       <= '0;
-      pending_q      <= '0;
-      slip_q         <= 1'b0;
-      slipped_q      <= 1'b0;
-      word_q         <= '0;
-      valid_q        <= 1'b0;
-      miss_q         <= 1'b0;
-      data_w         <= 1'b0;
-      first_w        <= 1'b0;
-      locked_w       <= 1'b0;
-      found_w        <= 1'b0;
-      early_w        <= 1'b0;
-      check_offset_w <= '0;
-      word_offset_w  <= '0;
+      older1_q   <= '0;
+      older2_q   <= '0;
+      older3_q   <= '0;
+      data1_q    <= 1'b0;
+      data2_q    <= 1'b0;
+      data3_q    <= 1'b0;
+      fresh_q    <= 1'b0;
+      first1_q   <= 1'b0;
+      first2_q   <= 1'b0;
+      rejected_q <= 1'b0;
+      locked_q   <= 1'b0;
+      found_q    <= '0;
+      offset_q   <= '0;
+      pending_q  <= '0;
+      slip_q     <= 1'b0;
+      word_q     <= '0;
+      valid_q    <= 1'b0;
+      miss_q     <= 1'b0;
     end else begin
-      prev_q         <= prev_d;
-      older_q        <= older_d;
-      data_q         <= data_d;
-      first_q        <= first_d;
-      rejected_q     <= rejected_d;
-      locked_q       <= locked_d;
-      found_q        <= found_d;
-      offset_q       <= offset_d;
-      pending_q      <= pending_d;
-      slip_q         <= slip_d;
-      slipped_q      <= slipped_d;
-      word_q         <= word_d;
-      valid_q        <= valid_d;
-      miss_q         <= miss_d;
-      data_w         <= data_q;
-      first_w        <= first_data_i;
-      locked_w       <= locked_q;
-      found_w        <= found;
-      early_w        <= early_miss;
-      check_offset_w <= offset_q;
-      word_offset_w  <= offset;
+      older1_q   <= incoming;
+      older2_q   <= older1_q;
+      older3_q   <= older2_q;
+      data1_q    <= (kind_i == WordData);
+      data2_q    <= data1_q;
+      data3_q    <= data2_q;
+      fresh_q    <= found;
+      first1_q   <= first_data_i;
+      first2_q   <= first1_q;
+      rejected_q <= rejected_d;
+      locked_q   <= locked_d;
+      found_q    <= found_d;
+      offset_q   <= offset_d;
+      pending_q  <= pending_d;
+      slip_q     <= slip_d;
+      word_q     <= word_d;
+      valid_q    <= valid_d;
+      miss_q     <= miss_d;
     end
   end
 

@@ -292,6 +292,10 @@ module ideal_lane;
   int pad [0:1023];
   int guards [2] = '{`GUARD1, `GUARD2};
 
+  function automatic logic pad_bit(int index);
+    return (index >= 0) ? logic'(pad[index]) : 1'b0;
+  endfunction
+
   hb_ctrl_lane #(.DAC(131), .TRIME(15), .TRIMO(17), .PRELUDE(`PRELUDE), .STROBE1(`STROBE1),
                  .STROBE2(`STROBE2)) u_lane (.*);
 
@@ -316,8 +320,8 @@ module ideal_lane;
       next_first = first + (u_lane.ctrl_slip ? 18 : 16);
       #699;
       for (int i = 0; i < 8; i++) begin
-        de[i]   = pad[next_first - 16 - `LATENCY + 2 * i];
-        dodd[i] = pad[next_first - 15 - `LATENCY + 2 * i];
+        de[i]   = pad_bit(next_first - 16 - `LATENCY + 2 * i);
+        dodd[i] = pad_bit(next_first - 15 - `LATENCY + 2 * i);
       end
       #100 wclk = 0;
       #((next_first - first) * 100 - 800);

@@ -68,7 +68,7 @@ def test_code_reaches_the_slicers_four_bits_before_the_next_edge(quiet):
     _, before = lane.edge(Requests(dac=129))
     _, (even, odd) = lane.edge(Requests(dac=129))
     assert before == ([0] * 8, [0] * 8)
-    assert even == [0] * 4 + [1] * 4 and odd == [0] * 3 + [1] * 5
+    assert even == [0] * 4 + [1] * 4 and odd == [0] * 4 + [1] * 4
 
 
 @pytest.mark.parametrize("latency", [0, 11, 12])

@@ -175,11 +175,11 @@ def test_sequence_errors():
 
 
 def test_shortest_calibration():
-    assert logic.shortest_calibration(case("default", 0.0)) == 21 * 2 + 2 * 129
-    assert logic.shortest_calibration(case("slow", 0.0) | {"decisions": 64, "final_shift": 3}) == 21 * 9 + 2 * 2
+    assert logic.shortest_calibration(case("default", 0.0)) == 21 * 4 + 2 * 131
+    assert logic.shortest_calibration(case("slow", 0.0) | {"decisions": 64, "final_shift": 3}) == 21 * 11 + 2 * 4
     clean = result(128, 16, 16)
-    assert logic.sequence_errors(case("default", 0.0), clean | {"calibration_ends": [6 + 300]}) == []
-    assert logic.sequence_errors(case("default", 0.0), clean | {"calibration_ends": [6 + 299]})
+    assert logic.sequence_errors(case("default", 0.0), clean | {"calibration_ends": [6 + 346]}) == []
+    assert logic.sequence_errors(case("default", 0.0), clean | {"calibration_ends": [6 + 345]})
 
 
 def window(phase, reset_end, hold, on_burst=0, held=True):

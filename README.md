@@ -118,7 +118,7 @@ Every target creates the Python environment (numpy, scipy, matplotlib, pytest an
 
 | Command | What it does |
 |---|---|
-| `make lane [CORNER=tt\|ss\|ff] [WIRE=1\|2] [RATE=10\|5] [WEAK=80]` | the model of the corner, hb_ctrl's calibration on it, and two bursts through the transistor lane on its codes |
+| `make lane [CORNER=tt\|ss\|ff] [WIRE=1\|2] [RATE=10\|5] [WEAK=80]` | the model of the corner, hb_ctrl's calibration on it, and two bursts through the transistor lane on its codes, with hb_ctrl's RTL in the loop (d_cosim) |
 | `make budget [CORNER=...]` | the model's parameters from the blocks, then the peak-distortion eye and the voltage and timing budget |
 | `make yield [CORNER=...]` | the same parameters, then the offset Monte Carlo, the penalty and the yield at both speeds |
 | `make logic` | hb_ctrl around the lane model (cocotb on Icarus) and the reset test |
@@ -136,11 +136,13 @@ every bench run and of the whole check, and prints `signoff/pending`.
 
 ## 4 Tools
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Icarus Verilog (`.ci/run` installs
-Debian's package where the image has none), OpenROAD and the stock ORFS flow in `$FLOW_HOME`, KLayout's
-Python for the layout plot, GNU make, Python 3.11 and `signoff`, the sign-off command installed on the
-machine. `signoff` judges every row of the specification from the project's benches. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is on the pending list.
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model and d_cosim's library for Icarus
+(`ivlng.so`, which the lane bench uses to run hb_ctrl inside the transient), Icarus Verilog (`.ci/run`
+installs Debian's package where the image has none), OpenROAD and the stock ORFS flow in `$FLOW_HOME`,
+KLayout's Python for the layout plot, GNU make, Python 3.11 and `signoff`, the sign-off command
+installed on the machine. `signoff` judges every row of the specification from the project's benches.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is on
+the pending list.
 
 ## 5 Files
 
@@ -149,7 +151,7 @@ The following table lists the folders.
 | Folder | Contents |
 |---|---|
 | `cells/` | one leaf block a file, `frontend.sp` and `lane.sp` above them, `behavioural/` views of the first lane |
-| `rtl/`, `tb/` | hb_ctrl in SystemVerilog, its cocotb bench and reset test |
+| `rtl/`, `tb/` | hb_ctrl in SystemVerilog, its cocotb bench and reset test, and its wrapper for the lane's transient |
 | `flow/` | hb_ctrl's ORFS configuration and SDC, the post-CTS step, the run script and its timing script |
 | `bench/` | TIA model, channel, bench drivers, `blocks/` testbenches of each block |
 | `hohen_burst/` | the lane, model, detector, idle, offset and flow benches, the wire-load study, the model, the lane model and logic bench, measurements, channel analysis, ngspice runner and plots |

@@ -257,17 +257,19 @@ the MAC's ranging. hb_ctrl runs each burst in the following steps.
    last data word has been read from DE and DO.
 
 The word former finds the word alignment once, on the first burst after POR or after a relock. A word
-reaches DE and DO 12 bits after the end of its word clock period at the pad (ReadLatency in ``hb_pkg``,
-measured on the transistor lane), so the word former keeps the last four words read. Two edges after
-the burst's first data word it searches them for the preamble followed by the first 16 PRBS7 bits, at
-offsets of 0 to 32 bits, and takes the lowest offset that matches. The offset less 12 is the burst's
-phase against its guard word, and Status reports it. The word former raises one SLIP request for each 2
+reaches DE and DO 12 bits after the end of its word clock period at the pad, or 11 at half speed
+(ReadLatency and ReadLatencyHalf in ``hb_pkg``, measured on the transistor lane), so the word former
+keeps the last four words read. Two edges after the burst's first data word it searches them for the
+preamble followed by the first 16 PRBS7 bits, at offsets of 0 to 32 bits, and takes the lowest offset
+that matches. The offset less the read latency is the burst's phase against its guard word, and Status
+reports it. The word former raises one SLIP request for each 2
 bits of that phase, each in a word where neither that word nor the one before carries preamble or data
 and once the burst's last data word has been read, and clkdiv lengthens that word by 2 bits. The reset
 and hold windows of later bursts then fall on their own guard and preamble, within the odd bit that
 SLIP cannot move. The data words are taken at the offset that remains, each one edge after the search
-could first see it. On every later burst the preamble is checked at that offset with one bit error
-allowed, and a miss makes the burst's words invalid.
+could first see it. A HALF change moves that offset by the change in read latency. On every later burst
+the preamble is checked at that offset with one bit error allowed, and a miss makes the burst's words
+invalid.
 
 A burst that comes before the alignment has its windows up to 15 bits early against its own words, so
 it is held after 1 to 16 of its preamble bits, and the MAC must leave at least one dark word after it.
@@ -394,7 +396,8 @@ The youngest bit of a demultiplexer word reaches DE or DO about 4 bit times afte
 a8c598c outside CI, transistor schematic). In the same runs DE and DO changed 0.69 to 0.80 ns after
 WCLK, so hb_ctrl reads them at the following WCLK edge. On the pad's word grid, where WCLK edge k lies
 at bit 16k, the word read at an edge ends 12 bits before it at tt, ss and ff (read_latency_bits, section
-7.1), and hb_ctrl's ReadLatency is that figure. An aligned data word is registered on ``word`` two
+7.1), and hb_ctrl's ReadLatency is that figure. At 5 Gb/s it ends 11 bits before it (lane run at tt
+outside CI on commit 715b5f3), which is ReadLatencyHalf. An aligned data word is registered on ``word`` two
 edges after the edge that reads its youngest bit, which is three word clock periods (4.8 ns at 10 Gb/s)
 after the word ends at the pad, and the checker counts it at the next edge.
 
@@ -975,9 +978,9 @@ path. The request budget is given in section 6.2.
 
 .. figure:: plots/layout.png
 
-   Routed layout of hb_ctrl (58.2 by 58.2 um) from the flow bench's run under ``signoff sim`` on
-   commit 81b56e5 outside CI, drawn by ``hohen_burst/layoutplot.py`` under KLayout's Python (``make
-   layout-plot`` draws it from the last run of ``make flow``).
+   Routed layout of hb_ctrl (59.9 by 59.9 um) from the flow bench's run (``python -m
+   hohen_burst.flow``) outside CI on the RTL of commit 715b5f3, drawn by ``hohen_burst/layoutplot.py``
+   under KLayout's Python (``make layout-plot`` draws it from the last run of ``make flow``).
 
 12 Check and planted faults
 ===========================

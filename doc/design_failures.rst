@@ -1366,6 +1366,14 @@ logic figures from ``python -m hohen_burst.logic``, and timing from ``python -m 
      - The model gives the even slicer the decisions that reach DE. The lane bench then measured 12
        bits, not 11, on the pad's grid at tt, ss and ff, and the model and hb_ctrl both take 12. With 11
        hb_ctrl found phase 9 for the burst 8 bits late and still slipped 8 bits.
+   * - At 5 Gb/s and tt the lane delivered every word, but hb_ctrl found phase 7 for the burst 8 bits
+       late, and the second burst was held 14.7 bits after its preamble started (window_error_bits 0.25,
+       commit 715b5f3).
+     - At half speed a word is read 11 bits after its period on the pad's grid, not 12.
+     - ReadLatencyHalf (11) stands for the latency while HALF is high. The logic bench's lane model takes
+       each rate's latency, and its cases that write HALF between bursts then lost a burst to a preamble
+       miss, because the kept offset still held the old latency. A HALF change now moves the offset by the
+       change in latency, and the logic bench runs first bursts at 5 Gb/s at phases 7 and 8 as well.
    * - ``python -m hohen_burst.firstburst`` could not run, because ``lanedeck.pad_null`` had been removed
        (commit 648e627).
      - The function was taken out with the lane deck's single null, and nothing that CI runs calls it.

@@ -14,10 +14,10 @@ RESET_WINDOW = (2, 14)
 SLIP_BITS = 2
 
 # Bits on the pad's word grid from the end of a pad bit to the WCLK edge that first reads it on DE or DO, as the
-# lane bench measures it with hb_ctrl in the loop at tt, ss and ff. The youngest bit of a word reaches DE or DO
-# about 4 bit times after the pad, and DE and DO change 0.69 to 0.80 ns after WCLK, so the word read at an edge
-# ends 12 bits before it.
-READ_LATENCY = 12
+# lane bench measures it with hb_ctrl in the loop: 12 at 10 Gb/s at tt, ss and ff, and 11 at 5 Gb/s at tt. The
+# youngest bit of a word reaches DE or DO about 4 bit times after the pad, and DE and DO change 0.69 to 0.80 ns
+# after WCLK at 10 Gb/s.
+READ_LATENCY = {10: 12, 5: 11}
 
 # Hold nodes start at VSS, 0.35 V below dark. The spare hold capacitor that HALF joins is parked at VTT, the
 # dark level.
@@ -96,11 +96,11 @@ class LaneModel:
 
     Bits are counted on the model's grid from 0, each one bit of the bench clock: 100 ps, or 200 ps while HALF is
     high, as the bench clock follows HALF. POR is released at bit por_bit, WCLK is parked high until then and rises
-    first 16 bits later. The word read at an edge holds the 16 bits that end read_latency bits before it, so the 2 extra
-    bits of a slipped period are never read.
+    first 16 bits later. The word read at an edge holds the 16 bits that end the read latency of the rate before it
+    (read_latency, if given, at either rate), so the 2 extra bits of a slipped period are never read.
     """
 
-    def __init__(self, parameters, offsets, seed=1, por_bit=0, bits=4096, read_latency=READ_LATENCY):
+    def __init__(self, parameters, offsets, seed=1, por_bit=0, bits=4096, read_latency=None):
         if por_bit % 2:
             raise LaneModelError("POR can only be released on a bench clock edge (an even bit)")
         self.parameters, self.offsets = parameters, offsets
@@ -109,7 +109,7 @@ class LaneModel:
         self.trim_shift_mv = {slicer: trim_shifts(parameters, slicer) for slicer in ("even", "odd")}
         self.noise_mv = math.hypot(parameters.tia_noise_mv, parameters.chain_noise_mv) * parameters.gain
         self.rng = np.random.default_rng(seed)
-        self.read_latency = read_latency
+        self.read_latency = dict(READ_LATENCY) if read_latency is None else {10: read_latency, 5: read_latency}
 
         self.pad_mv = np.zeros(bits)
         self.slicer_mv = np.zeros(bits)
@@ -204,7 +204,7 @@ class LaneModel:
 
     def word(self, index):
         """Even and odd words read at edge index, bit 0 the oldest."""
-        end = self.edges[index] - self.read_latency
+        end = self.edges[index] - self.read_latency[self.rate(self.edges[index] - 1)]
         bits = self.decision[max(end - WORD_BITS, 0):end]
         if len(bits) < WORD_BITS:
             bits = np.concatenate([np.zeros(WORD_BITS - len(bits), dtype=bits.dtype), bits])
@@ -254,7 +254,7 @@ class LaneModel:
                 if source >= 0:
                     signal += weight * (self.pad_mv[source] - self.threshold_mv[min(source, bit)])
             # the even slicer's decisions are the ones that reach DE
-            own = (offsets.even_mv + self.trim_shift_mv["even"][codes.trime] if (bit - self.read_latency) % 2 == 0
+            own = (offsets.even_mv + self.trim_shift_mv["even"][codes.trime] if (bit - self.read_latency[rate]) % 2 == 0
                    else offsets.odd_mv + self.trim_shift_mv["odd"][codes.trimo])
             chain = parameters.gain * (offsets.pad_mv + self.dac_shift_mv[codes.dac])
             value = signal + chain + own + self.noise_mv * self.rng.standard_normal()

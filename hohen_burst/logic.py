@@ -77,6 +77,8 @@ def cases(parameters, offsets):
     # every phase of the first burst against its guard word
     phased = {**lane, "idle_enable": 1, "burst_gap": SLIP_GAP_WORDS, "aligned_from": 1}
     found += [{"name": f"burst_10g_phase_{phase:02d}", **phased, "grid_offset": phase} for phase in range(WORD_BITS)]
+    found += [{"name": f"burst_5g_phase_{phase:02d}", **phased, "rate": 5, "half": 1, "grid_offset": phase}
+              for phase in (7, 8)]
 
     # starts, strobes and writes at awkward moments
     late = {"pad_mv": 2 * sigma, "even_mv": offsets.even_mv, "odd_mv": offsets.odd_mv, "bursts": True}

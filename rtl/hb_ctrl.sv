@@ -148,6 +148,7 @@ module hb_ctrl
     .first_data_i    (first_data),
     .quiet_i         (quiet),
     .relock_i        (relock),
+    .half_i          (half),
     .word_o          (word),
     .valid_o         (word_valid),
     .slip_o          (slip),

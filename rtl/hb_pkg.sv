@@ -33,8 +33,10 @@ package hb_pkg;
   localparam logic [31:0] LockPattern    = {16'h207F, PreambleWord};
   localparam logic [4:0]  PreambleErrors = 5'd1;
 
-  // bits on the pad's word grid from the end of a pad bit to the WCLK edge that first reads it on DE and DO
-  localparam int unsigned ReadLatency    = 12;
+  // bits on the pad's word grid from the end of a pad bit to the WCLK edge that first reads it on DE and DO, at
+  // 10 and at 5 Gb/s
+  localparam int unsigned ReadLatency     = 12;
+  localparam int unsigned ReadLatencyHalf = 11;
 
   // shortest strobe-to-guard lead in words
   localparam logic [3:0]  LeadIdle       = 4'd4;

@@ -12,6 +12,7 @@ module hb_word_former
   input  logic        first_data_i,
   input  logic        quiet_i,
   input  logic        relock_i,
+  input  logic        half_i,
   output logic [15:0] word_o,
   output logic        valid_o,
   output logic        slip_o,
@@ -22,7 +23,7 @@ module hb_word_former
 
   logic [15:0] older1_q, older2_q, older3_q;
   logic        data1_q, data2_q, data3_q, first1_q, first2_q;
-  logic        fresh_q;
+  logic        fresh_q, half_q;
   logic        rejected_d, rejected_q;
   logic        locked_d, locked_q;
   logic [3:0]  found_d, found_q;
@@ -42,8 +43,8 @@ module hb_word_former
     end
   end
 
-  // The last four words read, bit 0 the oldest. A word reaches DE and DO about ReadLatency bits after its word
-  // clock period, so the lock search runs two edges after a burst's first data word, when the window holds the
+  // The last four words read, bit 0 the oldest. A word reaches DE and DO ReadLatency bits after its word clock
+  // period, so the lock search runs two edges after a burst's first data word, when the window holds the
   // preamble and the data word at an offset of 0 to 32 bits whatever the burst's phase.
   logic [63:0] window;
   logic [47:0] kept;
@@ -88,7 +89,10 @@ module hb_word_former
   logic signed [6:0] phase;
   logic [3:0]        slip_bits;
   logic [2:0]        slips_left;
-  assign phase      = $signed({1'b0, offset_q}) - $signed(7'(ReadLatency));
+  logic [5:0]        latency, latency_before;
+  assign latency        = 6'(half_i ? ReadLatencyHalf : ReadLatency);
+  assign latency_before = 6'(half_q ? ReadLatencyHalf : ReadLatency);
+  assign phase      = $signed({1'b0, offset_q}) - $signed({1'b0, latency});
   assign slip_bits  = (phase < 0) ? 4'd0 : (phase > 7'sd15) ? 4'd15 : phase[3:0];
   assign slips_left = fresh_q ? slip_bits[3:1] : pending_q;
 
@@ -104,10 +108,11 @@ module hb_word_former
     // A SLIP makes its own word clock period 18 bits long, and 2 bits read about ReadLatency bits before it are
     // lost. It waits until the last data word has been read, and comes only between bursts. The words read from
     // the next edge on start 2 bits further on, but the word delivered there still lies in the older ones, so
-    // the offset moves an edge later.
+    // the offset moves an edge later. A HALF change, which also comes only between bursts, moves it by the
+    // change in read latency.
     slip_d    = (slips_left != 3'd0) && quiet_i && !data1_q;
     pending_d = slip_d ? slips_left - 3'd1 : slips_left;
-    offset_d  = found ? match_at : (slip_q ? offset_q - 6'd2 : offset_q);
+    offset_d  = found ? match_at : (slip_q ? offset_q - 6'd2 : offset_q) + latency - latency_before;
   end
 
   always_ff @(posedge wclk or posedge por) begin
@@ -119,6 +124,7 @@ module hb_word_former
       data2_q    <= 1'b0;
       data3_q    <= 1'b0;
       fresh_q    <= 1'b0;
+      half_q     <= 1'b0;
       first1_q   <= 1'b0;
       first2_q   <= 1'b0;
       rejected_q <= 1'b0;
@@ -138,6 +144,7 @@ module hb_word_former
       data2_q    <= data1_q;
       data3_q    <= data2_q;
       fresh_q    <= found;
+      half_q     <= half_i;
       first1_q   <= first_data_i;
       first2_q   <= first1_q;
       rejected_q <= rejected_d;

@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from hohen_burst import model
-from hohen_burst.lanemodel import READ_LATENCY, LaneModel, Requests
+from hohen_burst.lanemodel import LaneModel, Requests
 from hohen_burst.stimulus import DARK, PREAMBLE, WORD_BITS, prbs7
 
 REG_CONTROL, REG_LEAD, REG_DECISIONS, REG_FINAL_SHIFT = 0, 1, 2, 3
@@ -66,7 +66,7 @@ def slot_bits(slot, stream):
 async def run_case(dut, parameters, case):
     offsets = model.Offsets(case["pad_mv"], case["even_mv"], case["odd_mv"])
     lane = LaneModel(parameters, offsets, seed=case["seed"], por_bit=case.get("por_bit", 0),
-                     read_latency=case.get("read_latency", READ_LATENCY))
+                     read_latency=case.get("read_latency"))
     writes = [(REG_CONTROL, case.get("half", 0) | (case.get("idle_enable", 0) << 1)),
               (REG_DECISIONS, case.get("decisions", 8)), (REG_FINAL_SHIFT, case.get("final_shift", 10)),
               (REG_LEAD, case.get("lead", 3))] + [tuple(write) for write in case.get("registers", [])]

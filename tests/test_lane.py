@@ -340,7 +340,7 @@ def test_hb_ctrl_delivers_both_bursts_from_an_ideal_lane(prelude, tmp_path):
     bench.write_text(IDEAL_LANE)
     defines = {"PRELUDE": prelude, "STROBE1": timeline.strobes[0], "STROBE2": timeline.strobes[1],
                "GUARD1": timeline.guards[0], "GUARD2": timeline.guards[1], "WORDS": timeline.bits // WORD_BITS,
-               "LATENCY": READ_LATENCY}
+               "LATENCY": READ_LATENCY[10]}
     program = tmp_path / "ideal_lane"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "ideal_lane",
                     *(f"-D{name}={value}" for name, value in defines.items()),

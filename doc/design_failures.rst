@@ -1374,6 +1374,21 @@ logic figures from ``python -m hohen_burst.logic``, and timing from ``python -m 
        each rate's latency, and its cases that write HALF between bursts then lost a burst to a preamble
        miss, because the kept offset still held the old latency. A HALF change now moves the offset by the
        change in latency, and the logic bench runs first bursts at 5 Gb/s at phases 7 and 8 as well.
+   * - The next lane run at 5 Gb/s stopped on hb_ctrl's log, whose ``word`` was unknown from the first
+       edge on (commit f9f0423).
+     - HALF rises before the calibration, while nothing is locked, and the move by the change in latency
+       took the unused offset below zero, where the word's selection reaches past the registered words.
+     - The offset moves only while locked, and the selection reads zeros beyond the registered words. The
+       logic bench now fails a case whose ``word`` is unknown after any edge, which its three cases at
+       5 Gb/s did before the fix.
+   * - In the clean-clone check of commit f9f0423 the lane at ss with every wire load doubled stopped with
+       "time reversal in Icarus Shim VPI" at 15.9 ns, so the rows wire_errors, wire_eye and wire_threshold
+       had no value at ss. The other six lane runs of the check were clean.
+     - Icarus under d_cosim can't go back in time. ngspice rejected a time step, 2 ps long, after hb_ctrl
+       had taken an event in it. XSPICE would cut trtol to 1 to make such rejections rare, and the lane
+       deck keeps 7 (xtrtol) for the lane's own step control and CPU time.
+     - Such a run goes again at the next finer step, as a run that stops with "timestep too small" does.
+       The same deck at 3 ps ran to its end with no time reversal (ngspice alone, outside CI).
    * - ``python -m hohen_burst.firstburst`` could not run, because ``lanedeck.pad_null`` had been removed
        (commit 648e627).
      - The function was taken out with the lane deck's single null, and nothing that CI runs calls it.

@@ -300,6 +300,11 @@ def lane_deck(setting, text, timeline, start, program, step=FINE_STEP):
                       *body, ".end", ""])
 
 
+# Stops after which a run goes again at the next finer step. Icarus under d_cosim can't go back in time, so a time
+# step that ngspice rejects after hb_ctrl has seen an event ends the run with a time reversal.
+RETRIED            = {"Timestep too small": "timestep too small", "time reversal": "a time reversal in hb_ctrl"}
+
+
 def stepped(setting, folder, name, deck_for, steps=STEPS):
     """Runs the deck that deck_for builds for a largest step at the coarsest step that runs through, and returns
     that step."""
@@ -310,10 +315,11 @@ def stepped(setting, folder, name, deck_for, steps=STEPS):
             return step
         except spice.SpiceError:
             log = Path(folder) / f"{name}.log"
-            stalled = log.is_file() and "Timestep too small" in log.read_text(errors="replace")
-            if not stalled or finer is None:
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            stops = [reason for found, reason in RETRIED.items() if found in text]
+            if not stops or finer is None:
                 raise
-            print(f"{name}: the transient stopped at a {1e12 * step:g} ps step (timestep too small) and runs again "
+            print(f"{name}: the transient stopped at a {1e12 * step:g} ps step ({stops[0]}) and runs again "
                   f"at {1e12 * finer:g} ps", file=sys.stderr)
 
 

@@ -46,10 +46,9 @@ module hb_word_former
   // The last four words read, bit 0 the oldest. A word reaches DE and DO ReadLatency bits after its word clock
   // period, so the lock search runs two edges after a burst's first data word, when the window holds the
   // preamble and the data word at an offset of 0 to 32 bits whatever the burst's phase.
-  logic [63:0] window;
-  logic [47:0] kept;
+  logic [63:0] window, kept;
   assign window = {incoming, older1_q, older2_q, older3_q};
-  assign kept   = {older1_q, older2_q, older3_q};
+  assign kept   = {16'd0, older1_q, older2_q, older3_q};
 
   // lock search, lowest offset first
   logic       match;
@@ -112,7 +111,8 @@ module hb_word_former
     // change in read latency.
     slip_d    = (slips_left != 3'd0) && quiet_i && !data1_q;
     pending_d = slip_d ? slips_left - 3'd1 : slips_left;
-    offset_d  = found ? match_at : (slip_q ? offset_q - 6'd2 : offset_q) + latency - latency_before;
+    offset_d  = found ? match_at :
+                locked_q ? (slip_q ? offset_q - 6'd2 : offset_q) + latency - latency_before : offset_q;
   end
 
   always_ff @(posedge wclk or posedge por) begin

@@ -137,8 +137,9 @@ async def run_case(dut, parameters, case):
         outputs = Requests(**{name: number(getattr(dut, name), name) for name in LANE_OUTPUTS})
         for name in LANE_OUTPUTS:
             record[name].append(getattr(outputs, name))
+        word = number(dut.word, "word")
         if number(dut.word_valid, "word_valid"):
-            found["words"].append(number(dut.word, "word"))
+            found["words"].append(word)
         calibrated = number(dut.calibrated, "calibrated")
         period, (even, odd) = lane.edge(outputs)
 

@@ -448,6 +448,13 @@ def test_a_stalled_step_runs_again_at_the_next_finer_one(tmp_path, monkeypatch):
     assert step == 2e-12 and tried == [4e-12, 3e-12, 2e-12]
 
 
+def test_a_time_reversal_in_hb_ctrl_runs_again_at_the_next_finer_step(tmp_path, monkeypatch):
+    run, tried = run_stopping_at(3.5e-12, "Error: time reversal (1.5919e-08->1.591791585e-08) in Icarus Shim VPI!")
+    monkeypatch.setattr(lanedeck.spice, "run", run)
+    step = lanedeck.stepped({"process": "tt"}, tmp_path, "lane", lambda step: repr(step))
+    assert step == 3e-12 and tried == [4e-12, 3e-12]
+
+
 def test_a_stall_at_the_finest_step_or_another_error_fails(tmp_path, monkeypatch):
     run, tried = run_stopping_at(1e-12, "Error: Timestep too small")
     monkeypatch.setattr(lanedeck.spice, "run", run)

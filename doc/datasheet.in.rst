@@ -531,13 +531,15 @@ an eye of @lane:ss+weak_mvpp=50:eye_mv@ mV (transistor schematic).
 7.2 Half speed
 --------------
 
-The lane run at 5 Gb/s and tt outside CI (``make lane RATE=5``, transistor schematic) gave 0 word errors
-over 64 data bits, an eye of 212 mV and threshold errors of +0.56 % for the 80 mVpp burst and +0.65 %
-for the 400 mVpp first burst, in 15.8 CPU minutes. The model's eye at the lane's phase was 256 mV, 20.8
-% off the lane's. The row model_agreement holds that difference to 20 % at 10 Gb/s only. That run
-replayed requests that hb_ctrl made on the lane model. At half speed the lane bench gives the lane six
-more dark reset words ahead of calibration's last, so the second hold capacitors start from dark as
-after a calibration. The half-speed lane has not been run at ss or ff.
+The lane run at 5 Gb/s and tt outside CI (``make lane RATE=5`` on the RTL of commit 792277d, transistor
+schematic with hb_ctrl's RTL) gave 0 word errors over the 64 data bits that hb_ctrl delivered. hb_ctrl
+found phase 8 with a read latency of 11 bits, and no window fell outside its burst's guard and preamble.
+The eye was 211 mV, the threshold errors +0.60 % for the 80 mVpp burst and +0.66 % for the 400 mVpp
+first burst, and the energy 0.90 pJ/bit, in 14.9 CPU minutes. The model's eye at the lane's phase was
+20.3 % off the lane's. The row model_agreement holds that difference to 20 % at 10 Gb/s only. At half
+speed the lane bench gives the lane six more dark reset words ahead of calibration's last, so the second
+hold capacitors start from dark as after a calibration. The half-speed lane has not been run at ss or
+ff.
 
 7.3 Detectors
 -------------

@@ -79,12 +79,9 @@ def check_periods(edges, slips, bit):
 
 def word_errors(received, expected, checker_errors=0, checked=None):
     """Words missing, wrong or extra against those expected in order, never fewer than the checker's own errors
-    and the words it never checked."""
-    errors = sum(1 for index, word in enumerate(expected) if index >= len(received) or received[index] != word)
-    errors += max(len(received) - len(expected), 0)
-    if checked is None:
-        return errors
-    return max(errors, checker_errors + max(len(expected) - checked, 0))
+    and the words it never checked, as the logic bench counts them."""
+    return logic.word_errors({"expected_words": expected, "words": received, "checker_error_words": checker_errors,
+                              "checked_words": len(expected) if checked is None else checked})
 
 
 def burst_words(delivered, guard_edges):

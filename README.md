@@ -64,24 +64,25 @@ worst residual of 3.26 mV and an input-referred sigma of 30.0 mV in 4.9 CPU minu
 ### 2.1 Half speed
 
 `make lane RATE=5` runs both bursts at 5 Gb/s on the transistor lane (schematic) at tt (bench clock 2.5
-GHz, HALF high, the detectors' second hold capacitors in, WCLK 312.5 MHz), with the codes that hb_ctrl
-found on the model at half speed. It is a recorded run outside CI, on commit 93886b8. The following
-table gives its figures.
+GHz, HALF high, the detectors' second hold capacitors in, WCLK 312.5 MHz), with hb_ctrl's RTL in the
+loop on the codes that hb_ctrl found on the model at half speed. It is a recorded run outside CI, on the
+RTL of commit 792277d. The following table gives its figures.
 
 | Figure | Value |
 |---|---|
 | Word errors, both bursts | 0 |
-| Data bits compared | 64 |
-| Eye at the slicer input, 80 mVpp burst | 212 mV |
-| Threshold error, 80 mVpp burst | +0.56 % |
-| Threshold error, 400 mVpp burst (first after calibration) | +0.65 % |
-| Energy per bit | 0.91 pJ |
-| Model's eye against the lane's | +20.8 % |
-| CPU time | 15.8 min |
+| Data bits checked by hb_ctrl | 64 |
+| Phase found on the first burst, read latency | 8 bits, 11 bits |
+| Eye at the slicer input, 80 mVpp burst | 211 mV |
+| Threshold error, 80 mVpp burst | +0.60 % |
+| Threshold error, 400 mVpp burst (first after calibration) | +0.66 % |
+| Energy per bit | 0.90 pJ |
+| Model's eye against the lane's | 20.3 % |
+| CPU time | 14.9 min |
 
-The run had no failure. The model's eye at the lane's sampling phase was 256 mV, 20.8 % above the
-lane's, against the 20 % that the row model_agreement holds at 10 Gb/s, which is listed in
-`signoff/pending`. The half-speed lane has not been run at ss or ff.
+The run had no failure. The model's eye at the lane's sampling phase was 20.3 % off the lane's, against
+the 20 % that the row model_agreement holds at 10 Gb/s, which is listed in `signoff/pending`. The
+half-speed lane has not been run at ss or ff.
 
 The idle bench runs at half speed too (`python -m hohen_burst.idle --rate 5`). Its run at tt outside CI,
 on commit 0d93b29, before the burst after idle was aligned (datasheet, section 8), gave an idle power of

@@ -769,8 +769,9 @@ commit @check:commit@ (offset bench, seed 1, transistor schematic).
 
 The residual left after trim is set mostly by the detectors' own mismatch, which the dark calibration
 cannot see, and by half a trim step. The sigma agrees with the model bench's (section 9.2) within the
-spread that 20 samples leave. A sample costs about 35 CPU s against the 10 s planned, because each of
-its 25 to 40 decisions is a clock period of the slicers' transient.
+spread that 20 samples leave. Each of a sample's 25 to 40 decisions is a clock period of the slicers'
+transient. In this check no sample cost more than the 10 CPU s planned, while in the check of commit
+0a9401a, on a more loaded host, a sample cost up to 17.4 CPU s.
 
 9.2 Model
 ---------
@@ -980,9 +981,10 @@ path. The request budget is given in section 6.2.
 
 .. figure:: plots/layout.png
 
-   Routed layout of hb_ctrl (59.9 by 59.9 um) from the flow bench's run (``python -m
-   hohen_burst.flow``) outside CI on the RTL of commit 715b5f3, drawn by ``hohen_burst/layoutplot.py``
-   under KLayout's Python (``make layout-plot`` draws it from the last run of ``make flow``).
+   Routed layout of hb_ctrl from the flow bench's run in the clean-clone check of commit
+   @check:commit@, drawn in that check's clone by ``hohen_burst/layoutplot.py --folder
+   build/signoff/hohen-burst/spec/flow/tt/flow`` under KLayout's Python (``make layout-plot`` draws it
+   from the last run of ``make flow``).
 
 12 Check and planted faults
 ===========================

@@ -503,8 +503,9 @@ that the mismatch and wire-load work takes are open, and their rows stand in ``s
        sample's own clock buffer outputs. hb_ctrl's steps choose the codes, and the slicers are asked
        only the decisions that settle them. In the clean-clone check of commit 0a9401a a sample cost
        13.7 to 14.4 CPU s on average and 17.4 s at most, and the bench 5.3, 5.5 and 5.5 CPU minutes at
-       tt, ss and ff (up to 35 CPU s a sample and 33.3 CPU minutes in the check of 1572753). The 10 s
-       a sample is still missed.
+       tt, ss and ff (up to 35 CPU s a sample and 33.3 CPU minutes in the check of 1572753). In the
+       check of commit 79f5dde a sample cost 6.29 to 6.43 CPU s on average and 8.85 s at most, within
+       the 10 s, with the same bench on a less loaded host.
      - Rows offset_samples and residual_offset at every corner; .ci/run's CPU table.
 
 6 hb_ctrl on the transistor lane

@@ -37,26 +37,28 @@ bench.
 ## 2 Results
 
 The following table gives the main figures from the `signoff run` of the clean-clone CI check of commit
-0a9401a, on the transistor schematic with 0.15 fF of wire load on every net. The lane runs two bursts of
-64 data bits each (400 then 80 mVpp) on the codes that hb_ctrl found on the model of the same corner.
-The datasheet's section 7 gives the rest.
+79f5dde, on the transistor schematic with 0.15 fF of wire load on every net. The lane runs two bursts of
+64 data bits each (400 then 80 mVpp) on the codes that hb_ctrl found on the model of the same corner,
+with hb_ctrl's RTL reading the lane's own DE and DO and delivering the words. The datasheet's section 7
+gives the rest.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Word errors, both bursts | 0 | 0 | 0 | 0 |
-| Eye at the slicer input, 80 mVpp burst | 213 mV | 168 mV | 197 mV | 120 mV at ss |
-| Threshold error, 80 mVpp burst | +0.82 % | -0.95 % | -3.02 % | within ±2 % at ss |
-| Energy per bit | 0.46 pJ | 0.38 pJ | 0.53 pJ | 1.3 pJ at tt |
-| Idle power, share of active | 1.17 % | 1.31 % | 1.19 % | 10 % at tt |
+| Word errors, both bursts (hb_ctrl's words) | 0 | 0 | 0 | 0 |
+| Eye at the slicer input, 80 mVpp burst | 214 mV | 168 mV | 198 mV | 120 mV at ss |
+| Threshold error, 80 mVpp burst | +0.78 % | -1.05 % | -3.01 % | within ±2 % at ss |
+| Energy per bit | 0.45 pJ | 0.38 pJ | 0.53 pJ | 1.3 pJ at tt |
+| Idle power, share of active | 1.04 % | 1.19 % | 1.21 % | 10 % at tt |
 | Word errors after idle | 0 | 0 | 0 | 0 |
 | Detector attack time constant | 0.0434 ns | 0.0869 ns | 0.0409 ns | 0.174 ns |
 | Worst residual offset after trim, 20 samples | 2.37 mV | 3.17 mV | 3.62 mV | 4 mV |
 | Offset penalty at 99.7 % yield, 10 Gb/s (model) | 0.60 dB | 0.79 dB | 0.71 dB | 1 dB |
 
-The check ended SIGNOFF OPEN. Every row that it judged unmet is listed with its reason in
-`signoff/pending`, which CI prints. It took 50.8 minutes and 167.9 CPU minutes on 8 cores, within CI's
-60 minutes and 200 CPU minutes. A short run proves no low error rate, and ngspice's devices are
-silent in transient: the word errors count the bits simulated and nothing more.
+The check ended SIGNOFF OPEN, with 38 of 42 spec items and 6 of 6 planted faults passed. Every row that
+it judged unmet is listed with its reason in `signoff/pending`, which CI prints. It took 26.3 minutes and
+100.2 CPU minutes on 8 cores, within CI's 60 minutes and 200 CPU minutes. A short run proves no low
+error rate, and ngspice's devices are silent in transient: the word errors count the bits simulated and
+nothing more.
 
 `make offset SEED=3` draws another fixed set of 20 samples. At tt on commit eae0907, outside CI, it gave a
 worst residual of 3.26 mV and an input-referred sigma of 30.0 mV in 4.9 CPU minutes.

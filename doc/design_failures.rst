@@ -1389,6 +1389,21 @@ logic figures from ``python -m hohen_burst.logic``, and timing from ``python -m 
        deck keeps 7 (xtrtol) for the lane's own step control and CPU time.
      - Such a run goes again at the next finer step, as a run that stops with "timestep too small" does.
        The same deck at 3 ps ran to its end with no time reversal (ngspice alone, outside CI).
+   * - On the logic bench the repaired RTL misplaced windows in the cases burst_10g_por_late_8 and
+       burst_10g_data_late_14_idle, whose second burst follows the first with no dark word between.
+     - Before the alignment a burst's data reaches up to 15 bits into the word after it, and the next
+       guard's reset window opens at bit 2 of that word, on the first burst's last data bits.
+     - Not a fault of hb_ctrl, which cannot know the phase before the first burst's preamble. The
+       datasheet's section 5.2 asks the MAC for one dark word after a burst that comes before the
+       alignment, and both cases now leave one.
+   * - With the lane model's latency one bit longer than ReadLatency (12 against 11, an early trial),
+       the case at phase 1 lost its second burst to a preamble miss, and with it one bit shorter the
+       windows of the aligned burst fell 2 bits early.
+     - SLIP moves the word clock in steps of 2 bits by the phase that the read latency gives. An
+       overestimate at phase 1 slips 2 bits, which puts the burst into the word before its guard word.
+     - ReadLatency is the latency that the lane bench measures at every corner (12, and 11 at half
+       speed), and the cases with a latency off by a bit were dropped. The lane prints read_latency_bits
+       at every corner, so a change of latency shows there. Listed as read_latency_fixed.
    * - ``python -m hohen_burst.firstburst`` could not run, because ``lanedeck.pad_null`` had been removed
        (commit 648e627).
      - The function was taken out with the lane deck's single null, and nothing that CI runs calls it.

@@ -195,7 +195,7 @@ def test_windows_are_placed_against_each_preamble():
 
 @pytest.mark.parametrize("pairing, youngest", [(0, 15), (1, 14), (-1, 17)])
 def test_read_latency_counts_from_the_youngest_bit(pairing, youngest):
-    # word j is read at edge j, 11 bits after stream bit 16 j + 15 ends at pad bit 16 j + 4
+    # word j is read at edge j, at pad bit 16 j, 11 bits after stream bit 16 j + 15 ends at pad bit 16 j - 11
     offset, guard = 40, 13
     latency = lane.read_latency(range(20), pairing, [offset], [guard], [0] * 20)
     assert latency == pytest.approx(11 + 15 - youngest)
@@ -409,10 +409,6 @@ def test_half_rate_model_eye_takes_two_pulses_back_to_back():
 
 
 # ---- half speed ---------------------------------------------------------------------------------
-
-SETTING = {"process": "tt", "vdd": 0.7, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wirefac": 1.0, "weak_mvpp": 80.0,
-           "corner": "tt"}
-
 
 def test_bit_time_of_each_rate():
     from hohen_burst.stimulus import UI
